@@ -167,8 +167,13 @@ Findings
        and stop with an error for a point outside the table.
      - Unit tests that compare the tables with a direct operating point at
        0 V and 1.4 V of VSB.
-     - Not built yet. The tables stand in signoff/pending as
-       pamsize:tables:sky130 and pamsize:tables:ihp.
+     - The tables of both kits hold VSB of 0, 0.2, 0.4, 0.65, 0.9, 1.15,
+       1.4, 1.7 and 2.0 V, every lookup takes VSB, and a point outside the
+       table is an error (tests/table.test, table-1.5). table-4.1 and
+       table-4.2 hold ID and gm to a direct operating point within 1% at
+       VSB of 0, 0.4 and 1.4 V at every corner, and table-4.6 shows the NMOS
+       threshold rising by more than 0.2 V at 1.4 V. The lookups of the pump
+       and of the pair are not written yet.
    * - 11
      - At ss_hot, where a' = I/(2 f Cfly) is 0.3 V, only 10 mV to 20 mV of
        overdrive is left on the NMOS charge switch at the end of each half

@@ -7,7 +7,7 @@ test cli-1.1 {help lists the commands, blocks and kits} -setup {
 } -body {
     lassign [pamsize $folder help] code output
     list $code [regexp {\n  netlist BLOCK KIT} $output] [regexp {\n  help\n} $output] \
-        [regexp {\nblocks: ldo\n} $output] [regexp {\nkits: sky130$} $output]
+        [regexp {\nblocks: ldo\n} $output] [regexp {\nkits: ihp-sg13g2, sky130$} $output]
 } -cleanup {
     file delete -force $folder
 } -result {0 1 1 1 1}
@@ -26,7 +26,7 @@ test cli-1.3 {an unknown command is refused} -setup {
     pamsize $folder layout ldo sky130
 } -cleanup {
     file delete -force $folder
-} -result {1 {pamsize: unknown command "layout", expected netlist or help (see pamsize help)}}
+} -result {1 {pamsize: unknown command "layout", expected netlist, tables, corners or help (see pamsize help)}}
 
 test cli-1.4 {an unknown block is refused before anything is read} -setup {
     set folder [scratch]

@@ -21,6 +21,10 @@ proc scratch {} {
     foreach part {bin lib kits} {
         file copy [file join $root $part] $folder
     }
+    file mkdir [file join $folder signoff]
+    foreach file [glob -directory [file join $root signoff] *.limits.toml] {
+        file copy $file [file join $folder signoff]
+    }
     return $folder
 }
 

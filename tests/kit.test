@@ -4,10 +4,10 @@ source [file join [file dirname [info script]] helpers.tcl]
 lappend auto_path [file join $root lib]
 package require pamsize
 
-test kit-1.1 {the kit list holds sky130 and not nokit} -body {
+test kit-1.1 {the kit list holds both kits and not nokit} -body {
     set names [pamsize::kit::names]
-    list [expr {"sky130" in $names}] [expr {"nokit" in $names}]
-} -result {1 0}
+    list [expr {"sky130" in $names}] [expr {"ihp-sg13g2" in $names}] [expr {"nokit" in $names}]
+} -result {1 1 0}
 
 test kit-1.2 {sky130 loads with its devices} -body {
     set kit [pamsize::kit::load sky130]
@@ -27,10 +27,17 @@ test kit-1.4 {the sky130 minimums pass the kit's DRC as the Magic generators dra
     }
 } -result {{0.42 0.5} {0.42 0.5} {0.35 0.51} {2 2}}
 
+test kit-1.7 {ihp-sg13g2 loads with its devices, model library, .spiceinit and Magic rc file} -body {
+    set kit [pamsize::kit::load ihp-sg13g2]
+    list [dict get $kit nmos device] [dict get $kit pmos device] [dict get $kit resistor device] \
+        [dict get $kit capacitor device] [file isfile [pamsize::kit::path $kit models]] \
+        [file isfile [pamsize::kit::path $kit spiceinit]] [file isfile [pamsize::kit::path $kit magicrc]]
+} -result {sg13_hv_nmos sg13_hv_pmos rhigh cap_cmim 1 1 1}
+
 test kit-1.5 {nokit is refused by the loader} -body {
     catch {pamsize::kit::load nokit} message
     set message
-} -result {no kit "nokit": there is no kits/nokit.tcl, the kits are: sky130}
+} -result {no kit "nokit": there is no kits/nokit.tcl, the kits are: ihp-sg13g2, sky130}
 
 test kit-1.6 {a path in a kit name is refused} -body {
     catch {pamsize::kit::load ../kits/sky130} message
@@ -45,7 +52,7 @@ test kit-2.1 {the kit nokit on the command line is refused} -setup {
     list {*}[pamsize $folder netlist ldo nokit --sizes ldo.sizes] [file exists [file join $folder build]]
 } -cleanup {
     file delete -force $folder
-} -result {1 {pamsize: no kit "nokit": there is no kits/nokit.tcl, the kits are: sky130} 0}
+} -result {1 {pamsize: no kit "nokit": there is no kits/nokit.tcl, the kits are: ihp-sg13g2, sky130} 0}
 
 test kit-2.2 {a kit whose PDK folder is missing is refused} -setup {
     set folder [scratch]

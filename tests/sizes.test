@@ -59,7 +59,7 @@ test sizes-2.4 {a value with a unit is refused} -body {
 
 test sizes-2.5 {the kit nokit is refused} -body {
     refused [set_key [small_sizes] kit nokit]
-} -result {exit 1, build unchanged, exit 1, no build: pamsize: build/sky130/ldo.sizes line 2: kit: unknown kit "nokit", expected one of: sky130}
+} -result {exit 1, build unchanged, exit 1, no build: pamsize: build/sky130/ldo.sizes line 2: kit: unknown kit "nokit", expected one of: ihp-sg13g2, sky130}
 
 test sizes-2.6 {a repeated key is refused} -body {
     refused "[small_sizes]tail_units 3\n"

@@ -18,6 +18,12 @@ proc ::pamsize::cli::usage {} {
         "      Write the SPICE netlist of BLOCK from its sizes file.\n" \
         "      The sizes default to build/KIT/BLOCK.sizes and the netlist\n" \
         "      to build/KIT/CELL.spice, where CELL comes from the sizes.\n" \
+        "  tables KIT ?--corner NAME?\n" \
+        "      Sweep the kit's NMOS and PMOS in ngspice and write their gm/ID\n" \
+        "      tables to build/KIT/tables, for every corner of the kit's limits\n" \
+        "      or for one.\n" \
+        "  corners KIT\n" \
+        "      Print the names of the corners in the kit's limits.\n" \
         "  help\n" \
         "      Print this text.\n" \
         "\n" \
@@ -51,11 +57,17 @@ proc ::pamsize::cli::dispatch {arguments} {
         netlist {
             netlist {*}$arguments
         }
+        tables {
+            tables {*}$arguments
+        }
+        corners {
+            corners {*}$arguments
+        }
         "" {
             Fail "no command given\n[string trimright [usage]]"
         }
         default {
-            Fail "unknown command \"$command\", expected netlist or help (see pamsize help)"
+            Fail "unknown command \"$command\", expected netlist, tables, corners or help (see pamsize help)"
         }
     }
 }
@@ -110,4 +122,44 @@ proc ::pamsize::cli::netlist {args} {
     ::pamsize::netlist::write $out $text
     set count [llength [regexp -all -inline -line {^X} $text]]
     puts "pamsize: wrote $out, $count instances, from $sizes_file"
+}
+
+proc ::pamsize::cli::tables {args} {
+    lassign [options $args {--corner}] positional options
+    if {[llength $positional] != 1} {
+        Fail "usage: pamsize tables KIT ?--corner NAME?"
+    }
+    set kit_data [::pamsize::kit::load [lindex $positional 0]]
+    set corners [::pamsize::table::corners $kit_data]
+    if {[dict exists $options --corner]} {
+        set wanted [dict get $options --corner]
+        set corners [lmap corner $corners {
+            if {[dict get $corner name] ne $wanted} continue
+            set corner
+        }]
+        if {[llength $corners] == 0} {
+            set file [dict get $kit_data limits]
+            Fail "no corner \"$wanted\" in $file"
+        }
+    }
+
+    # Sweep each corner in turn
+    foreach corner $corners {
+        set name [dict get $corner name]
+        puts "pamsize: sweeping [dict get $kit_data name] at $name\
+            ([dict get $corner process], [dict get $corner temp] C)"
+        flush stdout
+        ::pamsize::table::build $kit_data $corner
+        foreach device {nmos pmos} {
+            puts "pamsize: wrote [::pamsize::table::file_name [dict get $kit_data name] $device $name]"
+        }
+    }
+}
+
+proc ::pamsize::cli::corners {args} {
+    if {[llength $args] != 1} {
+        Fail "usage: pamsize corners KIT"
+    }
+    set kit_data [::pamsize::kit::load [lindex $args 0]]
+    puts [join [lmap corner [::pamsize::table::corners $kit_data] {dict get $corner name}]]
 }

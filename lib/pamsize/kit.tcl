@@ -2,7 +2,10 @@
 
 namespace eval ::pamsize::kit {
     variable folder $::pamsize::sizes::kits_folder
-    variable fields {title pdk models magicrc nmos pmos resistor capacitor}
+    variable fields {
+        title pdk models magicrc spiceinit limits length_unit sections
+        nmos pmos resistor capacitor tables
+    }
 }
 
 # List the kits that have a data file

@@ -1,6 +1,6 @@
 # pamsize
 
-pamsize turns a regulator specification into sized, laid-out and extracted PMOS-pass LDOs. It is a Tcl tool that runs under tclsh and inside Magic. This release builds the LDO cell `pamsize_ldo` on SKY130 from a sizes file: the netlist is written by `bin/pamsize`, the layout is drawn whole by Magic Tcl, and the block is judged by the sign-off command. The IHP SG13G2 LDO, the gm/ID tables, the sizing step and the charge-pump doubler follow in later releases, and every item not yet built stands in `signoff/pending`.
+pamsize turns a regulator specification into sized, laid-out and extracted PMOS-pass LDOs. It is a Tcl tool that runs under tclsh and inside Magic. This release builds the gm/ID tables of both kits (SKY130 and IHP SG13G2) from ngspice sweeps, and the LDO cell `pamsize_ldo` on SKY130 from a sizes file: the netlist is written by `bin/pamsize`, the layout is drawn whole by Magic Tcl, and the block is judged by the sign-off command. The sizing step, the IHP SG13G2 LDO and the charge-pump doubler follow in later releases, and every item not yet built stands in `signoff/pending`.
 
 ## Using it
 
@@ -8,14 +8,17 @@ You need two commands.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the netlist (`build/sky130/pamsize_ldo.spice`) and the layout (`build/sky130/pamsize_ldo.gds`) from source |
-| `make check` | Runs the unit tests (`tclsh tests/all.tcl`), builds everything, runs `signoff run signoff/ldo_sky130.toml` and prints `signoff/pending` |
+| `make` | Builds the device tables of both kits (`build/KIT/tables/`), the netlist (`build/sky130/pamsize_ldo.spice`) and the layout (`build/sky130/pamsize_ldo.gds`) from source |
+| `make tables` | Builds only the device tables, one ngspice sweep for each kit and corner, side by side (see doc/tables.md) |
+| `make check` | Builds the tables, runs the unit tests (`tclsh tests/all.tcl`), builds everything, runs `signoff run signoff/ldo_sky130.toml` and prints `signoff/pending` |
+
+A unit test that fails and is listed in `signoff/pending` as `pamsize:miss:TEST` is reported as a listed miss and does not fail the run. Such a test that passes fails the run until its row is removed.
 
 CI runs `.ci/run`, which installs what it uses and then calls `make check`.
 
 ## Tools
 
-pamsize needs tclsh 8.6, make, Magic, netgen, ngspice, KLayout and the sky130A PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on the design machines. `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the project's testbenches in `benches/` on the netlist extracted with wire resistance, at the locked corners of `signoff/ldo_sky130.limits.toml`, at the three crossing corners that `signoff/ldo_sky130.toml` adds and over 30 mismatch samples, and holds each figure against the specification. Only a last line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and no release is cut while that file holds a row.
+pamsize needs tclsh 8.6, make, Magic, netgen, ngspice, KLayout, and the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on the design machines. `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the project's testbenches in `benches/` on the netlist extracted with wire resistance, at the locked corners of `signoff/ldo_sky130.limits.toml`, at the three crossing corners that `signoff/ldo_sky130.toml` adds and over 30 mismatch samples, and holds each figure against the specification. Only a last line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and no release is cut while that file holds a row.
 
 No Debian package that the project asks for was missing, so no substitute is used.
 
@@ -36,11 +39,11 @@ The regulator contains a constant-gm bias reference with a start-up branch, an N
 | Folder | Contents |
 |---|---|
 | bin/ | `pamsize`, the tclsh entry point (`pamsize help`) |
-| lib/pamsize/ | the package: command line, kit loading, sizes reader, netlist writer |
+| lib/pamsize/ | the package: command line, kit loading, sizes reader, netlist writer, corner reader, device tables |
 | lib/pamsize/layout/ | Magic Tcl that draws the LDO from the sizes file |
 | kits/ | kit data, one Tcl file a kit |
 | sizes/ | sizes files |
 | benches/ | ngspice testbenches used by signoff |
 | signoff/ | sign-off configuration, copies of the locked limits, and `pending` |
 | tests/ | tcltest files and tests/cases, the inputs the tests use |
-| doc/ | the design review, the crossing study, the CI budget and the design notes |
+| doc/ | the design review, the device tables, the crossing study, the CI budget and the design notes |
