@@ -20,12 +20,12 @@ build/$(1)/tables/nmos_%.tsv build/$(1)/tables/pmos_%.tsv: kits/$(1).tcl $$(TABL
 endef
 $(foreach kit,$(KITS),$(eval $(call kit_tables,$(kit))))
 
-LAYOUT_SOURCES := $(wildcard lib/pamsize/layout/*.tcl) $(wildcard lib/pamsize/*.tcl) kits/sky130.tcl
-TOOL_SOURCES := bin/pamsize $(wildcard lib/pamsize/*.tcl) kits/sky130.tcl
+PACKAGE := bin/pamsize $(wildcard lib/pamsize/*.tcl)
+LAYOUT_SOURCES := $(wildcard lib/pamsize/layout/*.tcl) $(PACKAGE) kits/sky130.tcl
 
-.PHONY: all tables table-files netlist layout test signoff check pending clean
+.PHONY: all tables table-files sizes netlist layout test check-predict signoff check pending clean
 
-all: tables netlist layout
+all: tables sizes netlist layout
 
 # the sweeps run side by side, one ngspice thread each
 tables:
@@ -33,17 +33,22 @@ tables:
 
 table-files: $(TABLES)
 
-netlist: $(BUILD)/pamsize_ldo.spice
+sizes: $(foreach kit,$(KITS),build/$(kit)/ldo.sizes)
+
+netlist: $(foreach kit,$(KITS),build/$(kit)/pamsize_ldo.spice)
 
 layout: $(BUILD)/pamsize_ldo.gds
 
-# hand sizes stand in for the sizing step in this release
-$(BUILD)/ldo.sizes: sizes/ldo_sky130.sizes
-	mkdir -p $(BUILD)
-	cp $< $@
+# sizes and predictions of each kit from the specification and the tables
+define kit_sizes
+build/$(1)/ldo.sizes build/$(1)/ldo.predict &: specs/ldo.tcl kits/$(1).tcl $$(PACKAGE) \
+		$$(foreach corner,$$(CORNERS_$(1)),build/$(1)/tables/nmos_$$(corner).tsv build/$(1)/tables/pmos_$$(corner).tsv)
+	bin/pamsize size ldo $(1)
 
-$(BUILD)/pamsize_ldo.spice: $(BUILD)/ldo.sizes $(TOOL_SOURCES)
-	bin/pamsize netlist ldo sky130 --sizes $< --out $@
+build/$(1)/pamsize_ldo.spice: build/$(1)/ldo.sizes kits/$(1).tcl $$(PACKAGE)
+	bin/pamsize netlist ldo $(1)
+endef
+$(foreach kit,$(KITS),$(eval $(call kit_sizes,$(kit))))
 
 $(BUILD)/pamsize_ldo.gds: $(BUILD)/ldo.sizes $(LAYOUT_SOURCES)
 	rm -f $@
@@ -51,9 +56,17 @@ $(BUILD)/pamsize_ldo.gds: $(BUILD)/ldo.sizes $(LAYOUT_SOURCES)
 		magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/lib/pamsize/layout/ldo.tcl </dev/null
 	test -s $@
 
-# the table tests read the tables under build/
-test: tables
+# the table and sizing tests read the tables, sizes and predictions under build/
+test: tables sizes
 	tclsh tests/all.tcl
+
+# predictions are made again from the sizes on disk, so the netlists are only
+# required to exist; KIT and CORNERS narrow the check (CORNERS=tt,fs_hot)
+KIT ?= $(KITS)
+check-predict: | $(foreach kit,$(KIT),build/$(kit)/pamsize_ldo.spice)
+	@set -e; for kit in $(KIT); do \
+		bin/pamsize check-predict ldo $$kit $(if $(CORNERS),--corners $(CORNERS)); \
+	done
 
 # only a last line of SIGNOFF PASS is a sign-off, OPEN means every failure is listed in signoff/pending
 signoff: all
@@ -63,7 +76,7 @@ pending:
 	@echo "==== signoff/pending"
 	@cat signoff/pending
 
-check: tables test signoff pending
+check: tables sizes test all check-predict signoff pending
 
 clean:
 	rm -rf build

@@ -34,12 +34,14 @@ Findings
        that same input, and the widest of the five corners is kept.
      - A unit test of the sizing step that fails if the corner supply is
        used. spec:dropout at five corners. The half_pass_width fault.
-     - This release uses hand sizes (sizes/ldo_sky130.sizes, 150 fingers of
-       10 um by 0.5 um, 1,500 um in all). The CI run of signoff at commit
-       4fd6b0b, on the netlist extracted with wire resistance, gave 90.5 mV
-       to 149.0 mV at 10 mA over its eight corners, worst at ss_hot. The
-       sizing step and its unit test are not built yet, and the
-       half_pass_width fault is not written yet.
+     - The sizing step solves the width at VIN_d with the gate floor of the
+       amplifier at that corner, and keeps the widest corner (156 fingers of
+       10 um by 0.5 um on SKY130, ss_hot binding). tests/ldo.test, ldo-1.6,
+       shows that the width solved at the 3.0 V supply gives a dropout over
+       200 mV. A local signoff run of the sized layout, before the commit
+       that recorded it, gave at most 143.1 mV after extraction, at ss_hot.
+       The half_pass_width fault is a [[fault]] of
+       signoff/ldo_sky130.toml.
    * - 2
      - Near the dropout point the input is only about 2.05 V, but at sf_cold
        a 10/4 NMOS stacked on a 10/4 PMOS needs 2.21 V to carry 1 uA. The
@@ -49,9 +51,13 @@ Findings
      - The sizing step checks that each bias and amplifier branch still
        operates with 1.9 V at the input, at every corner.
      - The sizing headroom test. spec:dropout at sf_cold.
-     - The dropout bench sweeps the input down to 1.8 V, and in those runs the
-       output held until the dropout point at every corner. The headroom check
-       in the sizing step is not built yet.
+     - The sizing step predicts the input that every bias and amplifier
+       branch needs at each corner. On SKY130 the bias branch, a 5/4 um NMOS
+       diode under a 5/4 um PMOS diode, needs 1.99 V to 2.30 V, over the
+       1.9 V target at every corner. tests/ldo.test, ldo-2.2, holds it and is
+       a listed miss in signoff/pending. The SG13G2 branches need 1.65 V to
+       1.73 V (ldo-2.3). The dropout bench still holds the SKY130 output until
+       its dropout point at every corner.
    * - 3
      - The guard-ring check got its ring list from the same generator that it
        was checking. Deleting the pair's ring removed its entry too, so the
@@ -81,9 +87,12 @@ Findings
        predicted as well.
      - spec:phase_margin at five corners. The prediction check at five
        corners.
-     - The CI run of signoff at commit 4fd6b0b gave at least 50.6 degrees
-       after extraction, at fs with low passives at 125 C (fs_hot_rclow) and
-       0.1 mA. The Cc rule in the sizing step is not built yet.
+     - The sizing step holds the predicted margin of the whole loop, solved
+       node by node with Cg from the table's cgg (overlap included) and a 10%
+       extraction allowance, at 55 degrees or more at every corner at 0.1 mA.
+       The p2 rule alone was dropped because it cannot see the zero (doc/sizing.md).
+       The local signoff run of the sized SKY130 layout gave at least 55.6
+       degrees after extraction, at fs_hot_rclow and 0.1 mA.
    * - 5
      - With a pass-stage gain of just 4.6 to 6.5 at 10 mA, the loop bandwidth
        sits 17% to 22% below the ideal Miller value, and the lowest corner
@@ -95,8 +104,12 @@ Findings
        every corner, with the pass Cgd counted as part of Cc. gm1 is sized so
        that the lowest corner still reaches 1.2 MHz.
      - spec:ugf at five corners. The prediction check.
-     - The CI run of signoff at commit 4fd6b0b gave at least 1.21 MHz at
-       10 mA after extraction, at ss_hot. The prediction is not built yet.
+     - The sizing rule uses the finite pass-stage gain and adds the pass
+       Cgd to Cc, and the tail is sized for 1.2 MHz at the lowest of the five
+       corners. The local signoff run of the sized SKY130 layout gave at
+       least 1.55 MHz at 10 mA after extraction, at ss_hot. The prediction
+       check holds the predicted UGF within 30% of ngspice at five corners
+       (doc/sizing.md).
    * - 6
      - Only tt was used for the quiescent budget. At fs_hot the bias and tail
        currents rise to 1.7 to 2.0 times tt and the divider, with R 12% low,
@@ -110,9 +123,11 @@ Findings
        to an adaptive tail bias.
      - spec:iq at five corners and three loads. A sizing test that the stop
        is reached.
-     - The CI run of signoff at commit 4fd6b0b gave 11.3 uA to 25.4 uA after
-       extraction, the most at fs_hot_rclow, against the 30 uA limit. The
-       27 uA stop in the sizing step is not built yet.
+     - The sizing step stops above 27 uA predicted at any of the five
+       corners and names the conflict (tests/ldo.test, ldo-1.8). The sized
+       SKY130 LDO is predicted at 21.0 uA at fs_hot, and the local signoff run
+       of its layout gave 12.0 uA to 27.5 uA after extraction, the most at
+       fs_hot_rclow, a crossing that the sizing does not yet evaluate.
    * - 7
      - Because ngspice gives a source that delivers power a negative current,
        iq computed as I(VIN) less iload came out near -20,016 uA at 10 mA,
@@ -202,7 +217,10 @@ Findings
      - Compare the order only for loads whose predicted margins are more than
        two tolerances apart, and check every one of the five corners.
      - Prediction-check tests of each order and of a close pair.
-     - Not built yet, because the prediction check is not built.
+     - Built as described. tests/predict.test covers both orders of the
+       margins, a close pair (86 and 84 predicted against 82 and 87) that
+       passes, and figures doubled and halved. The check runs at all five
+       corners for both kits in CI.
    * - 14
      - Three signoff runs of 35 min on 8 cores stretch to at least 52 min on
        2 cores, and the tests, tables, build, prediction and model checks

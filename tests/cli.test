@@ -26,7 +26,7 @@ test cli-1.3 {an unknown command is refused} -setup {
     pamsize $folder layout ldo sky130
 } -cleanup {
     file delete -force $folder
-} -result {1 {pamsize: unknown command "layout", expected netlist, tables, corners or help (see pamsize help)}}
+} -result {1 {pamsize: unknown command "layout", expected netlist, tables, corners, size, check-predict or help (see pamsize help)}}
 
 test cli-1.4 {an unknown block is refused before anything is read} -setup {
     set folder [scratch]

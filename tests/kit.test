@@ -83,7 +83,7 @@ test kit-2.4 {a kit file without a device entry is refused} -setup {
     set folder [scratch]
     write_file [file join $folder ldo.sizes] [small_sizes]
     set file [file join $folder kits sky130.tcl]
-    write_file $file [regsub -line {^\s*capacitor\s.*\n} [read_file $file] ""]
+    write_file $file [regsub {\n        capacitor   \{[^\n]*\n[^\n]*\}\}\n} [read_file $file] "\n"]
 } -body {
     list {*}[pamsize $folder netlist ldo sky130 --sizes ldo.sizes] [file exists [file join $folder build]]
 } -cleanup {

@@ -27,9 +27,10 @@ test sizes-1.2 {values come back as written} -body {
     list [dict get $sizes pass_w] [dict get $sizes start_pu_w]
 } -result {12.0 4.2e-1}
 
-test sizes-1.3 {the project sizes file reads} -body {
-    dict get [read_alone [read_file [file join $root sizes ldo_sky130.sizes]]] kit
-} -result sky130
+test sizes-1.3 {the sizes that pamsize size wrote for both kits read} -body {
+    list [dict get [read_alone [read_file [file join $root build sky130 ldo.sizes]]] kit] \
+        [dict get [read_alone [read_file [file join $root build ihp-sg13g2 ldo.sizes]] ihp-sg13g2] kit]
+} -result {sky130 ihp-sg13g2}
 
 test sizes-1.4 {no kit argument skips the comparison} -body {
     set file [file join /tmp pamsize-sizes-[pid].sizes]

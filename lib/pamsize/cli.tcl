@@ -22,6 +22,14 @@ proc ::pamsize::cli::usage {} {
         "      Sweep the kit's NMOS and PMOS in ngspice and write their gm/ID\n" \
         "      tables to build/KIT/tables, for every corner of the kit's limits\n" \
         "      or for one.\n" \
+        "  size BLOCK KIT ?--spec FILE?\n" \
+        "      Size BLOCK from its specification (specs/BLOCK.tcl) on the\n" \
+        "      kit's tables, and write build/KIT/BLOCK.sizes and\n" \
+        "      build/KIT/BLOCK.predict.\n" \
+        "  check-predict BLOCK KIT ?--corners A,B?\n" \
+        "      Predict the figures again from build/KIT/BLOCK.sizes, run the op,\n" \
+        "      loop and dropout benches on the schematic netlist through\n" \
+        "      signoff sim, and compare.\n" \
         "  corners KIT\n" \
         "      Print the names of the corners in the kit's limits.\n" \
         "  help\n" \
@@ -63,11 +71,17 @@ proc ::pamsize::cli::dispatch {arguments} {
         corners {
             corners {*}$arguments
         }
+        size {
+            size {*}$arguments
+        }
+        check-predict {
+            check_predict {*}$arguments
+        }
         "" {
             Fail "no command given\n[string trimright [usage]]"
         }
         default {
-            Fail "unknown command \"$command\", expected netlist, tables, corners or help (see pamsize help)"
+            Fail "unknown command \"$command\", expected netlist, tables, corners, size, check-predict or help (see pamsize help)"
         }
     }
 }
@@ -162,4 +176,101 @@ proc ::pamsize::cli::corners {args} {
     }
     set kit_data [::pamsize::kit::load [lindex $args 0]]
     puts [join [lmap corner [::pamsize::table::corners $kit_data] {dict get $corner name}]]
+}
+
+# Check the block name of a command
+proc ::pamsize::cli::Block {block} {
+    variable blocks
+    if {$block ni $blocks} {
+        Fail "unknown block \"$block\", expected one of: [join $blocks {, }]"
+    }
+}
+
+proc ::pamsize::cli::size {args} {
+    lassign [options $args {--spec}] positional options
+    if {[llength $positional] != 2} {
+        Fail "usage: pamsize size BLOCK KIT ?--spec FILE?"
+    }
+    lassign $positional block kit
+    Block $block
+    set kit_data [::pamsize::kit::load $kit]
+    set file [file join specs $block.tcl]
+    if {[dict exists $options --spec]} {
+        set file [dict get $options --spec]
+    }
+    set spec [::pamsize::spec::read $file]
+    set corners [::pamsize::table::corners $kit_data]
+
+    puts "pamsize: sizing $block on $kit from $file at [join [lmap corner $corners {dict get $corner name}] {, }]"
+    flush stdout
+    set sizes [::pamsize::ldo::size $kit_data $spec $corners]
+    set rows [::pamsize::ldo::predict $kit_data $spec $corners $sizes]
+    set unsolved [::pamsize::ldo::unsolved $rows]
+    if {[llength $unsolved] > 0} {
+        Fail "the sized $block cannot be predicted at [join $unsolved {; }]"
+    }
+
+    # Write both files only once both are known
+    set sizes_file [file join build $kit $block.sizes]
+    set predict_file [file join build $kit $block.predict]
+    ::pamsize::netlist::write $sizes_file [::pamsize::ldo::sizes_text $sizes $file]
+    ::pamsize::netlist::write $predict_file [::pamsize::ldo::predict_text $rows $file]
+    puts "pamsize: [dict get $sizes pass_fingers] pass fingers, [dict get $sizes cc_units] capacitor units,\
+        [dict get $sizes tail_units] tail units, Rz length [dict get $sizes rz_l] um"
+    puts "pamsize: wrote $sizes_file and $predict_file"
+}
+
+proc ::pamsize::cli::check_predict {args} {
+    lassign [options $args {--corners}] positional options
+    if {[llength $positional] != 2} {
+        Fail "usage: pamsize check-predict BLOCK KIT ?--corners A,B?"
+    }
+    lassign $positional block kit
+    Block $block
+    set kit_data [::pamsize::kit::load $kit]
+    set all [::pamsize::table::corners $kit_data]
+    set names [lmap corner $all {dict get $corner name}]
+    set corners $names
+    if {[dict exists $options --corners]} {
+        set corners [split [dict get $options --corners] ,]
+        foreach corner $corners {
+            if {$corner ni $names} {
+                Fail "no corner \"$corner\", the corners are: [join $names {, }]"
+            }
+        }
+    }
+    set config [dict get $kit_data config]
+
+    # Predict afresh from the sizes that the netlist was written from
+    set sizes_file [file join build $kit $block.sizes]
+    set sizes [::pamsize::sizes::read $sizes_file $kit]
+    set spec [::pamsize::spec::read [file join specs $block.tcl]]
+    set chosen [lmap corner $all {
+        if {[dict get $corner name] ni $corners} continue
+        set corner
+    }]
+    set folder [file join build $kit check_predict]
+    set predict_file [file join $folder $block.predict]
+    set rows [::pamsize::ldo::predict $kit_data $spec $chosen $sizes]
+    foreach reason [::pamsize::ldo::unsolved $rows] {
+        puts "pamsize: not predicted at $reason"
+    }
+    ::pamsize::netlist::write $predict_file [::pamsize::ldo::predict_text $rows $sizes_file]
+    set predicted [::pamsize::predict::read $predict_file]
+
+    puts "pamsize: running op, loop and dropout on the $kit schematic at [join $corners {, }]"
+    flush stdout
+    set simulated [::pamsize::predict::simulate $config $corners $folder]
+    set failed 0
+    set rows [::pamsize::predict::compare $predicted $simulated $corners]
+    foreach row $rows {
+        puts "pamsize: [::pamsize::predict::describe $row]"
+        if {[lindex $row end] ne "pass"} {
+            incr failed
+        }
+    }
+    if {$failed > 0} {
+        Fail "prediction check of $block on $kit: $failed of [llength $rows] comparisons outside their tolerance"
+    }
+    puts "pamsize: prediction check of $block on $kit: all [llength $rows] comparisons within their tolerance"
 }

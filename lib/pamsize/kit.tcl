@@ -3,8 +3,8 @@
 namespace eval ::pamsize::kit {
     variable folder $::pamsize::sizes::kits_folder
     variable fields {
-        title pdk models magicrc spiceinit limits length_unit sections
-        nmos pmos resistor capacitor tables
+        title pdk models magicrc spiceinit limits config length_unit sections
+        nmos pmos resistor capacitor sizing tables
     }
 }
 

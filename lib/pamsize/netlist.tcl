@@ -61,13 +61,28 @@ proc ::pamsize::netlist::units {name count nodes device parameters} {
 }
 
 # List a resistor chain with its body at VSS
-proc ::pamsize::netlist::resistors {name count first last inner device length} {
+proc ::pamsize::netlist::resistors {name count first last inner device size} {
     set lines {}
     set i 0
     foreach pair [chain $count $first $last $inner] {
-        lappend lines "${name}_[incr i] [join $pair] VSS $device L=$length"
+        lappend lines "${name}_[incr i] [join $pair] VSS $device $size"
     }
     return $lines
+}
+
+# Give the size parameters of an instance in the kit's length unit
+proc ::pamsize::netlist::dimensions {kit_data w l} {
+    set unit [dict get $kit_data length_unit]
+    return "W=$w$unit L=$l$unit"
+}
+
+# Give the parameters of a resistor unit, with its width where the kit's device takes one
+proc ::pamsize::netlist::resistor_size {kit_data l} {
+    set width [dict get $kit_data resistor width]
+    if {$width eq ""} {
+        return "L=$l[dict get $kit_data length_unit]"
+    }
+    return [dimensions $kit_data $width $l]
 }
 
 # Build the LDO deck
@@ -84,42 +99,42 @@ proc ::pamsize::netlist::ldo {sizes kit_data source} {
     lappend lines ".subckt $cell VIN VOUT SENSE VREF VSS"
 
     lappend lines "* bias reference"
-    lappend lines {*}[units XMB1 1 {NB NB VSS VSS} $nmos "W=$bias_n_w L=$bias_n_l"]
-    lappend lines {*}[units XMB2 $bias_ratio {PB NB RS VSS} $nmos "W=$bias_n_w L=$bias_n_l"]
-    lappend lines {*}[resistors XRB $rbias_units RS VSS RB $resistor $rbias_l]
-    lappend lines {*}[units XMB3 $bias_p_units {PB PB VIN VIN} $pmos "W=$bias_p_w L=$bias_p_l"]
-    lappend lines {*}[units XMB4 $bias_p_units {NB PB VIN VIN} $pmos "W=$bias_p_w L=$bias_p_l"]
+    lappend lines {*}[units XMB1 1 {NB NB VSS VSS} $nmos [dimensions $kit_data $bias_n_w $bias_n_l]]
+    lappend lines {*}[units XMB2 $bias_ratio {PB NB RS VSS} $nmos [dimensions $kit_data $bias_n_w $bias_n_l]]
+    lappend lines {*}[resistors XRB $rbias_units RS VSS RB $resistor [resistor_size $kit_data $rbias_l]]
+    lappend lines {*}[units XMB3 $bias_p_units {PB PB VIN VIN} $pmos [dimensions $kit_data $bias_p_w $bias_p_l]]
+    lappend lines {*}[units XMB4 $bias_p_units {NB PB VIN VIN} $pmos [dimensions $kit_data $bias_p_w $bias_p_l]]
 
     # Stack the start-up pull-up from VIN down to ST, drain first
     lappend lines "* start-up"
     set i 0
     foreach pair [chain $start_pu_units VIN ST ST] {
         lassign $pair from to
-        lappend lines "XMS1_[incr i] $to VSS $from VIN $pmos W=$start_pu_w L=$start_pu_l"
+        lappend lines "XMS1_[incr i] $to VSS $from VIN $pmos [dimensions $kit_data $start_pu_w $start_pu_l]"
     }
-    lappend lines {*}[units XMS2 1 {ST NB VSS VSS} $nmos "W=$start_pd_w L=$start_pd_l"]
-    lappend lines {*}[units XMS3 1 {PB ST VSS VSS} $nmos "W=$start_kick_w L=$start_kick_l"]
+    lappend lines {*}[units XMS2 1 {ST NB VSS VSS} $nmos [dimensions $kit_data $start_pd_w $start_pd_l]]
+    lappend lines {*}[units XMS3 1 {PB ST VSS VSS} $nmos [dimensions $kit_data $start_kick_w $start_kick_l]]
 
     lappend lines "* error amplifier"
-    lappend lines {*}[units XMT $tail_units {TAIL NB VSS VSS} $nmos "W=$bias_n_w L=$bias_n_l"]
-    lappend lines {*}[units XM1 $pair_units {MIR FB TAIL VSS} $nmos "W=$pair_w L=$pair_l"]
-    lappend lines {*}[units XM2 $pair_units {GATE VREF TAIL VSS} $nmos "W=$pair_w L=$pair_l"]
-    lappend lines {*}[units XMDN 2 {VSS VSS VSS VSS} $nmos "W=$pair_w L=$pair_l"]
-    lappend lines {*}[units XM3 $mirror_units {MIR MIR VIN VIN} $pmos "W=$mirror_w L=$mirror_l"]
-    lappend lines {*}[units XM4 $mirror_units {GATE MIR VIN VIN} $pmos "W=$mirror_w L=$mirror_l"]
-    lappend lines {*}[units XMDP 2 {VIN VIN VIN VIN} $pmos "W=$mirror_w L=$mirror_l"]
+    lappend lines {*}[units XMT $tail_units {TAIL NB VSS VSS} $nmos [dimensions $kit_data $bias_n_w $bias_n_l]]
+    lappend lines {*}[units XM1 $pair_units {MIR FB TAIL VSS} $nmos [dimensions $kit_data $pair_w $pair_l]]
+    lappend lines {*}[units XM2 $pair_units {GATE VREF TAIL VSS} $nmos [dimensions $kit_data $pair_w $pair_l]]
+    lappend lines {*}[units XMDN 2 {VSS VSS VSS VSS} $nmos [dimensions $kit_data $pair_w $pair_l]]
+    lappend lines {*}[units XM3 $mirror_units {MIR MIR VIN VIN} $pmos [dimensions $kit_data $mirror_w $mirror_l]]
+    lappend lines {*}[units XM4 $mirror_units {GATE MIR VIN VIN} $pmos [dimensions $kit_data $mirror_w $mirror_l]]
+    lappend lines {*}[units XMDP 2 {VIN VIN VIN VIN} $pmos [dimensions $kit_data $mirror_w $mirror_l]]
 
     lappend lines "* pass device"
-    lappend lines {*}[units XMP $pass_fingers {VOUT GATE VIN VIN} $pmos "W=$pass_w L=$pass_l"]
+    lappend lines {*}[units XMP $pass_fingers {VOUT GATE VIN VIN} $pmos [dimensions $kit_data $pass_w $pass_l]]
 
     lappend lines "* compensation"
-    lappend lines {*}[resistors XRZ $rz_units GATE CZ RZ $resistor $rz_l]
-    lappend lines {*}[units XCC $cc_units {CZ VOUT} $capacitor "W=$cc_w L=$cc_l"]
+    lappend lines {*}[resistors XRZ $rz_units GATE CZ RZ $resistor [resistor_size $kit_data $rz_l]]
+    lappend lines {*}[units XCC $cc_units {CZ VOUT} $capacitor [dimensions $kit_data $cc_w $cc_l]]
 
     lappend lines "* divider"
-    lappend lines {*}[resistors XR1 $div_r1_units SENSE FB DA $resistor $div_l]
-    lappend lines {*}[resistors XR2 $div_r2_units FB VSS DB $resistor $div_l]
-    lappend lines {*}[units XRD [expr {2 * $div_dummies}] {VSS VSS VSS} $resistor "L=$div_l"]
+    lappend lines {*}[resistors XR1 $div_r1_units SENSE FB DA $resistor [resistor_size $kit_data $div_l]]
+    lappend lines {*}[resistors XR2 $div_r2_units FB VSS DB $resistor [resistor_size $kit_data $div_l]]
+    lappend lines {*}[units XRD [expr {2 * $div_dummies}] {VSS VSS VSS} $resistor [resistor_size $kit_data $div_l]]
 
     lappend lines ".ends $cell"
     return [join $lines \n]\n

@@ -125,6 +125,49 @@ proc ::pamsize::sizes::Seal {interp} {
     }
 }
 
+# Evaluate a key file command by command in a sealed interpreter
+#
+# Each command runs an alias given in commands, or the unknown handler. The
+# line of the command under way is kept in the variable named by line_name,
+# for the messages of the aliases.
+proc ::pamsize::sizes::evaluate {file text commands unknown errorcode line_name} {
+    upvar #0 $line_name line
+    set interp [interp create -safe]
+    try {
+        Seal $interp
+        dict for {name target} $commands {
+            $interp alias $name {*}$target
+        }
+        $interp alias unknown $unknown
+
+        set command ""
+        set number 0
+        foreach row [split $text \n] {
+            incr number
+            if {$command eq ""} {
+                set line $number
+            }
+            append command $row \n
+            if {![info complete $command]} {
+                continue
+            }
+            if {[catch {$interp eval $command} message options]} {
+                if {[dict get $options -errorcode] ne $errorcode} {
+                    set message "cannot read the line: $message"
+                }
+                return -code error -errorcode $errorcode "$file line $line: $message"
+            }
+            set command ""
+        }
+        if {[string trim $command] ne ""} {
+            return -code error -errorcode $errorcode \
+                "$file line $line: unfinished line, a brace or quote is not closed"
+        }
+    } finally {
+        interp delete $interp
+    }
+}
+
 # Read a sizes file into a dict
 proc ::pamsize::sizes::read {file {wanted_kit ""}} {
     variable keys
@@ -139,40 +182,11 @@ proc ::pamsize::sizes::read {file {wanted_kit ""}} {
     set text [::read $channel]
     close $channel
 
-    # Evaluate command by command to know each line number
-    set interp [interp create -safe]
-    try {
-        Seal $interp
-        foreach key $keys {
-            $interp alias $key ::pamsize::sizes::Record $key
-        }
-        $interp alias unknown ::pamsize::sizes::Unknown
-
-        set command ""
-        set number 0
-        foreach row [split $text \n] {
-            incr number
-            if {$command eq ""} {
-                set line $number
-            }
-            append command $row \n
-            if {![info complete $command]} {
-                continue
-            }
-            if {[catch {$interp eval $command} message options]} {
-                if {[dict get $options -errorcode] ne {PAMSIZE SIZES}} {
-                    set message "cannot read the line: $message"
-                }
-                Fail "$file line $line: $message"
-            }
-            set command ""
-        }
-        if {[string trim $command] ne ""} {
-            Fail "$file line $line: unfinished line, a brace or quote is not closed"
-        }
-    } finally {
-        interp delete $interp
+    set commands [dict create]
+    foreach key $keys {
+        dict set commands $key [list ::pamsize::sizes::Record $key]
     }
+    evaluate $file $text $commands ::pamsize::sizes::Unknown {PAMSIZE SIZES} ::pamsize::sizes::line
 
     # Check that every key was given
     set missing {}

@@ -1,0 +1,641 @@
+# LDO sizing and prediction
+
+namespace eval ::pamsize::ldo {
+    variable pi 3.141592653589793
+    variable loads_per_corner 3
+    variable max_cc_units 16
+    variable max_tail_units 40
+}
+
+proc ::pamsize::ldo::Fail {message} {
+    return -code error -errorcode {PAMSIZE SIZING} $message
+}
+
+# Resistor and capacitor factors at a corner
+proc ::pamsize::ldo::passives {kit corner} {
+    set factors {}
+    foreach {kind key} {resistor res capacitor cap} {
+        set data [dict get $kit $kind]
+        set factor 1.0
+        if {[dict exists $data temp]} {
+            set factor [Interpolate [dict get $data temp] [dict get $corner temp]]
+        }
+        if {[dict exists $corner $key]} {
+            set name [dict get $corner $key]
+            if {![dict exists $data corner $name]} {
+                Fail "kit [dict get $kit name]: no $kind factor for the $key corner \"$name\""
+            }
+            set factor [expr {$factor * [dict get $data corner $name]}]
+        }
+        dict set factors $key $factor
+    }
+    return $factors
+}
+
+# Interpolate a list of x y pairs, refusing a point outside it
+proc ::pamsize::ldo::Interpolate {pairs x} {
+    set xs [lmap {a b} $pairs {set a}]
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        Fail "temperature $x C is outside the kit's resistor data ([lindex $xs 0] to [lindex $xs end] C)"
+    }
+    foreach {x1 y1} $pairs {
+        if {[info exists x0] && $x <= $x1} {
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
+        }
+        if {$x == $x1} {
+            return $y1
+        }
+        set x0 $x1
+        set y0 $y1
+    }
+}
+
+# Resistance of one unit of length L at a corner
+proc ::pamsize::ldo::resistance {kit length factor} {
+    set data [dict get $kit resistor]
+    return [expr {([dict get $data per_um] * $length + [dict get $data ends]) * $factor}]
+}
+
+# Length of a resistor unit for a value at 27 C, typical
+proc ::pamsize::ldo::resistor_length {kit value} {
+    set data [dict get $kit resistor]
+    set length [expr {($value - [dict get $data ends]) / [dict get $data per_um]}]
+    return [expr {max($length, [dict get $data min_l])}]
+}
+
+# Solve a monotonic function for zero by bisection on a log scale
+proc ::pamsize::ldo::Bisect {function low high {steps 60}} {
+    set f_low [{*}$function $low]
+    set f_high [{*}$function $high]
+    if {$f_low * $f_high > 0} {
+        return ""
+    }
+    for {set i 0} {$i < $steps} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        set f_middle [{*}$function $middle]
+        if {$f_middle * $f_low > 0} {
+            set low $middle
+            set f_low $f_middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# Look up a device by its whole width and current
+proc ::pamsize::ldo::Device {kit device corner l width current vds vsb} {
+    set name [dict get $kit name]
+    set vgs [::pamsize::table::vgs_for_current $name $device $corner $l \
+        [expr {$current / double($width)}] $vds $vsb]
+    set point [::pamsize::table::lookup $name $device $corner $l $vgs $vds $vsb]
+    foreach key {id gm gds cgg cgd} {
+        dict set point $key [expr {[dict get $point $key] * $width}]
+    }
+    return $point
+}
+
+# Current of the constant-gm reference, solved on the tables
+proc ::pamsize::ldo::Bias_error {kit corner sizes r current} {
+    set size [dict remove $sizes kit cell]
+    dict with size {}
+    set first [Device $kit nmos $corner $bias_n_l $bias_n_w $current 1.0 0]
+    set first [Device $kit nmos $corner $bias_n_l $bias_n_w $current [dict get $first vgs] 0]
+    set drop [expr {$current * $r}]
+    set second [Device $kit nmos $corner $bias_n_l [expr {$bias_n_w * $bias_ratio}] $current 1.0 $drop]
+    return [expr {[dict get $first vgs] - [dict get $second vgs] - $drop}]
+}
+
+proc ::pamsize::ldo::bias {kit corner sizes factors} {
+    variable bias_cache
+    set size [dict remove $sizes kit cell]
+    dict with size {}
+    set key [list [dict get $kit name] [dict get $corner name] $factors $bias_n_w $bias_n_l \
+        $bias_ratio $rbias_l $rbias_units]
+    if {[info exists bias_cache] && [dict exists $bias_cache $key]} {
+        return [dict get $bias_cache $key]
+    }
+    set r [expr {$rbias_units * [resistance $kit $rbias_l [dict get $factors res]]}]
+    set name [dict get $corner name]
+    set current [Bisect [list ::pamsize::ldo::Bias_error $kit $name $sizes $r] 1e-8 2e-5]
+    if {$current eq ""} {
+        Fail "corner $name: the bias reference has no operating point between 10 nA and 20 uA\
+            with R = [format %.0f $r] ohm"
+    }
+    dict set bias_cache $key $current
+    return $current
+}
+
+# Operating point of the amplifier and the pass device at one load
+proc ::pamsize::ldo::operating_point {kit spec corner sizes factors load {vin ""}} {
+    set size [dict remove $sizes kit cell]
+    dict with size {}
+    set name [dict get $corner name]
+    if {$vin eq ""} {
+        set vin [dict get $corner vdd]
+    }
+    set vout [dict get $spec vout]
+    set vref [dict get $spec vref]
+    set rdiv [expr {([dict get $spec r1] + [dict get $spec r2]) * [dict get $factors res]}]
+    set divider [expr {$vout / $rdiv}]
+
+    set ibias [bias $kit $corner $sizes $factors]
+    set reference [Device $kit nmos $name $bias_n_l $bias_n_w $ibias 1.0 0]
+    set reference [Device $kit nmos $name $bias_n_l $bias_n_w $ibias [dict get $reference vgs] 0]
+    set vgs_bias [dict get $reference vgs]
+    set bias_p [Device $kit pmos $name $bias_p_l [expr {$bias_p_w * $bias_p_units}] $ibias \
+        [expr {$vin - $vgs_bias}] 0]
+
+    # Pass device carries the load and the divider
+    set vsd [expr {$vin - $vout}]
+    set pass_width [expr {$pass_w * $pass_fingers}]
+    set pass [Device $kit pmos $name $pass_l $pass_width [expr {$load + $divider}] $vsd 0]
+    set vgate [expr {$vin - [dict get $pass vgs]}]
+
+    # Tail, pair and mirror, iterated on the tail voltage
+    set vtail 0.3
+    for {set i 0} {$i < 4} {incr i} {
+        set tail_width [expr {$bias_n_w * $tail_units}]
+        set tail [::pamsize::table::lookup [dict get $kit name] nmos $name $bias_n_l $vgs_bias \
+            [expr {max($vtail, 0.05)}] 0]
+        set itail [expr {[dict get $tail id] * $tail_width}]
+        set half [expr {$itail / 2}]
+        set mirror [Device $kit pmos $name $mirror_l [expr {$mirror_w * $mirror_units}] $half 1.0 0]
+        set mirror [Device $kit pmos $name $mirror_l [expr {$mirror_w * $mirror_units}] $half \
+            [dict get $mirror vgs] 0]
+        set vmir [expr {$vin - [dict get $mirror vgs]}]
+        set pair [Device $kit nmos $name $pair_l [expr {$pair_w * $pair_units}] $half \
+            [expr {max($vmir - $vtail, 0.05)}] $vtail]
+        set vtail [expr {$vref - [dict get $pair vgs]}]
+        if {$vtail < 0.05} {
+            Fail "corner $name: the tail has [format %.3f $vtail] V, the pair leaves no headroom"
+        }
+    }
+    set output [Device $kit nmos $name $pair_l [expr {$pair_w * $pair_units}] $half \
+        [expr {max($vgate - $vtail, 0.05)}] $vtail]
+    set load_side [Device $kit pmos $name $mirror_l [expr {$mirror_w * $mirror_units}] $half \
+        [expr {max($vin - $vgate, 0.05)}] 0]
+
+    return [dict create vin $vin ibias $ibias itail $itail divider $divider rdiv $rdiv \
+        vtail $vtail vmir $vmir vgate $vgate vgs_bias $vgs_bias vsg_bias_p [dict get $bias_p vgs] \
+        pass $pass pair $output mirror $mirror load_side $load_side tail $tail \
+        iq [expr {$divider + 2 * $ibias + $itail}]]
+}
+
+# Small-signal loop at one corner and load
+proc ::pamsize::ldo::loop {kit spec sizes factors point} {
+    variable pi
+    set size [dict remove $sizes kit cell]
+    dict with size {}
+    set beta [expr {[dict get $spec r2] / ([dict get $spec r1] + [dict get $spec r2])}]
+    set extraction [expr {1 + [dict get $spec extraction]}]
+    set pass [dict get $point pass]
+    set pair [dict get $point pair]
+    set mirror [dict get $point mirror]
+    set load_side [dict get $point load_side]
+
+    set gm1 [dict get $pair gm]
+    set gm_pass [dict get $pass gm]
+    set rout1 [expr {1.0 / ([dict get $pair gds] + [dict get $load_side gds])}]
+    set a2 [expr {$gm_pass / ([dict get $pass gds] + 1.0 / [dict get $point rdiv])}]
+    set cgd [expr {[dict get $pass cgd] * $extraction}]
+    set cg [expr {([dict get $pass cgg] - [dict get $pass cgd]) * $extraction}]
+    set cc [expr {$cc_units * $cc_w * $cc_l * [dict get $kit capacitor per_um2] * [dict get $factors cap]}]
+    set cc_total [expr {$cc + $cgd}]
+    set cl [dict get $spec cload]
+    set rz [expr {$rz_units * [resistance $kit $rz_l [dict get $factors res]]}]
+
+    set gain [expr {$beta * $gm1 * $rout1 * $a2}]
+    set p1 [expr {1.0 / (2 * $pi * $rout1 * ($cg + $cc_total * (1 + $a2)))}]
+    set p2 [expr {$gm_pass * $cc_total / (2 * $pi * ($cg * $cl + $cc_total * ($cg + $cl)))}]
+    set p3 [expr {($cg + $cc) / (2 * $pi * $rz * $cg * $cc)}]
+    set p_mirror [expr {[dict get $mirror gm] / (2 * $pi * 2 * [dict get $mirror cgg])}]
+    set r_fb [expr {[dict get $spec r1] * [dict get $spec r2] / ([dict get $spec r1] + [dict get $spec r2])
+        * [dict get $factors res]}]
+    set p_feedback [expr {1.0 / (2 * $pi * $r_fb * [dict get $pair cgg] / 2)}]
+
+    # A zero left of the axis once Rz passes 1/gm of the pass device
+    set zero [expr {1.0 / (2 * $pi * $cc * ($rz - 1.0 / $gm_pass))}]
+
+    # Solve the two-stage loop with Cc and Rz node by node, the mirror and feedback poles outside it
+    set network [dict create gm1 [expr {$beta * $gm1}] g1 [expr {1.0 / $rout1}] cg $cg rz $rz cc $cc \
+        cgd $cgd gm2 $gm_pass g2 [expr {[dict get $pass gds] + 1.0 / [dict get $point rdiv]}] cl $cl \
+        outer_poles [list $p_mirror $p_feedback] outer_zeros [list [expr {2 * $p_mirror}]]]
+    set ugf [Crossover $network]
+    set phase [Phase $network $ugf]
+
+    # Rule values of the sizing step
+    set ugf_rule [expr {$beta * $gm1 * $a2 / (2 * $pi * ($cc_total * (1 + $a2) + $cg))}]
+
+    return [dict create gain $gain gain_db [expr {20 * log10($gain)}] a2 $a2 gm1 $gm1 \
+        gm_pass $gm_pass cg $cg cc $cc cc_total $cc_total rz $rz \
+        p1 $p1 p2 $p2 p3 $p3 mirror $p_mirror feedback $p_feedback zero $zero \
+        ugf $ugf pm [expr {180 + $phase}] ugf_rule $ugf_rule]
+}
+
+# Complex arithmetic on {real imaginary} pairs
+proc ::pamsize::ldo::Multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc ::pamsize::ldo::Divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+proc ::pamsize::ldo::Subtract {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+# Loop gain at one frequency
+#
+# The nodes are the pass gate, the node between Rz and Cc, and the output.
+# The amplifier drives the gate with beta gm1 per volt at the output, and
+# the loop gain is minus the output it returns.
+proc ::pamsize::ldo::Gain {network frequency} {
+    variable pi
+    dict with network {}
+    set w [expr {2 * $pi * $frequency}]
+    set grz [expr {1.0 / $rz}]
+    set matrix [list \
+        [list [list [expr {$g1 + $grz}] [expr {$w * ($cg + $cgd)}]] [list [expr {-$grz}] 0.0] \
+            [list 0.0 [expr {-$w * $cgd}]]] \
+        [list [list [expr {-$grz}] 0.0] [list $grz [expr {$w * $cc}]] [list 0.0 [expr {-$w * $cc}]]] \
+        [list [list $gm2 [expr {-$w * $cgd}]] [list 0.0 [expr {-$w * $cc}]] \
+            [list $g2 [expr {$w * ($cl + $cc + $cgd)}]]]]
+    set right [list [list $gm1 0.0] {0.0 0.0} {0.0 0.0}]
+
+    # Eliminate below the diagonal, then solve upward
+    for {set k 0} {$k < 3} {incr k} {
+        for {set i [expr {$k + 1}]} {$i < 3} {incr i} {
+            set factor [Divide [lindex $matrix $i $k] [lindex $matrix $k $k]]
+            for {set j $k} {$j < 3} {incr j} {
+                lset matrix $i $j [Subtract [lindex $matrix $i $j] [Multiply $factor [lindex $matrix $k $j]]]
+            }
+            lset right $i [Subtract [lindex $right $i] [Multiply $factor [lindex $right $k]]]
+        }
+    }
+    set solution {{0.0 0.0} {0.0 0.0} {0.0 0.0}}
+    for {set i 2} {$i >= 0} {incr i -1} {
+        set sum [lindex $right $i]
+        for {set j [expr {$i + 1}]} {$j < 3} {incr j} {
+            set sum [Subtract $sum [Multiply [lindex $matrix $i $j] [lindex $solution $j]]]
+        }
+        lset solution $i [Divide $sum [lindex $matrix $i $i]]
+    }
+    set gain [Multiply {-1.0 0.0} [lindex $solution 2]]
+    foreach pole $outer_poles {
+        set gain [Divide $gain [list 1.0 [expr {$frequency / $pole}]]]
+    }
+    foreach zero $outer_zeros {
+        set gain [Multiply $gain [list 1.0 [expr {$frequency / $zero}]]]
+    }
+    return $gain
+}
+
+# Phase in degrees of the loop at a frequency, followed up from 1 Hz so it never wraps
+proc ::pamsize::ldo::Phase {network frequency} {
+    variable pi
+    set phase 0.0
+    set steps 400
+    for {set i 0} {$i <= $steps} {incr i} {
+        set f [expr {$frequency ** (double($i) / $steps)}]
+        lassign [Gain $network $f] re im
+        set angle [expr {atan2($im, $re) * 180 / $pi}]
+        set step [expr {$angle - $phase}]
+        set step [expr {$step - 360 * round($step / 360.0)}]
+        set phase [expr {$phase + $step}]
+    }
+    return $phase
+}
+
+# Frequency where the loop gain magnitude falls to one
+proc ::pamsize::ldo::Crossover {network} {
+    set magnitude [list apply {{network frequency} {
+        lassign [::pamsize::ldo::Gain $network $frequency] re im
+        return [expr {0.5 * log($re * $re + $im * $im)}]
+    }} $network]
+    set ugf [Bisect $magnitude 1.0 1e10]
+    if {$ugf eq ""} {
+        Fail "the loop gain does not cross unity between 1 Hz and 10 GHz"
+    }
+    return $ugf
+}
+
+# Dropout at full load: the input drop where the output has fallen 100 mV
+proc ::pamsize::ldo::dropout {kit spec corner sizes factors point} {
+    set size [dict remove $sizes kit cell]
+    dict with size {}
+    set name [dict get $corner name]
+    set load [lindex [dict get $spec iload] 1]
+    set current [expr {$load + [dict get $point divider]}]
+    set vout [expr {[dict get $spec vout] - 0.1}]
+    set width [expr {$pass_w * $pass_fingers}]
+    set error [list apply {{kit name sizes point vout width current vsd} {
+        set size [dict remove $sizes kit cell]
+        dict with size {}
+        set vin [expr {$vout + $vsd}]
+        set vsg [expr {$vin - [::pamsize::ldo::gate_floor $kit $name $sizes $point]}]
+        set vsg [expr {min($vsg, 3.6)}]
+        set density [dict get [::pamsize::table::lookup [dict get $kit name] pmos $name $pass_l \
+            $vsg $vsd 0] id]
+        return [expr {$density * $width - $current}]
+    }} $kit $name $sizes $point $vout $width $current]
+    set vsd [Bisect $error 0.05 1.0]
+    if {$vsd eq ""} {
+        Fail "corner $name: the pass device cannot carry [format %.1f [expr {$current * 1e3}]] mA\
+            with 50 mV to 1 V across it"
+    }
+    return $vsd
+}
+
+# Lowest gate voltage the amplifier can pull the pass gate to
+proc ::pamsize::ldo::gate_floor {kit name sizes point} {
+    set size [dict remove $sizes kit cell]
+    dict with size {}
+    set pair [dict get $point pair]
+    return [expr {[dict get $point vtail] + [dict get $pair vdsat]}]
+}
+
+# Lowest input at which every branch keeps its current, from the bias stack and the amplifier
+proc ::pamsize::ldo::headroom {kit spec corner sizes factors} {
+    set point [operating_point $kit $spec $corner $sizes $factors [lindex [dict get $spec iload] 0] 3.0]
+    set bias_stack [expr {[dict get $point vgs_bias] + [dict get $point vsg_bias_p]}]
+    set mirror [dict get $point mirror]
+    set pair [dict get $point pair]
+    set amplifier [expr {[dict get $mirror vgs] + [dict get $point vtail] + [dict get $pair vdsat]}]
+    return [expr {max($bias_stack, $amplifier)}]
+}
+
+# Pass fingers for the dropout target at the input of the dropout point
+proc ::pamsize::ldo::pass_fingers {kit spec corner sizes factors} {
+    set size [dict remove $sizes kit cell]
+    dict with size {}
+    set name [dict get $corner name]
+    set vsd [dict get $spec dropout_target]
+    set vin [expr {[dict get $spec vout] - 0.1 + $vsd}]
+    set load [lindex [dict get $spec iload] 1]
+
+    # The gate floor depends on the amplifier only, so a first guess of the width serves
+    set point [operating_point $kit $spec $corner $sizes $factors [lindex [dict get $spec iload] 0] \
+        [dict get $corner vdd]]
+    set current [expr {$load + [dict get $point divider]}]
+    set vsg [expr {$vin - [gate_floor $kit $name $sizes $point]}]
+    set density [dict get [::pamsize::table::lookup [dict get $kit name] pmos $name $pass_l \
+        $vsg $vsd 0] id]
+    return [expr {int(ceil($current / ($density * $pass_w)))}]
+}
+
+# Size the LDO from the specification on the tables
+proc ::pamsize::ldo::size {kit spec corners} {
+    set template [dict get $kit sizing]
+    set sizes [dict create kit [dict get $kit name] cell pamsize_ldo]
+    foreach key {pass_w pass_l pair_w pair_l pair_units mirror_w mirror_l mirror_units
+            bias_n_w bias_n_l bias_ratio bias_p_w bias_p_l bias_p_units rbias_l rbias_units
+            start_pu_w start_pu_l start_pu_units start_pd_w start_pd_l start_kick_w start_kick_l
+            cc_w cc_l} {
+        dict set sizes $key [dict get $template $key]
+    }
+
+    # Divider units of equal value
+    set unit [dict get $template div_unit]
+    foreach {key part} {div_r1_units r1 div_r2_units r2} {
+        set units [expr {[dict get $spec $part] / $unit}]
+        if {abs($units - round($units)) > 1e-6} {
+            Fail "$part = [dict get $spec $part] ohm is not a whole number of [format %.0f $unit] ohm units"
+        }
+        dict set sizes $key [expr {round($units)}]
+    }
+    dict set sizes div_l [format %.2f [resistor_length $kit $unit]]
+    dict set sizes div_dummies [dict get $template div_dummies]
+
+    # Start from one unit of everything that is solved below
+    dict set sizes pass_fingers 1
+    dict set sizes tail_units 4
+    dict set sizes cc_units 1
+    dict set sizes rz_l [dict get $kit resistor min_l]
+    dict set sizes rz_units 1
+
+    # The gate floor moves with the tail, so the pass width and the amplifier are solved in turn
+    for {set round 1} {$round <= 4} {incr round} {
+        set fingers [widest $kit $spec $corners $sizes]
+        if {$round > 1 && $fingers == [dict get $sizes pass_fingers]} {
+            return $sizes
+        }
+        puts "pamsize: $fingers pass fingers for the dropout target"
+        dict set sizes pass_fingers $fingers
+        set sizes [compensate $kit $spec $corners $sizes]
+    }
+    Fail "the pass width and the amplifier do not settle in 4 rounds"
+}
+
+# Widest pass device over the corners
+proc ::pamsize::ldo::widest {kit spec corners sizes} {
+    set fingers 1
+    foreach corner $corners {
+        set factors [passives $kit $corner]
+        set fingers [expr {max($fingers, [pass_fingers $kit $spec $corner $sizes $factors])}]
+    }
+    return $fingers
+}
+
+# Choose Cc, the tail and Rz for a given pass device
+proc ::pamsize::ldo::compensate {kit spec corners sizes} {
+    variable pi
+    variable max_cc_units
+    variable max_tail_units
+    # Cc, tail and Rz: the fewest capacitor units that meet UGF, margin and current together
+    set light [lindex [dict get $spec iload] 0]
+    set heavy [lindex [dict get $spec iload] 1]
+    set conflicts {}
+    set first_tail 1
+    for {set cc_units 1} {$cc_units <= $max_cc_units} {incr cc_units} {
+        dict set sizes cc_units $cc_units
+        set found 0
+        for {set tail $first_tail} {$tail <= $max_tail_units} {incr tail} {
+            dict set sizes tail_units $tail
+            set lowest ""
+            foreach corner $corners {
+                set factors [passives $kit $corner]
+                if {[catch {operating_point $kit $spec $corner $sizes $factors $heavy} point options]} {
+                    if {[dict get $options -errorcode] ne {PAMSIZE SIZING}} {
+                        return -options $options $point
+                    }
+                    set lowest 0
+                    set headroom $point
+                    break
+                }
+                set ugf [dict get [loop $kit $spec $sizes $factors $point] ugf_rule]
+                if {$lowest eq "" || $ugf < $lowest} {
+                    set lowest $ugf
+                }
+            }
+            if {$lowest == 0} {
+                break
+            }
+            if {$lowest >= [dict get $spec ugf_target]} {
+                set found 1
+                break
+            }
+        }
+        set first_tail $tail
+        if {!$found} {
+            if {$lowest == 0} {
+                set conflicts [list "$tail tail units: $headroom"]
+            } else {
+                set conflicts [list "unity-gain frequency [format %.2f [expr {$lowest / 1e6}]] MHz\
+                    with $max_tail_units tail units"]
+            }
+            continue
+        }
+
+        # Choose the zero resistor that leaves the best worst-corner margin at light load
+        set best ""
+        foreach length [RzLengths $kit] {
+            dict set sizes rz_l $length
+            set worst ""
+            foreach corner $corners {
+                set factors [passives $kit $corner]
+                set point [operating_point $kit $spec $corner $sizes $factors $light]
+                set margin [dict get [loop $kit $spec $sizes $factors $point] pm]
+                if {$worst eq "" || $margin < $worst} {
+                    set worst $margin
+                }
+            }
+            if {$best eq "" || $worst > [lindex $best 1]} {
+                set best [list $length $worst]
+            }
+        }
+        dict set sizes rz_l [lindex $best 0]
+
+        # Margin at light load and the current at every corner
+        set conflicts {}
+        foreach corner $corners {
+            set name [dict get $corner name]
+            set factors [passives $kit $corner]
+            set point [operating_point $kit $spec $corner $sizes $factors $light]
+            set small [loop $kit $spec $sizes $factors $point]
+            if {[dict get $small pm] < [dict get $spec pm_target]} {
+                lappend conflicts "$name: phase margin [format %.1f [dict get $small pm]] deg at\
+                    [format %g [expr {$light * 1e3}]] mA, under [dict get $spec pm_target] deg"
+            }
+            if {[dict get $point iq] > [dict get $spec iq_stop]} {
+                lappend conflicts "$name: quiescent current [format %.1f [expr {[dict get $point iq] * 1e6}]] uA\
+                    over [format %.1f [expr {[dict get $spec iq_stop] * 1e6}]] uA"
+            }
+        }
+        puts "pamsize: $cc_units capacitor units, [dict get $sizes tail_units] tail units,\
+            Rz length [dict get $sizes rz_l] um: [expr {[llength $conflicts] ? [join $conflicts {; }] : "every target met"}]"
+        if {[llength $conflicts] == 0} {
+            break
+        }
+    }
+    if {[llength $conflicts] > 0} {
+        Fail "no capacitor of 1 to $max_cc_units units meets the unity-gain frequency, phase margin\
+            and quiescent current together, with $max_cc_units units: [join $conflicts {; }]"
+    }
+
+    return $sizes
+}
+
+# Lengths tried for the zero resistor, from the kit minimum up
+proc ::pamsize::ldo::RzLengths {kit} {
+    set minimum [dict get $kit resistor min_l]
+    set lengths [list $minimum]
+    foreach length {1 1.5 2} {
+        if {$length > $minimum} {
+            lappend lengths $length
+        }
+    }
+    return $lengths
+}
+
+# Predict the figures at each corner and load
+#
+# A corner and load that cannot be solved gives a row of blanks with the
+# reason, so that a check can name it beside the rest.
+proc ::pamsize::ldo::predict {kit spec corners sizes} {
+    set rows {}
+    foreach corner $corners {
+        set factors [passives $kit $corner]
+        foreach load [Loads $spec] {
+            set row [dict create corner [dict get $corner name] iload $load]
+            set code [catch {
+                set point [operating_point $kit $spec $corner $sizes $factors $load]
+                set small [loop $kit $spec $sizes $factors $point]
+                foreach key {gain_db p1 p2 p3 mirror feedback zero ugf pm} {
+                    dict set row $key [dict get $small $key]
+                }
+                dict set row iq [dict get $point iq]
+                dict set row vin_min [headroom $kit $spec $corner $sizes $factors]
+                if {$load == [lindex [dict get $spec iload] 1]} {
+                    dict set row dropout [dropout $kit $spec $corner $sizes $factors $point]
+                } else {
+                    dict set row dropout ""
+                }
+            } message options]
+            if {$code != 0} {
+                if {[lindex [dict get $options -errorcode] 0] ne "PAMSIZE"} {
+                    return -options $options $message
+                }
+                dict set row unsolved $message
+            }
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+# The light, middle and full loads, spaced by a decade
+proc ::pamsize::ldo::Loads {spec} {
+    lassign [dict get $spec iload] light heavy
+    return [list $light [expr {sqrt($light * $heavy)}] $heavy]
+}
+
+# Write the sizes file text
+proc ::pamsize::ldo::sizes_text {sizes source} {
+    set lines [list "# LDO sizes, generated by pamsize size from $source" ""]
+    foreach key $::pamsize::sizes::keys {
+        lappend lines [format "%-16s%s" $key [dict get $sizes $key]]
+    }
+    return [join $lines \n]\n
+}
+
+# Write the prediction file text
+proc ::pamsize::ldo::predict_text {rows source} {
+    set columns {corner iload_ma dc_gain_db p1_hz p2_hz p3_hz mirror_hz feedback_hz zero_hz
+        ugf_mhz pm_deg iq_ua dropout_mv vin_min_v}
+    set lines [list "# LDO predictions, generated by pamsize from $source" [join $columns \t]]
+    foreach row $rows {
+        set load [format %g [expr {[dict get $row iload] * 1e3}]]
+        if {[dict exists $row unsolved]} {
+            lappend lines "# [dict get $row corner] $load mA not solved: [dict get $row unsolved]"
+            lappend lines [join [concat [dict get $row corner] $load [lrepeat 12 -]] \t]
+            continue
+        }
+        dict with row {}
+        lappend lines [join [list $corner $load [format %.2f $gain_db] \
+            [format %.4g $p1] [format %.4g $p2] [format %.4g $p3] [format %.4g $mirror] \
+            [format %.4g $feedback] [format %.4g $zero] [format %.4f [expr {$ugf / 1e6}]] \
+            [format %.2f $pm] [format %.3f [expr {$iq * 1e6}]] \
+            [expr {$dropout eq "" ? "-" : [format %.2f [expr {$dropout * 1e3}]]}] \
+            [format %.3f $vin_min]] \t]
+    }
+    return [join $lines \n]\n
+}
+
+# Name the rows that could not be solved
+proc ::pamsize::ldo::unsolved {rows} {
+    set result {}
+    foreach row $rows {
+        if {[dict exists $row unsolved]} {
+            lappend result "[dict get $row corner] [format %g [expr {[dict get $row iload] * 1e3}]] mA:\
+                [dict get $row unsolved]"
+        }
+    }
+    return $result
+}

@@ -1,0 +1,221 @@
+# Prediction check against ngspice
+
+namespace eval ::pamsize::predict {
+    variable ugf_tolerance 0.3
+    variable dropout_tolerance 0.3
+    variable iq_tolerance 0.3
+    variable pm_tolerance 10.0
+    variable benches {op loop dropout}
+}
+
+proc ::pamsize::predict::Fail {message} {
+    return -code error -errorcode {PAMSIZE PREDICT} $message
+}
+
+# Read a prediction file into a dict keyed by corner and load in mA
+proc ::pamsize::predict::read {file} {
+    if {[catch {open $file r} channel]} {
+        Fail "cannot open the predictions $file: $channel"
+    }
+    set lines [split [string trimright [::read $channel] \n] \n]
+    close $channel
+
+    set columns {}
+    set result [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string index $line 0] eq "#" || $line eq ""} {
+            continue
+        }
+        set fields [split $line \t]
+        if {$columns eq ""} {
+            set columns $fields
+            foreach name {corner iload_ma ugf_mhz pm_deg dropout_mv} {
+                if {$name ni $columns} {
+                    Fail "$file: the column line has no $name"
+                }
+            }
+            continue
+        }
+        if {[llength $fields] != [llength $columns]} {
+            Fail "$file line $number: expected [llength $columns] columns, got [llength $fields]"
+        }
+        set row [dict create]
+        foreach name $columns value $fields {
+            if {$name ne "corner" && $value ne "-" && ![string is double -strict $value]} {
+                Fail "$file line $number: $name \"$value\" is not a number"
+            }
+            dict set row $name $value
+        }
+        dict set result [dict get $row corner] [Load [dict get $row iload_ma]] $row
+    }
+    if {[dict size $result] == 0} {
+        Fail "$file: no prediction"
+    }
+    return $result
+}
+
+# Spell a load in mA the same way everywhere
+proc ::pamsize::predict::Load {milliamps} {
+    return [format %g $milliamps]
+}
+
+# Read the figures that signoff sim printed, keyed by corner and load in mA
+proc ::pamsize::predict::parse {bench text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {![regexp "^$bench (\\S+) (\[^:\]*): (.*)\$" $line -> corner where figures]} {
+            continue
+        }
+        if {[string match *mismatch* $where]} {
+            continue
+        }
+        if {![regexp {iload=([0-9.eE+-]+)([munp]?)} $where -> value prefix]} {
+            Fail "$bench $corner: no load in \"$where\""
+        }
+        set scale [dict get {"" 1e3 m 1 u 1e-3 n 1e-6 p 1e-9} $prefix]
+        set load [Load [expr {$value * $scale}]]
+        foreach pair [split $figures ,] {
+            if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name number] || ![string is double -strict $number]} {
+                Fail "$bench $corner: cannot read \"[string trim $pair]\" in \"$line\""
+            }
+            dict set result $corner $load $name $number
+        }
+    }
+    return $result
+}
+
+# Compare predictions with simulated figures, giving one row a comparison
+#
+# Each row is {corner load figure predicted simulated status}. The margin's
+# sense against load is compared only between loads whose predicted margins
+# differ by more than twice the tolerance.
+proc ::pamsize::predict::compare {predicted simulated corners} {
+    variable ugf_tolerance
+    variable dropout_tolerance
+    variable iq_tolerance
+    variable pm_tolerance
+    set rows {}
+    foreach corner $corners {
+        if {![dict exists $predicted $corner]} {
+            Fail "no prediction for corner $corner"
+        }
+        set loads [lsort -real [dict keys [dict get $predicted $corner]]]
+        foreach load $loads {
+            set row [dict get $predicted $corner $load]
+            set wanted {ugf_mhz ugf pm_deg pm iq_ua iq}
+            if {[dict get $row dropout_mv] ne "-" || ($load == [lindex $loads end] && [dict get $row ugf_mhz] eq "-")} {
+                lappend wanted dropout_mv dropout
+            }
+            foreach {column figure} $wanted {
+                if {![dict exists $simulated $corner $load $figure]} {
+                    Fail "$corner [format %g $load] mA: ngspice gave no $figure"
+                }
+                set guess [dict get $row $column]
+                set value [dict get $simulated $corner $load $figure]
+                if {$guess eq "-"} {
+                    lappend rows [list $corner $load $figure - $value fail]
+                    continue
+                }
+                switch -- $figure {
+                    pm {
+                        set good [expr {abs($guess - $value) <= $pm_tolerance}]
+                    }
+                    ugf {
+                        set good [expr {$value > 0 && abs($guess - $value) <= $ugf_tolerance * $value}]
+                    }
+                    dropout {
+                        set good [expr {$value > 0 && abs($guess - $value) <= $dropout_tolerance * $value}]
+                    }
+                    iq {
+                        set good [expr {$value > 0 && abs($guess - $value) <= $iq_tolerance * $value}]
+                    }
+                }
+                lappend rows [list $corner $load $figure $guess $value [expr {$good ? "pass" : "fail"}]]
+            }
+        }
+
+        # Sense of the margin against load
+        foreach first $loads {
+            foreach second $loads {
+                if {!($first < $second)} {
+                    continue
+                }
+                set high [dict get $predicted $corner $second pm_deg]
+                set low [dict get $predicted $corner $first pm_deg]
+                if {$high eq "-" || $low eq "-"} {
+                    continue
+                }
+                set guess [expr {$high - $low}]
+                if {abs($guess) <= 2 * $pm_tolerance} {
+                    continue
+                }
+                set value [expr {[dict get $simulated $corner $second pm] - [dict get $simulated $corner $first pm]}]
+                set good [expr {$guess * $value > 0}]
+                lappend rows [list $corner "$first-$second" pm_sense $guess $value [expr {$good ? "pass" : "fail"}]]
+            }
+        }
+    }
+    return $rows
+}
+
+# Say one comparison row in words
+proc ::pamsize::predict::describe {row} {
+    variable ugf_tolerance
+    variable dropout_tolerance
+    variable iq_tolerance
+    variable pm_tolerance
+    lassign $row corner load figure guess value status
+    switch -- $figure {
+        ugf { set rule "within [expr {round($ugf_tolerance * 100)}]%"; set unit MHz }
+        dropout { set rule "within [expr {round($dropout_tolerance * 100)}]%"; set unit mV }
+        iq { set rule "within [expr {round($iq_tolerance * 100)}]%"; set unit uA }
+        pm { set rule "within [format %g $pm_tolerance] deg"; set unit deg }
+        pm_sense { set rule "same sign"; set unit "deg of change" }
+    }
+    if {$guess eq "-"} {
+        return [format "%-7s %-9s %-9s %-9s not predicted, simulated %9.3f %s" \
+            [string toupper $status] $corner "$load mA" $figure $value $unit]
+    }
+    return [format "%-7s %-9s %-9s %-9s predicted %9.3f, simulated %9.3f %s, %s" \
+        [string toupper $status] $corner "$load mA" $figure $guess $value $unit $rule]
+}
+
+# Run the benches on the schematic, a corner at a time, side by side
+proc ::pamsize::predict::simulate {config corners folder} {
+    variable benches
+    set runs {}
+    foreach corner $corners {
+        foreach bench $benches {
+            set out [file join $folder ${bench}_$corner]
+            set channel [open |[list signoff sim $config $bench --schematic --corner $corner \
+                --out $out 2>@1] r]
+            lappend runs $corner $bench $channel
+        }
+    }
+    set result [dict create]
+    set errors {}
+    foreach {corner bench channel} $runs {
+        set text [::read $channel]
+        set status [catch {close $channel}]
+        if {[regexp -line {^SIGNOFF ERROR.*$} $text error] || [string match "*internal error*" $text]} {
+            lappend errors "$bench at $corner: $error"
+            continue
+        }
+        set figures [parse $bench $text]
+        if {![dict exists $figures $corner]} {
+            lappend errors "$bench at $corner printed no figures (exit status $status):\n$text"
+            continue
+        }
+        dict for {load values} [dict get $figures $corner] {
+            dict for {name value} $values {
+                dict set result $corner $load $name $value
+            }
+        }
+    }
+    if {[llength $errors] > 0} {
+        Fail "signoff sim failed: [join $errors {; }]"
+    }
+    return $result
+}

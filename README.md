@@ -1,6 +1,6 @@
 # pamsize
 
-pamsize turns a regulator specification into sized, laid-out and extracted PMOS-pass LDOs. It is a Tcl tool that runs under tclsh and inside Magic. This release builds the gm/ID tables of both kits (SKY130 and IHP SG13G2) from ngspice sweeps, and the LDO cell `pamsize_ldo` on SKY130 from a sizes file: the netlist is written by `bin/pamsize`, the layout is drawn whole by Magic Tcl, and the block is judged by the sign-off command. The sizing step, the IHP SG13G2 LDO and the charge-pump doubler follow in later releases, and every item not yet built stands in `signoff/pending`.
+pamsize turns a regulator specification into sized, laid-out and extracted PMOS-pass LDOs. It is a Tcl tool that runs under tclsh and inside Magic. This release builds the gm/ID tables of both kits (SKY130 and IHP SG13G2) from ngspice sweeps, sizes the LDO cell `pamsize_ldo` on both kits from its specification (`specs/ldo.tcl`) and checks the predicted figures against ngspice. On SKY130 the sized LDO is also laid out whole by Magic Tcl and judged by the sign-off command. The SG13G2 layout and the charge-pump doubler follow in later releases, and every item not yet built stands in `signoff/pending`.
 
 ## Using it
 
@@ -8,9 +8,10 @@ You need two commands.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the device tables of both kits (`build/KIT/tables/`), the netlist (`build/sky130/pamsize_ldo.spice`) and the layout (`build/sky130/pamsize_ldo.gds`) from source |
+| `make` | Builds the device tables, the sizes and predictions (`build/KIT/ldo.sizes`, `build/KIT/ldo.predict`) and the netlists of both kits, and the SKY130 layout (`build/sky130/pamsize_ldo.gds`), from source |
 | `make tables` | Builds only the device tables, one ngspice sweep for each kit and corner, side by side (see doc/tables.md) |
-| `make check` | Builds the tables, runs the unit tests (`tclsh tests/all.tcl`), builds everything, runs `signoff run signoff/ldo_sky130.toml` and prints `signoff/pending` |
+| `make check-predict` | Compares the predictions with ngspice on the schematic netlists (see doc/sizing.md); `KIT=sky130 CORNERS=tt` narrows it |
+| `make check` | Builds the tables and sizes, runs the unit tests (`tclsh tests/all.tcl`), builds everything, runs the prediction check for both kits and `signoff run signoff/ldo_sky130.toml` with its planted faults, and prints `signoff/pending` |
 
 A unit test that fails and is listed in `signoff/pending` as `pamsize:miss:TEST` is reported as a listed miss and does not fail the run. Such a test that passes fails the run until its row is removed.
 
@@ -32,18 +33,18 @@ No Debian package that the project asks for was missing, so no substitute is use
 | VREF | input | Reference, 1.2 V |
 | VSS | ground | Ground and substrate |
 
-The regulator contains a constant-gm bias reference with a start-up branch, an NMOS-input error amplifier with a PMOS mirror load, the thick-oxide PMOS pass device, Miller compensation (Cc in series with Rz from the pass gate to VOUT) and a 200 k over 300 k divider, so Vout = 1.2 V x (1 + 200/300) = 2.000 V. The hand sizes of this release are in `sizes/ldo_sky130.sizes`.
+The regulator contains a constant-gm bias reference with a start-up branch, an NMOS-input error amplifier with a PMOS mirror load, the thick-oxide PMOS pass device, Miller compensation (Cc in series with Rz from the pass gate to VOUT) and a 200 k over 300 k divider, so Vout = 1.2 V x (1 + 200/300) = 2.000 V. The sizing procedure and its predictions are described in doc/sizing.md.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | bin/ | `pamsize`, the tclsh entry point (`pamsize help`) |
-| lib/pamsize/ | the package: command line, kit loading, sizes reader, netlist writer, corner reader, device tables |
+| lib/pamsize/ | the package: command line, kit loading, sizes and specification readers, netlist writer, corner reader, device tables, LDO sizing and the prediction check |
 | lib/pamsize/layout/ | Magic Tcl that draws the LDO from the sizes file |
 | kits/ | kit data, one Tcl file a kit |
-| sizes/ | sizes files |
+| specs/ | the specifications, one Tcl file a block |
 | benches/ | ngspice testbenches used by signoff |
 | signoff/ | sign-off configuration, copies of the locked limits, and `pending` |
-| tests/ | tcltest files and tests/cases, the inputs the tests use |
-| doc/ | the design review, the device tables, the crossing study, the CI budget and the design notes |
+| tests/ | tcltest files, tests/cases (the inputs the tests use) and tests/faults (the planted faults, each a patch that says it is a deliberate test bug) |
+| doc/ | the design review, the device tables, the sizing, the crossing study, the CI budget and the design notes |
