@@ -60,11 +60,15 @@ $(BUILD)/pamsize_ldo.gds: $(BUILD)/ldo.sizes $(LAYOUT_SOURCES)
 test: tables sizes
 	tclsh tests/all.tcl
 
-# predictions are made again from the sizes on disk, so the netlists are only
-# required to exist; KIT and CORNERS narrow the check (CORNERS=tt,fs_hot)
+# The check predicts again from the sizes on disk and simulates the netlist on
+# disk, so it must not rebuild them: a changed sizing step would otherwise be
+# compared with itself. KIT and CORNERS narrow it (CORNERS=tt,fs_hot).
 KIT ?= $(KITS)
-check-predict: | $(foreach kit,$(KIT),build/$(kit)/pamsize_ldo.spice)
+check-predict:
 	@set -e; for kit in $(KIT); do \
+		for file in build/$$kit/ldo.sizes build/$$kit/pamsize_ldo.spice; do \
+			test -f $$file || { echo "check-predict: $$file is missing, run make first"; exit 1; }; \
+		done; \
 		bin/pamsize check-predict ldo $$kit $(if $(CORNERS),--corners $(CORNERS)); \
 	done
 
