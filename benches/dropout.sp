@@ -1,18 +1,15 @@
 * pamsize LDO dropout bench
-VIN vin 0 pwl(0 {vdd} 5u {vdd} 105u 1.8)
+VIN vin 0 pwl(0 0 10u {vdd} 50u {vdd} 150u 1.8)
 VREF vref 0 1.2
 XDUT vin vout vout vref 0 pamsize_ldo
 BL vout 0 i = {iload} * min(1, max(v(vout), 0) / 1.5)
 CL vout 0 {cload}
-.nodeset v(vout)=2.0 v(xdut.fb)=1.2 v(xdut.gate)={vdd - 1.2} v(xdut.mir)={vdd - 1.2}
-+ v(xdut.nb)=1.0 v(xdut.pb)={vdd - 1.3} v(xdut.tail)=0.2
-.option gminsteps=0
 
 .control
-tran 0.05u 105u 0 0.1u
+tran 0.05u 150u 0 0.1u
 
 * the dropout point is where VOUT has fallen 100 mV below its value at the full input
-meas tran vout_full find v(vout) at = 4u
+meas tran vout_full find v(vout) at = 49u
 let vout_drop = vout_full - 0.1
 meas tran t_drop when v(vout) = vout_drop fall = 1
 meas tran vin_drop find v(vin) at = t_drop

@@ -178,22 +178,22 @@ proc ::pamsize::cli::corners {args} {
     puts [join [lmap corner [::pamsize::table::corners $kit_data] {dict get $corner name}]]
 }
 
-# Check the block name of a command
-proc ::pamsize::cli::Block {block} {
+# Read the block, kit and options of a command, with the kit loaded
+proc ::pamsize::cli::Block_and_kit {arguments allowed usage} {
     variable blocks
+    lassign [options $arguments $allowed] positional options
+    if {[llength $positional] != 2} {
+        Fail "usage: $usage"
+    }
+    lassign $positional block kit
     if {$block ni $blocks} {
         Fail "unknown block \"$block\", expected one of: [join $blocks {, }]"
     }
+    return [list $block $kit [::pamsize::kit::load $kit] $options]
 }
 
 proc ::pamsize::cli::size {args} {
-    lassign [options $args {--spec}] positional options
-    if {[llength $positional] != 2} {
-        Fail "usage: pamsize size BLOCK KIT ?--spec FILE?"
-    }
-    lassign $positional block kit
-    Block $block
-    set kit_data [::pamsize::kit::load $kit]
+    lassign [Block_and_kit $args {--spec} "pamsize size BLOCK KIT ?--spec FILE?"] block kit kit_data options
     set file [file join specs $block.tcl]
     if {[dict exists $options --spec]} {
         set file [dict get $options --spec]
@@ -221,13 +221,8 @@ proc ::pamsize::cli::size {args} {
 }
 
 proc ::pamsize::cli::check_predict {args} {
-    lassign [options $args {--corners}] positional options
-    if {[llength $positional] != 2} {
-        Fail "usage: pamsize check-predict BLOCK KIT ?--corners A,B?"
-    }
-    lassign $positional block kit
-    Block $block
-    set kit_data [::pamsize::kit::load $kit]
+    lassign [Block_and_kit $args {--corners} "pamsize check-predict BLOCK KIT ?--corners A,B?"] \
+        block kit kit_data options
     set all [::pamsize::table::corners $kit_data]
     set names [lmap corner $all {dict get $corner name}]
     set corners $names

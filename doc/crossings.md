@@ -17,7 +17,7 @@ The locked corners pair each process with one temperature, one supply and one pa
 | fs_hot_lowvin_rclow | fs | 3.0 | 125 | low | crossing study |
 | sf_cold_highvin_rchigh | sf | 3.6 | -40 | high | crossing study |
 
-The resistor's negative temperature coefficient sets the bias, so hot with low passives gives the most current and the least light-load margin, and cold with high passives gives the lowest unity-gain frequency.
+The bias current of the constant-gm reference follows the thermal voltage over the resistor (the SKY130 resistor has almost no temperature coefficient in the kit's models), so hot with low passives gives the most current and the least light-load margin, and cold with high passives gives the lowest unity-gain frequency.
 
 ## What was found
 
