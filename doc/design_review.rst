@@ -38,8 +38,8 @@ Findings
        amplifier at that corner, and keeps the widest corner (156 fingers of
        10 um by 0.5 um on SKY130, ss_hot binding). tests/ldo.test, ldo-1.6,
        shows that the width solved at the 3.0 V supply gives a dropout over
-       200 mV. A local signoff run of the sized layout, before the commit
-       that recorded it, gave at most 143.1 mV after extraction, at ss_hot.
+       200 mV. The CI run at a3196e3 gave at most 143.1 mV after extraction,
+       at ss_hot.
        The half_pass_width fault is a [[fault]] of
        signoff/ldo_sky130.toml.
    * - 2
@@ -91,8 +91,8 @@ Findings
        node by node with Cg from the table's cgg (overlap included) and a 10%
        extraction allowance, at 55 degrees or more at every corner at 0.1 mA.
        The p2 rule alone was dropped because it cannot see the zero (doc/sizing.md).
-       The local signoff run of the sized SKY130 layout gave at least 55.6
-       degrees after extraction, at fs_hot_rclow and 0.1 mA.
+       The CI run at a3196e3 gave at least 55.6 degrees after extraction on
+       the sized SKY130 layout, at fs_hot_rclow and 0.1 mA.
    * - 5
      - With a pass-stage gain of just 4.6 to 6.5 at 10 mA, the loop bandwidth
        sits 17% to 22% below the ideal Miller value, and the lowest corner
@@ -106,8 +106,8 @@ Findings
      - spec:ugf at five corners. The prediction check.
      - The sizing rule uses the finite pass-stage gain and adds the pass
        Cgd to Cc, and the tail is sized for 1.2 MHz at the lowest of the five
-       corners. The local signoff run of the sized SKY130 layout gave at
-       least 1.55 MHz at 10 mA after extraction, at ss_hot. The prediction
+       corners. The CI run at a3196e3 gave at least 1.55 MHz at 10 mA after
+       extraction, at ss_hot. The prediction
        check holds the predicted UGF within 30% of ngspice at five corners
        (doc/sizing.md).
    * - 6
@@ -125,8 +125,8 @@ Findings
        is reached.
      - The sizing step stops above 27 uA predicted at any of the five
        corners and names the conflict (tests/ldo.test, ldo-1.8). The sized
-       SKY130 LDO is predicted at 21.0 uA at fs_hot, and the local signoff run
-       of its layout gave 12.0 uA to 27.5 uA after extraction, the most at
+       SKY130 LDO is predicted at 21.0 uA at fs_hot, and the CI run at
+       a3196e3 gave 12.0 uA to 27.5 uA after extraction, the most at
        fs_hot_rclow, a crossing that the sizing does not yet evaluate.
    * - 7
      - Because ngspice gives a source that delivers power a negative current,

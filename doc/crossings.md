@@ -25,17 +25,17 @@ The hand sizes were first run on the schematic at the locked corners and at fs_h
 
 ## Results after extraction
 
-You rerun the study with `signoff run signoff/crossings/ldo_sky130.toml --only drc,lvs,pex,spec`. The configuration adds the seven study corners to the eight of `signoff/ldo_sky130.toml`. The table was taken from that run at commit e952ecd, on the netlist extracted with wire resistance. Every row was met at all fifteen corners.
+You rerun the study with `signoff run signoff/crossings/ldo_sky130.toml --only drc,lvs,pex,spec`. The configuration adds the seven study corners to the eight of `signoff/ldo_sky130.toml`. The table was taken from that run on the sized LDO at commit a3196e3 (156 pass fingers, two capacitor units, 8 tail units), on the netlist extracted with wire resistance. Every row was met at all fifteen corners. The hand-sized design that came before it was met at all fifteen corners too, in the run at commit e952ecd.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Output voltage at 1 mA | 1.94 V to 2.06 V | 2.0022 V | fs_hot_rclow |
-| Output voltage, 30 mismatch samples | 1.94 V to 2.06 V | 1.9709 V to 2.0379 V | tt |
-| Phase margin | at least 45 deg | 50.5 deg | ss_hot_rclow, 0.1 mA |
-| Unity-gain frequency at 10 mA | at least 1 MHz | 1.21 MHz | ss_hot |
-| Dropout at 10 mA | at most 200 mV | 149.0 mV | ss_hot |
-| Quiescent current | at most 30 uA | 25.4 uA | fs_hot_rclow, 0.1 mA |
-| Line regulation | at most 1 % | 0.016 % | ss_hot, 10 mA |
-| Start-up | 1.94 V to 2.06 V | 1.9985 V to 2.0041 V | fs_hot_rclow |
-| Undershoot (stretch) | at most 10 % | 8.6 % | ss_hot |
-| Supply rejection at 1 MHz (stretch) | none | 2.2 dB to 7.4 dB | tt |
+| Output voltage at 1 mA | 1.94 V to 2.06 V | 2.0025 V | fs_hot_rclow |
+| Output voltage, 30 mismatch samples | 1.94 V to 2.06 V | 1.9727 V to 2.0390 V | tt |
+| Phase margin | at least 45 deg | 55.5 deg | ff_hot_lowvin_rclow, 0.1 mA |
+| Unity-gain frequency at 10 mA | at least 1 MHz | 1.55 MHz | ss_hot |
+| Dropout at 10 mA | at most 200 mV | 143.1 mV | ss_hot |
+| Quiescent current | at most 30 uA | 27.5 uA | fs_hot_rclow, 0.1 mA |
+| Line regulation | at most 1 % | 0.015 % | ss_hot, 10 mA |
+| Start-up | 1.94 V to 2.06 V | 1.9987 V to 2.0045 V | fs_hot_rclow |
+| Undershoot (stretch) | at most 10 % | 8.3 % | ss_hot |
+| Supply rejection at 1 MHz (stretch) | none | 4.1 dB to 8.6 dB | tt |

@@ -41,7 +41,7 @@ For each corner and for 0.1 mA, 1 mA and 10 mA the tool predicts the DC loop gai
 
 `make check-predict` (or `bin/pamsize check-predict ldo KIT`) predicts again from build/KIT/ldo.sizes, runs the op, loop and dropout benches on the schematic netlist through `signoff sim` at the five corners, and prints one line for each comparison. The unity-gain frequency, the dropout and the quiescent current must lie within 30% of ngspice, and the phase margin within 10 degrees. The sense of the margin against load is compared between two loads only where their predicted margins differ by more than 20 degrees. A corner that cannot be predicted fails every comparison. `KIT=sky130 CORNERS=tt` narrows the check.
 
-The tables below give predicted over simulated figures from `bin/pamsize check-predict ldo KIT` on the sizes of the commit that added this page. All 60 comparisons on SKY130 and all 59 on SG13G2 passed (on SG13G2 the margins at 1 mA and 10 mA of sf_cold differ by less than 20 degrees, so that pair is not compared).
+The tables below give predicted over simulated figures from the prediction check in the CI run of `.ci/run` at commit a3196e3 (a run by hand at 6a6d84e printed the same figures). All 60 comparisons on SKY130 and all 59 on SG13G2 passed (on SG13G2 the margins at 1 mA and 10 mA of sf_cold differ by less than 20 degrees, so that pair is not compared).
 
 SKY130, 156 pass fingers, two 30 x 30 um capacitor units, 8 tail units, Rz of 2 um:
 
