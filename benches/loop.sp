@@ -3,7 +3,8 @@ VIN vin 0 {vdd}
 VREF vref 0 1.2
 XDUT vin vout sense vref 0 pamsize_ldo
 BL vout 0 i = {iload} * min(1, max(v(vout), 0) / 1.5)
-CL vout 0 {cload}
+CL vout cl {cload}
+VCL cl 0 0
 .nodeset v(vout)=2.0 v(sense)=2.0 v(xdut.fb)=1.2 v(xdut.gate)={vdd - 1.2} v(xdut.mir)={vdd - 1.2}
 + v(xdut.nb)=1.0 v(xdut.pb)={vdd - 1.3} v(xdut.tail)=0.2
 .option gminsteps=0
@@ -13,26 +14,34 @@ VPROBE vout sense dc 0 ac 0
 IPROBE 0 sense dc 0 ac 0
 
 .control
-alter @vprobe[acmag] = 1
-alter @iprobe[acmag] = 0
-ac dec 40 10 1g
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 40 10 1g
+* Give no figures where ngspice fell back to a transient operating point,
+* because the load capacitor then still carries current and the loop is false.
+op
+let icl = abs(i(vcl))
+if icl < 1e-9
+  alter @vprobe[acmag] = 1
+  alter @iprobe[acmag] = 0
+  ac dec 40 10 1g
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 40 10 1g
 
-* combine both injections into the loop gain
-let volt_ratio = -ac1.v(vout) / ac1.v(sense)
-let curr_ratio = -ac2.i(vprobe) / (1 + ac2.i(vprobe))
-let gain = (volt_ratio * curr_ratio - 1) / (volt_ratio + curr_ratio + 2)
-let gain_db = db(gain)
-let gain_deg = 180 / pi * cph(gain)
-meas ac ugf_hz when gain_db = 0 fall = 1
-meas ac phase_deg find gain_deg at = ugf_hz
-meas ac dc_gain_db find gain_db at = 10
-let ugf = ugf_hz / 1e6
-let pm = 180 + phase_deg
-print ugf
-print pm
-print dc_gain_db
+  * combine both injections into the loop gain
+  let volt_ratio = -ac1.v(vout) / ac1.v(sense)
+  let curr_ratio = -ac2.i(vprobe) / (1 + ac2.i(vprobe))
+  let gain = (volt_ratio * curr_ratio - 1) / (volt_ratio + curr_ratio + 2)
+  let gain_db = db(gain)
+  let gain_deg = 180 / pi * cph(gain)
+  meas ac ugf_hz when gain_db = 0 fall = 1
+  meas ac phase_deg find gain_deg at = ugf_hz
+  meas ac dc_gain_db find gain_db at = 10
+  let ugf = ugf_hz / 1e6
+  let pm = 180 + phase_deg
+  print ugf
+  print pm
+  print dc_gain_db
+else
+  echo "loop: the load capacitor carries $&icl A, so this is no DC operating point and no figure is given"
+end
 .endc
 .end

@@ -235,6 +235,126 @@ Findings
      - doc/ci_budget.md, updated after each landing.
      - doc/ci_budget.md records the CI time of each landing.
 
+Review of the layout scripts shared by both kits
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 17 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status today
+   * - 15
+     - The two kits' Magic start-up files set other input units, so a bare
+       number is 0.01 um under SKY130's file and 1 um under SG13G2's.
+     - medium
+     - Every layout script sets internal units and converts the kit's microns
+       through one helper.
+     - A unit test on both kits that draws a 1 um box and reads it back.
+     - The SKY130 layout scripts set internal units and convert through one
+       helper. The SG13G2 layout and its test are not built yet.
+   * - 16
+     - The kits' device generators have other defaults (SKY130's MOS draw
+       their own ring unless told guard 0, SG13G2's cap_cmim turns into an RF
+       capacitor with guard 1), so a script that relies on defaults breaks
+       the ring count or hides the deleted_guard_ring fault.
+     - medium
+     - Each kit's data holds every generator parameter, guard 0 included.
+     - A test that no generated device carries a ring of its own. The ring
+       count on both kits. The deleted_guard_ring fault.
+     - Not built yet. It belongs with the SG13G2 layout and the own
+       guard-ring check, both in signoff/pending.
+
+Review of the sizing step
+-------------------------
+
+The sizing step, the prediction model, the bench changes and the finer
+tables were given to one more reviewer with the brief, the plan and the
+locked limits. The reviewer ran the schematic netlists of both kits with the
+kit models at 90 corners each (five processes, three temperatures, two
+supplies, three passive corners) and single devices at chosen bias points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 17 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status today
+   * - 17
+     - The sizing holds the five locked corners only. On SG13G2, rhigh falls
+       to 0.60 of nominal at 125 C with bcs passives, and the sized
+       schematic draws 41.5 uA to 43.4 uA there (42.3 uA at fs_hot_rclow, a
+       corner of signoff/ldo_ihp.toml) against the 30 uA limit.
+     - high
+     - Size at the configuration's crossings too, so that the tool stops on
+       the conflict, and change the SG13G2 bias (a resistor with less spread,
+       or the adaptive tail).
+     - spec:iq at fs_hot_rclow. A sizing test in which a crossing over the
+       stop ends the sizing.
+     - Open. The row pamsize:sizing:ldo in signoff/pending names it, and the
+       SG13G2 LDO is not signed off (ldo_ihp:*).
+   * - 18
+     - The zero resistor was ranked at 0.1 mA only, and 2 um, the last length
+       tried, was taken on both kits. On SG13G2 at fs_hot_rclow and 0.1 mA,
+       4 um and 6 um give 53.4 and 58.7 degrees against 46.7. On SKY130, 4 um
+       would have ranked first at 0.1 mA but leaves 46.9 degrees at ff_cold
+       and 1 mA.
+     - medium
+     - Rank each length by its worst margin over every corner and all three
+       loads. Longer lengths stay out, because the loop model predicted 96.6
+       degrees at ff_cold and 1 mA with 6 um on SKY130, where the schematic
+       gave 76.8.
+     - The prediction check at all loads and corners.
+     - The ranking over all loads is built. Both kits still take 2 um, so the
+       SG13G2 margin at fs_hot_rclow stays under finding 17.
+   * - 19
+     - The op and loop benches disable gmin stepping. On SG13G2 at -40 C and
+       3.0 V (ss and fs) ngspice then falls back to a transient operating
+       point in which the load capacitor still carries current. At
+       ss_cold_rchigh iq printed -34.8 uA, which meets the 30 uA maximum by
+       sign alone, against 9.6 uA with gmin stepping.
+     - high
+     - The op and loop benches print no figure when the load capacitor
+       carries more than 1 nA at the operating point, so the run fails
+       loudly. The dropout bench powers up from 0 V and needs no operating
+       point guess.
+     - spec:iq and spec:phase_margin at ss_cold_rchigh on SG13G2, which now
+       report no value.
+     - Built. On SKY130 every run of the CI corners still gives its
+       figures. On SG13G2 the three runs at ss_cold_rchigh now give none, and
+       the case stays open under finding 17. The line, start-up, step and
+       supply-rejection benches still start from their operating point
+       guesses.
+   * - 20
+     - The predicted headroom added the NMOS diode of one bias branch to the
+       PMOS diode of the other, 0.920 V and 1.377 V at sf_cold on the
+       schematic. A VIN ramp showed the bias at 96.8% of its 3.0 V value at
+       1.8 V input.
+     - low
+     - Take each branch's own stack: the NMOS diode and the PMOS source, the
+       PMOS diode, the 8-unit NMOS and the resistor, and the mirror side of
+       the amplifier.
+     - tests/ldo.test, ldo-2.2 to ldo-2.4.
+     - Built. SKY130 needs 1.44 V to 1.69 V and SG13G2 1.36 V to 1.60 V. The
+       figure is not yet compared with a ramp bench.
+   * - 21
+     - The quiescent current model leaves out the start-up branch, which
+       draws 0.46 uA to 0.58 uA after start on SKY130, and ff at 125 C,
+       3.6 V with low passives draws 27.99 uA on the schematic.
+     - low
+     - Add the start-up branch to the model, and size at the crossings.
+     - spec:iq at the crossings.
+     - Open. The prediction check holds iq within 30% at the five corners
+       (it reads 5% to 10% low on SKY130).
+
 Second review
 -------------
 
@@ -252,9 +372,11 @@ A second review of the plan raised two cases.
        the case stands in signoff/pending under pamsize:crossings:pump_sky130.
    * - The spread of the resistors eats the LDO margins at crossings that the
        five corners leave out.
-     - Handled for the hand sizes. The SKY130 configuration adds fs at 125 C
-       and 3.6 V with low passives (fs_hot_rclow), and sf and ss at -40 C
-       and 3.0 V with high passives (sf_cold_rchigh, ss_cold_rchigh), so
-       signoff holds every row at these corners too. The figures are those
-       given under findings 4 to 6. Seven more crossings were run outside CI
-       and every row was met there (doc/crossings.md).
+     - Handled on SKY130. The configuration adds fs at 125 C and 3.6 V with
+       low passives (fs_hot_rclow), and sf and ss at -40 C and 3.0 V with
+       high passives (sf_cold_rchigh, ss_cold_rchigh), so signoff holds every
+       row of the sized LDO at these corners too. The figures are those given
+       under findings 4 to 6. Seven more crossings were run outside CI on the
+       sized LDO at a3196e3 and every row was met there (doc/crossings.md).
+       The sizing step itself does not yet evaluate the crossings (finding
+       17).

@@ -182,4 +182,17 @@ test ldo-2.3 {every bias and amplifier branch of the sized SG13G2 LDO works down
     set over
 } -result {}
 
+test ldo-2.4 {the headroom takes each branch's own stack, never the two diodes of different branches} -body {
+    set kit [kit sky130]
+    set corner [corner sky130 sf_cold]
+    set sizes [built_sizes sky130]
+    set factors [pamsize::ldo::passives $kit $corner]
+    set point [pamsize::ldo::operating_point $kit $spec $corner $sizes $factors 1e-4 3.0]
+    dict with point {}
+    set stacks [list [expr {$vgs_bias + $vdsat_bias_p}] [expr {$vsg_bias_p + $vdsat_bias_n + $drop_bias}] \
+        [expr {[dict get $mirror vgs] + $vtail + [dict get $pair vdsat]}]]
+    set need [pamsize::ldo::headroom $kit $spec $corner $sizes $factors]
+    list [expr {$need == [tcl::mathfunc::max {*}$stacks]}] [expr {$need < $vgs_bias + $vsg_bias_p - 0.2}]
+} -result {1 1}
+
 cleanupTests

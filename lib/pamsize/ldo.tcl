@@ -145,6 +145,8 @@ proc ::pamsize::ldo::operating_point {kit spec corner sizes factors load {vin ""
     set vgs_bias [dict get $reference vgs]
     set bias_p [Device $kit pmos $name $bias_p_l [expr {$bias_p_w * $bias_p_units}] $ibias \
         [expr {$vin - $vgs_bias}] 0]
+    set drop [expr {$ibias * $rbias_units * [resistance $kit $rbias_l [dict get $factors res]]}]
+    set bias_n [Device $kit nmos $name $bias_n_l [expr {$bias_n_w * $bias_ratio}] $ibias 1.0 $drop]
 
     # Pass device carries the load and the divider
     set vsd [expr {$vin - $vout}]
@@ -178,6 +180,7 @@ proc ::pamsize::ldo::operating_point {kit spec corner sizes factors load {vin ""
 
     return [dict create vin $vin ibias $ibias itail $itail divider $divider rdiv $rdiv \
         vtail $vtail vmir $vmir vgate $vgate vgs_bias $vgs_bias vsg_bias_p [dict get $bias_p vgs] \
+        vdsat_bias_p [dict get $bias_p vdsat] vdsat_bias_n [dict get $bias_n vdsat] drop_bias $drop \
         pass $pass pair $output mirror $mirror load_side $load_side tail $tail \
         iq [expr {$divider + 2 * $ibias + $itail}]]
 }
@@ -361,14 +364,17 @@ proc ::pamsize::ldo::gate_floor {kit name sizes point} {
     return [expr {[dict get $point vtail] + [dict get $pair vdsat]}]
 }
 
-# Lowest input at which every branch keeps its current, from the bias stack and the amplifier
+# Lowest input at which every branch keeps its current
+#
+# Each branch of the reference has one diode and one current source, so it
+# needs the diode's VGS and the other device's saturation voltage.
 proc ::pamsize::ldo::headroom {kit spec corner sizes factors} {
     set point [operating_point $kit $spec $corner $sizes $factors [lindex [dict get $spec iload] 0] 3.0]
-    set bias_stack [expr {[dict get $point vgs_bias] + [dict get $point vsg_bias_p]}]
-    set mirror [dict get $point mirror]
-    set pair [dict get $point pair]
-    set amplifier [expr {[dict get $mirror vgs] + [dict get $point vtail] + [dict get $pair vdsat]}]
-    return [expr {max($bias_stack, $amplifier)}]
+    dict with point {}
+    set diode_n [expr {$vgs_bias + $vdsat_bias_p}]
+    set diode_p [expr {$vsg_bias_p + $vdsat_bias_n + $drop_bias}]
+    set amplifier [expr {[dict get $mirror vgs] + $vtail + [dict get $pair vdsat]}]
+    return [expr {max($diode_n, $diode_p, $amplifier)}]
 }
 
 # Pass fingers for the dropout target at the input of the dropout point
@@ -493,17 +499,19 @@ proc ::pamsize::ldo::compensate {kit spec corners sizes} {
             continue
         }
 
-        # Choose the zero resistor that leaves the best worst-corner margin at light load
+        # Choose the zero resistor that leaves the best margin over every corner and load
         set best ""
         foreach length [RzLengths $kit] {
             dict set sizes rz_l $length
             set worst ""
             foreach corner $corners {
                 set factors [passives $kit $corner]
-                set point [operating_point $kit $spec $corner $sizes $factors $light]
-                set margin [dict get [loop $kit $spec $sizes $factors $point] pm]
-                if {$worst eq "" || $margin < $worst} {
-                    set worst $margin
+                foreach load [Loads $spec] {
+                    set point [operating_point $kit $spec $corner $sizes $factors $load]
+                    set margin [dict get [loop $kit $spec $sizes $factors $point] pm]
+                    if {$worst eq "" || $margin < $worst} {
+                        set worst $margin
+                    }
                 }
             }
             if {$best eq "" || $worst > [lindex $best 1]} {
@@ -543,6 +551,10 @@ proc ::pamsize::ldo::compensate {kit spec corners sizes} {
 }
 
 # Lengths tried for the zero resistor, from the kit minimum up
+#
+# The list stops at 2 um because the loop model is not trusted beyond it.
+# With 6 um on SKY130 it predicted 96.6 deg at ff_cold and 1 mA, where the
+# schematic gave 76.8 deg.
 proc ::pamsize::ldo::RzLengths {kit} {
     set minimum [dict get $kit resistor min_l]
     set lengths [list $minimum]

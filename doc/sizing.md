@@ -27,7 +27,7 @@ The rules are evaluated at the five corners of the kit's locked limits, with the
 2. The bias current of the constant-gm reference is solved on the tables: VGS of the diode device at I equals VGS of the 8-unit device at I/8 with its source at I R, plus I R.
 3. The pass width is solved at the input of the dropout point, VIN_d = Vout - 0.1 V + 150 mV, never at the corner's supply. The gate can be pulled no lower than the tail voltage plus the pair's saturation voltage, and the table's ID/W at that VSG and 150 mV of VSD gives the number of 10 um fingers for 10 mA plus the divider current. The widest corner is kept.
 4. For 1, 2, 3 and more Miller capacitor units, the tail is given the fewest units that hold the unity-gain frequency at 10 mA, beta gm1 A2 / (2 pi (Cc (1 + A2) + Cg)), at 1.2 MHz or more at every corner. Cc includes the pass device's gate-drain capacitance, and A2 = gm_pass / (gds_pass + 1/(R1 + R2)), because the benches load the output with a current.
-5. The zero resistor is taken from 0.51, 1, 1.5 and 2 um on SKY130 (0.5 um up on SG13G2) as the one that leaves the highest worst-corner margin at 0.1 mA.
+5. The zero resistor is taken from 0.51, 1, 1.5 and 2 um on SKY130 (0.5 um up on SG13G2) as the one that leaves the highest margin over every corner and all three loads. Longer resistors are not tried, because the loop model is not trusted there: with 6 um on SKY130 it predicted 96.6 degrees at ff_cold and 1 mA, where the schematic gave 76.8 degrees.
 6. The first capacitor count at which every corner is predicted to keep 55 degrees at 0.1 mA and at most 27 uA of quiescent current is kept. Where no count up to 16 meets the three together, the tool stops and names the corners and figures in conflict.
 7. Because the gate floor moves with the tail, steps 3 to 6 are repeated until the pass width no longer changes.
 
@@ -65,6 +65,7 @@ SG13G2, 123 pass fingers, three capacitor units, 6 tail units, Rz of 2 um:
 
 ## Known limits
 
-- The rules hold the five locked corners only. The crossing corners of each signoff configuration are not yet in the sizing. On SG13G2 the schematic misses 1 MHz at 10 mA at sf_cold_rchigh and ss_cold_rchigh (0.996 MHz) and keeps only 46.7 degrees at fs_hot_rclow, so that design is not ready for layout.
-- The SKY130 bias branch, a 5/4 um NMOS diode under a 5/4 um PMOS diode, needs 1.99 V to 2.30 V of input against the 1.9 V headroom target (tests/ldo.test, ldo-2.2, a listed miss). The dropout bench still holds the output until the dropout point at every corner.
+- The rules hold the five locked corners only. The crossing corners of each signoff configuration are not yet in the sizing. On SG13G2, where rhigh falls to 0.60 of nominal at 125 C with bcs passives, the schematic draws 42.3 uA at fs_hot_rclow and keeps only 46.7 degrees there at 0.1 mA, so that design is not ready for layout. Its bias must change before the crossings can be met.
+- The headroom is predicted for each branch on its own: the NMOS diode with the PMOS source above it, the PMOS diode with the 8-unit NMOS and the resistor below it, and the mirror side of the amplifier. The SKY130 LDO needs 1.44 V to 1.69 V and the SG13G2 LDO 1.36 V to 1.60 V, against the 1.9 V target. This figure is compared with the tables by hand in tests/ldo.test but not yet with a ramp bench in ngspice.
+- The quiescent current model leaves out the start-up branch, which draws about 0.5 uA after start on SKY130.
 - The predictions run pessimistic in UGF (2% to 11% low) and dropout (11% to 22% high) and optimistic in margin (2 to 3 degrees high at 0.1 mA), all well inside the check's tolerances.
