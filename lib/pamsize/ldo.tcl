@@ -2,7 +2,6 @@
 
 namespace eval ::pamsize::ldo {
     variable pi 3.141592653589793
-    variable loads_per_corner 3
     variable max_cc_units 16
     variable max_tail_units 40
 }
@@ -451,10 +450,10 @@ proc ::pamsize::ldo::widest {kit spec corners sizes} {
 
 # Choose Cc, the tail and Rz for a given pass device
 proc ::pamsize::ldo::compensate {kit spec corners sizes} {
-    variable pi
     variable max_cc_units
     variable max_tail_units
-    # Cc, tail and Rz: the fewest capacitor units that meet UGF, margin and current together
+
+    # Find the fewest capacitor units that meet UGF, margin and current together
     set light [lindex [dict get $spec iload] 0]
     set heavy [lindex [dict get $spec iload] 1]
     set conflicts {}
