@@ -109,18 +109,9 @@ proc ::pamsize::cli::options {arguments allowed} {
 }
 
 proc ::pamsize::cli::netlist {args} {
-    variable blocks
-    lassign [options $args {--sizes --out}] positional options
-    if {[llength $positional] != 2} {
-        Fail "usage: pamsize netlist BLOCK KIT ?--sizes FILE? ?--out FILE?"
-    }
-    lassign $positional block kit
-    if {$block ni $blocks} {
-        Fail "unknown block \"$block\", expected one of: [join $blocks {, }]"
-    }
-
     # Read and check every input before anything is written
-    set kit_data [::pamsize::kit::load $kit]
+    lassign [Block_and_kit $args {--sizes --out} "pamsize netlist BLOCK KIT ?--sizes FILE? ?--out FILE?"] \
+        block kit kit_data options
     set sizes_file [file join build $kit $block.sizes]
     if {[dict exists $options --sizes]} {
         set sizes_file [dict get $options --sizes]

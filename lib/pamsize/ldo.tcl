@@ -94,12 +94,17 @@ proc ::pamsize::ldo::Device {kit device corner l width current vds vsb} {
     return $point
 }
 
+# Look up a diode-connected device, its VDS set to its own VGS
+proc ::pamsize::ldo::Diode {kit device corner l width current} {
+    set point [Device $kit $device $corner $l $width $current 1.0 0]
+    return [Device $kit $device $corner $l $width $current [dict get $point vgs] 0]
+}
+
 # Current of the constant-gm reference, solved on the tables
 proc ::pamsize::ldo::Bias_error {kit corner sizes r current} {
     set size [dict remove $sizes kit cell]
     dict with size {}
-    set first [Device $kit nmos $corner $bias_n_l $bias_n_w $current 1.0 0]
-    set first [Device $kit nmos $corner $bias_n_l $bias_n_w $current [dict get $first vgs] 0]
+    set first [Diode $kit nmos $corner $bias_n_l $bias_n_w $current]
     set drop [expr {$current * $r}]
     set second [Device $kit nmos $corner $bias_n_l [expr {$bias_n_w * $bias_ratio}] $current 1.0 $drop]
     return [expr {[dict get $first vgs] - [dict get $second vgs] - $drop}]
@@ -139,9 +144,7 @@ proc ::pamsize::ldo::operating_point {kit spec corner sizes factors load {vin ""
     set divider [expr {$vout / $rdiv}]
 
     set ibias [bias $kit $corner $sizes $factors]
-    set reference [Device $kit nmos $name $bias_n_l $bias_n_w $ibias 1.0 0]
-    set reference [Device $kit nmos $name $bias_n_l $bias_n_w $ibias [dict get $reference vgs] 0]
-    set vgs_bias [dict get $reference vgs]
+    set vgs_bias [dict get [Diode $kit nmos $name $bias_n_l $bias_n_w $ibias] vgs]
     set bias_p [Device $kit pmos $name $bias_p_l [expr {$bias_p_w * $bias_p_units}] $ibias \
         [expr {$vin - $vgs_bias}] 0]
     set drop [expr {$ibias * $rbias_units * [resistance $kit $rbias_l [dict get $factors res]]}]
@@ -161,9 +164,7 @@ proc ::pamsize::ldo::operating_point {kit spec corner sizes factors load {vin ""
             [expr {max($vtail, 0.05)}] 0]
         set itail [expr {[dict get $tail id] * $tail_width}]
         set half [expr {$itail / 2}]
-        set mirror [Device $kit pmos $name $mirror_l [expr {$mirror_w * $mirror_units}] $half 1.0 0]
-        set mirror [Device $kit pmos $name $mirror_l [expr {$mirror_w * $mirror_units}] $half \
-            [dict get $mirror vgs] 0]
+        set mirror [Diode $kit pmos $name $mirror_l [expr {$mirror_w * $mirror_units}] $half]
         set vmir [expr {$vin - [dict get $mirror vgs]}]
         set pair [Device $kit nmos $name $pair_l [expr {$pair_w * $pair_units}] $half \
             [expr {max($vmir - $vtail, 0.05)}] $vtail]

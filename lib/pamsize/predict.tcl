@@ -1,11 +1,25 @@
 # Prediction check against ngspice
 
 namespace eval ::pamsize::predict {
-    variable ugf_tolerance 0.3
-    variable dropout_tolerance 0.3
-    variable iq_tolerance 0.3
-    variable pm_tolerance 10.0
+    # Each figure with its prediction column, unit and tolerance, relative to
+    # the simulated figure or absolute in its unit
+    variable figures {
+        ugf     {column ugf_mhz unit MHz relative 0.3}
+        pm      {column pm_deg unit deg absolute 10.0}
+        iq      {column iq_ua unit uA relative 0.3}
+        dropout {column dropout_mv unit mV relative 0.3}
+    }
     variable benches {op loop dropout}
+}
+
+# Hold a predicted figure to its tolerance
+proc ::pamsize::predict::Within {figure guess value} {
+    variable figures
+    set rule [dict get $figures $figure]
+    if {[dict exists $rule absolute]} {
+        return [expr {abs($guess - $value) <= [dict get $rule absolute]}]
+    }
+    return [expr {$value > 0 && abs($guess - $value) <= [dict get $rule relative] * $value}]
 }
 
 proc ::pamsize::predict::Fail {message} {
@@ -92,10 +106,8 @@ proc ::pamsize::predict::parse {bench text} {
 # sense against load is compared only between loads whose predicted margins
 # differ by more than twice the tolerance.
 proc ::pamsize::predict::compare {predicted simulated corners} {
-    variable ugf_tolerance
-    variable dropout_tolerance
-    variable iq_tolerance
-    variable pm_tolerance
+    variable figures
+    set pm_tolerance [dict get $figures pm absolute]
     set rows {}
     foreach corner $corners {
         if {![dict exists $predicted $corner]} {
@@ -104,34 +116,21 @@ proc ::pamsize::predict::compare {predicted simulated corners} {
         set loads [lsort -real [dict keys [dict get $predicted $corner]]]
         foreach load $loads {
             set row [dict get $predicted $corner $load]
-            set wanted {ugf_mhz ugf pm_deg pm iq_ua iq}
+            set wanted {ugf pm iq}
             if {[dict get $row dropout_mv] ne "-" || ($load == [lindex $loads end] && [dict get $row ugf_mhz] eq "-")} {
-                lappend wanted dropout_mv dropout
+                lappend wanted dropout
             }
-            foreach {column figure} $wanted {
+            foreach figure $wanted {
                 if {![dict exists $simulated $corner $load $figure]} {
                     Fail "$corner [format %g $load] mA: ngspice gave no $figure"
                 }
-                set guess [dict get $row $column]
+                set guess [dict get $row [dict get $figures $figure column]]
                 set value [dict get $simulated $corner $load $figure]
                 if {$guess eq "-"} {
                     lappend rows [list $corner $load $figure - $value fail]
                     continue
                 }
-                switch -- $figure {
-                    pm {
-                        set good [expr {abs($guess - $value) <= $pm_tolerance}]
-                    }
-                    ugf {
-                        set good [expr {$value > 0 && abs($guess - $value) <= $ugf_tolerance * $value}]
-                    }
-                    dropout {
-                        set good [expr {$value > 0 && abs($guess - $value) <= $dropout_tolerance * $value}]
-                    }
-                    iq {
-                        set good [expr {$value > 0 && abs($guess - $value) <= $iq_tolerance * $value}]
-                    }
-                }
+                set good [Within $figure $guess $value]
                 lappend rows [list $corner $load $figure $guess $value [expr {$good ? "pass" : "fail"}]]
             }
         }
@@ -162,17 +161,19 @@ proc ::pamsize::predict::compare {predicted simulated corners} {
 
 # Say one comparison row in words
 proc ::pamsize::predict::describe {row} {
-    variable ugf_tolerance
-    variable dropout_tolerance
-    variable iq_tolerance
-    variable pm_tolerance
+    variable figures
     lassign $row corner load figure guess value status
-    switch -- $figure {
-        ugf { set rule "within [expr {round($ugf_tolerance * 100)}]%"; set unit MHz }
-        dropout { set rule "within [expr {round($dropout_tolerance * 100)}]%"; set unit mV }
-        iq { set rule "within [expr {round($iq_tolerance * 100)}]%"; set unit uA }
-        pm { set rule "within [format %g $pm_tolerance] deg"; set unit deg }
-        pm_sense { set rule "same sign"; set unit "deg of change" }
+    if {$figure eq "pm_sense"} {
+        set rule "same sign"
+        set unit "deg of change"
+    } else {
+        set tolerance [dict get $figures $figure]
+        set unit [dict get $tolerance unit]
+        if {[dict exists $tolerance absolute]} {
+            set rule "within [format %g [dict get $tolerance absolute]] $unit"
+        } else {
+            set rule "within [expr {round([dict get $tolerance relative] * 100)}]%"
+        }
     }
     if {$guess eq "-"} {
         return [format "%-7s %-9s %-9s %-9s not predicted, simulated %9.3f %s" \
