@@ -1,10 +1,7 @@
 # pamsize build and checks
 
-KIT_SKY130 := sky130
 KITS := sky130 ihp-sg13g2
-BUILD := build/$(KIT_SKY130)
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-ROOT := $(CURDIR)
+LAYOUT_KITS := sky130
 JOBS ?= $(shell nproc)
 
 TABLE_SOURCES := bin/pamsize lib/pamsize/table.tcl lib/pamsize/limits.tcl lib/pamsize/kit.tcl \
@@ -21,7 +18,7 @@ endef
 $(foreach kit,$(KITS),$(eval $(call kit_tables,$(kit))))
 
 PACKAGE := bin/pamsize $(wildcard lib/pamsize/*.tcl)
-LAYOUT_SOURCES := $(wildcard lib/pamsize/layout/*.tcl) $(PACKAGE) kits/sky130.tcl
+LAYOUT_SOURCES := $(wildcard lib/pamsize/layout/*.tcl) $(PACKAGE) specs/ldo.tcl
 
 .PHONY: all tables table-files sizes netlist layout test check-predict signoff check pending clean
 
@@ -37,7 +34,7 @@ sizes: $(foreach kit,$(KITS),build/$(kit)/ldo.sizes)
 
 netlist: $(foreach kit,$(KITS),build/$(kit)/pamsize_ldo.spice)
 
-layout: $(BUILD)/pamsize_ldo.gds
+layout: $(foreach kit,$(LAYOUT_KITS),build/$(kit)/pamsize_ldo.gds)
 
 # sizes and predictions of each kit from the specification and the tables
 define kit_sizes
@@ -47,14 +44,11 @@ build/$(1)/ldo.sizes build/$(1)/ldo.predict &: specs/ldo.tcl kits/$(1).tcl $$(PA
 
 build/$(1)/pamsize_ldo.spice: build/$(1)/ldo.sizes kits/$(1).tcl $$(PACKAGE)
 	bin/pamsize netlist ldo $(1)
+
+build/$(1)/pamsize_ldo.gds: build/$(1)/ldo.sizes kits/$(1).tcl $$(wildcard kits/$(1)-fix.py) $$(LAYOUT_SOURCES)
+	bin/pamsize layout ldo $(1)
 endef
 $(foreach kit,$(KITS),$(eval $(call kit_sizes,$(kit))))
-
-$(BUILD)/pamsize_ldo.gds: $(BUILD)/ldo.sizes $(LAYOUT_SOURCES)
-	rm -f $@
-	cd $(BUILD) && PAMSIZE_ROOT=$(ROOT) PAMSIZE_SIZES=ldo.sizes \
-		magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/lib/pamsize/layout/ldo.tcl </dev/null
-	test -s $@
 
 # the table and sizing tests read the tables, sizes and predictions under build/
 test: tables sizes
@@ -72,9 +66,14 @@ check-predict:
 		bin/pamsize check-predict ldo $$kit $(if $(CORNERS),--corners $(CORNERS)); \
 	done
 
-# only a last line of SIGNOFF PASS is a sign-off, OPEN means every failure is listed in signoff/pending
+# Only a last line of SIGNOFF PASS is a sign-off, OPEN means every failure is listed in
+# signoff/pending. The configurations run side by side when the machine has four cores or more.
+SIGNOFF_JOBS ?= $(if $(filter 1 2 3,$(JOBS)),1,2)
 signoff: all
-	signoff run signoff/ldo_sky130.toml
+	$(MAKE) --no-print-directory -j$(SIGNOFF_JOBS) --output-sync=target signoff-ldo_sky130
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 pending:
 	@echo "==== signoff/pending"

@@ -16,6 +16,7 @@ namespace eval ::pamsize::kits {
         pdk         sky130A
         models      sky130A/libs.tech/combined/sky130.lib.spice
         magicrc     sky130A/libs.tech/magic/sky130A.magicrc
+        gds_fix     {}
         spiceinit   {}
         limits      signoff/ldo_sky130.limits.toml
         config      signoff/ldo_sky130.toml
@@ -49,6 +50,58 @@ namespace eval ::pamsize::kits {
             opvars  {id id gm gm gds gds cgg cgg cgd cgd cgs_overlap cgso
                      cgd_overlap cgdo vth vth vdsat vdsat}
             cgd_sign -1
+        }
+        layout      {
+            generator   sky130
+            mos         {diffcov 100 polycov 100 guard 0 glc 1 grc 1 gtc 1 gbc 1 tbcov 100 rlcov 100
+                         topc 1 poverlap 0 doverlap 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+                         viagb 0 viagr 0 viagl 0 viagt 0}
+            resistor    {w 0.35 m 1 nx 1 dummy 0 guard 0 glc 1 grc 1 gtc 1 gbc 1 snake 0 full_metal 1
+                         n_guard 0 hv_guard 0 vias 1 viagb 0 viagt 0 viagl 0 viagr 0}
+            capacitor   {nx 1 ny 1 dummy 0 square 0 dc 0 bconnect 1 tconnect 1 ccov 100}
+            nmos_diffusion {mvndiff mvnmos}
+            nmos_contact mvndiffc
+            pmos_diffusion {mvpdiff mvpmos}
+            pmos_contact mvpdiffc
+            poly_contact polycont
+            stripe_grow {x 0.03 y 0.06}
+            gate_grow   {x 0.06 y 0.03}
+            finger_space 0.29
+            resistor_contact xpolycontact
+            resistor_cut viali
+            resistor_grow 0.03
+            cap_contact mimcapcontact
+            cap_cover   {mimcapcontact}
+            metals      {locali metal1 metal2 metal3 metal4 metal5}
+            cuts        {viali via1 via2 via3 via4}
+            cut_size    {viali 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18}
+            cut_margin  {viali 0.06 via1 0.03 via2 0.045 via3 0.03 via4 0.12}
+            pad_size    {locali 0.24 metal1 0.29 metal2 0.26 metal3 0.5 metal4 0.5 metal5 1.0}
+            roles       {pin metal1 track metal2 trunk metal3 over metal4 well nwell
+                         cap_bottom metal3 cap_top metal4}
+            straps      {metal3 metal4 metal5}
+            ring_bands  {tap 0.41 locali 0.17 metal1 0.29}
+            ring_cuts   {contact 0.17 viali 0.17}
+            ring_corner 0.3
+            taps        {p_tap mvpsubdiff p_contact mvpsubdiffcont n_tap mvnsubdiff n_contact mvnsubdiffcont}
+            groups      {clearance 1.0 well_margin 0.6 exit_overhang 0.5}
+            tracks      {width 0.32 pitch 0.7 clearance 0.46 spacing 0.5 row_gap 0.5 riser 0.26
+                         pin_inset 0.1 reach 0.3}
+            pass        {row_space 0.8 spine 0.5 strap_target 6.0 strap_gap 1.6 ring_gap 1.5
+                         stripe_width 0.4 segment 24 tap_space 0.5 row_overhead 2.5 bar_reach 0.2
+                         bar_split 0.2 bar_edge 0.04 via_split 0.3 via_edge 0.1 tap_via_split 0.4
+                         tap_via_edge 0.2 spine_gap 1.0 gate_reach 0.3 strap_clear 1.0 strap_inset 0.2
+                         strap_cut_min 1.6 joint_inset 0.1 bus 0.8 bus_inset 1.0 gate_wire 0.4}
+            compensation {cap_gap 1.2 cap_spine 2.0 cap_bar 2.0 bar_clear 1.0 rz_gap 0.6
+                         exit_clear 1.0 exit_reach 0.3 wire 0.4}
+            floorplan   {unit_gap 0.6 resistor_gap 0.6 row_limit 60 group_gap 3.0 block_gap 3.0
+                         trunk_width 0.6 trunk_pitch 1.2 header_room 5.0 raise_length 0.9
+                         raise_height 0.34 bus_overlap 2.0 tie_overlap 0.5 route_clear 0.4
+                         header_clear 1.0 gate_route 1.0 header_gap 2.5 header_inset 0.5
+                         footer_overlap 2.0 strap_overlap 0.5 cut_clear 0.3 trunk_reach 0.5
+                         label_length 5.0 label_height 1.0}
+            current     {margin 1.5 figure_temp 90 hot_temp 125 activation 0.9}
+            current_density {metal3 6.8 metal4 6.8 metal5 10.17}
         }
     }
 }

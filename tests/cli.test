@@ -23,10 +23,18 @@ test cli-1.2 {no command exits with 1 and the usage} -setup {
 test cli-1.3 {an unknown command is refused} -setup {
     set folder [scratch]
 } -body {
-    pamsize $folder layout ldo sky130
+    pamsize $folder draw ldo sky130
 } -cleanup {
     file delete -force $folder
-} -result {1 {pamsize: unknown command "layout", expected netlist, tables, corners, size, check-predict or help (see pamsize help)}}
+} -result {1 {pamsize: unknown command "draw", expected netlist, layout, tables, corners, size, check-predict or help (see pamsize help)}}
+
+test cli-1.9 {the layout command refuses a kit without sizes, leaving build/ untouched} -setup {
+    set folder [scratch]
+} -body {
+    list {*}[pamsize $folder layout ldo sky130] [file exists [file join $folder build sky130 pamsize_ldo.gds]]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {pamsize: build/sky130/ldo.sizes is missing, run pamsize size ldo sky130 first} 0}
 
 test cli-1.4 {an unknown block is refused before anything is read} -setup {
     set folder [scratch]

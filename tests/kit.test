@@ -90,4 +90,56 @@ test kit-2.4 {a kit file without a device entry is refused} -setup {
     file delete -force $folder
 } -match glob -result {1 {pamsize: kit sky130: */kits/sky130.tcl has no capacitor} 0}
 
+# Layout entry of each kit
+foreach {kit_name number} {sky130 1 ihp-sg13g2 2} {
+    test kit-3.$number.1 "the $kit_name layout entry holds every key the layout scripts read" -body {
+        set layout [dict get [pamsize::kit::load $kit_name] layout]
+        lmap key [dict keys $pamsize::kit::layout_keys] {
+            if {[dict exists $layout $key]} continue
+            set key
+        }
+    } -result {}
+
+    test kit-3.$number.2 "a copy of the $kit_name kit file without the layout key cut_margin is refused, naming the key" -setup {
+        set folder [scratch]
+        write_file [file join $folder ldo.sizes] [small_sizes]
+        set file [file join $folder kits $kit_name.tcl]
+        write_file $file [regsub {\n            cut_margin  \{[^\n]*\}\n} [read_file $file] "\n"]
+    } -body {
+        list {*}[pamsize $folder netlist ldo $kit_name --sizes ldo.sizes] [file exists [file join $folder build]]
+    } -cleanup {
+        file delete -force $folder
+    } -match glob -result "1 {pamsize: kit $kit_name: */kits/$kit_name.tcl: layout has no cut_margin} 0"
+
+    test kit-3.$number.3 "a copy of the $kit_name kit file with a ring band width that is not a number is refused, naming the key" -setup {
+        set folder [scratch]
+        write_file [file join $folder ldo.sizes] [small_sizes]
+        set file [file join $folder kits $kit_name.tcl]
+        write_file $file [string map [list "tap 0.41 " "tap 0.4l "] [read_file $file]]
+    } -body {
+        list {*}[pamsize $folder netlist ldo $kit_name --sizes ldo.sizes] [file exists [file join $folder build]]
+    } -cleanup {
+        file delete -force $folder
+    } -match glob -result "1 {pamsize: kit $kit_name: */kits/$kit_name.tcl: layout ring_bands tap is \"0.4l\", not a length in um} 0"
+
+    test kit-3.$number.4 "a copy of the $kit_name kit file with a lone finger spacing that is not a number is refused, naming the key" -setup {
+        set folder [scratch]
+        write_file [file join $folder ldo.sizes] [small_sizes]
+        set file [file join $folder kits $kit_name.tcl]
+        write_file $file [regsub {finger_space [0-9.]+} [read_file $file] {finger_space wide}]
+    } -body {
+        list {*}[pamsize $folder netlist ldo $kit_name --sizes ldo.sizes] [file exists [file join $folder build]]
+    } -cleanup {
+        file delete -force $folder
+    } -match glob -result "1 {pamsize: kit $kit_name: */kits/$kit_name.tcl: layout finger_space is \"wide\", not a length in um} 0"
+}
+
+test kit-3.3 {the layout command refuses the kit nokit} -setup {
+    set folder [scratch]
+} -body {
+    list {*}[pamsize $folder layout ldo nokit] [file exists [file join $folder build]]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {pamsize: no kit "nokit": there is no kits/nokit.tcl, the kits are: ihp-sg13g2, sky130} 0}
+
 cleanupTests

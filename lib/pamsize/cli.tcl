@@ -18,6 +18,9 @@ proc ::pamsize::cli::usage {} {
         "      Write the SPICE netlist of BLOCK from its sizes file.\n" \
         "      The sizes default to build/KIT/BLOCK.sizes and the netlist\n" \
         "      to build/KIT/CELL.spice, where CELL comes from the sizes.\n" \
+        "  layout BLOCK KIT\n" \
+        "      Draw BLOCK in Magic from build/KIT/BLOCK.sizes with the kit's\n" \
+        "      generators, and write build/KIT/CELL.gds and the .mag files.\n" \
         "  tables KIT ?--corner NAME?\n" \
         "      Sweep the kit's NMOS and PMOS in ngspice and write their gm/ID\n" \
         "      tables to build/KIT/tables, for every corner of the kit's limits\n" \
@@ -77,11 +80,14 @@ proc ::pamsize::cli::dispatch {arguments} {
         check-predict {
             check_predict {*}$arguments
         }
+        layout {
+            layout {*}$arguments
+        }
         "" {
             Fail "no command given\n[string trimright [usage]]"
         }
         default {
-            Fail "unknown command \"$command\", expected netlist, tables, corners, size, check-predict or help (see pamsize help)"
+            Fail "unknown command \"$command\", expected netlist, layout, tables, corners, size, check-predict or help (see pamsize help)"
         }
     }
 }
@@ -259,4 +265,43 @@ proc ::pamsize::cli::check_predict {args} {
         Fail "prediction check of $block on $kit: $failed of [llength $rows] comparisons outside their tolerance"
     }
     puts "pamsize: prediction check of $block on $kit: all [llength $rows] comparisons within their tolerance"
+}
+
+# Draw a block in Magic from its sizes, then mend the stream where the kit needs it
+proc ::pamsize::cli::layout {args} {
+    lassign [Block_and_kit $args {} "pamsize layout BLOCK KIT"] block kit kit_data options
+    set folder [file join build $kit]
+    set sizes_file [file join $folder $block.sizes]
+    if {![file isfile $sizes_file]} {
+        Fail "$sizes_file is missing, run pamsize size $block $kit first"
+    }
+    set sizes [::pamsize::sizes::read $sizes_file $kit]
+    set gds [file join $folder [dict get $sizes cell].gds]
+    file delete -force $gds
+
+    set root [pwd]
+    set script [file join $root lib pamsize layout $block.tcl]
+    set rcfile [::pamsize::kit::path $kit_data magicrc]
+    puts "pamsize: drawing $block on $kit in Magic"
+    flush stdout
+    set ::env(PAMSIZE_ROOT) $root
+    set ::env(PAMSIZE_SIZES) $block.sizes
+    cd $folder
+    set failed [catch {exec magic -dnull -noconsole -rcfile $rcfile $script </dev/null >@ stdout 2>@ stderr} message]
+    cd $root
+    if {$failed || ![file isfile $gds] || [file size $gds] == 0} {
+        Fail "Magic did not write $gds: $message"
+    }
+
+    set fix [dict get $kit_data gds_fix]
+    if {$fix ne ""} {
+        if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
+            Fail "PYTHON_EXE is not set, and $kit needs [file join kits $fix] on its stream"
+        }
+        if {[catch {exec $::env(PYTHON_EXE) [file join $root kits $fix] $gds $gds >@ stdout 2>@ stderr} message]} {
+            file delete -force $gds
+            Fail "[file join kits $fix] failed on $gds: $message"
+        }
+    }
+    puts "pamsize: wrote $gds"
 }

@@ -1,17 +1,12 @@
 # Compensation capacitor and zero resistor
 
-namespace eval ::pamsize::layout {
-    # MIM array geometry, in internal units
-    variable cap_gap 240
-    variable cap_spine 400
-    variable cap_bar 400
-}
-
 # Draw the capacitor units in columns of at most so many rows
 proc ::pamsize::layout::cap_draw {cell units w l rows} {
-    variable cap_gap
-    variable cap_spine
-    variable cap_bar
+    set cap_gap [dim compensation cap_gap]
+    set cap_spine [dim compensation cap_spine]
+    set cap_bar [dim compensation cap_bar]
+    set bottom_metal [layer cap_bottom]
+    set top_metal [layer cap_top]
     cellname create $cell
     load $cell
     set info [capacitor $w $l]
@@ -23,10 +18,11 @@ proc ::pamsize::layout::cap_draw {cell units w l rows} {
     set columns [expr {($units + $rows - 1) / $rows}]
     set rows [expr {($units + $columns - 1) / $columns}]
 
-    # Place the units and merge their bottom plates on metal3, column by column and across the gaps
+    # Place the units, cover their top contacts and merge their bottom plates, column by column and across the gaps
     set sheet {}
     set placed 0
     set half_gap [expr {$cap_gap / 2}]
+    lassign [dict get $info top] tx1 ty1 tx2 ty2
     for {set column 0} {$column < $columns} {incr column} {
         set plates {}
         for {set row 0} {$row < $rows && $placed < $units} {incr row} {
@@ -34,6 +30,7 @@ proc ::pamsize::layout::cap_draw {cell units w l rows} {
             set ox [expr {$column * ($unit_width + $cap_gap) - $x1}]
             set oy [expr {$row * ($unit_height + $cap_gap) - $y1}]
             place [dict get $info cell] XCC_$placed $ox $oy
+            rect $top_metal [expr {$tx1 + $ox}] [expr {$ty1 + $oy}] [expr {$tx2 + $ox}] [expr {$ty2 + $oy}]
             lassign [dict get $info bottom] bx1 by1 bx2 by2
             set plates [merge $plates [list [expr {$bx1 + $ox}] [expr {$by1 + $oy}] \
                 [expr {$bx2 + $ox}] [expr {$by2 + $oy}]]]
@@ -41,20 +38,19 @@ proc ::pamsize::layout::cap_draw {cell units w l rows} {
         lassign $plates bx1 by1 bx2 by2
         set bx1 [expr {$column > 0 ? $bx1 - $half_gap : $bx1}]
         set bx2 [expr {$column < $columns - 1 ? $bx2 + $half_gap : $bx2}]
-        rect m3 $bx1 $by1 $bx2 $by2
+        rect $bottom_metal $bx1 $by1 $bx2 $by2
         set sheet [merge $sheet $plates]
     }
 
-    # Join the top plates on metal4 with a spine in each column and a bar above
-    set bar_y1 [expr {[lindex $sheet 3] + 200}]
+    # Join the top plates with a spine in each column and a bar above
+    set bar_y1 [expr {[lindex $sheet 3] + [dim compensation bar_clear]}]
     set bar_y2 [expr {$bar_y1 + $cap_bar}]
-    lassign [dict get $info top] tx1 ty1 tx2 ty2
     for {set column 0} {$column < $columns} {incr column} {
         set ox [expr {$column * ($unit_width + $cap_gap) - $x1}]
         set oy [expr {-$y1}]
-        rect m4 [expr {$tx1 + $ox}] [expr {$ty1 + $oy}] [expr {$tx1 + $ox + $cap_spine}] $bar_y2
+        rect $top_metal [expr {$tx1 + $ox}] [expr {$ty1 + $oy}] [expr {$tx1 + $ox + $cap_spine}] $bar_y2
     }
-    rect m4 [expr {$tx1 - $x1}] $bar_y1 [lindex $sheet 2] $bar_y2
+    rect $top_metal [expr {$tx1 - $x1}] $bar_y1 [lindex $sheet 2] $bar_y2
 
     select top cell
     set box [box values]
@@ -64,13 +60,17 @@ proc ::pamsize::layout::cap_draw {cell units w l rows} {
 
 # Draw the zero resistor chain lying flat in its own ring, with GATE leaving upwards and CZ downwards
 proc ::pamsize::layout::rz_draw {cell units l} {
-    variable ring_clearance
-    variable ring_band
+    set pin [layer pin]
+    set track [layer track]
+    set clear [dim compensation exit_clear]
+    set reach [dim compensation exit_reach]
+    set half_wire [expr {[dim compensation wire] / 2}]
+    set half_track [expr {[dim tracks width] / 2}]
     cellname create $cell
     load $cell
     set info [resistor $l]
     lassign [dict get $info box] x1 y1 x2 y2
-    set pitch [expr {$x2 - $x1 + 120}]
+    set pitch [expr {$x2 - $x1 + [dim compensation rz_gap]}]
 
     # Stack the units upwards, turned a quarter with the top end to the right
     set ends {}
@@ -99,31 +99,33 @@ proc ::pamsize::layout::rz_draw {cell units l} {
             continue
         }
         lassign $list first second
-        rect m1 [lindex $first 0] [lindex $first 1] [lindex $first 2] [lindex $second 3]
+        rect $pin [lindex $first 0] [lindex $first 1] [lindex $first 2] [lindex $second 3]
     }
 
     # Draw the ring, tied to VSS on its lower right corner
-    set centre [grow $content [expr {$ring_clearance + $ring_band / 2}]]
+    set centre [grow $content [expr {[dim groups clearance] + [ring_band] / 2}]]
     set outer [ring p $centre]
     lassign $centre cx1 cy1 cx2 cy2
     lassign $outer ox1 oy1 ox2 oy2
     ring_tie $cx2 $cy1
-    rect m2 $cx2 [expr {$cy1 - 32}] [expr {$ox2 + 200}] [expr {$cy1 + 32}]
+    rect $track $cx2 [expr {$cy1 - $half_track}] [expr {$ox2 + $clear}] [expr {$cy1 + $half_track}]
 
     # Take GATE out through the top and CZ through the bottom, from opposite ends of their pads
     # so that the two never meet when both lie on the same side
     lassign [lindex [dict get $pads GATE] 0] gx1 gy1 gx2 gy2
-    set gate_x [expr {$gx2 - 60}]
-    vias m1 m2 [around $gate_x [expr {($gy1 + $gy2) / 2}] 52 52]
-    rect m2 [expr {$gate_x - 40}] [expr {($gy1 + $gy2) / 2}] [expr {$gate_x + 40}] [expr {$oy2 + 200}]
+    set gate_x [expr {$gx2 - $reach}]
+    set gate_y [expr {($gy1 + $gy2) / 2}]
+    vias $pin $track [via_spot $pin $track $gate_x $gate_y]
+    rect $track [expr {$gate_x - $half_wire}] $gate_y [expr {$gate_x + $half_wire}] [expr {$oy2 + $clear}]
     lassign [lindex [dict get $pads CZ] 0] zx1 zy1 zx2 zy2
-    set cz_x [expr {$zx1 + 60}]
-    vias m1 m2 [around $cz_x [expr {($zy1 + $zy2) / 2}] 52 52]
-    rect m2 [expr {$cz_x - 40}] [expr {$oy1 - 200}] [expr {$cz_x + 40}] [expr {($zy1 + $zy2) / 2}]
+    set cz_x [expr {$zx1 + $reach}]
+    set cz_y [expr {($zy1 + $zy2) / 2}]
+    vias $pin $track [via_spot $pin $track $cz_x $cz_y]
+    rect $track [expr {$cz_x - $half_wire}] [expr {$oy1 - $clear}] [expr {$cz_x + $half_wire}] $cz_y
 
     select top cell
     set box [box values]
     select clear
-    return [dict create cell $cell box $box gate [list $gate_x [expr {$oy2 + 200}]] \
-        cz [list $cz_x [expr {$oy1 - 200}]] vss [list [expr {$ox2 + 200}] $cy1]]
+    return [dict create cell $cell box $box gate [list $gate_x [expr {$oy2 + $clear}]] \
+        cz [list $cz_x [expr {$oy1 - $clear}]] vss [list [expr {$ox2 + $clear}] $cy1]]
 }

@@ -18,7 +18,7 @@ proc ::pamsize::layout::generate {kind args} {
         return [dict get $generated $key]
     }
     box values 0 0 0 0
-    set cell [magic::gencell_makecell sky130::[dict get $device $kind] {*}$args]
+    set cell [magic::gencell_makecell [rule generator]::[dict get $device $kind] {*}$args]
     if {$cell eq "" || [cellname list exists $cell] == 0} {
         error "the kit generator made no cell for $kind $args"
     }
@@ -38,13 +38,23 @@ proc ::pamsize::layout::read_shapes {cell} {
     set text [read $channel]
     close $channel
 
+    # Magic writes a cell at the coarsest grid its shapes allow, so scale by the file's own grid
+    lassign [tech lambda] lambda_n lambda_d
+    set file_n 1
+    set file_d 1
+    regexp -line {^magscale (\d+) (\d+)$} $text -> file_n file_d
+    set factor [expr {$lambda_d * $file_n / ($lambda_n * $file_d)}]
+    if {$factor * $lambda_n * $file_d != $lambda_d * $file_n} {
+        error "generated cell $cell has a grid of $file_n/$file_d that does not fit the internal grid"
+    }
+
     set layers {}
     set layer ""
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> name]} {
             set layer $name
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend layers $layer [list $x1 $y1 $x2 $y2]
+            dict lappend layers $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $factor}}]
         }
     }
     if {[dict size $layers] == 0} {
@@ -94,27 +104,25 @@ proc ::pamsize::layout::by_x {rects} {
 
 # Make a thick-oxide MOS cell, gates contacted on top or on both ends, and find its terminals
 proc ::pamsize::layout::mos {kind w l {fingers 1} {both_ends 0}} {
-    set cell [generate $kind w $w l $l nf $fingers m 1 guard 0 topc 1 \
-        botc $both_ends full_metal 1 viasrc 100 viadrn 100 viagate 100]
-    set contact [expr {$kind eq "pmos" ? "mvpdiffc" : "mvndiffc"}]
+    set cell [generate $kind {*}[dict merge [rule mos] \
+        [list w $w l $l nf $fingers m 1 botc $both_ends]]]
 
-    # Find the source and drain stripes on metal1
+    # Find the source and drain stripes on the pin metal
+    lassign [rule stripe_grow] - grow_x - grow_y
     set stripes {}
-    foreach r [by_x [layer_rects $cell $contact]] {
-        lassign $r x1 y1 x2 y2
-        lappend stripes [list [expr {$x1 - 6}] [expr {$y1 - 12}] [expr {$x2 + 6}] [expr {$y2 + 12}]]
+    foreach r [by_x [layer_rects $cell [rule ${kind}_contact]]] {
+        lappend stripes [grow_xy $r [internal $grow_x] [internal $grow_y]]
     }
 
-    # Find the gate pads on metal1, over the poly contacts
+    # Find the gate pads on the pin metal, over the poly contacts
+    lassign [rule gate_grow] - grow_x - grow_y
     set top {}
     set bottom {}
-    set diffusion [union [concat [layer_rects $cell mvpdiff] [layer_rects $cell mvndiff] \
-        [layer_rects $cell mvpmos] [layer_rects $cell mvnmos]]]
+    set diffusion [union [concat {*}[lmap layer [rule ${kind}_diffusion] {layer_rects $cell $layer}]]]
     set middle [expr {([lindex $diffusion 1] + [lindex $diffusion 3]) / 2}]
-    foreach r [by_x [layer_rects $cell polycont]] {
-        lassign $r x1 y1 x2 y2
-        set pad [list [expr {$x1 - 12}] [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}]]
-        if {$y1 > $middle} {
+    foreach r [by_x [layer_rects $cell [rule poly_contact]]] {
+        set pad [grow_xy $r [internal $grow_x] [internal $grow_y]]
+        if {[lindex $r 1] > $middle} {
             lappend top $pad
         } else {
             lappend bottom $pad
@@ -127,16 +135,22 @@ proc ::pamsize::layout::mos {kind w l {fingers 1} {both_ends 0}} {
         stripes $stripes gates $top bottom_gates $bottom]
 }
 
+# Grow a rectangle by different amounts across and along
+proc ::pamsize::layout::grow_xy {area dx dy} {
+    lassign $area x1 y1 x2 y2
+    return [list [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
 # Make an upright high-resistance poly cell and find its end pads
 proc ::pamsize::layout::resistor {l} {
-    set cell [generate resistor l $l w 0.35 m 1 nx 1 guard 0 full_metal 1]
+    set cell [generate resistor {*}[dict merge [rule resistor] [list l $l]]]
     set pads {}
-    foreach r [lsort -integer -index 1 [layer_rects $cell xpolycontact]] {
+    foreach r [lsort -integer -index 1 [layer_rects $cell [rule resistor_contact]]] {
         lassign $r x1 y1 x2 y2
-        set cuts [union [lmap c [layer_rects $cell viali] {
+        set cuts [union [lmap c [layer_rects $cell [rule resistor_cut]] {
             if {[lindex $c 1] >= $y1 && [lindex $c 3] <= $y2} {set c} else continue
         }]]
-        lappend pads [grow $cuts 6]
+        lappend pads [grow $cuts [dim resistor_grow]]
     }
     if {[llength $pads] != 2} {
         error "unexpected shapes in $cell: [llength $pads] end contacts"
@@ -145,16 +159,21 @@ proc ::pamsize::layout::resistor {l} {
         bottom [lindex $pads 0] top [lindex $pads 1]]
 }
 
-# Make a MIM capacitor cell and find its plates, the top one on metal4
+# Make a MIM capacitor cell and find its plates
 proc ::pamsize::layout::capacitor {w l} {
-    set cell [generate capacitor w $w l $l nx 1 ny 1]
-    set plate [union [layer_rects $cell mimcapcontact]]
+    set cell [generate capacitor {*}[dict merge [rule capacitor] [list w $w l $l]]]
+    set plate [union [layer_rects $cell [rule cap_contact]]]
     set top {}
-    foreach r [layer_rects $cell metal4] {
+    foreach r [layer_rects $cell [layer cap_top]] {
         if {[lindex $r 0] <= [lindex $plate 0] && [lindex $r 2] >= [lindex $plate 0]} {
             set top [merge $top $r]
         }
     }
+
+    # Cover what the kit wants under the top plate metal
+    foreach name [rule cap_cover] {
+        set top [merge $top [union [layer_rects $cell $name]]]
+    }
     return [dict create cell $cell box [cell_box $cell] \
-        bottom [union [layer_rects $cell metal3]] top [merge $top $plate]]
+        bottom [union [layer_rects $cell [layer cap_bottom]]] top $top]
 }

@@ -1,26 +1,52 @@
 # Drawing helpers
 
 namespace eval ::pamsize::layout {
-    # Metals and cuts, lowest first
-    variable metals {li m1 m2 m3 m4 m5}
-    variable cuts {mcon via1 via2 via3 via4}
-
-    # Smallest cut area and the metal margin around it, in internal units
-    variable cut_size {mcon 34 via1 52 via2 56 via3 64 via4 236}
-    variable cut_margin {mcon 12 via1 6 via2 9 via3 6 via4 24}
-
-    # Smallest square pad that meets each metal's minimum area
-    variable pad_size {li 48 m1 58 m2 52 m3 100 m4 100 m5 200}
+    # Layout entry of the kit, and Magic internal units per um
+    variable rules {}
+    variable per_um {}
 }
 
-# Convert um to Magic internal units of 5 nm
+# Take the kit's layout entry and the scale of the loaded technology
+proc ::pamsize::layout::use_kit {kit} {
+    variable rules
+    variable per_um
+
+    # The kits' start-up files set different input units, so every length goes through internal units
+    units internal
+    snap internal
+    set rules [dict get $kit layout]
+    set per_um [expr {1.0 / [cif scale out]}]
+}
+
+# Convert um to Magic internal units
 proc ::pamsize::layout::internal {value} {
-    return [expr {int(round($value * 200.0))}]
+    variable per_um
+    return [expr {int(round($value * $per_um))}]
 }
 
 # Convert internal units to um
 proc ::pamsize::layout::microns {value} {
-    return [expr {$value / 200.0}]
+    variable per_um
+    return [expr {$value / $per_um}]
+}
+
+# Read an entry of the kit's layout data
+proc ::pamsize::layout::rule {key args} {
+    variable rules
+    if {![dict exists $rules $key {*}$args]} {
+        error "the kit's layout data has no [join [list $key {*}$args] { }]"
+    }
+    return [dict get $rules $key {*}$args]
+}
+
+# Read a length of the kit's layout data in internal units
+proc ::pamsize::layout::dim {key args} {
+    return [internal [rule $key {*}$args]]
+}
+
+# Name the kit layer that plays a role
+proc ::pamsize::layout::layer {role} {
+    return [rule roles $role]
 }
 
 # Paint a layer over a rectangle
@@ -69,38 +95,52 @@ proc ::pamsize::layout::around {x y width height} {
         [expr {$x - $half_width + $width}] [expr {$y - $half_height + $height}]]
 }
 
-# Stack cuts from one metal up to another over an area
-proc ::pamsize::layout::vias {from to area} {
-    variable metals
-    variable cuts
-    variable cut_size
-    variable cut_margin
-    variable pad_size
+# Find the levels of two metals in the stack
+proc ::pamsize::layout::levels {from to} {
+    set metals [rule metals]
     set low [lsearch $metals $from]
     set high [lsearch $metals $to]
     if {$low < 0 || $high <= $low} {
         error "no via stack from $from to $to"
     }
-    lassign $area x1 y1 x2 y2
+    return [list $low $high]
+}
+
+# Find the largest cut of a stack, the side of its smallest via area
+proc ::pamsize::layout::cut_side {from to} {
+    lassign [levels $from $to] low high
+    set side 0
+    for {set level $low} {$level < $high} {incr level} {
+        set side [expr {max($side, [dim cut_size [lindex [rule cuts] $level]])}]
+    }
+    return $side
+}
+
+# Centre the smallest via area of a stack on a point
+proc ::pamsize::layout::via_spot {from to x y} {
+    set side [cut_side $from $to]
+    return [around $x $y $side $side]
+}
+
+# Stack cuts from one metal up to another over an area
+proc ::pamsize::layout::vias {from to area} {
+    set metals [rule metals]
+    set cuts [rule cuts]
+    lassign [levels $from $to] low high
 
     # Widen the area to the largest cut
-    set smallest 0
-    for {set level $low} {$level < $high} {incr level} {
-        set smallest [expr {max($smallest, [dict get $cut_size [lindex $cuts $level]])}]
-    }
-    lassign [at_least [list $x1 $y1 $x2 $y2] $smallest] x1 y1 x2 y2
+    lassign [at_least $area [cut_side $from $to]] x1 y1 x2 y2
 
     # Paint the metal pads, then the cuts
     for {set level $low} {$level <= $high} {incr level} {
         set margin 0
         foreach below [list [expr {$level - 1}] $level] {
             if {$below >= $low && $below < $high} {
-                set margin [expr {max($margin, [dict get $cut_margin [lindex $cuts $below]])}]
+                set margin [expr {max($margin, [dim cut_margin [lindex $cuts $below]])}]
             }
         }
         set pad [grow [list $x1 $y1 $x2 $y2] $margin]
-        set side [dict get $pad_size [lindex $metals $level]]
-        lassign [at_least $pad $side] px1 py1 px2 py2
+        lassign [at_least $pad [dim pad_size [lindex $metals $level]]] px1 py1 px2 py2
         rect [lindex $metals $level] $px1 $py1 $px2 $py2
     }
     for {set level $low} {$level < $high} {incr level} {

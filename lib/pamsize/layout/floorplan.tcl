@@ -1,15 +1,6 @@
 # LDO floorplan
 
 namespace eval ::pamsize::layout {
-    # Block geometry, in internal units
-    variable unit_gap 120
-    variable resistor_gap 120
-    variable row_limit 12000
-    variable group_gap 600
-    variable block_gap 600
-    variable trunk_width 120
-    variable trunk_pitch 240
-
     # Nets that reach the pass array and the compensation from the trunks
     variable fixed_trunks {VSS VIN GATE}
     variable ports {VIN VOUT SENSE VREF VSS}
@@ -17,9 +8,9 @@ namespace eval ::pamsize::layout {
 
 # Plan every device group from the sizes
 proc ::pamsize::layout::ldo_groups {sizes} {
-    variable unit_gap
-    variable resistor_gap
-    variable row_limit
+    set unit_gap [dim floorplan unit_gap]
+    set resistor_gap [dim floorplan resistor_gap]
+    set row_limit [dim floorplan row_limit]
     set s $sizes
 
     # Lay the input pair between its dummies, tail units either side
@@ -176,7 +167,7 @@ proc ::pamsize::layout::pairings {indices widths} {
 # height) for the zero resistor over the capacitors and for the routes and header on top.
 # A block more than twice as wide as tall counts as larger by that excess.
 proc ::pamsize::layout::plan_floor {boxes left_width left_height top cap_box cap_units extra gap} {
-    variable cap_gap
+    set cap_gap [dim compensation cap_gap]
     set widths {}
     foreach box $boxes {
         lappend widths [expr {[lindex $box 2] - [lindex $box 0]}]
@@ -220,13 +211,34 @@ proc ::pamsize::layout::compare_tiers {first second} {
     return [expr {[tcl::mathfunc::min {*}$first] - [tcl::mathfunc::min {*}$second]}]
 }
 
-# Raise a metal2 exit to metal4, its pads drawn long along the track to keep the track pitch
+# Raise a track exit to the metal over the trunks, its pads drawn long along the track to keep the track pitch
 proc ::pamsize::layout::raise_exit {x y} {
-    rect m2 [expr {$x - 90}] [expr {$y - 32}] [expr {$x + 90}] [expr {$y + 32}]
-    rect m3 [expr {$x - 90}] [expr {$y - 34}] [expr {$x + 90}] [expr {$y + 34}]
-    rect m4 [expr {$x - 90}] [expr {$y - 34}] [expr {$x + 90}] [expr {$y + 34}]
-    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    set metals [rule metals]
+    set cuts [rule cuts]
+    lassign [levels [layer track] [layer over]] low high
+    set half_length [expr {[dim floorplan raise_length] / 2}]
+    set half_height [expr {[dim floorplan raise_height] / 2}]
+    set half_track [expr {[dim tracks width] / 2}]
+    rect [layer track] [expr {$x - $half_length}] [expr {$y - $half_track}] [expr {$x + $half_length}] [expr {$y + $half_track}]
+    for {set level [expr {$low + 1}]} {$level <= $high} {incr level} {
+        rect [lindex $metals $level] [expr {$x - $half_length}] [expr {$y - $half_height}] \
+            [expr {$x + $half_length}] [expr {$y + $half_height}]
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        set side [dim cut_size [lindex $cuts $level]]
+        rect [lindex $cuts $level] {*}[around $x $y $side $side]
+    }
+}
+
+# Land a raised exit on its trunk, one level under the metal over the trunks
+proc ::pamsize::layout::land_exit {tx ey x} {
+    set cut [lindex [rule cuts] [lindex [levels [layer trunk] [layer over]] 0]]
+    set side [dim cut_size $cut]
+    set half_height [expr {[dim floorplan raise_height] / 2}]
+    set half_trunk [expr {[dim floorplan trunk_width] / 2}]
+    rect [layer over] [expr {$tx - $half_trunk}] [expr {$ey - $half_height}] $x [expr {$ey + $half_height}]
+    rect [layer trunk] [expr {$tx - $side / 2}] [expr {$ey - $half_height}] [expr {$tx + $side / 2}] [expr {$ey + $half_height}]
+    rect $cut {*}[around $tx $ey $side $side]
 }
 
 # Find the lowest level from a start where a wire of a height clears every blocked span
@@ -246,17 +258,20 @@ proc ::pamsize::layout::free_level {start height blocked} {
     return $level
 }
 
-# Draw the whole LDO into the top cell
-proc ::pamsize::layout::ldo_draw {top sizes} {
-    variable block_gap
-    variable group_gap
-    variable trunk_width
-    variable trunk_pitch
-    variable track_width
-    variable pass_current
-    set s $sizes
+# Add levels where a trunk is reached
+proc ::pamsize::layout::add_reach {plan net args} {
+    set levels {}
+    if {[dict exists $plan reach $net]} {
+        set levels [dict get $plan reach $net]
+    }
+    dict set plan reach $net [concat $levels $args]
+    return $plan
+}
 
-    # Draw the modules, each in its own cell
+# Draw the modules, each in its own cell, and choose the tiers of groups and the capacitor rows
+proc ::pamsize::layout::ldo_modules {sizes} {
+    variable load_current
+    set s $sizes
     puts "pamsize layout: pass array of [dict get $s pass_fingers] fingers"
     set pass [pass_draw pamsize_ldo_pass pmos [dict get $s pass_fingers] \
         [dict get $s pass_w] [dict get $s pass_l]]
@@ -273,55 +288,88 @@ proc ::pamsize::layout::ldo_draw {top sizes} {
     set rz [rz_draw pamsize_ldo_rz [dict get $s rz_units] [dict get $s rz_l]]
     lassign [dict get $rz box] rx1 ry1 rx2 ry2
 
-    # Choose the tiers of groups and the capacitor rows
-    set strap_height [strap_width $pass_current {m3 m4 m5}]
+    # Leave room beside the pass array for the trunks, under it for the VOUT footer, over it for the header
+    set block_gap [dim floorplan block_gap]
+    set strap_height [strap_width $load_current [rule straps]]
     set footer_y1 [expr {[dict get $pass strap_bottom] - $strap_height}]
-    set channel_width [expr {[llength $trunks] * $trunk_pitch + 2 * $block_gap}]
+    set channel_width [expr {[llength $trunks] * [dim floorplan trunk_pitch] + 2 * $block_gap}]
     set boxes [lmap group $drawn {dict get $group box}]
     set extra [list [expr {$rx2 - $rx1}] [expr {$ry2 - $ry1 + 2 * $block_gap}]]
     lassign [plan_floor $boxes [expr {$px2 - $px1 + $channel_width}] [expr {$py2 - $footer_y1}] \
-        [expr {$strap_height + 1000}] [dict get [capacitor [dict get $s cc_w] [dict get $s cc_l]] box] \
-        [dict get $s cc_units] $extra $group_gap] tiers rows
+        [expr {$strap_height + [dim floorplan header_room]}] [dict get [capacitor [dict get $s cc_w] [dict get $s cc_l]] box] \
+        [dict get $s cc_units] $extra [dim floorplan group_gap]] tiers rows
     puts "pamsize layout: [dict get $s cc_units] capacitor units in $rows rows"
     set caps [cap_draw pamsize_ldo_cc [dict get $s cc_units] [dict get $s cc_w] [dict get $s cc_l] $rows]
-    lassign [dict get $caps box] cx1 cy1 cx2 cy2
-    load $top
+    return [dict create pass $pass drawn $drawn trunks $trunks rz $rz caps $caps tiers $tiers \
+        strap_height $strap_height footer_y1 $footer_y1]
+}
 
-    # Place the pass array on the left, the capacitors on its right, both on the VOUT footer,
-    # and the zero resistor over the capacitors
+# Place the pass array on the left, the capacitors on its right, both on the VOUT footer,
+# and the zero resistor over the capacitors, joined to the top plates
+proc ::pamsize::layout::place_blocks {plan} {
+    set block_gap [dim floorplan block_gap]
+    set pass [dict get $plan pass]
+    set caps [dict get $plan caps]
+    set rz [dict get $plan rz]
+    lassign [dict get $pass box] px1 py1 px2 py2
+    lassign [dict get $caps box] cx1 cy1 cx2 cy2
+    lassign [dict get $rz box] rx1 ry1 rx2 ry2
     place [dict get $pass cell] pass 0 0
     set caps_x [expr {$px2 + $block_gap - $cx1}]
-    set caps_y [expr {$footer_y1 - $cy1}]
+    set caps_y [expr {[dict get $plan footer_y1] - $cy1}]
     place [dict get $caps cell] compensation $caps_x $caps_y
     set rz_x [expr {$cx1 + $caps_x - $rx1}]
     set rz_y [expr {$cy2 + $caps_y + $block_gap - $ry1}]
     place [dict get $rz cell] zero $rz_x $rz_y
-    set caps_right [expr {max($cx2 + $caps_x, $rx2 + $rz_x)}]
-    set caps_top [expr {$ry2 + $rz_y}]
 
-    # Join the zero resistor to the top plates
+    set track [layer track]
     set cz_bar [expr {[dict get $caps cz] + $caps_y}]
     lassign [dict get $rz cz] rz_cz_x rz_cz_y
     set rz_cz_x [expr {$rz_cz_x + $rz_x}]
-    rect m2 [expr {$rz_cz_x - 40}] $cz_bar [expr {$rz_cz_x + 40}] [expr {$rz_cz_y + $rz_y}]
-    vias m2 m4 [around $rz_cz_x $cz_bar 64 64]
+    set half_wire [expr {[dim compensation wire] / 2}]
+    rect $track [expr {$rz_cz_x - $half_wire}] $cz_bar [expr {$rz_cz_x + $half_wire}] [expr {$rz_cz_y + $rz_y}]
+    vias $track [layer cap_top] [via_spot $track [layer cap_top] $rz_cz_x $cz_bar]
 
-    # Set the trunks on metal3 between the compensation and the groups
-    set trunk_x0 [expr {$caps_right + $block_gap}]
+    dict set plan caps_x $caps_x
+    dict set plan rz_x $rz_x
+    dict set plan rz_y $rz_y
+    dict set plan caps_right [expr {max($cx2 + $caps_x, $rx2 + $rz_x)}]
+    dict set plan caps_top [expr {$ry2 + $rz_y}]
+    return $plan
+}
+
+# Set the trunks between the compensation and the groups
+proc ::pamsize::layout::place_trunks {plan} {
+    set trunk_pitch [dim floorplan trunk_pitch]
+    set trunk_x0 [expr {[dict get $plan caps_right] + [dim floorplan block_gap]}]
     set trunk_x {}
     set index 0
-    foreach net $trunks {
-        dict set trunk_x $net [expr {$trunk_x0 + $index * $trunk_pitch + $trunk_width / 2}]
+    foreach net [dict get $plan trunks] {
+        dict set trunk_x $net [expr {$trunk_x0 + $index * $trunk_pitch + [dim floorplan trunk_width] / 2}]
         incr index
     }
-    set channel_end [expr {$trunk_x0 + $index * $trunk_pitch}]
+    dict set plan trunk_x $trunk_x
+    dict set plan channel_end [expr {$trunk_x0 + $index * $trunk_pitch}]
+    return $plan
+}
 
-    # Place the groups in tiers, the first of a tier exiting on metal2 and the second on metal4 over it
+# Place the groups in tiers, the first of a tier exiting on the track metal and the second
+# on the metal over the trunks
+proc ::pamsize::layout::place_tiers {plan} {
+    set track [layer track]
+    set trunk [layer trunk]
+    set half_track [expr {[dim tracks width] / 2}]
+    set half_trunk [expr {[dim floorplan trunk_width] / 2}]
+    set half_length [expr {[dim floorplan raise_length] / 2}]
+    set half_height [expr {[dim floorplan raise_height] / 2}]
+    set group_gap [dim floorplan group_gap]
+    set trunks [dict get $plan trunks]
+    set drawn [dict get $plan drawn]
     set reach {}
     set raised {}
-    set y $footer_y1
-    foreach tier $tiers {
-        set x $channel_end
+    set y [dict get $plan footer_y1]
+    foreach tier [dict get $plan tiers] {
+        set x [dict get $plan channel_end]
         set height 0
         set first 1
         foreach index $tier {
@@ -333,118 +381,211 @@ proc ::pamsize::layout::ldo_draw {top sizes} {
             foreach exit [dict get $group exits] {
                 lassign $exit net ey
                 set ey [expr {$ey + $oy}]
-                set tx [dict get $trunk_x $net]
+                set tx [dict get $plan trunk_x $net]
                 if {$first} {
-                    rect m2 [expr {$tx - 60}] [expr {$ey - $track_width / 2}] $x [expr {$ey + $track_width / 2}]
-                    vias m2 m3 [around $tx $ey 56 56]
+                    rect $track [expr {$tx - $half_trunk}] [expr {$ey - $half_track}] $x [expr {$ey + $half_track}]
+                    vias $track $trunk [via_spot $track $trunk $tx $ey]
                 } else {
-                    raise_exit [expr {$x - 90}] $ey
-                    lappend raised [list [lsearch $trunks $net] [expr {$ey - 34}] [expr {$ey + 34}]]
-                    rect m4 [expr {$tx - 60}] [expr {$ey - 34}] $x [expr {$ey + 34}]
-                    rect m3 [expr {$tx - 32}] [expr {$ey - 34}] [expr {$tx + 32}] [expr {$ey + 34}]
-                    rect via3 [expr {$tx - 32}] [expr {$ey - 32}] [expr {$tx + 32}] [expr {$ey + 32}]
+                    raise_exit [expr {$x - $half_length}] $ey
+                    lappend raised [list [lsearch $trunks $net] [expr {$ey - $half_height}] [expr {$ey + $half_height}]]
+                    land_exit $tx $ey $x
                 }
                 dict lappend reach $net $ey
             }
-            set x [expr {$gx2 + $ox + $group_gap + 180}]
+            set x [expr {$gx2 + $ox + $group_gap + 2 * $half_length}]
             set height [expr {max($height, $gy2 - $gy1)}]
             set first 0
         }
         set y [expr {$y + $height + $group_gap}]
     }
-    set groups_top [expr {$y - $group_gap}]
+    dict set plan reach $reach
+    dict set plan raised $raised
+    dict set plan groups_top [expr {$y - $group_gap}]
+    return $plan
+}
 
-    # Run the substrate ring bus under the capacitors to the VSS trunk, the leftmost one
-    lassign [dict get $pass vss] vss_x vss_y
-    set tx [dict get $trunk_x VSS]
-    rect m2 [expr {$vss_x - 400}] [expr {$vss_y - 80}] [expr {$tx + 60}] [expr {$vss_y + 80}]
-    vias m2 m3 [around $tx $vss_y 56 56]
-    dict lappend reach VSS $vss_y
+# Run the substrate ring bus under the capacitors to the VSS trunk, and tie the zero resistor ring to it
+proc ::pamsize::layout::tie_vss {plan} {
+    set track [layer track]
+    set trunk [layer trunk]
+    set half_bus [expr {[dim pass bus] / 2}]
+    set half_track [expr {[dim tracks width] / 2}]
+    set half_trunk [expr {[dim floorplan trunk_width] / 2}]
+    lassign [dict get $plan pass vss] vss_x vss_y
+    set tx [dict get $plan trunk_x VSS]
+    rect $track [expr {$vss_x - [dim floorplan bus_overlap]}] [expr {$vss_y - $half_bus}] \
+        [expr {$tx + $half_trunk}] [expr {$vss_y + $half_bus}]
+    vias $track $trunk [via_spot $track $trunk $tx $vss_y]
+    set plan [add_reach $plan VSS $vss_y]
 
-    # Tie the zero resistor ring to the VSS trunk
-    lassign [dict get $rz vss] rz_vss_x rz_vss_y
-    set rz_vss_y [expr {$rz_vss_y + $rz_y}]
-    rect m2 [expr {$rz_vss_x + $rz_x - 100}] [expr {$rz_vss_y - 32}] [expr {$tx + 60}] [expr {$rz_vss_y + 32}]
-    vias m2 m3 [around $tx $rz_vss_y 56 56]
-    dict lappend reach VSS $rz_vss_y
+    lassign [dict get $plan rz vss] rz_vss_x rz_vss_y
+    set rz_vss_y [expr {$rz_vss_y + [dict get $plan rz_y]}]
+    rect $track [expr {$rz_vss_x + [dict get $plan rz_x] - [dim floorplan tie_overlap]}] [expr {$rz_vss_y - $half_track}] \
+        [expr {$tx + $half_trunk}] [expr {$rz_vss_y + $half_track}]
+    vias $track $trunk [via_spot $track $trunk $tx $rz_vss_y]
+    bridge $plan VSS $rz_vss_y
+    set plan [add_reach $plan VSS $rz_vss_y]
+    return $plan
+}
 
-    # Route the gate and the VIN header on metal4 over the compensation, clear of the raised
-    # exits that reach a trunk as far left as theirs
+# Bridge a new level on a trunk to the earlier levels of the same net that lie too close to
+# leave a legal space between their wires
+proc ::pamsize::layout::bridge {plan net y} {
+    set tx [dict get $plan trunk_x $net]
+    set near [expr {2 * [dim tracks pitch]}]
+    set half [expr {[dim floorplan trunk_width] / 2}]
+    foreach level [dict get $plan reach $net] {
+        if {$level != $y && abs($level - $y) < $near} {
+            rect [layer track] [expr {$tx - $half}] [expr {min($level, $y) - $half}] \
+                [expr {$tx + $half}] [expr {max($level, $y) + $half}]
+        }
+    }
+}
+
+# Route the gate on the metal over the compensation, clear of the raised exits that reach
+# a trunk as far left as its own, and find the level of the VIN header the same way
+proc ::pamsize::layout::route_gate {plan} {
+    set track [layer track]
+    set over [layer over]
+    set trunks [dict get $plan trunks]
+    set route [dim floorplan gate_route]
+    set half_route [expr {$route / 2}]
+    set half_wire [expr {[dim compensation wire] / 2}]
     set blocked {}
     foreach net {GATE VIN} {
         set index [lsearch $trunks $net]
         set spans {}
-        foreach exit $raised {
+        foreach exit [dict get $plan raised] {
             lassign $exit target low high
             if {$target <= $index} {
-                lappend spans [list [expr {$low - 80}] [expr {$high + 80}]]
+                lappend spans [list [expr {$low - [dim floorplan route_clear]}] [expr {$high + [dim floorplan route_clear]}]]
             }
         }
         dict set blocked $net $spans
     }
-    set start [expr {max($caps_top, [dict get $pass strap_top]) + 200}]
-    set gate_y [expr {[free_level $start 200 [dict get $blocked GATE]] + 100}]
-    set header_y1 [free_level [expr {$gate_y + 500}] $strap_height [dict get $blocked VIN]]
+    set start [expr {max([dict get $plan caps_top], [dict get $plan pass strap_top]) + [dim floorplan header_clear]}]
+    set gate_y [expr {[free_level $start $route [dict get $blocked GATE]] + $half_route}]
+    dict set plan header_y1 [free_level [expr {$gate_y + [dim floorplan header_gap]}] \
+        [dict get $plan strap_height] [dict get $blocked VIN]]
 
-    lassign [dict get $pass gate] gate_x gate_from
-    rect m2 [expr {$gate_x - 40}] [expr {$gate_from - 40}] [expr {$gate_x + 40}] $gate_y
-    vias m2 m4 [around $gate_x $gate_y 64 64]
-    lassign [dict get $rz gate] rz_gate_x rz_gate_y
-    set rz_gate_x [expr {$rz_gate_x + $rz_x}]
-    rect m2 [expr {$rz_gate_x - 40}] [expr {$rz_gate_y + $rz_y - 40}] [expr {$rz_gate_x + 40}] $gate_y
-    vias m2 m4 [around $rz_gate_x $gate_y 64 64]
-    set tx [dict get $trunk_x GATE]
-    rect m4 [expr {$gate_x - 100}] [expr {$gate_y - 100}] [expr {$tx + 100}] [expr {$gate_y + 100}]
-    vias m3 m4 [around $tx $gate_y 64 64]
-    dict lappend reach GATE $gate_y
+    lassign [dict get $plan pass gate] gate_x gate_from
+    rect $track [expr {$gate_x - $half_wire}] [expr {$gate_from - $half_wire}] [expr {$gate_x + $half_wire}] $gate_y
+    vias $track $over [via_spot $track $over $gate_x $gate_y]
+    lassign [dict get $plan rz gate] rz_gate_x rz_gate_y
+    set rz_gate_x [expr {$rz_gate_x + [dict get $plan rz_x]}]
+    rect $track [expr {$rz_gate_x - $half_wire}] [expr {$rz_gate_y + [dict get $plan rz_y] - $half_wire}] \
+        [expr {$rz_gate_x + $half_wire}] $gate_y
+    vias $track $over [via_spot $track $over $rz_gate_x $gate_y]
+    set tx [dict get $plan trunk_x GATE]
+    rect $over [expr {$gate_x - $half_route}] [expr {$gate_y - $half_route}] [expr {$tx + $half_route}] [expr {$gate_y + $half_route}]
+    vias [layer trunk] $over [via_spot [layer trunk] $over $tx $gate_y]
+    set plan [add_reach $plan GATE $gate_y]
+    return $plan
+}
 
-    # Draw the VIN header on metal3 to metal5 over the pass array, and on metal4 to its trunk
+# Draw the VIN header over the pass array and the VOUT footer under it, joined to the pass
+# straps, the VIN trunk and the bottom plates
+proc ::pamsize::layout::draw_supplies {plan} {
+    set over [layer over]
+    set trunk [layer trunk]
+    set strap_height [dict get $plan strap_height]
+    set header_y1 [dict get $plan header_y1]
     set header_y2 [expr {$header_y1 + $strap_height}]
-    set vin_trunk [dict get $trunk_x VIN]
-    strap [list $px1 $header_y1 $px2 $header_y2]
-    rect m4 $px2 $header_y1 [expr {$vin_trunk + $trunk_width}] $header_y2
-    vias m3 m4 [list [expr {$vin_trunk - 32}] [expr {$header_y1 + 100}] [expr {$vin_trunk + 32}] [expr {$header_y2 - 100}]]
-    dict lappend reach VIN $header_y1 $header_y2
+    set footer_y1 [dict get $plan footer_y1]
+    set footer_y2 [expr {$footer_y1 + $strap_height}]
+    set pass [dict get $plan pass]
+    lassign [dict get $pass box] px1 py1 px2 py2
+    set vin_trunk [dict get $plan trunk_x VIN]
+    set inset [dim floorplan header_inset]
+    set side [cut_side $trunk $over]
 
-    # Draw the VOUT footer under the pass array, joined to the bottom plates on metal3
-    set footer [list $px1 $footer_y1 $px2 [expr {$footer_y1 + $strap_height}]]
-    strap $footer
-    rect m3 $px2 $footer_y1 [expr {$cx1 + $caps_x + 400}] [expr {$footer_y1 + $strap_height}]
+    # Draw the header, and carry it on the metal over the trunks to the VIN trunk
+    strap [list $px1 $header_y1 $px2 $header_y2]
+    rect $over $px2 $header_y1 [expr {$vin_trunk + [dim floorplan trunk_width]}] $header_y2
+    vias $trunk $over [list [expr {$vin_trunk - $side / 2}] [expr {$header_y1 + $inset}] \
+        [expr {$vin_trunk + $side / 2}] [expr {$header_y2 - $inset}]]
+    set plan [add_reach $plan VIN $header_y1 $header_y2]
+
+    # Draw the footer, joined to the bottom plates
+    strap [list $px1 $footer_y1 $px2 $footer_y2]
+    rect [layer cap_bottom] $px2 $footer_y1 \
+        [expr {[lindex [dict get $plan caps box] 0] + [dict get $plan caps_x] + [dim floorplan footer_overlap]}] $footer_y2
+
+    # Extend the pass straps to the header and the footer
+    set overlap [dim floorplan strap_overlap]
+    set strap_inset [dim pass strap_inset]
     foreach strap [dict get $pass straps] {
         lassign $strap net x1 x2
         if {$net eq "VIN"} {
             # Start the cuts clear of those in the pass cell, since each cell lays out its own
             set strap_top [dict get $pass strap_top]
-            strap [list $x1 [expr {$strap_top - 100}] $x2 $header_y1] \
-                [list [expr {$x1 + 40}] [expr {$strap_top + 60}] [expr {$x2 - 40}] [expr {$header_y1 - 40}]]
+            strap [list $x1 [expr {$strap_top - $overlap}] $x2 $header_y1] \
+                [list [expr {$x1 + $strap_inset}] [expr {$strap_top + [dim floorplan cut_clear]}] \
+                    [expr {$x2 - $strap_inset}] [expr {$header_y1 - $strap_inset}]]
         } else {
-            strap [list $x1 [expr {$footer_y1 + $strap_height}] $x2 [expr {[dict get $pass strap_bottom] + 100}]]
+            strap [list $x1 $footer_y2 $x2 [expr {[dict get $pass strap_bottom] + $overlap}]]
         }
     }
+    dict set plan header_y2 $header_y2
+    return $plan
+}
 
-    # Draw each trunk over the span it serves
-    set block_top [expr {max($header_y2, $groups_top)}]
-    foreach net $trunks {
-        if {![dict exists $reach $net]} {
+# Draw each trunk over the span it serves, the inputs up to the top of the block
+proc ::pamsize::layout::draw_trunks {plan} {
+    set half_trunk [expr {[dim floorplan trunk_width] / 2}]
+    set reach_out [dim floorplan trunk_reach]
+    set block_top [expr {max([dict get $plan header_y2], [dict get $plan groups_top])}]
+    foreach net [dict get $plan trunks] {
+        if {![dict exists $plan reach $net]} {
             error "net $net has a trunk but nothing on it"
         }
-        set levels [dict get $reach $net]
-        set low [expr {[tcl::mathfunc::min {*}$levels] - 100}]
-        set high [expr {[tcl::mathfunc::max {*}$levels] + 100}]
+        set levels [dict get $plan reach $net]
+        set low [expr {[tcl::mathfunc::min {*}$levels] - $reach_out}]
+        set high [expr {[tcl::mathfunc::max {*}$levels] + $reach_out}]
         if {$net in {SENSE VREF}} {
             set high $block_top
         }
-        set tx [dict get $trunk_x $net]
-        rect m3 [expr {$tx - $trunk_width / 2}] $low [expr {$tx + $trunk_width / 2}] $high
+        set tx [dict get $plan trunk_x $net]
+        rect [layer trunk] [expr {$tx - $half_trunk}] $low [expr {$tx + $half_trunk}] $high
     }
+    dict set plan block_top $block_top
+    return $plan
+}
 
-    # Label the ports on metal, in the order of the schematic
-    port_label VIN m4 [list $px1 $header_y1 [expr {$px1 + 1000}] $header_y2] 1 inout power
-    port_label VOUT m4 [list $px1 $footer_y1 [expr {$px1 + 1000}] [expr {$footer_y1 + $strap_height}]] 2 output power
+# Label the ports on metal, in the order of the schematic
+proc ::pamsize::layout::label_ports {plan} {
+    set over [layer over]
+    set length [dim floorplan label_length]
+    set half_trunk [expr {[dim floorplan trunk_width] / 2}]
+    set half_bus [expr {[dim pass bus] / 2}]
+    set strap_height [dict get $plan strap_height]
+    lassign [dict get $plan pass box] px1
+    set header_y1 [dict get $plan header_y1]
+    set footer_y1 [dict get $plan footer_y1]
+    set block_top [dict get $plan block_top]
+    port_label VIN $over [list $px1 $header_y1 [expr {$px1 + $length}] [expr {$header_y1 + $strap_height}]] 1 inout power
+    port_label VOUT $over [list $px1 $footer_y1 [expr {$px1 + $length}] [expr {$footer_y1 + $strap_height}]] 2 output power
     foreach {net index} {SENSE 3 VREF 4} {
-        set tx [dict get $trunk_x $net]
-        port_label $net m3 [list [expr {$tx - $trunk_width / 2}] [expr {$block_top - 200}] \
-            [expr {$tx + $trunk_width / 2}] $block_top] $index input analog
+        set tx [dict get $plan trunk_x $net]
+        port_label $net [layer trunk] [list [expr {$tx - $half_trunk}] [expr {$block_top - [dim floorplan label_height]}] \
+            [expr {$tx + $half_trunk}] $block_top] $index input analog
     }
-    port_label VSS m2 [list [expr {$vss_x - 1400}] [expr {$vss_y - 80}] [expr {$vss_x - 400}] [expr {$vss_y + 80}]] 5 inout ground
+    lassign [dict get $plan pass vss] vss_x vss_y
+    set label_x2 [expr {$vss_x - [dim floorplan bus_overlap]}]
+    port_label VSS [layer track] [list [expr {$label_x2 - $length}] [expr {$vss_y - $half_bus}] $label_x2 [expr {$vss_y + $half_bus}]] \
+        5 inout ground
+}
+
+# Draw the whole LDO into the top cell
+proc ::pamsize::layout::ldo_draw {top sizes} {
+    set plan [ldo_modules $sizes]
+    load $top
+    set plan [place_blocks $plan]
+    set plan [place_trunks $plan]
+    set plan [place_tiers $plan]
+    set plan [tie_vss $plan]
+    set plan [route_gate $plan]
+    set plan [draw_supplies $plan]
+    set plan [draw_trunks $plan]
+    label_ports $plan
 }

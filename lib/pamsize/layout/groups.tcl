@@ -1,12 +1,5 @@
 # Device groups in their guard rings
 
-namespace eval ::pamsize::layout {
-    # Clearances around a group's contents, in internal units
-    variable ring_clearance 200
-    variable well_margin 120
-    variable exit_overhang 100
-}
-
 # Plan the rows of an nmos, pmos or resistor group
 proc ::pamsize::layout::group_plan {name kind ring_net rows gap} {
     set plans {}
@@ -31,11 +24,12 @@ proc ::pamsize::layout::group_channels {group} {
 
 # Draw a group in its own cell, every net with a trunk leaving on the left
 proc ::pamsize::layout::group_draw {group trunks} {
-    variable ring_clearance
-    variable well_margin
-    variable exit_overhang
-    variable row_gap
-    variable ring_band
+    set ring_clearance [dim groups clearance]
+    set well_margin [dim groups well_margin]
+    set exit_overhang [dim groups exit_overhang]
+    set row_gap [dim tracks row_gap]
+    set ring_band [ring_band]
+    set half_track [expr {[dim tracks width] / 2}]
     set cell [dict get $group name]
     cellname create $cell
     load $cell
@@ -86,11 +80,11 @@ proc ::pamsize::layout::group_draw {group trunks} {
         ring_bar $tap $x1 $x2 $bar
     }
     ring_tie $x1 $y1
-    rect m2 $exit_x [expr {$y1 - 32}] $x1 [expr {$y1 + 32}]
+    rect [layer track] $exit_x [expr {$y1 - $half_track}] $x1 [expr {$y1 + $half_track}]
     lappend exits [list [dict get $group ring_net] $y1]
     if {$kind eq "pmos"} {
         set outer [grow $outer $well_margin]
-        rect nwell {*}$outer
+        rect [layer well] {*}$outer
     }
     return [dict create cell $cell box $outer exits $exits exit_x $exit_x]
 }

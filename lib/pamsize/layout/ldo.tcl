@@ -16,26 +16,26 @@ proc ::pamsize::layout::main {} {
         }
     }
     set root [file normalize $env(PAMSIZE_ROOT)]
-    uplevel #0 [list source [file join $root lib pamsize sizes.tcl]]
-    uplevel #0 [list source [file join $root lib pamsize kit.tcl]]
-    uplevel #0 [list source [file join $root lib pamsize netlist.tcl]]
+    uplevel #0 [list lappend auto_path [file join $root lib]]
+    uplevel #0 [list package require pamsize]
     foreach part {draw devices patterns rows rings groups pass compensation floorplan} {
         uplevel #0 [list source [file join $folder $part.tcl]]
     }
 
-    # Read the sizes and the kit's device names
-    set sizes [pamsize::sizes::read $env(PAMSIZE_SIZES) sky130]
-    set kit [pamsize::kit::load sky130]
+    # Read the sizes, the kit's devices and layout data, and the largest load
+    set sizes [pamsize::sizes::read $env(PAMSIZE_SIZES)]
+    set kit [pamsize::kit::load [dict get $sizes kit]]
     foreach kind {nmos pmos resistor capacitor} {
         dict set device $kind [dict get $kit $kind device]
     }
+    set spec [pamsize::spec::read [file join $root specs ldo.tcl]]
+    variable load_current [expr {[lindex [dict get $spec iload] 1] * 1e3}]
     set top [dict get $sizes cell]
-    puts "pamsize layout: $top from $env(PAMSIZE_SIZES) in [pwd]"
+    puts "pamsize layout: $top on [dict get $kit title] from $env(PAMSIZE_SIZES) in [pwd]"
 
     # Draw in internal units with background checks off, old results removed first
     drc off
-    units internal
-    snap internal
+    use_kit $kit
     foreach name [list $top.gds $top.mag] {
         file delete -force $name
     }

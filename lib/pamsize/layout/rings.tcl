@@ -1,32 +1,37 @@
 # Guard rings and wells
 
-namespace eval ::pamsize::layout {
-    # Tap band, metal and contact widths, and the corner left without contacts, in internal units
-    variable ring_band 82
-    variable ring_metal 58
-    variable ring_cut 34
-    variable ring_corner 60
+# Name the layer of each band and cut of a p or n tap, lowest first, with its width
+proc ::pamsize::layout::tap_stack {kind} {
+    set bands {}
+    foreach {name width} [rule ring_bands] {
+        if {$name eq "tap"} {
+            set name [rule taps ${kind}_tap]
+        }
+        lappend bands $name [internal $width]
+    }
+    set cuts {}
+    foreach {name width} [rule ring_cuts] {
+        if {$name eq "contact"} {
+            set name [rule taps ${kind}_contact]
+        }
+        lappend cuts $name [internal $width]
+    }
+    return [list $bands $cuts]
 }
 
-# Name the thick-oxide tap and contact layers of a p or n ring
-proc ::pamsize::layout::tap_layers {kind} {
-    if {$kind eq "p"} {
-        return {mvpsd mvpsc}
-    }
-    return {mvnsd mvnsc}
+# Find the width of a ring's tap band
+proc ::pamsize::layout::ring_band {} {
+    return [dim ring_bands tap]
 }
 
 # Draw a tap ring on a centre line, contacted on all four sides, and return its outer box
 proc ::pamsize::layout::ring {kind centre} {
-    variable ring_band
-    variable ring_metal
-    variable ring_cut
-    variable ring_corner
     lassign $centre x1 y1 x2 y2
-    lassign [tap_layers $kind] tap contact
+    lassign [tap_stack $kind] bands cuts
+    set corner [dim ring_corner]
 
-    # Paint the bands of tap, local interconnect and metal1
-    foreach {layer width} [list $tap $ring_band li $ring_cut m1 $ring_metal] {
+    # Paint the bands from the tap up to the pin metal
+    foreach {layer width} $bands {
         set half [expr {$width / 2}]
         rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
         rect $layer [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
@@ -35,34 +40,55 @@ proc ::pamsize::layout::ring {kind centre} {
     }
 
     # Contact each side, clear of the corners
-    set half [expr {$ring_cut / 2}]
-    foreach cut [list $contact mcon] {
-        rect $cut [expr {$x1 + $ring_corner}] [expr {$y1 - $half}] [expr {$x2 - $ring_corner}] [expr {$y1 + $half}]
-        rect $cut [expr {$x1 + $ring_corner}] [expr {$y2 - $half}] [expr {$x2 - $ring_corner}] [expr {$y2 + $half}]
-        rect $cut [expr {$x1 - $half}] [expr {$y1 + $ring_corner}] [expr {$x1 + $half}] [expr {$y2 - $ring_corner}]
-        rect $cut [expr {$x2 - $half}] [expr {$y1 + $ring_corner}] [expr {$x2 + $half}] [expr {$y2 - $ring_corner}]
+    foreach {cut width} $cuts {
+        set half [expr {$width / 2}]
+        rect $cut [expr {$x1 + $corner}] [expr {$y1 - $half}] [expr {$x2 - $corner}] [expr {$y1 + $half}]
+        rect $cut [expr {$x1 + $corner}] [expr {$y2 - $half}] [expr {$x2 - $corner}] [expr {$y2 + $half}]
+        rect $cut [expr {$x1 - $half}] [expr {$y1 + $corner}] [expr {$x1 + $half}] [expr {$y2 - $corner}]
+        rect $cut [expr {$x2 - $half}] [expr {$y1 + $corner}] [expr {$x2 + $half}] [expr {$y2 - $corner}]
     }
-    return [grow $centre [expr {$ring_band / 2}]]
+    return [grow $centre [expr {[ring_band] / 2}]]
 }
 
 # Draw a tap bar across a ring, joining its left and right sides
 proc ::pamsize::layout::ring_bar {kind x1 x2 y} {
-    variable ring_band
-    variable ring_metal
-    variable ring_cut
-    variable ring_corner
-    lassign [tap_layers $kind] tap contact
-    foreach {layer width} [list $tap $ring_band li $ring_cut m1 $ring_metal] {
+    lassign [tap_stack $kind] bands cuts
+    set corner [dim ring_corner]
+    foreach {layer width} $bands {
         set half [expr {$width / 2}]
         rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
     }
-    set half [expr {$ring_cut / 2}]
-    foreach cut [list $contact mcon] {
-        rect $cut [expr {$x1 + $ring_corner}] [expr {$y - $half}] [expr {$x2 - $ring_corner}] [expr {$y + $half}]
+    foreach {cut width} $cuts {
+        set half [expr {$width / 2}]
+        rect $cut [expr {$x1 + $corner}] [expr {$y - $half}] [expr {$x2 - $corner}] [expr {$y + $half}]
     }
 }
 
-# Tie a ring to metal2 at a point on it
+# Draw an upright tap strip whose pin metal, and the cut under it, cover only its upper part
+proc ::pamsize::layout::tap_strip {kind x1 y1 x2 y2 metal_y1 metal_y2 cut_y1} {
+    lassign [tap_stack $kind] bands cuts
+    set corner [dim ring_corner]
+    set centre [expr {($x1 + $x2) / 2}]
+    set last_band [expr {[llength $bands] - 2}]
+    set last_cut [expr {[llength $cuts] - 2}]
+    foreach {layer width} $bands {
+        set half [expr {$width / 2}]
+        if {[lsearch $bands $layer] == $last_band} {
+            rect $layer [expr {$centre - $half}] $metal_y1 [expr {$centre + $half}] $metal_y2
+        } elseif {[lsearch $bands $layer] == 0} {
+            rect $layer $x1 $y1 $x2 $y2
+        } else {
+            rect $layer [expr {$centre - $half}] $y1 [expr {$centre + $half}] $y2
+        }
+    }
+    foreach {cut width} $cuts {
+        set half [expr {$width / 2}]
+        set bottom [expr {[lsearch $cuts $cut] == $last_cut ? $cut_y1 : $y1 + $corner}]
+        rect $cut [expr {$centre - $half}] $bottom [expr {$centre + $half}] [expr {$y2 - $corner}]
+    }
+}
+
+# Tie a ring to the track metal at a point on it
 proc ::pamsize::layout::ring_tie {x y} {
-    return [vias m1 m2 [around $x $y 52 52]]
+    return [vias [layer pin] [layer track] [via_spot [layer pin] [layer track] $x $y]]
 }

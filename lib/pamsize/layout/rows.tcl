@@ -1,15 +1,5 @@
 # Device rows and their routing channels
 
-namespace eval ::pamsize::layout {
-    # Channel geometry, in internal units
-    variable track_width 64
-    variable track_pitch 140
-    variable track_clearance 92
-    variable track_spacing 100
-    variable row_gap 100
-    variable riser_width 52
-}
-
 # Describe a unit of a row, a MOS device on nets drain gate source or a resistor on nets top bottom
 proc ::pamsize::layout::unit {name info nets} {
     return [dict create name $name info $info nets $nets]
@@ -17,7 +7,8 @@ proc ::pamsize::layout::unit {name info nets} {
 
 # List the pins of a unit relative to its cell origin: net, side, x, y and riser width
 proc ::pamsize::layout::unit_pins {unit} {
-    variable riser_width
+    set riser_width [dim tracks riser]
+    set inset [dim tracks pin_inset]
     set info [dict get $unit info]
     set nets [dict get $unit nets]
     set pins {}
@@ -28,7 +19,7 @@ proc ::pamsize::layout::unit_pins {unit} {
         lappend pins [list $gate top [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] $riser_width]
         foreach stripe [dict get $info stripes] net [list $drain $source] {
             lassign $stripe x1 y1 x2 y2
-            lappend pins [list $net bottom [expr {($x1 + $x2) / 2}] [expr {$y1 + 20}] [expr {$x2 - $x1}]]
+            lappend pins [list $net bottom [expr {($x1 + $x2) / 2}] [expr {$y1 + $inset}] [expr {$x2 - $x1}]]
         }
     } else {
         lassign $nets upper lower
@@ -36,9 +27,9 @@ proc ::pamsize::layout::unit_pins {unit} {
             lassign [dict get $info $side] x1 y1 x2 y2
             set width [expr {$x2 - $x1}]
             if {$side eq "top"} {
-                lappend pins [list $net top [expr {($x1 + $x2) / 2}] [expr {$y2 - 20}] $width]
+                lappend pins [list $net top [expr {($x1 + $x2) / 2}] [expr {$y2 - $inset}] $width]
             } else {
-                lappend pins [list $net bottom [expr {($x1 + $x2) / 2}] [expr {$y1 + 20}] $width]
+                lappend pins [list $net bottom [expr {($x1 + $x2) / 2}] [expr {$y1 + $inset}] $width]
             }
         }
     }
@@ -82,7 +73,8 @@ proc ::pamsize::layout::row_channels {plan} {
 
 # Pack net spans on tracks, first fit from the left, running nets with a trunk out to the left
 proc ::pamsize::layout::assign_tracks {pins side exits left} {
-    variable track_spacing
+    set track_spacing [dim tracks spacing]
+    set reach [dim tracks reach]
     set spans {}
     set counts {}
     foreach pin $pins {
@@ -93,9 +85,9 @@ proc ::pamsize::layout::assign_tracks {pins side exits left} {
         dict incr counts $net
         if {[dict exists $spans $net]} {
             lassign [dict get $spans $net] low high
-            dict set spans $net [list [expr {min($low, $x - 60)}] [expr {max($high, $x + 60)}]]
+            dict set spans $net [list [expr {min($low, $x - $reach)}] [expr {max($high, $x + $reach)}]]
         } else {
-            dict set spans $net [list [expr {$x - 60}] [expr {$x + 60}]]
+            dict set spans $net [list [expr {$x - $reach}] [expr {$x + $reach}]]
         }
     }
     set order {}
@@ -128,8 +120,8 @@ proc ::pamsize::layout::assign_tracks {pins side exits left} {
 
 # Find the height of a channel of so many tracks
 proc ::pamsize::layout::channel_height {count} {
-    variable track_pitch
-    variable track_clearance
+    set track_pitch [dim tracks pitch]
+    set track_clearance [dim tracks clearance]
     if {$count == 0} {
         return 0
     }
@@ -139,16 +131,18 @@ proc ::pamsize::layout::channel_height {count} {
 # Draw the tracks of a channel and the risers that reach them. The edge is the row's top or
 # bottom, direction is 1 upwards or -1 downwards, and dx dy place the row.
 proc ::pamsize::layout::draw_channel {pins side tracks edge direction dx dy exits} {
-    variable track_width
-    variable track_pitch
-    variable track_clearance
+    set track_width [dim tracks width]
+    set track_pitch [dim tracks pitch]
+    set track_clearance [dim tracks clearance]
+    set pin_metal [layer pin]
+    set track_metal [layer track]
     set half [expr {$track_width / 2}]
     set level {}
     set exit_levels {}
     foreach track $tracks {
         lassign $track net low high index
         set y [expr {$edge + $direction * ($track_clearance + $index * $track_pitch)}]
-        rect m2 [expr {$low + $dx}] [expr {$y - $half}] [expr {$high + $dx}] [expr {$y + $half}]
+        rect $track_metal [expr {$low + $dx}] [expr {$y - $half}] [expr {$high + $dx}] [expr {$y + $half}]
         dict lappend level $net [list $low $high $y]
         if {$net in $exits} {
             lappend exit_levels [list $net $y]
@@ -169,9 +163,9 @@ proc ::pamsize::layout::draw_channel {pins side tracks edge direction dx dy exit
             }
         }
         set half_width [expr {$width / 2}]
-        rect m1 [expr {$x + $dx - $half_width}] [expr {$y + $dy}] \
+        rect $pin_metal [expr {$x + $dx - $half_width}] [expr {$y + $dy}] \
             [expr {$x + $dx - $half_width + $width}] $target
-        vias m1 m2 [around [expr {$x + $dx}] $target 52 52]
+        vias $pin_metal $track_metal [via_spot $pin_metal $track_metal [expr {$x + $dx}] $target]
     }
     return $exit_levels
 }

@@ -9,6 +9,7 @@ You need two commands.
 | Command | What it does |
 |---|---|
 | `make` | Builds the device tables, the sizes and predictions (`build/KIT/ldo.sizes`, `build/KIT/ldo.predict`) and the netlists of both kits, and the SKY130 layout (`build/sky130/pamsize_ldo.gds`), from source |
+| `make layout` | Draws the LDO in Magic from the sizes (`bin/pamsize layout ldo KIT`), SKY130 only in this release |
 | `make tables` | Builds only the device tables, one ngspice sweep for each kit and corner, side by side (see doc/tables.md) |
 | `make check-predict` | Compares the predictions with ngspice on the schematic netlists (see doc/sizing.md); `KIT=sky130 CORNERS=tt` narrows it |
 | `make check` | Builds the tables and sizes, runs the unit tests (`tclsh tests/all.tcl`), builds everything, runs the prediction check for both kits and `signoff run signoff/ldo_sky130.toml` with its planted faults, and prints `signoff/pending` |
@@ -41,8 +42,8 @@ The regulator contains a constant-gm bias reference with a start-up branch, an N
 |---|---|
 | bin/ | `pamsize`, the tclsh entry point (`pamsize help`) |
 | lib/pamsize/ | the package: command line, kit loading, sizes and specification readers, netlist writer, corner reader, device tables, LDO sizing and the prediction check |
-| lib/pamsize/layout/ | Magic Tcl that draws the LDO from the sizes file |
-| kits/ | kit data, one Tcl file a kit |
+| lib/pamsize/layout/ | Magic Tcl that draws the LDO from the sizes file on either kit, with no kit name or rule value of its own |
+| kits/ | kit data, one Tcl file a kit, with each kit's layout rules, layers and generator parameters in its `layout` entry; kits/ihp-sg13g2-fix.py adds the rhigh layers that Magic leaves out of SG13G2 GDS |
 | specs/ | the specifications, one Tcl file a block |
 | benches/ | ngspice testbenches used by signoff |
 | signoff/ | sign-off configuration, copies of the locked limits, and `pending` |
