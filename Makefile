@@ -1,7 +1,6 @@
 # pamsize build and checks
 
 KITS := sky130 ihp-sg13g2
-LAYOUT_KITS := sky130
 JOBS ?= $(shell nproc)
 
 TABLE_SOURCES := bin/pamsize lib/pamsize/table.tcl lib/pamsize/limits.tcl lib/pamsize/kit.tcl \
@@ -34,7 +33,7 @@ sizes: $(foreach kit,$(KITS),build/$(kit)/ldo.sizes)
 
 netlist: $(foreach kit,$(KITS),build/$(kit)/pamsize_ldo.spice)
 
-layout: $(foreach kit,$(LAYOUT_KITS),build/$(kit)/pamsize_ldo.gds)
+layout: $(foreach kit,$(KITS),build/$(kit)/pamsize_ldo.gds)
 
 # sizes and predictions of each kit from the specification and the tables
 define kit_sizes
@@ -70,7 +69,7 @@ check-predict:
 # signoff/pending. The configurations run side by side when the machine has four cores or more.
 SIGNOFF_JOBS ?= $(if $(filter 1 2 3,$(JOBS)),1,2)
 signoff: all
-	$(MAKE) --no-print-directory -j$(SIGNOFF_JOBS) --output-sync=target signoff-ldo_sky130
+	$(MAKE) --no-print-directory -j$(SIGNOFF_JOBS) --output-sync=target signoff-ldo_sky130 signoff-ldo_ihp
 
 signoff-%:
 	signoff run signoff/$*.toml

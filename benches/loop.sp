@@ -6,8 +6,10 @@ BL vout 0 i = {iload} * min(1, max(v(vout), 0) / 1.5)
 CL vout cl {cload}
 VCL cl 0 0
 .nodeset v(vout)=2.0 v(sense)=2.0 v(xdut.fb)=1.2 v(xdut.gate)={vdd - 1.2} v(xdut.mir)={vdd - 1.2}
-+ v(xdut.nb)=1.0 v(xdut.pb)={vdd - 1.3} v(xdut.tail)=0.2
-.option gminsteps=0
++ v(xdut.nb)=1.0 v(xdut.pb)={vdd - 1.3} v(xdut.tail)=0.2 v(xdut.st)=0 v(xdut.st1)=2.5
+* Newton gets 5000 steps before source stepping, because the extracted SG13G2 start-up node
+* sits in weak inversion at -40 C and can need thousands from these guesses.
+.option gminsteps=0 itl1=5000
 
 * probe in series from the load point to the sense line
 VPROBE vout sense dc 0 ac 0

@@ -255,8 +255,11 @@ Review of the layout scripts shared by both kits
      - Every layout script sets internal units and converts the kit's microns
        through one helper.
      - A unit test on both kits that draws a 1 um box and reads it back.
-     - The SKY130 layout scripts set internal units and convert through one
-       helper. The SG13G2 layout and its test are not built yet.
+     - Fixed. Both kits are drawn by the same scripts, which set internal
+       units first and convert every length of the kit data through one
+       helper that reads the loaded technology's scale. tests/layout.test
+       draws a 1 um box through it inside Magic under each kit's start-up
+       file and reads back 1.000 um by 1.000 um on both.
    * - 16
      - The kits' device generators have other defaults (SKY130's MOS draw
        their own ring unless told guard 0, SG13G2's cap_cmim turns into an RF
@@ -266,8 +269,13 @@ Review of the layout scripts shared by both kits
      - Each kit's data holds every generator parameter, guard 0 included.
      - A test that no generated device carries a ring of its own. The ring
        count on both kits. The deleted_guard_ring fault.
-     - Not built yet. It belongs with the SG13G2 layout and the own
-       guard-ring check, both in signoff/pending.
+     - Fixed for the generators. Each kit's layout data holds the full
+       parameter set of its MOS, resistor and capacitor generators, and
+       tests/layout.test generates every device cell as the layout does and
+       finds no tap layer in any of them on either kit (a cell generated with
+       guard 1 does show one, so the test would see a ring). The ring count
+       and the deleted_guard_ring fault wait for the own guard-ring check,
+       which stands in signoff/pending.
 
 Review of the sizing step
 -------------------------

@@ -11,6 +11,11 @@ namespace eval ::pamsize::kits {
     #
     # The PSP models report cgg and cgd without the overlap, so the table adds
     # cgsol and cgdol. They give -dQg/dVd as cgd, a positive number.
+    #
+    # The strap current figures are those of the SG13G2 Process Specification,
+    # section 2.15 (Maximum Current Densities), which hold at 105 C. Metal2 pads
+    # are left off the device cells (viasrc 0, vias 0) so that they carry only
+    # Metal1, and TopMetal1 covers the whole MIM (rule MIM.e).
     variable ihp-sg13g2 {
         title       {IHP SG13G2}
         pdk         ihp-sg13g2
@@ -33,14 +38,15 @@ namespace eval ::pamsize::kits {
             pass_w 10 pass_l 0.45
             pair_w 10 pair_l 2 pair_units 2
             mirror_w 5 mirror_l 2 mirror_units 2
-            bias_n_w 5 bias_n_l 4 bias_ratio 8
+            bias_n_w 20 bias_n_l 2 bias_ratio 8
             bias_p_w 5 bias_p_l 4 bias_p_units 1
-            rbias_l 22.6 rbias_units 1
-            start_pu_w 0.42 start_pu_l 20 start_pu_units 3
-            start_pd_w 5 start_pd_l 1
+            rbias_l 40 rbias_units 1
+            start_pu_w 0.42 start_pu_l 20 start_pu_units 6
+            start_pd_w 40 start_pd_l 1
             start_kick_w 0.42 start_kick_l 2
             cc_w 30 cc_l 30
             div_unit 25e3 div_dummies 2
+            ugf_measure loop rz_lengths {0.5 1 1.5 2 3 4 5 6 7}
         }
         tables      {
             lengths {0.45 1 2 4}

@@ -11,6 +11,9 @@ namespace eval ::pamsize::kits {
     #
     # The BSIM4 models report cgg and cgd without the overlap, so the table adds
     # cgso and cgdo. They give dQg/dVd as cgd, a negative number.
+    #
+    # The strap current figures are the average current densities of the
+    # kit's technology LEF, which hold at 90 C.
     variable sky130 {
         title       SKY130
         pdk         sky130A
@@ -43,6 +46,7 @@ namespace eval ::pamsize::kits {
             start_kick_w 0.42 start_kick_l 2
             cc_w 30 cc_l 30
             div_unit 25e3 div_dummies 2
+            ugf_measure rule rz_lengths {0.51 1 1.5 2}
         }
         tables      {
             lengths {0.5 1 2 4}

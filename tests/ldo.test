@@ -13,7 +13,7 @@ proc kit {name} {
 }
 
 proc corner {kit name} {
-    foreach corner [pamsize::table::corners [kit $kit]] {
+    foreach corner [pamsize::limits::kit_corners [kit $kit]] {
         if {[dict get $corner name] eq $name} {
             return $corner
         }
@@ -193,6 +193,149 @@ test ldo-2.4 {the headroom takes each branch's own stack, never the two diodes o
         [expr {[dict get $mirror vgs] + $vtail + [dict get $pair vdsat]}]]
     set need [pamsize::ldo::headroom $kit $spec $corner $sizes $factors]
     list [expr {$need == [tcl::mathfunc::max {*}$stacks]}] [expr {$need < $vgs_bias + $vsg_bias_p - 0.2}]
+} -result {1 1}
+
+# Corners of the sizing, the crossings of the configuration included
+proc crossing {name process temp {res ""}} {
+    set text "\[\[corner\]\]\nname = \"$name\"\nprocess = \"$process\"\nvdd = 3.0\ntemp = $temp\n"
+    if {$res ne ""} {
+        append text "res = \"$res\"\ncap = \"$res\"\n"
+    }
+    return $text
+}
+
+proc with_config {text} {
+    set file [file join /tmp pamsize-config-[pid].toml]
+    write_file $file "include = \"signoff/ldo_sky130.limits.toml\"\n\n$text"
+    return [dict replace [kit sky130] config $file]
+}
+
+test ldo-3.1 {each kit is sized at its five locked corners and the three crossings, each on the tables it shares} -body {
+    lmap name {sky130 ihp-sg13g2} {
+        lmap corner [pamsize::limits::kit_corners [kit $name]] {
+            list [dict get $corner name] [dict get $corner tables]
+        }
+    }
+} -result [lrepeat 2 {{tt tt} {ss_hot ss_hot} {ff_cold ff_cold} {sf_cold sf_cold} {fs_hot fs_hot} {fs_hot_rclow fs_hot} {sf_cold_rchigh sf_cold} {ss_cold_rchigh ss_cold_rchigh}}]
+
+test ldo-3.2 {a crossing shares the tables of the first corner at its process and temperature, in either order} -body {
+    lmap order {{a b} {b a}} {
+        set text ""
+        foreach name $order {
+            append text [crossing $name ss -40 high]
+        }
+        set result [lmap corner [pamsize::limits::kit_corners [with_config $text]] {
+            if {[dict get $corner name] ni {a b}} continue
+            list [dict get $corner name] [dict get $corner tables]
+        }]
+        set result
+    }
+} -cleanup {
+    file delete [file join /tmp pamsize-config-[pid].toml]
+} -result {{{a a} {b a}} {{b b} {a b}}}
+
+test ldo-3.3 {the table sweeps are the locked corners and the one crossing with tables of its own} -body {
+    lmap corner [pamsize::limits::table_corners [kit ihp-sg13g2]] {dict get $corner name}
+} -result {tt ss_hot ff_cold sf_cold fs_hot ss_cold_rchigh}
+
+test ldo-3.4 {a configuration without crossings gives the locked corners, and a repeated name, a garbled line and a missing file fail} -body {
+    set none [llength [pamsize::limits::kit_corners [with_config ""]]]
+    set repeated [catch {pamsize::limits::kit_corners [with_config [crossing tt tt 27]]} first]
+    set garbled [catch {pamsize::limits::kit_corners [with_config [string map {"temp = 27" "temp 27"} [crossing x tt 27]]]} second]
+    set missing [catch {pamsize::limits::kit_corners [dict replace [kit sky130] config /tmp/pamsize-none-[pid].toml]} third]
+    list $none $repeated [string match "*pamsize-config-*.toml: corner tt is also a corner of signoff/ldo_sky130.limits.toml" $first] \
+        $garbled [string match "*line 7: cannot read the corner line \"temp 27\"" $second] \
+        $missing [string match "cannot open limits file /tmp/pamsize-none-*" $third]
+} -cleanup {
+    file delete [file join /tmp pamsize-config-[pid].toml]
+} -result {5 1 1 1 1 1 1}
+
+# The sized SG13G2 LDO at the corners that bind it
+set ihp [kit ihp-sg13g2]
+set ihp_sizes [built_sizes ihp-sg13g2]
+set ihp_corners [pamsize::limits::kit_corners $ihp]
+
+proc light_point {name} {
+    set corner [corner ihp-sg13g2 $name]
+    set factors [pamsize::ldo::passives $::ihp $corner]
+    set point [pamsize::ldo::operating_point $::ihp $::spec $corner $::ihp_sizes $factors 1e-4]
+    return [list $point [pamsize::ldo::loop $::ihp $::spec $::ihp_sizes $factors $point]]
+}
+
+test ldo-3.5 {a crossing just over the current stop ends the sizing with its name, just under it passes} -body {
+    set iq [dict get [lindex [light_point fs_hot_rclow] 0] iq]
+    set over [pamsize::ldo::Conflicts $ihp [dict replace $spec iq_stop [expr {$iq * 0.999}]] $ihp_corners $ihp_sizes]
+    set under [pamsize::ldo::Conflicts $ihp [dict replace $spec iq_stop [expr {$iq * 1.001}]] $ihp_corners $ihp_sizes]
+    list [llength $over] [string match "fs_hot_rclow: quiescent current*" [lindex $over 0]] $under
+} -result {1 1 {}}
+
+test ldo-3.6 {a crossing just under the margin target is named, just over it passes} -body {
+    set pm [dict get [lindex [light_point fs_hot_rclow] 1] pm]
+    set over [pamsize::ldo::Conflicts $ihp [dict replace $spec pm_target [expr {$pm + 0.05}]] $ihp_corners $ihp_sizes]
+    set under [pamsize::ldo::Conflicts $ihp [dict replace $spec pm_target [expr {$pm - 0.05}]] $ihp_corners $ihp_sizes]
+    list [llength $over] [string match "fs_hot_rclow: phase margin*" [lindex $over 0]] $under
+} -result {1 1 {}}
+
+test ldo-3.7 {the tail is the fewest units whose lowest loop crossover holds the target, in either corner order} -body {
+    set built [dict get $ihp_sizes tail_units]
+    set below [expr {$built - 1}]
+    set forward [pamsize::ldo::Tail $ihp $spec $ihp_corners $ihp_sizes $below]
+    set backward [pamsize::ldo::Tail $ihp $spec [lreverse $ihp_corners] $ihp_sizes $below]
+    list [expr {[lindex $forward 0] == $built}] [expr {$forward eq $backward}]
+} -result {1 1}
+
+test ldo-3.8 {the worst margin is the least over every corner and load, in either corner order} -body {
+    set chosen [list [corner ihp-sg13g2 fs_hot_rclow] [corner ihp-sg13g2 sf_cold_rchigh]]
+    set each [lmap corner $chosen {
+        pamsize::ldo::Worst_margin $ihp $spec [list $corner] $ihp_sizes
+    }]
+    set forward [pamsize::ldo::Worst_margin $ihp $spec $chosen $ihp_sizes]
+    set backward [pamsize::ldo::Worst_margin $ihp $spec [lreverse $chosen] $ihp_sizes]
+    list [expr {abs([lindex $each 0] - [lindex $each 1]) > 10}] \
+        [expr {$forward == min([lindex $each 0], [lindex $each 1])}] [expr {$forward == $backward}]
+} -result {1 1 1}
+
+test ldo-3.9 {the zero resistor with the best worst margin is kept, whichever length is listed first} -body {
+    set chosen [list [corner ihp-sg13g2 fs_hot_rclow]]
+    set results [lmap lengths {{2 7} {7 2}} {
+        set trial $ihp
+        dict set trial sizing rz_lengths $lengths
+        dict get [pamsize::ldo::compensate $trial $spec $chosen $ihp_sizes] rz_l
+    }]
+    set margins [lmap length {2 7} {
+        pamsize::ldo::Worst_margin $ihp $spec $chosen [dict replace $ihp_sizes rz_l $length]
+    }]
+    list $results [expr {[lindex $margins 1] > [lindex $margins 0]}]
+} -result {{7 7} 1}
+
+test ldo-3.10 {a garbled or missing UGF measure and a bad zero resistor list stop the sizing} -body {
+    set corners [list [corner ihp-sg13g2 tt]]
+    set messages [lmap change {{ugf_measure miller} {rz_lengths {}} {rz_lengths {2 x}} {rz_lengths {0.2 2}}} {
+        set trial $ihp
+        dict set trial sizing {*}$change
+        catch {pamsize::ldo::compensate $trial $spec $corners $ihp_sizes} message
+        set message
+    }]
+    set trial $ihp
+    dict unset trial sizing ugf_measure
+    catch {pamsize::ldo::Tail $trial $spec $corners $ihp_sizes 1} message
+    lappend messages $message
+} -result {{kit ihp-sg13g2: ugf_measure "miller" must be rule or loop} {kit ihp-sg13g2: rz_lengths holds no length} {kit ihp-sg13g2: zero resistor length "x" is not a number} {kit ihp-sg13g2: zero resistor length 0.2 um is under the minimum 0.5 um} {kit ihp-sg13g2: the sizing entry has no ugf_measure}}
+
+test ldo-3.11 {the bias of the earlier SG13G2 template is solved at ss_cold_rchigh without leaving the tables} -body {
+    set earlier [dict replace $ihp_sizes bias_n_w 5 bias_n_l 4 rbias_l 22.6]
+    set corner [corner ihp-sg13g2 ss_cold_rchigh]
+    set factors [pamsize::ldo::passives $ihp $corner]
+    set current [pamsize::ldo::bias $ihp $corner $earlier $factors]
+    set r [pamsize::ldo::resistance $ihp 22.6 [dict get $factors res]]
+    list [expr {$current > 1e-7 && $current < 2e-6}] [expr {$current * $r < 2.0}] [expr {2e-5 * $r > 2.0}]
+} -result {1 1 1}
+
+test ldo-3.12 {the PMOS diode of a wide bias device is looked up within the tables at a 3.6 V input} -body {
+    set corner [corner ihp-sg13g2 fs_hot_rclow]
+    set factors [pamsize::ldo::passives $ihp $corner]
+    set point [pamsize::ldo::operating_point $ihp $spec $corner $ihp_sizes $factors 1e-4]
+    list [expr {3.6 - [dict get $point vgs_bias] > 3.0}] [expr {[dict get $point vsg_bias_p] > 0.5}]
 } -result {1 1}
 
 cleanupTests

@@ -118,12 +118,22 @@ test predict-2.2 {signoff sim output is read by corner and load, and a garbled f
         [catch {pamsize::predict::parse loop [string map {pm=95.8 pm=nope} $text]} message] $message
 } -result {64.27 1.7 1 {loop tt: cannot read "pm=nope" in "loop tt cload=100p iload=10m: ugf=1.7, pm=nope"}}
 
-test predict-2.3 {check-predict refuses nokit and a corner the kit does not have} -setup {
+test predict-2.3 {check-predict refuses nokit and a corner the kit does not have, and names the crossings too} -setup {
     set folder [scratch]
+    file copy [file join $root signoff ldo_sky130.toml] [file join $folder signoff]
 } -body {
     list [pamsize $folder check-predict ldo nokit] [pamsize $folder check-predict ldo sky130 --corners tt,hot]
 } -cleanup {
     file delete -force $folder
-} -result {{1 {pamsize: no kit "nokit": there is no kits/nokit.tcl, the kits are: ihp-sg13g2, sky130}} {1 {pamsize: no corner "hot", the corners are: tt, ss_hot, ff_cold, sf_cold, fs_hot}}}
+} -result {{1 {pamsize: no kit "nokit": there is no kits/nokit.tcl, the kits are: ihp-sg13g2, sky130}} {1 {pamsize: no corner "hot", the corners are: tt, ss_hot, ff_cold, sf_cold, fs_hot, fs_hot_rclow, sf_cold_rchigh, ss_cold_rchigh}}}
+
+test predict-2.4 {check-predict fails without the signoff configuration, whose crossings it must run} -setup {
+    set folder [scratch]
+} -body {
+    lassign [pamsize $folder check-predict ldo sky130 --corners tt] code message
+    list $code [string match "*cannot open*signoff/ldo_sky130.toml*" $message]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
 
 cleanupTests

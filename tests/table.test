@@ -165,6 +165,30 @@ test table-1.20 {a current that is not positive is refused} -setup {
     set message
 } -match glob -result {*nmos_tt.tsv line 9: id is 0, expected a positive number}
 
+test table-1.22 {a gm of 0 on a device that is off (id under 1e-18 A) is taken as an underflow} -setup {
+    set lines [split [small_table] \n]
+    set fields [split [lindex $lines 8] \t]
+    lset fields 4 5e-19
+    lset fields 5 0
+    lset lines 8 [join $fields \t]
+    use_table [join $lines \n]
+} -body {
+    catch {pamsize::table::lookup sky130 nmos tt 1 0.8 0.3 0} message
+    string match {*is 0, expected*} $message
+} -result 0
+
+test table-1.23 {a gm of 0 where id is just over 1e-18 A is refused} -setup {
+    set lines [split [small_table] \n]
+    set fields [split [lindex $lines 8] \t]
+    lset fields 4 2e-18
+    lset fields 5 0
+    lset lines 8 [join $fields \t]
+    use_table [join $lines \n]
+} -body {
+    catch {pamsize::table::lookup sky130 nmos tt 1 0.8 0.3 0} message
+    set message
+} -match glob -result {*nmos_tt.tsv line 9: gm is 0, expected a positive number}
+
 test table-1.21 {an infinite value and a value with trailing text are refused} -setup {
     set folder [file join /tmp pamsize-table-[pid]]
 } -body {

@@ -23,18 +23,21 @@ proc ::pamsize::cli::usage {} {
         "      generators, and write build/KIT/CELL.gds and the .mag files.\n" \
         "  tables KIT ?--corner NAME?\n" \
         "      Sweep the kit's NMOS and PMOS in ngspice and write their gm/ID\n" \
-        "      tables to build/KIT/tables, for every corner of the kit's limits\n" \
-        "      or for one.\n" \
+        "      tables to build/KIT/tables, for every corner that pamsize\n" \
+        "      corners prints or for one.\n" \
         "  size BLOCK KIT ?--spec FILE?\n" \
         "      Size BLOCK from its specification (specs/BLOCK.tcl) on the\n" \
-        "      kit's tables, and write build/KIT/BLOCK.sizes and\n" \
+        "      kit's tables at the corners of its limits and the crossings of\n" \
+        "      its signoff configuration, and write build/KIT/BLOCK.sizes and\n" \
         "      build/KIT/BLOCK.predict.\n" \
         "  check-predict BLOCK KIT ?--corners A,B?\n" \
         "      Predict the figures again from build/KIT/BLOCK.sizes, run the op,\n" \
         "      loop and dropout benches on the schematic netlist through\n" \
         "      signoff sim, and compare.\n" \
         "  corners KIT\n" \
-        "      Print the names of the corners in the kit's limits.\n" \
+        "      Print the names of the corners that the kit's tables are swept\n" \
+        "      at: those of its limits and each crossing of its signoff\n" \
+        "      configuration that no other corner shares tables with.\n" \
         "  help\n" \
         "      Print this text.\n" \
         "\n" \
@@ -141,17 +144,10 @@ proc ::pamsize::cli::tables {args} {
         Fail "usage: pamsize tables KIT ?--corner NAME?"
     }
     set kit_data [::pamsize::kit::load [lindex $positional 0]]
-    set corners [::pamsize::table::corners $kit_data]
     if {[dict exists $options --corner]} {
-        set wanted [dict get $options --corner]
-        set corners [lmap corner $corners {
-            if {[dict get $corner name] ne $wanted} continue
-            set corner
-        }]
-        if {[llength $corners] == 0} {
-            set file [dict get $kit_data limits]
-            Fail "no corner \"$wanted\" in $file"
-        }
+        set corners [Table_corner $kit_data [dict get $options --corner]]
+    } else {
+        set corners [::pamsize::limits::table_corners $kit_data]
     }
 
     # Sweep each corner in turn
@@ -167,12 +163,35 @@ proc ::pamsize::cli::tables {args} {
     }
 }
 
+# Find the one corner of a table sweep
+#
+# A locked corner is found without the configuration, so a sweep needs only
+# the limits file. Any other name must be a crossing with tables of its own.
+proc ::pamsize::cli::Table_corner {kit_data wanted} {
+    foreach corner [::pamsize::table::corners $kit_data] {
+        if {[dict get $corner name] eq $wanted} {
+            return [list $corner]
+        }
+    }
+    set where [dict get $kit_data limits]
+    set config [file join [file dirname $::pamsize::kit::folder] [dict get $kit_data config]]
+    if {[file exists $config]} {
+        foreach corner [::pamsize::limits::table_corners $kit_data] {
+            if {[dict get $corner name] eq $wanted} {
+                return [list $corner]
+            }
+        }
+        append where " or the crossings of [dict get $kit_data config] that need tables"
+    }
+    Fail "no corner \"$wanted\" in $where"
+}
+
 proc ::pamsize::cli::corners {args} {
     if {[llength $args] != 1} {
         Fail "usage: pamsize corners KIT"
     }
     set kit_data [::pamsize::kit::load [lindex $args 0]]
-    puts [join [lmap corner [::pamsize::table::corners $kit_data] {dict get $corner name}]]
+    puts [join [lmap corner [::pamsize::limits::table_corners $kit_data] {dict get $corner name}]]
 }
 
 # Read the block, kit and options of a command, with the kit loaded
@@ -196,7 +215,7 @@ proc ::pamsize::cli::size {args} {
         set file [dict get $options --spec]
     }
     set spec [::pamsize::spec::read $file]
-    set corners [::pamsize::table::corners $kit_data]
+    set corners [::pamsize::limits::kit_corners $kit_data]
 
     puts "pamsize: sizing $block on $kit from $file at [join [lmap corner $corners {dict get $corner name}] {, }]"
     flush stdout
@@ -220,7 +239,7 @@ proc ::pamsize::cli::size {args} {
 proc ::pamsize::cli::check_predict {args} {
     lassign [Block_and_kit $args {--corners} "pamsize check-predict BLOCK KIT ?--corners A,B?"] \
         block kit kit_data options
-    set all [::pamsize::table::corners $kit_data]
+    set all [::pamsize::limits::kit_corners $kit_data]
     set names [lmap corner $all {dict get $corner name}]
     set corners $names
     if {[dict exists $options --corners]} {

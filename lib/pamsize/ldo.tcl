@@ -10,6 +10,14 @@ proc ::pamsize::ldo::Fail {message} {
     return -code error -errorcode {PAMSIZE SIZING} $message
 }
 
+# Name the device tables of a corner, its own unless it shares another's
+proc ::pamsize::ldo::Tables {corner} {
+    if {[dict exists $corner tables]} {
+        return [dict get $corner tables]
+    }
+    return [dict get $corner name]
+}
+
 # Resistor and capacitor factors at a corner
 proc ::pamsize::ldo::passives {kit corner} {
     set factors {}
@@ -121,20 +129,39 @@ proc ::pamsize::ldo::bias {kit corner sizes factors} {
     }
     set r [expr {$rbias_units * [resistance $kit $rbias_l [dict get $factors res]]}]
     set name [dict get $corner name]
-    set current [Bisect [list ::pamsize::ldo::Bias_error $kit $name $sizes $r] 1e-8 2e-5]
+
+    # Search no higher than the current that lifts the source past the tables' last VSB
+    set highest [expr {min(2e-5, [lindex $::pamsize::table::vsb_values end] / $r)}]
+    set current [Bisect [list ::pamsize::ldo::Bias_error $kit [Tables $corner] $sizes $r] 1e-8 $highest]
     if {$current eq ""} {
-        Fail "corner $name: the bias reference has no operating point between 10 nA and 20 uA\
-            with R = [format %.0f $r] ohm"
+        Fail "corner $name: the bias reference has no operating point between 10 nA and\
+            [format %.3g [expr {$highest * 1e6}]] uA with R = [format %.0f $r] ohm"
     }
     dict set bias_cache $key $current
     return $current
 }
 
 # Operating point of the amplifier and the pass device at one load
+#
+# The compensation does not move it, so it is kept for the next capacitor
+# count and zero resistor tried.
 proc ::pamsize::ldo::operating_point {kit spec corner sizes factors load {vin ""}} {
+    variable point_cache
+    set key [list [dict get $kit name] [dict get $kit resistor] $corner $factors $load $vin $spec \
+        [dict remove $sizes cc_units cc_w cc_l rz_l rz_units]]
+    if {[info exists point_cache] && [dict exists $point_cache $key]} {
+        return [dict get $point_cache $key]
+    }
+    set point [Operating_point $kit $spec $corner $sizes $factors $load $vin]
+    dict set point_cache $key $point
+    return $point
+}
+
+proc ::pamsize::ldo::Operating_point {kit spec corner sizes factors load vin} {
     set size [dict remove $sizes kit cell]
     dict with size {}
     set name [dict get $corner name]
+    set table [Tables $corner]
     if {$vin eq ""} {
         set vin [dict get $corner vdd]
     }
@@ -144,38 +171,40 @@ proc ::pamsize::ldo::operating_point {kit spec corner sizes factors load {vin ""
     set divider [expr {$vout / $rdiv}]
 
     set ibias [bias $kit $corner $sizes $factors]
-    set vgs_bias [dict get [Diode $kit nmos $name $bias_n_l $bias_n_w $ibias] vgs]
-    set bias_p [Device $kit pmos $name $bias_p_l [expr {$bias_p_w * $bias_p_units}] $ibias \
-        [expr {$vin - $vgs_bias}] 0]
+    set vgs_bias [dict get [Diode $kit nmos $table $bias_n_l $bias_n_w $ibias] vgs]
+
+    # Hold the PMOS diode's drain within the tables, where a low NMOS VGS at 3.6 V would leave them
+    set vds_bias_p [expr {min($vin - $vgs_bias, [lindex $::pamsize::table::vds_values end])}]
+    set bias_p [Device $kit pmos $table $bias_p_l [expr {$bias_p_w * $bias_p_units}] $ibias $vds_bias_p 0]
     set drop [expr {$ibias * $rbias_units * [resistance $kit $rbias_l [dict get $factors res]]}]
-    set bias_n [Device $kit nmos $name $bias_n_l [expr {$bias_n_w * $bias_ratio}] $ibias 1.0 $drop]
+    set bias_n [Device $kit nmos $table $bias_n_l [expr {$bias_n_w * $bias_ratio}] $ibias 1.0 $drop]
 
     # Pass device carries the load and the divider
     set vsd [expr {$vin - $vout}]
     set pass_width [expr {$pass_w * $pass_fingers}]
-    set pass [Device $kit pmos $name $pass_l $pass_width [expr {$load + $divider}] $vsd 0]
+    set pass [Device $kit pmos $table $pass_l $pass_width [expr {$load + $divider}] $vsd 0]
     set vgate [expr {$vin - [dict get $pass vgs]}]
 
     # Tail, pair and mirror, iterated on the tail voltage
     set vtail 0.3
     for {set i 0} {$i < 4} {incr i} {
         set tail_width [expr {$bias_n_w * $tail_units}]
-        set tail [::pamsize::table::lookup [dict get $kit name] nmos $name $bias_n_l $vgs_bias \
+        set tail [::pamsize::table::lookup [dict get $kit name] nmos $table $bias_n_l $vgs_bias \
             [expr {max($vtail, 0.05)}] 0]
         set itail [expr {[dict get $tail id] * $tail_width}]
         set half [expr {$itail / 2}]
-        set mirror [Diode $kit pmos $name $mirror_l [expr {$mirror_w * $mirror_units}] $half]
+        set mirror [Diode $kit pmos $table $mirror_l [expr {$mirror_w * $mirror_units}] $half]
         set vmir [expr {$vin - [dict get $mirror vgs]}]
-        set pair [Device $kit nmos $name $pair_l [expr {$pair_w * $pair_units}] $half \
+        set pair [Device $kit nmos $table $pair_l [expr {$pair_w * $pair_units}] $half \
             [expr {max($vmir - $vtail, 0.05)}] $vtail]
         set vtail [expr {$vref - [dict get $pair vgs]}]
         if {$vtail < 0.05} {
             Fail "corner $name: the tail has [format %.3f $vtail] V, the pair leaves no headroom"
         }
     }
-    set output [Device $kit nmos $name $pair_l [expr {$pair_w * $pair_units}] $half \
+    set output [Device $kit nmos $table $pair_l [expr {$pair_w * $pair_units}] $half \
         [expr {max($vgate - $vtail, 0.05)}] $vtail]
-    set load_side [Device $kit pmos $name $mirror_l [expr {$mirror_w * $mirror_units}] $half \
+    set load_side [Device $kit pmos $table $mirror_l [expr {$mirror_w * $mirror_units}] $half \
         [expr {max($vin - $vgate, 0.05)}] 0]
 
     return [dict create vin $vin ibias $ibias itail $itail divider $divider rdiv $rdiv \
@@ -185,8 +214,8 @@ proc ::pamsize::ldo::operating_point {kit spec corner sizes factors load {vin ""
         iq [expr {$divider + 2 * $ibias + $itail}]]
 }
 
-# Small-signal loop at one corner and load
-proc ::pamsize::ldo::loop {kit spec sizes factors point} {
+# Small-signal loop at one corner and load, with its margin unless told to leave it out
+proc ::pamsize::ldo::loop {kit spec sizes factors point {margin 1}} {
     variable pi
     set size [dict remove $sizes kit cell]
     dict with size {}
@@ -225,7 +254,10 @@ proc ::pamsize::ldo::loop {kit spec sizes factors point} {
         cgd $cgd gm2 $gm_pass g2 [expr {[dict get $pass gds] + 1.0 / [dict get $point rdiv]}] cl $cl \
         outer_poles [list $p_mirror $p_feedback] outer_zeros [list [expr {2 * $p_mirror}]]]
     set ugf [Crossover $network]
-    set phase [Phase $network $ugf]
+    set pm ""
+    if {$margin} {
+        set pm [expr {180 + [Phase $network $ugf]}]
+    }
 
     # Rule values of the sizing step
     set ugf_rule [expr {$beta * $gm1 * $a2 / (2 * $pi * ($cc_total * (1 + $a2) + $cg))}]
@@ -233,7 +265,7 @@ proc ::pamsize::ldo::loop {kit spec sizes factors point} {
     return [dict create gain $gain gain_db [expr {20 * log10($gain)}] a2 $a2 gm1 $gm1 \
         gm_pass $gm_pass cg $cg cc $cc cc_total $cc_total rz $rz \
         p1 $p1 p2 $p2 p3 $p3 mirror $p_mirror feedback $p_feedback zero $zero \
-        ugf $ugf pm [expr {180 + $phase}] ugf_rule $ugf_rule]
+        ugf $ugf pm $pm ugf_rule $ugf_rule]
 }
 
 # Complex arithmetic on {real imaginary} pairs
@@ -334,6 +366,7 @@ proc ::pamsize::ldo::dropout {kit spec corner sizes factors point} {
     set size [dict remove $sizes kit cell]
     dict with size {}
     set name [dict get $corner name]
+    set table [Tables $corner]
     set load [lindex [dict get $spec iload] 1]
     set current [expr {$load + [dict get $point divider]}]
     set vout [expr {[dict get $spec vout] - 0.1}]
@@ -347,7 +380,7 @@ proc ::pamsize::ldo::dropout {kit spec corner sizes factors point} {
         set density [dict get [::pamsize::table::lookup [dict get $kit name] pmos $name $pass_l \
             $vsg $vsd 0] id]
         return [expr {$density * $width - $current}]
-    }} $kit $name $sizes $point $vout $width $current]
+    }} $kit $table $sizes $point $vout $width $current]
     set vsd [Bisect $error 0.05 1.0]
     if {$vsd eq ""} {
         Fail "corner $name: the pass device cannot carry [format %.1f [expr {$current * 1e3}]] mA\
@@ -391,7 +424,7 @@ proc ::pamsize::ldo::pass_fingers {kit spec corner sizes factors} {
         [dict get $corner vdd]]
     set current [expr {$load + [dict get $point divider]}]
     set vsg [expr {$vin - [gate_floor $kit $name $sizes $point]}]
-    set density [dict get [::pamsize::table::lookup [dict get $kit name] pmos $name $pass_l \
+    set density [dict get [::pamsize::table::lookup [dict get $kit name] pmos [Tables $corner] $pass_l \
         $vsg $vsd 0] id]
     return [expr {int(ceil($current / ($density * $pass_w)))}]
 }
@@ -452,90 +485,41 @@ proc ::pamsize::ldo::widest {kit spec corners sizes} {
 # Choose Cc, the tail and Rz for a given pass device
 proc ::pamsize::ldo::compensate {kit spec corners sizes} {
     variable max_cc_units
-    variable max_tail_units
 
     # Find the fewest capacitor units that meet UGF, margin and current together
-    set light [lindex [dict get $spec iload] 0]
-    set heavy [lindex [dict get $spec iload] 1]
     set conflicts {}
     set first_tail 1
     for {set cc_units 1} {$cc_units <= $max_cc_units} {incr cc_units} {
         dict set sizes cc_units $cc_units
-        set found 0
-        for {set tail $first_tail} {$tail <= $max_tail_units} {incr tail} {
-            dict set sizes tail_units $tail
-            set lowest ""
-            foreach corner $corners {
-                set factors [passives $kit $corner]
-                if {[catch {operating_point $kit $spec $corner $sizes $factors $heavy} point options]} {
-                    if {[dict get $options -errorcode] ne {PAMSIZE SIZING}} {
-                        return -options $options $point
-                    }
-                    set lowest 0
-                    set headroom $point
-                    break
-                }
-                set ugf [dict get [loop $kit $spec $sizes $factors $point] ugf_rule]
-                if {$lowest eq "" || $ugf < $lowest} {
-                    set lowest $ugf
-                }
-            }
-            if {$lowest == 0} {
-                break
-            }
-            if {$lowest >= [dict get $spec ugf_target]} {
-                set found 1
-                break
-            }
-        }
-        set first_tail $tail
-        if {!$found} {
-            if {$lowest == 0} {
-                set conflicts [list "$tail tail units: $headroom"]
-            } else {
-                set conflicts [list "unity-gain frequency [format %.2f [expr {$lowest / 1e6}]] MHz\
-                    with $max_tail_units tail units"]
-            }
-            continue
-        }
 
-        # Choose the zero resistor that leaves the best margin over every corner and load
+        # Give each zero resistor its fewest tail units and rank it by its worst margin
         set best ""
+        set fewest ""
         foreach length [RzLengths $kit] {
             dict set sizes rz_l $length
-            set worst ""
-            foreach corner $corners {
-                set factors [passives $kit $corner]
-                foreach load [Loads $spec] {
-                    set point [operating_point $kit $spec $corner $sizes $factors $load]
-                    set margin [dict get [loop $kit $spec $sizes $factors $point] pm]
-                    if {$worst eq "" || $margin < $worst} {
-                        set worst $margin
-                    }
-                }
+            lassign [Tail $kit $spec $corners $sizes $first_tail] tail reason
+            if {$tail eq ""} {
+                set conflicts [list $reason]
+                continue
             }
-            if {$best eq "" || $worst > [lindex $best 1]} {
-                set best [list $length $worst]
+            if {$fewest eq "" || $tail < $fewest} {
+                set fewest $tail
+            }
+            dict set sizes tail_units $tail
+            set worst [Worst_margin $kit $spec $corners $sizes]
+            if {$best eq "" || $worst > [lindex $best 2]} {
+                set best [list $length $tail $worst]
             }
         }
-        dict set sizes rz_l [lindex $best 0]
+        if {$best eq ""} {
+            continue
+        }
+        set first_tail $fewest
+        lassign $best length tail
+        dict set sizes rz_l $length
+        dict set sizes tail_units $tail
 
-        # Margin at light load and the current at every corner
-        set conflicts {}
-        foreach corner $corners {
-            set name [dict get $corner name]
-            set factors [passives $kit $corner]
-            set point [operating_point $kit $spec $corner $sizes $factors $light]
-            set small [loop $kit $spec $sizes $factors $point]
-            if {[dict get $small pm] < [dict get $spec pm_target]} {
-                lappend conflicts "$name: phase margin [format %.1f [dict get $small pm]] deg at\
-                    [format %g [expr {$light * 1e3}]] mA, under [dict get $spec pm_target] deg"
-            }
-            if {[dict get $point iq] > [dict get $spec iq_stop]} {
-                lappend conflicts "$name: quiescent current [format %.1f [expr {[dict get $point iq] * 1e6}]] uA\
-                    over [format %.1f [expr {[dict get $spec iq_stop] * 1e6}]] uA"
-            }
-        }
+        set conflicts [Conflicts $kit $spec $corners $sizes]
         puts "pamsize: $cc_units capacitor units, [dict get $sizes tail_units] tail units,\
             Rz length [dict get $sizes rz_l] um: [expr {[llength $conflicts] ? [join $conflicts {; }] : "every target met"}]"
         if {[llength $conflicts] == 0} {
@@ -550,17 +534,102 @@ proc ::pamsize::ldo::compensate {kit spec corners sizes} {
     return $sizes
 }
 
-# Lengths tried for the zero resistor, from the kit minimum up
+# Name the corners that miss the margin at light load or the current stop
+proc ::pamsize::ldo::Conflicts {kit spec corners sizes} {
+    set light [lindex [dict get $spec iload] 0]
+    set conflicts {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set factors [passives $kit $corner]
+        set point [operating_point $kit $spec $corner $sizes $factors $light]
+        set small [loop $kit $spec $sizes $factors $point]
+        if {[dict get $small pm] < [dict get $spec pm_target]} {
+            lappend conflicts "$name: phase margin [format %.1f [dict get $small pm]] deg at\
+                [format %g [expr {$light * 1e3}]] mA, under [dict get $spec pm_target] deg"
+        }
+        if {[dict get $point iq] > [dict get $spec iq_stop]} {
+            lappend conflicts "$name: quiescent current [format %.1f [expr {[dict get $point iq] * 1e6}]] uA\
+                over [format %.1f [expr {[dict get $spec iq_stop] * 1e6}]] uA"
+        }
+    }
+    return $conflicts
+}
+
+# Fewest tail units that hold the unity-gain frequency at full load at every corner
 #
-# The list stops at 2 um because the loop model is not trusted beyond it.
-# With 6 um on SKY130 it predicted 96.6 deg at ff_cold and 1 mA, where the
-# schematic gave 76.8 deg.
+# The kit's template names the measure. The Miller rule ignores the zero, so
+# it is kept only where the zero resistor is too short to move the crossover.
+proc ::pamsize::ldo::Tail {kit spec corners sizes first} {
+    variable max_tail_units
+    set heavy [lindex [dict get $spec iload] 1]
+    set measure [Template $kit ugf_measure]
+    if {$measure ni {rule loop}} {
+        Fail "kit [dict get $kit name]: ugf_measure \"$measure\" must be rule or loop"
+    }
+    set key [dict get {rule ugf_rule loop ugf} $measure]
+    for {set tail $first} {$tail <= $max_tail_units} {incr tail} {
+        dict set sizes tail_units $tail
+        set lowest ""
+        foreach corner $corners {
+            set factors [passives $kit $corner]
+            if {[catch {operating_point $kit $spec $corner $sizes $factors $heavy} point options]} {
+                if {[dict get $options -errorcode] ne {PAMSIZE SIZING}} {
+                    return -options $options $point
+                }
+                return [list "" "$tail tail units: $point"]
+            }
+            set ugf [dict get [loop $kit $spec $sizes $factors $point 0] $key]
+            if {$lowest eq "" || $ugf < $lowest} {
+                set lowest $ugf
+            }
+        }
+        if {$lowest >= [dict get $spec ugf_target]} {
+            return [list $tail ""]
+        }
+    }
+    return [list "" "unity-gain frequency [format %.2f [expr {$lowest / 1e6}]] MHz with $max_tail_units tail units"]
+}
+
+# Lowest predicted margin over every corner and load
+proc ::pamsize::ldo::Worst_margin {kit spec corners sizes} {
+    set worst ""
+    foreach corner $corners {
+        set factors [passives $kit $corner]
+        foreach load [Loads $spec] {
+            set point [operating_point $kit $spec $corner $sizes $factors $load]
+            set margin [dict get [loop $kit $spec $sizes $factors $point] pm]
+            if {$worst eq "" || $margin < $worst} {
+                set worst $margin
+            }
+        }
+    }
+    return $worst
+}
+
+# Give one entry of the kit's sizing template
+proc ::pamsize::ldo::Template {kit key} {
+    if {![dict exists $kit sizing $key]} {
+        Fail "kit [dict get $kit name]: the sizing entry has no $key"
+    }
+    return [dict get $kit sizing $key]
+}
+
+# Lengths tried for the zero resistor, from the kit's template
+#
+# No longer length is tried, because the loop model has been held to ngspice
+# only up to the longest one listed.
 proc ::pamsize::ldo::RzLengths {kit} {
     set minimum [dict get $kit resistor min_l]
-    set lengths [list $minimum]
-    foreach length {1 1.5 2} {
-        if {$length > $minimum} {
-            lappend lengths $length
+    set lengths [Template $kit rz_lengths]
+    if {[llength $lengths] == 0} {
+        Fail "kit [dict get $kit name]: rz_lengths holds no length"
+    }
+    foreach length $lengths {
+        if {![string is double -strict $length]} {
+            Fail "kit [dict get $kit name]: zero resistor length \"$length\" is not a number"
+        }
+        if {$length < $minimum} {
+            Fail "kit [dict get $kit name]: zero resistor length $length um is under the minimum $minimum um"
         }
     }
     return $lengths

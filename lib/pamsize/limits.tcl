@@ -27,8 +27,9 @@ proc ::pamsize::limits::Value {file number key text} {
 # Read every [[corner]] table of a limits or configuration file
 #
 # Only the corner tables are read. Every other line is passed over, so the
-# file is left for signoff to judge in full.
-proc ::pamsize::limits::corners {file} {
+# file is left for signoff to judge in full. A configuration may add no
+# corner, a limits file must hold at least one.
+proc ::pamsize::limits::corners {file {optional 0}} {
     variable corner_keys
     variable required
 
@@ -85,7 +86,7 @@ proc ::pamsize::limits::corners {file} {
         lappend corners [Complete $file $start $current]
     }
 
-    if {[llength $corners] == 0} {
+    if {[llength $corners] == 0 && !$optional} {
         Fail "$file: no \[\[corner\]\] table"
     }
     set names {}
@@ -129,4 +130,52 @@ proc ::pamsize::limits::corner {file name} {
         lappend names [dict get $corner name]
     }
     Fail "$file: no corner \"$name\", the corners are: [join $names {, }]"
+}
+
+# Give the corners a kit is sized and checked at
+#
+# These are the locked corners, then the crossings that the signoff
+# configuration adds. Each corner gets a tables key naming the corner whose
+# device tables serve it. The tables depend on process and temperature only,
+# so a crossing shares those of the first corner with both, and only a
+# crossing without one is swept on its own.
+proc ::pamsize::limits::kit_corners {kit_data} {
+    set root [file dirname $::pamsize::kit::folder]
+    set limits [dict get $kit_data limits]
+    set config [dict get $kit_data config]
+    set locked [corners [file join $root $limits]]
+    set crossings [corners [file join $root $config] 1]
+
+    # Refuse a crossing that repeats a locked name
+    set names [lmap corner $locked {dict get $corner name}]
+    foreach corner $crossings {
+        set name [dict get $corner name]
+        if {$name in $names} {
+            Fail "$config: corner $name is also a corner of $limits"
+        }
+        lappend names $name
+    }
+
+    # Share the tables of an earlier corner at the same process and temperature
+    set result [lmap corner $locked {dict set corner tables [dict get $corner name]}]
+    foreach corner $crossings {
+        dict set corner tables [dict get $corner name]
+        foreach earlier $result {
+            if {[dict get $earlier process] eq [dict get $corner process]
+                    && [dict get $earlier temp] == [dict get $corner temp]} {
+                dict set corner tables [dict get $earlier tables]
+                break
+            }
+        }
+        lappend result $corner
+    }
+    return $result
+}
+
+# Give the corners that need device tables of their own
+proc ::pamsize::limits::table_corners {kit_data} {
+    return [lmap corner [kit_corners $kit_data] {
+        if {[dict get $corner tables] ne [dict get $corner name]} continue
+        set corner
+    }]
 }

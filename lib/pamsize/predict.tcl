@@ -191,7 +191,7 @@ proc ::pamsize::predict::simulate {config corners folder} {
         foreach bench $benches {
             set out [file join $folder ${bench}_$corner]
             set channel [open |[list signoff sim $config $bench --schematic --corner $corner \
-                --out $out 2>@1] r]
+                --samples 0 -j 1 --out $out 2>@1] r]
             lappend runs $corner $bench $channel
         }
     }

@@ -350,6 +350,12 @@ proc ::pamsize::table::Load {file} {
                             [join [lrange [split $line \t] 0 3] {, }],\
                             expected [join [list $l_value $vsb_value $vds_value $vgs_value] {, }]"
                     }
+                    # Take a zero gm or gds of a device that is off as an underflow
+                    foreach name {gm gds} {
+                        if {[set $name] == 0 && $id > 0 && $id < 1e-18} {
+                            set $name 1e-30
+                        }
+                    }
                     foreach name {id gm gds cgg cgd} field {4 5 6 7 8} {
                         set value [set $name]
                         if {!($value > 0 && $value < 1e30)} {

@@ -1,6 +1,6 @@
 # pamsize
 
-pamsize turns a regulator specification into sized, laid-out and extracted PMOS-pass LDOs. It is a Tcl tool that runs under tclsh and inside Magic. This release builds the gm/ID tables of both kits (SKY130 and IHP SG13G2) from ngspice sweeps, sizes the LDO cell `pamsize_ldo` on both kits from its specification (`specs/ldo.tcl`) and checks the predicted figures against ngspice. On SKY130 the sized LDO is also laid out whole by Magic Tcl and judged by the sign-off command. The SG13G2 layout and the charge-pump doubler follow in later releases, and every item not yet built stands in `signoff/pending`.
+pamsize turns a regulator specification into sized, laid-out and extracted PMOS-pass LDOs. It is a Tcl tool that runs under tclsh and inside Magic. This release builds the gm/ID tables of both kits (SKY130 and IHP SG13G2) from ngspice sweeps, sizes the LDO cell `pamsize_ldo` on both kits from its specification (`specs/ldo.tcl`) at the locked corners and the crossing corners of each sign-off configuration, checks the predicted figures against ngspice, and lays the LDO out whole on both kits with the same Magic Tcl, which the sign-off command then judges. The charge-pump doubler follows in a later release, and every item not yet built stands in `signoff/pending`.
 
 ## Using it
 
@@ -8,11 +8,11 @@ You need two commands.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the device tables, the sizes and predictions (`build/KIT/ldo.sizes`, `build/KIT/ldo.predict`) and the netlists of both kits, and the SKY130 layout (`build/sky130/pamsize_ldo.gds`), from source |
-| `make layout` | Draws the LDO in Magic from the sizes (`bin/pamsize layout ldo KIT`), SKY130 only in this release |
+| `make` | Builds the device tables, the sizes and predictions (`build/KIT/ldo.sizes`, `build/KIT/ldo.predict`), the netlists and the layouts (`build/KIT/pamsize_ldo.gds`) of both kits, from source |
+| `make layout` | Draws the LDO of each kit in Magic from its sizes (`bin/pamsize layout ldo KIT`, see doc/layout.md) |
 | `make tables` | Builds only the device tables, one ngspice sweep for each kit and corner, side by side (see doc/tables.md) |
 | `make check-predict` | Compares the predictions with ngspice on the schematic netlists (see doc/sizing.md); `KIT=sky130 CORNERS=tt` narrows it |
-| `make check` | Builds the tables and sizes, runs the unit tests (`tclsh tests/all.tcl`), builds everything, runs the prediction check for both kits and `signoff run signoff/ldo_sky130.toml` with its planted faults, and prints `signoff/pending` |
+| `make check` | Builds the tables and sizes, runs the unit tests (`tclsh tests/all.tcl`), builds everything, runs the prediction check for both kits, `signoff run signoff/ldo_sky130.toml` with its planted faults and `signoff run signoff/ldo_ihp.toml` (side by side on four cores or more), and prints `signoff/pending` |
 
 A unit test that fails and is listed in `signoff/pending` as `pamsize:miss:TEST` is reported as a listed miss and does not fail the run. Such a test that passes fails the run until its row is removed.
 
@@ -20,7 +20,7 @@ CI runs `.ci/run`, which installs what it uses and then calls `make check`.
 
 ## Tools
 
-pamsize needs tclsh 8.6, make, Magic, netgen, ngspice, KLayout, and the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on the design machines. `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the project's testbenches in `benches/` on the netlist extracted with wire resistance, at the locked corners of `signoff/ldo_sky130.limits.toml`, at the three crossing corners that `signoff/ldo_sky130.toml` adds and over 30 mismatch samples, and holds each figure against the specification. Only a last line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and no release is cut while that file holds a row.
+pamsize needs tclsh 8.6, make, Magic, netgen, ngspice, KLayout with a Python that imports its klayout module (named by `$PYTHON_EXE`), and the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on the design machines. `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the project's testbenches in `benches/` on the netlist extracted with wire resistance, at the locked corners of `signoff/ldo_KIT.limits.toml`, at the three crossing corners that `signoff/ldo_KIT.toml` adds and over 30 mismatch samples, and holds each figure against the specification. Only a last line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and no release is cut while that file holds a row.
 
 No Debian package that the project asks for was missing, so no substitute is used.
 
@@ -48,4 +48,4 @@ The regulator contains a constant-gm bias reference with a start-up branch, an N
 | benches/ | ngspice testbenches used by signoff |
 | signoff/ | sign-off configuration, copies of the locked limits, and `pending` |
 | tests/ | tcltest files, tests/cases (the inputs the tests use) and tests/faults (the planted faults, each a patch that says it is a deliberate test bug) |
-| doc/ | the design review, the device tables, the sizing, the crossing study, the CI budget and the design notes |
+| doc/ | the design review, the device tables, the sizing, the layout, the crossing study, the CI budget and the design notes |

@@ -19,19 +19,51 @@ The specification is a Tcl file of key and value lines, read in a safe interpret
 | vin_headroom | 1.9 V | input at which every branch must still work |
 | extraction | 10% | allowance on the pass device's gate capacitance |
 
+## Corners
+
+The rules are evaluated at the five corners of the kit's locked limits and at the crossings that the kit's signoff configuration adds, each with the resistor and capacitor values of its own corner. On both kits the crossings are fs_hot_rclow (fs, 125 C, 3.6 V, low passives), sf_cold_rchigh and ss_cold_rchigh (sf and ss, -40 C, 3.0 V, high passives).
+
+The device tables depend on process and temperature only. A crossing therefore reads the tables of the first corner with its process and temperature (fs_hot_rclow those of fs_hot, sf_cold_rchigh those of sf_cold), and only ss_cold_rchigh is swept on its own. `pamsize corners KIT` prints the corners that are swept, and `make tables` builds them. A missing or unreadable configuration, a garbled corner line and a crossing that repeats the name of a locked corner stop the tool.
+
+The resistor and capacitor figures in kits/KIT.tcl were measured with ngspice on the kits' models. SKY130's res_xhigh_po has almost no temperature coefficient in these models (24.97 k at 27 C, 24.94 k at 125 C for one 25 k unit). SG13G2's rhigh falls to 0.79 of its 27 C value at 125 C and to 0.75 at the bcs corner, so it stands at 0.60 of nominal at fs_hot_rclow and at 1.45 of nominal at the two cold wcs crossings. On SG13G2 the bias current and the quiescent current therefore peak at fs_hot_rclow, and the unity-gain frequency is lowest at ss_cold_rchigh.
+
 ## Procedure
 
-The rules are evaluated at the five corners of the kit's locked limits, with the resistor and capacitor values of each corner. The resistor and capacitor figures in kits/KIT.tcl were measured with ngspice on the kits' models. Note that SKY130's res_xhigh_po has almost no temperature coefficient in these models (24.97 k at 27 C, 24.94 k at 125 C for one 25 k unit), while SG13G2's rhigh falls to 0.79 of its 27 C value at 125 C. On SG13G2 the bias current therefore peaks at fs_hot.
-
 1. The divider is made of equal 25 k units, 8 for R1 and 12 for R2, and the unit length comes from the kit's resistor data.
-2. The bias current of the constant-gm reference is solved on the tables: VGS of the diode device at I equals VGS of the 8-unit device at I/8 with its source at I R, plus I R.
+2. The bias current of the constant-gm reference is solved on the tables: VGS of the diode device at I equals VGS of the 8-unit device at I/8 with its source at I R, plus I R. The search stops at the current that lifts the source to the tables' last VSB (2.0 V).
 3. The pass width is solved at the input of the dropout point, VIN_d = Vout - 0.1 V + 150 mV, never at the corner's supply. The gate can be pulled no lower than the tail voltage plus the pair's saturation voltage, and the table's ID/W at that VSG and 150 mV of VSD gives the number of 10 um fingers for 10 mA plus the divider current. The widest corner is kept.
-4. For 1, 2, 3 and more Miller capacitor units, the tail is given the fewest units that hold the unity-gain frequency at 10 mA, beta gm1 A2 / (2 pi (Cc (1 + A2) + Cg)), at 1.2 MHz or more at every corner. Cc includes the pass device's gate-drain capacitance, and A2 = gm_pass / (gds_pass + 1/(R1 + R2)), because the benches load the output with a current.
-5. The zero resistor is taken from 0.51, 1, 1.5 and 2 um on SKY130 (0.5 um up on SG13G2) as the one that leaves the highest margin over every corner and all three loads. Longer resistors are not tried, because the loop model is not trusted there: with 6 um on SKY130 it predicted 96.6 degrees at ff_cold and 1 mA, where the schematic gave 76.8 degrees.
+4. For 1, 2, 3 and more Miller capacitor units, each zero resistor length of the kit's template is given the fewest tail units that hold the unity-gain frequency at 10 mA at 1.2 MHz or more at every corner.
+5. Of these lengths, the one that leaves the highest margin over every corner and all three loads is kept, with its tail.
 6. The first capacitor count at which every corner is predicted to keep 55 degrees at 0.1 mA and at most 27 uA of quiescent current is kept. Where no count up to 16 meets the three together, the tool stops and names the corners and figures in conflict.
 7. Because the gate floor moves with the tail, steps 3 to 6 are repeated until the pass width no longer changes.
 
+The kit's `sizing` entry holds the template of fixed sizes and two entries of the procedure:
+
+| Entry | SKY130 | SG13G2 | Meaning |
+|---|---|---|---|
+| ugf_measure | rule | loop | how step 4 finds the unity-gain frequency |
+| rz_lengths | 0.51 to 2 um | 0.5 to 7 um | zero resistor lengths tried in steps 4 and 5 |
+
+With `rule` the frequency is the Miller rule beta gm1 A2 / (2 pi (Cc (1 + A2) + Cg)), where Cc includes the pass device's gate-drain capacitance and A2 = gm_pass / (gds_pass + 1/(R1 + R2)), because the benches load the output with a current. With `loop` it is the crossover of the whole predicted loop (see Predictions). The rule cannot see the zero. On SG13G2 the 7 um zero resistor places the zero at 1.1 MHz at the cold wcs crossings, which lifts the crossover there from 0.84 MHz (rule) to 1.34 MHz (loop), so SG13G2 is sized on the loop. SKY130 keeps the rule, because its layout was signed off from the sizes that the rule gives. On the loop, 7 tail units would already hold 1.2 MHz there in place of 8.
+
+Longer zero resistors than the template lists are not tried, because the loop model has been held to ngspice only up to them. With 6 um on SKY130 it predicted 96.6 degrees at ff_cold and 1 mA, where the schematic gave 76.8 degrees. On SG13G2 the prediction check holds the model to ngspice with 7 um at all eight corners. Longer lengths bring the zero and the pole of Rz with the gate capacitance onto the crossover at the cold wcs crossings. In trial sizings with 12 um the predicted margin at ss_cold_rchigh and 1 mA fell to about 30 degrees, and these lengths were not simulated.
+
 The plan placed the zero at the output pole at 1 mA and held that pole to 1.43 times the unity-gain frequency. Both rules were tried on the SKY130 tables. The zero at the output pole gave a 3.7 k resistor, which left 50.6 degrees at fs_hot and 0.1 mA with two capacitor units, and the pole rule alone could not see the zero. The margin is therefore held on the whole predicted loop.
+
+## The SG13G2 template
+
+The constant-gm reference makes gm of the pair follow 1/R, and its current follow the thermal voltage over R where the reference devices are in weak inversion. The earlier 5 um by 4 um reference devices ran in moderate inversion at 1.5 uA, where the current spread 5.8 times between fs_hot_rclow and sf_cold_rchigh. The earlier sizes were predicted at 4.24 uA of bias and 25.2 uA of tail current at fs_hot_rclow, the schematic drew 42.3 uA there, and no capacitor count met the margin, the unity-gain frequency and the current together at the eight corners. With 20 um by 2 um devices and a 40 um resistor the spread is 4.35 times, near the 4.15 of weak inversion. The margin at fs_hot_rclow and 0.1 mA and the unity-gain frequency at ss_cold_rchigh still conflict with a 2 um zero resistor (about 55 degrees with 0.76 MHz at 25 uA), and are met together only with a longer one.
+
+The start-up pull-down is driven from the reference's NMOS gate, which falls to about 0.5 V with the wider devices. It was therefore widened to 40 um by 1 um, and the pull-up was made 6 units of 0.42 um by 20 um, so that the pull-down holds the start-up node low at every corner but the coldest. With the 5 um pull-down, a trial with 40 um by 1 um reference devices left the kick device on with 2.5 uA at fs_hot_rclow and drew 79 uA there.
+
+| Entry | Before | Now |
+|---|---|---|
+| bias_n_w, bias_n_l | 5 um, 4 um | 20 um, 2 um |
+| rbias_l | 22.6 um | 40 um |
+| start_pu_units | 3 | 6 |
+| start_pd_w, start_pd_l | 5 um, 1 um | 40 um, 1 um |
+
+The tool sizes SG13G2 to 124 pass fingers, three 30 by 30 um capacitor units, 16 tail units and a 7 um zero resistor (about 23.0 k at 27 C). Sized at all eight corners, SKY130 keeps 156 pass fingers, two capacitor units, 8 tail units, a 2 um zero resistor and a divider length of 3.42 um.
 
 ## Predictions
 
@@ -39,9 +71,22 @@ For each corner and for 0.1 mA, 1 mA and 10 mA the tool predicts the DC loop gai
 
 ## Prediction check
 
-`make check-predict` (or `bin/pamsize check-predict ldo KIT`) predicts again from build/KIT/ldo.sizes, runs the op, loop and dropout benches on the schematic netlist through `signoff sim` at the five corners, and prints one line for each comparison. The unity-gain frequency, the dropout and the quiescent current must lie within 30% of ngspice, and the phase margin within 10 degrees. The sense of the margin against load is compared between two loads only where their predicted margins differ by more than 20 degrees. A corner that cannot be predicted fails every comparison. `KIT=sky130 CORNERS=tt` narrows the check.
+`make check-predict` (or `bin/pamsize check-predict ldo KIT`) predicts again from build/KIT/ldo.sizes, runs the op, loop and dropout benches on the schematic netlist through `signoff sim` at the eight corners, without mismatch samples and with one thread for each run, and prints one line for each comparison. The unity-gain frequency, the dropout and the quiescent current must lie within 30% of ngspice, and the phase margin within 10 degrees. The sense of the margin against load is compared between two loads only where their predicted margins differ by more than 20 degrees. A corner that cannot be predicted fails every comparison. `KIT=sky130 CORNERS=tt` narrows the check.
 
-The tables below give predicted over simulated figures from the prediction check in the CI run of `.ci/run` at commit a3196e3 (a run by hand at 6a6d84e printed the same figures). All 60 comparisons on SKY130 and all 59 on SG13G2 passed (on SG13G2 the margins at 1 mA and 10 mA of sf_cold differ by less than 20 degrees, so that pair is not compared).
+The tables below give predicted over simulated figures. The SG13G2 figures come from `make check-predict KIT=ihp-sg13g2 CORNERS=NAME`, run corner by corner in the working tree of 2026-12-25 (not committed). All 96 comparisons passed. The SKY130 figures come from the same check, run corner by corner in a copy of that working tree in which the table reader also took the change described under Known limits. All 96 comparisons passed there too.
+
+SG13G2, 124 pass fingers, three capacitor units, 16 tail units, Rz of 7 um:
+
+| Corner | UGF at 10 mA (MHz) | PM at 0.1 mA (deg) | PM at 1 mA (deg) | PM at 10 mA (deg) | Dropout (mV) | Iq (uA) |
+|---|---|---|---|---|---|---|
+| tt | 1.96 / 2.14 | 88.1 / 84.9 | 120 / 116 | 127 / 124 | 110 / 92.6 | 12.1 / 12.9 |
+| ss_hot | 1.7 / 1.77 | 86.1 / 83.9 | 120 / 117 | 126 / 124 | 149 / 125 | 15 / 15.4 |
+| ff_cold | 2.19 / 2.5 | 85.2 / 81.4 | 116 / 112 | 123 / 121 | 86.5 / 71.4 | 11.9 / 13.1 |
+| sf_cold | 1.62 / 1.75 | 96.4 / 92.9 | 122 / 119 | 126 / 124 | 87.2 / 73.1 | 8.81 / 9.4 |
+| fs_hot | 2.26 / 2.44 | 76.7 / 74.3 | 114 / 110 | 124 / 121 | 148 / 122 | 18.9 / 19.9 |
+| fs_hot_rclow | 2.83 / 3 | 66.4 / 64.3 | 105 / 102 | 118 / 116 | 146 / 121 | 25.6 / 26.8 |
+| sf_cold_rchigh | 1.38 / 1.52 | 104 / 99.7 | 128 / 124 | 131 / 129 | 87.6 / 73.5 | 7.01 / 7.55 |
+| ss_cold_rchigh | 1.33 / 1.46 | 105 / 101 | 127 / 124 | 131 / 128 | 105 / 90.4 | 7 / 7.47 |
 
 SKY130, 156 pass fingers, two 30 x 30 um capacitor units, 8 tail units, Rz of 2 um:
 
@@ -49,23 +94,39 @@ SKY130, 156 pass fingers, two 30 x 30 um capacitor units, 8 tail units, Rz of 2 
 |---|---|---|---|---|---|---|
 | tt | 2.01 / 2.22 | 73.4 / 71.5 | 108 / 107 | 113 / 112 | 117 / 103 | 16.4 / 17.6 |
 | ss_hot | 1.55 / 1.67 | 74.8 / 72.9 | 110 / 109 | 114 / 113 | 150 / 135 | 17.9 / 18.8 |
-| ff_cold | 2.66 / 2.97 | 69.5 / 67.0 | 106 / 103 | 111 / 110 | 90.3 / 78.5 | 16.0 / 17.7 |
+| ff_cold | 2.66 / 2.97 | 69.5 / 67 | 106 / 103 | 111 / 110 | 90.3 / 78.5 | 16 / 17.7 |
 | sf_cold | 2.01 / 2.23 | 78.4 / 75.6 | 109 / 108 | 113 / 112 | 125 / 106 | 13.4 / 14.2 |
-| fs_hot | 1.96 / 2.16 | 67.3 / 65.3 | 107 / 105 | 112 / 111 | 120 / 108 | 21.0 / 22.7 |
+| fs_hot | 1.96 / 2.16 | 67.3 / 65.3 | 107 / 105 | 112 / 111 | 120 / 108 | 21 / 22.7 |
+| fs_hot_rclow | 2.48 / 2.71 | 59.3 / 57.3 | 102 / 99.6 | 110 / 108 | 120 / 107 | 25.5 / 27.5 |
+| sf_cold_rchigh | 1.61 / 1.79 | 85.9 / 83.3 | 112 / 111 | 115 / 114 | 125 / 106 | 11.5 / 12.2 |
+| ss_cold_rchigh | 1.61 / 1.75 | 86.2 / 84.1 | 113 / 111 | 115 / 114 | 106 / 93.4 | 11.3 / 12.1 |
 
-SG13G2, 123 pass fingers, three capacitor units, 6 tail units, Rz of 2 um:
+## SG13G2 on the schematic
 
-| Corner | UGF at 10 mA (MHz) | PM at 0.1 mA (deg) | PM at 1 mA (deg) | PM at 10 mA (deg) | Dropout (mV) | Iq (uA) |
-|---|---|---|---|---|---|---|
-| tt | 1.52 / 1.58 | 68.6 / 66.0 | 91.9 / 89.2 | 97.3 / 94.7 | 110 / 92.6 | 15.9 / 17.2 |
-| ss_hot | 1.36 / 1.39 | 66.2 / 64.0 | 92.0 / 89.4 | 97.5 / 95.0 | 149 / 125 | 20.0 / 20.9 |
-| ff_cold | 1.95 / 2.06 | 65.8 / 62.9 | 89.8 / 86.8 | 96.1 / 93.4 | 86.5 / 71.2 | 16.6 / 18.6 |
-| sf_cold | 1.30 / 1.36 | 75.5 / 72.7 | 93.7 / 91.1 | 97.8 / 95.3 | 87.4 / 73.2 | 11.5 / 12.7 |
-| fs_hot | 1.91 / 1.97 | 58.0 / 55.7 | 88.1 / 85.3 | 96.1 / 93.4 | 148 / 122 | 26.7 / 28.2 |
+Every row of the SG13G2 limits was run with `signoff sim signoff/ldo_ihp.toml BENCH --schematic --corner NAME --samples 0 -j 1` at the eight corners, and the op bench with its 30 mismatch samples at tt, in the working tree of 2026-12-25 (not committed). Every row was met. The layout does not exist yet, so no figure here includes extraction.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Output voltage at 1 mA | 1.94 V to 2.06 V | 2.0003 V to 2.0022 V | ss_cold_rchigh, fs_hot_rclow |
+| Output voltage, 30 mismatch samples | 1.94 V to 2.06 V | 1.9779 V to 2.0278 V | tt |
+| Phase margin | at least 45 deg | 64.3 deg | fs_hot_rclow, 0.1 mA |
+| Unity-gain frequency at 10 mA | at least 1 MHz | 1.46 MHz | ss_cold_rchigh |
+| Dropout at 10 mA | at most 200 mV | 125.5 mV | ss_hot |
+| Quiescent current | at most 30 uA | 26.8 uA | fs_hot_rclow, 0.1 mA |
+| Line regulation | at most 1 % | 0.052 % | sf_cold_rchigh, 0.1 mA |
+| Start-up | 1.94 V to 2.06 V | 1.9983 V to 2.0039 V | ss_cold_rchigh, fs_hot_rclow |
+| Undershoot (stretch) | at most 10 % | 9.6 % | ss_hot |
+| Supply rejection at 1 MHz (stretch) | none | 4.7 dB to 8.4 dB | ss_hot, fs_hot_rclow |
+
+## Testbenches
+
+The op, loop, line, step and supply-rejection benches start from operating point guesses with gmin stepping off. They preset the start-up node to 0 V and the node below the first start-up pull-up to 2.5 V. Without these two guesses ngspice needed 300 to 400 Newton iterations for the sized SG13G2 LDO at ss_cold_rchigh (800 to 1000 for one trial size), because the nodes of the pull-up chain started at 0 V behind devices that were off. It gave up after its limit of 100, failed in source stepping and fell back to a transient operating point, so the op and loop benches printed no figure there. The earlier SG13G2 design failed the same way and converged once the start-up node alone was preset. The second guess is a plain number, because ngspice stops on an expression for a node that the cell lacks. A stand-in cell without these nodes only draws a warning. The SKY130 schematic gives every figure at its eight corners with the changed benches.
 
 ## Known limits
 
-- The rules hold the five locked corners only. The crossing corners of each signoff configuration are not yet in the sizing. On SG13G2, where rhigh falls to 0.60 of nominal at 125 C with bcs passives, the schematic draws 42.3 uA at fs_hot_rclow and keeps only 46.7 degrees there at 0.1 mA, so that design is not ready for layout. Its bias must change before the crossings can be met.
-- The headroom is predicted for each branch on its own: the NMOS diode with the PMOS source above it, the PMOS diode with the 8-unit NMOS and the resistor below it, and the mirror side of the amplifier. The SKY130 LDO needs 1.44 V to 1.69 V and the SG13G2 LDO 1.36 V to 1.60 V, against the 1.9 V target. This figure is compared with the tables by hand in tests/ldo.test but not yet with a ramp bench in ngspice.
-- The quiescent current model leaves out the start-up branch, which draws about 0.5 uA after start on SKY130.
-- The predictions run pessimistic in UGF (2% to 11% low) and dropout (11% to 22% high) and optimistic in margin (2 to 3 degrees high at 0.1 mA), all well inside the check's tolerances.
+- The SKY130 NMOS table at ss_cold_rchigh holds a gm of exactly 0 at 0.5 um, VGS up to 0.05 V and 1.7 V or 2.0 V of VSB, because ngspice's figure underflows at -40 C. The table reader takes a zero gm or gds as 1e-30 where the device is off (id under 1e-18 A) and refuses it anywhere else.
+- On SG13G2 at -40 C the start-up node sits in weak inversion. At sf_cold_rchigh on the extracted layout it stands at 0.40 V, where the pull-down (0.61 V of gate drive) only just sinks the pull-up current, so the kick device is close to conducting and ngspice needs thousands of Newton steps to find the operating point. The benches allow 5000. A pull-up of 12 units held the node at 16 mV on the schematic, but the extracted layout then lost regulation at ss_cold_rchigh in the dropout ramp (865 mV of dropout), so 6 units stay until the start-up branch is redesigned.
+- The quiescent current model leaves out the start-up branch, so the prediction runs 3% to 9% low on SG13G2 (25.6 uA predicted against 26.8 uA simulated at fs_hot_rclow) and 5% to 10% low on SKY130.
+- The headroom is predicted for each branch on its own: the NMOS diode with the PMOS source above it, the PMOS diode with the 8-unit NMOS and the resistor below it, and the mirror side of the amplifier. The SKY130 LDO needs 1.44 V to 1.69 V and the SG13G2 LDO 1.33 V to 1.61 V, against the 1.9 V target. This figure is compared with the tables by hand in tests/ldo.test but not yet with a ramp bench in ngspice.
+- The predictions run pessimistic in UGF (2% to 14% low) and dropout (11% to 22% high) and optimistic in margin (1 to 5 degrees high), all well inside the check's tolerances.
+- Sizing SG13G2 takes about 90 s, because every zero resistor length is given its own tail.
