@@ -55,9 +55,11 @@ Findings
        branch needs at each corner. On SKY130 the bias branch, a 5/4 um NMOS
        diode under a 5/4 um PMOS diode, needs 1.99 V to 2.30 V, over the
        1.9 V target at every corner. tests/ldo.test, ldo-2.2, holds it and is
-       a listed miss in signoff/pending. The SG13G2 branches need 1.65 V to
-       1.73 V (ldo-2.3). The dropout bench still holds the SKY130 output until
-       its dropout point at every corner.
+       a listed miss in signoff/pending. The SG13G2 branches need 1.33 V to
+       1.61 V (ldo-2.3). The dropout bench still holds the SKY130 output until
+       its dropout point at every corner. On the extracted SG13G2 layout (CI
+       run at d8882d1) dropout at 10 mA is 78.9 mV at sf_cold and 79.3 mV at
+       sf_cold_rchigh, and 131.2 mV at worst (ss_hot).
    * - 3
      - The guard-ring check got its ring list from the same generator that it
        was checking. Deleting the pair's ring removed its entry too, so the
@@ -108,8 +110,11 @@ Findings
        Cgd to Cc, and the tail is sized for 1.2 MHz at the lowest of the five
        corners. The CI run at a3196e3 gave at least 1.55 MHz at 10 mA after
        extraction, at ss_hot. The prediction
-       check holds the predicted UGF within 30% of ngspice at five corners
-       (doc/sizing.md).
+       check holds the predicted UGF within 30% of ngspice at every corner
+       (doc/sizing.md). SG13G2 is sized on the whole predicted loop with a
+       7 um zero resistor. After extraction (CI run at d8882d1) it gives
+       1.79 MHz at sf_cold, the corner this finding named, and 1.48 MHz at
+       worst, at ss_cold_rchigh.
    * - 6
      - Only tt was used for the quiescent budget. At fs_hot the bias and tail
        currents rise to 1.7 to 2.0 times tt and the divider, with R 12% low,
@@ -307,8 +312,14 @@ supplies, three passive corners) and single devices at chosen bias points.
        or the adaptive tail).
      - spec:iq at fs_hot_rclow. A sizing test in which a crossing over the
        stop ends the sizing.
-     - Open. The row pamsize:sizing:ldo in signoff/pending names it, and the
-       SG13G2 LDO is not signed off (ldo_ihp:*).
+     - Fixed. The sizing step evaluates the configuration's crossings as
+       well as the locked corners. The SG13G2 reference devices were made
+       20 um by 2 um with a 40 um resistor, which brings the spread of the
+       bias current from 5.8 to 4.35 times, and the tool sizes 16 tail units
+       and a 7 um zero resistor (doc/sizing.md). After extraction the
+       SG13G2 LDO draws 26.6 uA at fs_hot_rclow and is signed off at its
+       eight corners (CI run at d8882d1). The crossing study still finds two
+       corners outside CI that miss the margin (finding 22).
    * - 18
      - The zero resistor was ranked at 0.1 mA only, and 2 um, the last length
        tried, was taken on both kits. On SG13G2 at fs_hot_rclow and 0.1 mA,
@@ -321,8 +332,10 @@ supplies, three passive corners) and single devices at chosen bias points.
        degrees at ff_cold and 1 mA with 6 um on SKY130, where the schematic
        gave 76.8.
      - The prediction check at all loads and corners.
-     - The ranking over all loads is built. Both kits still take 2 um, so the
-       SG13G2 margin at fs_hot_rclow stays under finding 17.
+     - Built. Each length of the kit's template is given its own tail and
+       ranked by its worst margin over every corner and load. SKY130 takes
+       2 um and SG13G2 7 um, which leaves 65.2 deg at fs_hot_rclow and 0.1 mA
+       after extraction.
    * - 19
      - The op and loop benches disable gmin stepping. On SG13G2 at -40 C and
        3.0 V (ss and fs) ngspice then falls back to a transient operating
@@ -336,11 +349,12 @@ supplies, three passive corners) and single devices at chosen bias points.
        point guess.
      - spec:iq and spec:phase_margin at ss_cold_rchigh on SG13G2, which now
        report no value.
-     - Built. On SKY130 every run of the CI corners still gives its
-       figures. On SG13G2 the three runs at ss_cold_rchigh now give none, and
-       the case stays open under finding 17. The line, start-up, step and
-       supply-rejection benches still start from their operating point
-       guesses.
+     - Built. Every run of the CI corners of both kits gives its figures.
+       The benches also preset the start-up node and the first node of its
+       pull-up, and allow 5000 Newton steps, because the extracted SG13G2
+       start-up node sits in weak inversion at -40 C (doc/sizing.md). The
+       line, start-up, step and supply-rejection benches still start from
+       their operating point guesses.
    * - 20
      - The predicted headroom added the NMOS diode of one bias branch to the
        PMOS diode of the other, 0.920 V and 1.377 V at sf_cold on the
@@ -360,8 +374,21 @@ supplies, three passive corners) and single devices at chosen bias points.
      - low
      - Add the start-up branch to the model, and size at the crossings.
      - spec:iq at the crossings.
-     - Open. The prediction check holds iq within 30% at the five corners
-       (it reads 5% to 10% low on SKY130).
+     - The crossings are sized (finding 17). The start-up branch is still
+       left out of the model, and the prediction check holds iq within 30%
+       at every corner (it reads 3% to 10% low on both kits).
+   * - 22
+     - The SG13G2 crossing study (doc/crossings.md) runs cold with wcs
+       passives at 3.6 V. There the 7 um zero resistor stands at 1.45 times
+       nominal and the loop gain crosses unity a second time near 7 MHz. The
+       margin at 1 mA is 34.9 deg at ff_cold_rchigh and 39.1 deg at
+       sf_cold_highvin_rchigh after extraction, where the sizing model
+       predicts 128 deg, because it finds one crossing only.
+     - high
+     - Find every unity crossing in the model, and choose a zero that
+       tracks the pass device over temperature and passives.
+     - The crossing study, then the corner in CI.
+     - Open. It stands in signoff/pending under pamsize:crossings:ldo_ihp.
 
 Second review
 -------------
@@ -386,5 +413,7 @@ A second review of the plan raised two cases.
        row of the sized LDO at these corners too. The figures are those given
        under findings 4 to 6. Seven more crossings were run outside CI on the
        sized LDO at a3196e3 and every row was met there (doc/crossings.md).
-       The sizing step itself does not yet evaluate the crossings (finding
-       17).
+       The sizing step now evaluates the configuration's crossings on both
+       kits (finding 17). SG13G2 holds every row at the same three crossings
+       in CI. Its crossing study misses the margin at two of the seven
+       further crossings (finding 22).

@@ -1,6 +1,6 @@
-# Crossing study of the SKY130 LDO
+# Crossing study of the LDO
 
-The locked corners pair each process with one temperature, one supply and one passive corner. The specification's ranges allow other crossings, so the LDO was run outside CI at the ones that bear on its rows: slow and cold, fast and hot at low supply, and the resistor and capacitor corners against the transistor corners. Every crossing that found a fault, or that binds a row, is kept as a corner of `signoff/ldo_sky130.toml` and runs in CI.
+The locked corners pair each process with one temperature, one supply and one passive corner. The specification's ranges allow other crossings, so the LDO was run outside CI at the ones that bear on its rows: slow and cold, fast and hot at low supply, and the resistor and capacitor corners against the transistor corners. Every crossing that found a fault, or that binds a row, is kept as a corner of `signoff/ldo_KIT.toml` and runs in CI, or stands in `signoff/pending` until it is mended. The study corners are the same on both kits, with the SG13G2 passives at bcs for low and wcs for high.
 
 ## Corners
 
@@ -23,7 +23,7 @@ The bias current of the constant-gm reference follows the thermal voltage over t
 
 The hand sizes were first run on the schematic at the locked corners and at fs_hot_rclow, sf_cold_rchigh, ss_cold_rchigh and ff_hot_lowvin_rclow. At ss_cold_rchigh the start-up branch oscillated after the bias had started, because its 1 um by 1 um pull-down could not hold the start-up node low against the long PMOS pull-up, and the kick device kept restarting the bias. The output was then lost. The pull-down was widened to 5 um and the kick device made 0.42 um by 2 um, and ss_cold_rchigh became a CI corner so that the case stays covered.
 
-## Results after extraction
+## SKY130 results after extraction
 
 You rerun the study with `signoff run signoff/crossings/ldo_sky130.toml --only drc,lvs,pex,spec`. The configuration adds the seven study corners to the eight of `signoff/ldo_sky130.toml`. The table was taken from that run on the sized LDO at commit a3196e3 (156 pass fingers, two capacitor units, 8 tail units), on the netlist extracted with wire resistance. Every row was met at all fifteen corners. The hand-sized design that came before it was met at all fifteen corners too, in the run at commit e952ecd.
 
@@ -39,3 +39,22 @@ You rerun the study with `signoff run signoff/crossings/ldo_sky130.toml --only d
 | Start-up | 1.94 V to 2.06 V | 1.9987 V to 2.0045 V | fs_hot_rclow |
 | Undershoot (stretch) | at most 10 % | 8.3 % | ss_hot |
 | Supply rejection at 1 MHz (stretch) | none | 4.1 dB to 8.6 dB | tt |
+
+## SG13G2 results after extraction
+
+You rerun the SG13G2 study with `signoff run signoff/crossings/ldo_ihp.toml --only drc,lvs,pex,spec`. The table was taken from that run on the sized LDO of commit d8882d1 (124 pass fingers, three capacitor units, 16 tail units, a 7 um zero resistor), on the netlist extracted with wire resistance. Every row but the phase margin was met at all fifteen corners.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Output voltage at 1 mA | 1.94 V to 2.06 V | 2.0023 V | ff_hot_lowvin_rclow |
+| Output voltage, 30 mismatch samples | 1.94 V to 2.06 V | 1.9703 V to 2.0178 V | tt |
+| Phase margin | at least 45 deg | 34.9 deg, missed | ff_cold_rchigh, 1 mA |
+| Unity-gain frequency at 10 mA | at least 1 MHz | 1.48 MHz | ss_cold_rchigh |
+| Dropout at 10 mA | at most 200 mV | 131.2 mV | ss_hot |
+| Quiescent current | at most 30 uA | 26.6 uA | fs_hot_rclow, 0.1 mA |
+| Line regulation | at most 1 % | 0.028 % | sf_cold_rchigh, 0.1 mA |
+| Start-up | 1.94 V to 2.06 V | 1.9983 V to 2.0043 V | ff_hot_lowvin_rclow |
+| Undershoot (stretch) | at most 10 % | 8.9 % | ss_hot |
+| Supply rejection at 1 MHz (stretch) | none | 4.8 dB to 8.5 dB | tt |
+
+Two crossings miss the margin at 1 mA: ff_cold_rchigh with 34.9 deg and sf_cold_highvin_rchigh with 39.1 deg. Both are cold with wcs passives at 3.6 V, where the zero resistor stands at 1.45 times its nominal value and the pass device is strong. The loop gain then stays above unity past the zero and crosses a second time near 7 MHz. On the schematic, ff_cold_rchigh at 1 mA crosses at 7.33 MHz with 29.5 deg, while the sizing model predicts 1.73 MHz and 128 deg there, because it finds one crossing only. At 0.1 mA and 10 mA the same corner keeps 75.9 and 121 deg. The case is not mended yet. It stands in `signoff/pending` under pamsize:crossings:ldo_ihp, and it is not a corner of `signoff/ldo_ihp.toml`, whose sign-off holds the rows at its own eight corners.

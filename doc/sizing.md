@@ -73,7 +73,7 @@ For each corner and for 0.1 mA, 1 mA and 10 mA the tool predicts the DC loop gai
 
 `make check-predict` (or `bin/pamsize check-predict ldo KIT`) predicts again from build/KIT/ldo.sizes, runs the op, loop and dropout benches on the schematic netlist through `signoff sim` at the eight corners, without mismatch samples and with one thread for each run, and prints one line for each comparison. The unity-gain frequency, the dropout and the quiescent current must lie within 30% of ngspice, and the phase margin within 10 degrees. The sense of the margin against load is compared between two loads only where their predicted margins differ by more than 20 degrees. A corner that cannot be predicted fails every comparison. `KIT=sky130 CORNERS=tt` narrows the check.
 
-The tables below give predicted over simulated figures. The SG13G2 figures come from `make check-predict KIT=ihp-sg13g2 CORNERS=NAME`, run corner by corner in the working tree of 2026-12-25 (not committed). All 96 comparisons passed. The SKY130 figures come from the same check, run corner by corner in a copy of that working tree in which the table reader also took the change described under Known limits. All 96 comparisons passed there too.
+The tables below give predicted over simulated figures from the prediction check in the CI run of `.ci/run` at commit d8882d1. All 96 comparisons passed on each kit.
 
 SG13G2, 124 pass fingers, three capacitor units, 16 tail units, Rz of 7 um:
 
@@ -103,7 +103,7 @@ SKY130, 156 pass fingers, two 30 x 30 um capacitor units, 8 tail units, Rz of 2 
 
 ## SG13G2 on the schematic
 
-Every row of the SG13G2 limits was run with `signoff sim signoff/ldo_ihp.toml BENCH --schematic --corner NAME --samples 0 -j 1` at the eight corners, and the op bench with its 30 mismatch samples at tt, in the working tree of 2026-12-25 (not committed). Every row was met. The layout does not exist yet, so no figure here includes extraction.
+Every row of the SG13G2 limits was run with `signoff sim signoff/ldo_ihp.toml BENCH --schematic --corner NAME --samples 0 -j 1` at the eight corners, and the op bench with its 30 mismatch samples at tt, by hand on the sizes of commit d8882d1 before it was made (with the benches' earlier limit of 100 Newton steps). Every row was met. No figure here includes extraction. The figures of the extracted layout are in doc/layout.md.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -120,7 +120,7 @@ Every row of the SG13G2 limits was run with `signoff sim signoff/ldo_ihp.toml BE
 
 ## Testbenches
 
-The op, loop, line, step and supply-rejection benches start from operating point guesses with gmin stepping off. They preset the start-up node to 0 V and the node below the first start-up pull-up to 2.5 V. Without these two guesses ngspice needed 300 to 400 Newton iterations for the sized SG13G2 LDO at ss_cold_rchigh (800 to 1000 for one trial size), because the nodes of the pull-up chain started at 0 V behind devices that were off. It gave up after its limit of 100, failed in source stepping and fell back to a transient operating point, so the op and loop benches printed no figure there. The earlier SG13G2 design failed the same way and converged once the start-up node alone was preset. The second guess is a plain number, because ngspice stops on an expression for a node that the cell lacks. A stand-in cell without these nodes only draws a warning. The SKY130 schematic gives every figure at its eight corners with the changed benches.
+The op, loop, line, step and supply-rejection benches start from operating point guesses with gmin stepping off. They preset the start-up node to 0 V and the node below the first start-up pull-up to 2.5 V. Without these two guesses ngspice needed 300 to 400 Newton iterations for the sized SG13G2 LDO at ss_cold_rchigh (800 to 1000 for one trial size), because the nodes of the pull-up chain started at 0 V behind devices that were off. It gave up after its limit of 100, failed in source stepping and fell back to a transient operating point, so the op and loop benches printed no figure there. The earlier SG13G2 design failed the same way and converged once the start-up node alone was preset. The second guess is a plain number, because ngspice stops on an expression for a node that the cell lacks. A stand-in cell without these nodes only draws a warning. The SKY130 schematic gives every figure at its eight corners with the changed benches. On the extracted SG13G2 layout the start-up node sits in weak inversion at -40 C (see Known limits), and Newton needs thousands of steps there, so the benches allow 5000 (`itl1`) before source stepping.
 
 ## Known limits
 
