@@ -64,8 +64,8 @@ proc ::pamsize::layout::rz_draw {cell units l} {
     set track [layer track]
     set clear [dim compensation exit_clear]
     set reach [dim compensation exit_reach]
-    set half_wire [expr {[dim compensation wire] / 2}]
-    set half_track [expr {[dim tracks width] / 2}]
+    set half_wire [half compensation wire]
+    set half_track [half tracks width]
     cellname create $cell
     load $cell
     set info [resistor $l]

@@ -44,6 +44,11 @@ proc ::pamsize::layout::dim {key args} {
     return [internal [rule $key {*}$args]]
 }
 
+# Read half a length of the kit's layout data in internal units
+proc ::pamsize::layout::half {key args} {
+    return [expr {[dim $key {*}$args] / 2}]
+}
+
 # Name the kit layer that plays a role
 proc ::pamsize::layout::layer {role} {
     return [rule roles $role]

@@ -216,9 +216,9 @@ proc ::pamsize::layout::raise_exit {x y} {
     set metals [rule metals]
     set cuts [rule cuts]
     lassign [levels [layer track] [layer over]] low high
-    set half_length [expr {[dim floorplan raise_length] / 2}]
-    set half_height [expr {[dim floorplan raise_height] / 2}]
-    set half_track [expr {[dim tracks width] / 2}]
+    set half_length [half floorplan raise_length]
+    set half_height [half floorplan raise_height]
+    set half_track [half tracks width]
     rect [layer track] [expr {$x - $half_length}] [expr {$y - $half_track}] [expr {$x + $half_length}] [expr {$y + $half_track}]
     for {set level [expr {$low + 1}]} {$level <= $high} {incr level} {
         rect [lindex $metals $level] [expr {$x - $half_length}] [expr {$y - $half_height}] \
@@ -234,8 +234,8 @@ proc ::pamsize::layout::raise_exit {x y} {
 proc ::pamsize::layout::land_exit {tx ey x} {
     set cut [lindex [rule cuts] [lindex [levels [layer trunk] [layer over]] 0]]
     set side [dim cut_size $cut]
-    set half_height [expr {[dim floorplan raise_height] / 2}]
-    set half_trunk [expr {[dim floorplan trunk_width] / 2}]
+    set half_height [half floorplan raise_height]
+    set half_trunk [half floorplan trunk_width]
     rect [layer over] [expr {$tx - $half_trunk}] [expr {$ey - $half_height}] $x [expr {$ey + $half_height}]
     rect [layer trunk] [expr {$tx - $side / 2}] [expr {$ey - $half_height}] [expr {$tx + $side / 2}] [expr {$ey + $half_height}]
     rect $cut {*}[around $tx $ey $side $side]
@@ -326,7 +326,7 @@ proc ::pamsize::layout::place_blocks {plan} {
     set cz_bar [expr {[dict get $caps cz] + $caps_y}]
     lassign [dict get $rz cz] rz_cz_x rz_cz_y
     set rz_cz_x [expr {$rz_cz_x + $rz_x}]
-    set half_wire [expr {[dim compensation wire] / 2}]
+    set half_wire [half compensation wire]
     rect $track [expr {$rz_cz_x - $half_wire}] $cz_bar [expr {$rz_cz_x + $half_wire}] [expr {$rz_cz_y + $rz_y}]
     vias $track [layer cap_top] [via_spot $track [layer cap_top] $rz_cz_x $cz_bar]
 
@@ -358,10 +358,10 @@ proc ::pamsize::layout::place_trunks {plan} {
 proc ::pamsize::layout::place_tiers {plan} {
     set track [layer track]
     set trunk [layer trunk]
-    set half_track [expr {[dim tracks width] / 2}]
-    set half_trunk [expr {[dim floorplan trunk_width] / 2}]
-    set half_length [expr {[dim floorplan raise_length] / 2}]
-    set half_height [expr {[dim floorplan raise_height] / 2}]
+    set half_track [half tracks width]
+    set half_trunk [half floorplan trunk_width]
+    set half_length [half floorplan raise_length]
+    set half_height [half floorplan raise_height]
     set group_gap [dim floorplan group_gap]
     set trunks [dict get $plan trunks]
     set drawn [dict get $plan drawn]
@@ -408,9 +408,9 @@ proc ::pamsize::layout::place_tiers {plan} {
 proc ::pamsize::layout::tie_vss {plan} {
     set track [layer track]
     set trunk [layer trunk]
-    set half_bus [expr {[dim pass bus] / 2}]
-    set half_track [expr {[dim tracks width] / 2}]
-    set half_trunk [expr {[dim floorplan trunk_width] / 2}]
+    set half_bus [half pass bus]
+    set half_track [half tracks width]
+    set half_trunk [half floorplan trunk_width]
     lassign [dict get $plan pass vss] vss_x vss_y
     set tx [dict get $plan trunk_x VSS]
     rect $track [expr {$vss_x - [dim floorplan bus_overlap]}] [expr {$vss_y - $half_bus}] \
@@ -429,11 +429,15 @@ proc ::pamsize::layout::tie_vss {plan} {
 }
 
 # Bridge a new level on a trunk to the earlier levels of the same net that lie too close to
-# leave a legal space between their wires
+# leave a legal space between their wires. Only the leftmost trunk may be bridged, because
+# the track wires of every other trunk run across the trunks to their left.
 proc ::pamsize::layout::bridge {plan net y} {
+    if {[lsearch [dict get $plan trunks] $net] != 0} {
+        error "net $net is not on the leftmost trunk, so its levels cannot be bridged"
+    }
     set tx [dict get $plan trunk_x $net]
     set near [expr {2 * [dim tracks pitch]}]
-    set half [expr {[dim floorplan trunk_width] / 2}]
+    set half [half floorplan trunk_width]
     foreach level [dict get $plan reach $net] {
         if {$level != $y && abs($level - $y) < $near} {
             rect [layer track] [expr {$tx - $half}] [expr {min($level, $y) - $half}] \
@@ -450,7 +454,7 @@ proc ::pamsize::layout::route_gate {plan} {
     set trunks [dict get $plan trunks]
     set route [dim floorplan gate_route]
     set half_route [expr {$route / 2}]
-    set half_wire [expr {[dim compensation wire] / 2}]
+    set half_wire [half compensation wire]
     set blocked {}
     foreach net {GATE VIN} {
         set index [lsearch $trunks $net]
@@ -532,7 +536,7 @@ proc ::pamsize::layout::draw_supplies {plan} {
 
 # Draw each trunk over the span it serves, the inputs up to the top of the block
 proc ::pamsize::layout::draw_trunks {plan} {
-    set half_trunk [expr {[dim floorplan trunk_width] / 2}]
+    set half_trunk [half floorplan trunk_width]
     set reach_out [dim floorplan trunk_reach]
     set block_top [expr {max([dict get $plan header_y2], [dict get $plan groups_top])}]
     foreach net [dict get $plan trunks] {
@@ -556,8 +560,8 @@ proc ::pamsize::layout::draw_trunks {plan} {
 proc ::pamsize::layout::label_ports {plan} {
     set over [layer over]
     set length [dim floorplan label_length]
-    set half_trunk [expr {[dim floorplan trunk_width] / 2}]
-    set half_bus [expr {[dim pass bus] / 2}]
+    set half_trunk [half floorplan trunk_width]
+    set half_bus [half pass bus]
     set strap_height [dict get $plan strap_height]
     lassign [dict get $plan pass box] px1
     set header_y1 [dict get $plan header_y1]

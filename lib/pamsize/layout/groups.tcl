@@ -29,7 +29,7 @@ proc ::pamsize::layout::group_draw {group trunks} {
     set exit_overhang [dim groups exit_overhang]
     set row_gap [dim tracks row_gap]
     set ring_band [ring_band]
-    set half_track [expr {[dim tracks width] / 2}]
+    set half_track [half tracks width]
     set cell [dict get $group name]
     cellname create $cell
     load $cell

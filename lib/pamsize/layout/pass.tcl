@@ -107,7 +107,7 @@ proc ::pamsize::layout::pass_stripes {rows} {
     set edge [dim pass bar_edge]
     set via_split [dim pass via_split]
     set via_edge [dim pass via_edge]
-    set half_stripe [expr {[dim pass stripe_width] / 2}]
+    set half_stripe [half pass stripe_width]
     set half_via [expr {[cut_side $pin $track] / 2}]
     set row_ends {}
     foreach entry $rows {
@@ -332,7 +332,7 @@ proc ::pamsize::layout::pass_draw {cell kind fingers w l} {
     # Tie the substrate ring along its bottom side to the VSS bus
     set vss_y [lindex $substrate_centre 1]
     lassign $substrate sx1 sy1 sx2 sy2
-    set half_bus [expr {[dim pass bus] / 2}]
+    set half_bus [half pass bus]
     set bus_inset [dim pass bus_inset]
     set half_via [expr {[cut_side $pin $track] / 2}]
     rect $track $sx1 [expr {$vss_y - $half_bus}] $sx2 [expr {$vss_y + $half_bus}]
@@ -343,7 +343,7 @@ proc ::pamsize::layout::pass_draw {cell kind fingers w l} {
     set gate_x [expr {([lindex $spine_right 0] + [lindex $spine_right 1]) / 2}]
     set gate_y [expr {$sy2 + $clear}]
     set via_y [expr {$gate_high - [dim pass bar_reach]}]
-    set half_wire [expr {[dim pass gate_wire] / 2}]
+    set half_wire [half pass gate_wire]
     vias $pin $track [via_spot $pin $track $gate_x $via_y]
     rect $track [expr {$gate_x - $half_wire}] [expr {$via_y - [dim tracks width] / 2}] \
         [expr {$gate_x + $half_wire}] $gate_y

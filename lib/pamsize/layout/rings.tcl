@@ -69,22 +69,26 @@ proc ::pamsize::layout::tap_strip {kind x1 y1 x2 y2 metal_y1 metal_y2 cut_y1} {
     lassign [tap_stack $kind] bands cuts
     set corner [dim ring_corner]
     set centre [expr {($x1 + $x2) / 2}]
-    set last_band [expr {[llength $bands] - 2}]
-    set last_cut [expr {[llength $cuts] - 2}]
+    set last_band [expr {[llength $bands] / 2 - 1}]
+    set last_cut [expr {[llength $cuts] / 2 - 1}]
+    set index 0
     foreach {layer width} $bands {
         set half [expr {$width / 2}]
-        if {[lsearch $bands $layer] == $last_band} {
+        if {$index == $last_band} {
             rect $layer [expr {$centre - $half}] $metal_y1 [expr {$centre + $half}] $metal_y2
-        } elseif {[lsearch $bands $layer] == 0} {
+        } elseif {$index == 0} {
             rect $layer $x1 $y1 $x2 $y2
         } else {
             rect $layer [expr {$centre - $half}] $y1 [expr {$centre + $half}] $y2
         }
+        incr index
     }
+    set index 0
     foreach {cut width} $cuts {
         set half [expr {$width / 2}]
-        set bottom [expr {[lsearch $cuts $cut] == $last_cut ? $cut_y1 : $y1 + $corner}]
+        set bottom [expr {$index == $last_cut ? $cut_y1 : $y1 + $corner}]
         rect $cut [expr {$centre - $half}] $bottom [expr {$centre + $half}] [expr {$y2 - $corner}]
+        incr index
     }
 }
 
