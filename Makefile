@@ -1,6 +1,8 @@
 # pamsize build and checks
 
 KITS := sky130 ihp-sg13g2
+# the charge pump is sized on SKY130 only, at netlist level
+PUMP_KITS := sky130
 JOBS ?= $(shell nproc)
 
 TABLE_SOURCES := bin/pamsize lib/pamsize/table.tcl lib/pamsize/limits.tcl lib/pamsize/kit.tcl \
@@ -29,25 +31,30 @@ tables:
 
 table-files: $(TABLES)
 
-sizes: $(foreach kit,$(KITS),build/$(kit)/ldo.sizes)
+sizes: $(foreach kit,$(KITS),build/$(kit)/ldo.sizes) $(foreach kit,$(PUMP_KITS),build/$(kit)/pump.sizes)
 
-netlist: $(foreach kit,$(KITS),build/$(kit)/pamsize_ldo.spice)
+netlist: $(foreach kit,$(KITS),build/$(kit)/pamsize_ldo.spice) $(foreach kit,$(PUMP_KITS),build/$(kit)/pamsize_pump.spice)
 
 layout: $(foreach kit,$(KITS),build/$(kit)/pamsize_ldo.gds)
 
-# sizes and predictions of each kit from the specification and the tables
-define kit_sizes
-build/$(1)/ldo.sizes build/$(1)/ldo.predict &: specs/ldo.tcl kits/$(1).tcl $$(PACKAGE) \
-		$$(foreach corner,$$(CORNERS_$(1)),build/$(1)/tables/nmos_$$(corner).tsv build/$(1)/tables/pmos_$$(corner).tsv)
-	bin/pamsize size ldo $(1)
+# sizes, predictions and netlist of a block on a kit, from its specification and the tables
+define block_sizes
+build/$(2)/$(1).sizes build/$(2)/$(1).predict &: specs/$(1).tcl kits/$(2).tcl $$(PACKAGE) \
+		$$(foreach corner,$$(CORNERS_$(2)),build/$(2)/tables/nmos_$$(corner).tsv build/$(2)/tables/pmos_$$(corner).tsv)
+	bin/pamsize size $(1) $(2)
 
-build/$(1)/pamsize_ldo.spice: build/$(1)/ldo.sizes kits/$(1).tcl $$(PACKAGE)
-	bin/pamsize netlist ldo $(1)
+build/$(2)/pamsize_$(1).spice: build/$(2)/$(1).sizes kits/$(2).tcl $$(PACKAGE)
+	bin/pamsize netlist $(1) $(2)
+endef
+$(foreach kit,$(KITS),$(eval $(call block_sizes,ldo,$(kit))))
+$(foreach kit,$(PUMP_KITS),$(eval $(call block_sizes,pump,$(kit))))
 
+# the LDO layout of each kit, mended where the kit needs it
+define kit_layout
 build/$(1)/pamsize_ldo.gds: build/$(1)/ldo.sizes kits/$(1).tcl $$(wildcard kits/$(1)-fix.py) $$(LAYOUT_SOURCES)
 	bin/pamsize layout ldo $(1)
 endef
-$(foreach kit,$(KITS),$(eval $(call kit_sizes,$(kit))))
+$(foreach kit,$(KITS),$(eval $(call kit_layout,$(kit))))
 
 # the table and sizing tests read the tables, sizes and predictions under build/
 test: tables sizes
@@ -55,21 +62,25 @@ test: tables sizes
 
 # The check predicts again from the sizes on disk and simulates the netlist on
 # disk, so it must not rebuild them: a changed sizing step would otherwise be
-# compared with itself. KIT and CORNERS narrow it (CORNERS=tt,fs_hot).
+# compared with itself. KIT, BLOCKS and CORNERS narrow it (CORNERS=tt,fs_hot).
 KIT ?= $(KITS)
+BLOCKS ?= ldo pump
+CHECKED := $(foreach kit,$(KITS),ldo:$(kit)) $(foreach kit,$(PUMP_KITS),pump:$(kit))
 check-predict:
-	@set -e; for kit in $(KIT); do \
-		for file in build/$$kit/ldo.sizes build/$$kit/pamsize_ldo.spice; do \
+	@set -e; for pair in $(filter $(foreach block,$(BLOCKS),$(foreach kit,$(KIT),$(block):$(kit))),$(CHECKED)); do \
+		block=$${pair%%:*}; kit=$${pair#*:}; \
+		for file in build/$$kit/$$block.sizes build/$$kit/pamsize_$$block.spice; do \
 			test -f $$file || { echo "check-predict: $$file is missing, run make first"; exit 1; }; \
 		done; \
-		bin/pamsize check-predict ldo $$kit $(if $(CORNERS),--corners $(CORNERS)); \
+		bin/pamsize check-predict $$block $$kit $(if $(CORNERS),--corners $(CORNERS)); \
 	done
 
 # Only a last line of SIGNOFF PASS is a sign-off, OPEN means every failure is listed in
 # signoff/pending. The configurations run side by side when the machine has four cores or more.
 SIGNOFF_JOBS ?= $(if $(filter 1 2 3,$(JOBS)),1,2)
 signoff: all
-	$(MAKE) --no-print-directory -j$(SIGNOFF_JOBS) --output-sync=target signoff-ldo_sky130 signoff-ldo_ihp
+	$(MAKE) --no-print-directory -j$(SIGNOFF_JOBS) --output-sync=target signoff-ldo_sky130 signoff-ldo_ihp \
+		signoff-pump_sky130
 
 signoff-%:
 	signoff run signoff/$*.toml

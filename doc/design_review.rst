@@ -7,7 +7,7 @@ Each row of the table below is one case in which the plan failed. It gives the
 severity, the fix (or the reason there is none), the test or run that must
 cover it, and where it stands in this release. You can use the last column to
 see which fixes are already in the benches and which wait for the sizing step,
-the tables, the guard-ring check or the pump.
+the tables, the guard-ring check or the pump's layout.
 
 Findings
 --------
@@ -192,8 +192,9 @@ Findings
        table is an error (tests/table.test, table-1.5). table-4.1 and
        table-4.2 hold ID and gm to a direct operating point within 1% at
        VSB of 0, 0.4 and 1.4 V at every corner, and table-4.6 shows the NMOS
-       threshold rising by more than 0.2 V at 1.4 V. The lookups of the pump
-       and of the pair are not written yet.
+       threshold rising by more than 0.2 V at 1.4 V. The pair's lookups pass
+       the tail voltage as VSB, and the pump's charge switch is looked up at
+       VSB = VDD (lib/pamsize/pump.tcl).
    * - 11
      - At ss_hot, where a' = I/(2 f Cfly) is 0.3 V, only 10 mV to 20 mV of
        overdrive is left on the NMOS charge switch at the end of each half
@@ -203,7 +204,12 @@ Findings
      - At every pump corner a' must not exceed VDD - Vth(VSB = VDD) - 0.1 V,
        which needs a Cfly of roughly 12.5 pF or larger.
      - spec:droop at three corners. The pump sizing test.
-     - Not built yet, because the pump is not built.
+     - The sizing step holds the rule at the three pump corners and at the
+       crossing ss_cold_rclow, where it binds: seven 30 x 30 um units give
+       11.26 pF, a' = 0.222 V against 0.254 V. spec:droop is met on the
+       schematic at every corner (0.240 V worst), and tests/pump.test,
+       pump-3.1, shows that the rule taken at VSB = 0 gives three units,
+       which the true rule rejects at ss_cold_rclow.
    * - 12
      - Holding Vout to 5% and ripple to 30% misses a doubled droop term,
        since 3.45 V and 3.30 V differ by just 4.3%. With 100 pF on the
@@ -212,7 +218,11 @@ Findings
      - Hold the droop, taken as 2 VDD - VOUT at 50 uA, to 30%, and leave the
        ripple tolerance at 30%.
      - A prediction-check test that halves Cfly and must fail.
-     - Not built yet, because the pump is not built.
+     - make check-predict holds the droop at 0 and 50 uA and the ripple at
+       50 uA within 30% at the four pump corners. tests/pump.test feeds it a
+       prediction from half the flying capacitance (pump-2.3) and a ripple
+       doubled and halved (pump-2.4), and each fails. The ripple at no load is not predicted and
+       stands in signoff/pending.
    * - 13
      - The rule on the order of phase margin against load was stricter than
        the 10-degree rule on the margins themselves. A correct design with 82
@@ -402,9 +412,10 @@ A second review of the plan raised two cases.
    * - Case
      - Status today
    * - The pump stops pumping at ss, -40 C and 1.62 V.
-     - Not built yet. The pump description in doc/pump.md requires the
-       charge-switch drive to be checked at ss, -40 C and 1.62 V as well, and
-       the case stands in signoff/pending under pamsize:crossings:pump_sky130.
+     - Handled. ss at -40 C and 1.62 V with low capacitors (ss_cold_rclow)
+       is a corner of signoff/pump_sky130.toml and of the sizing, where the
+       charge-switch rule binds. The pump meets droop (0.240 V) and ripple
+       (13.9 mV) there on the schematic.
    * - The spread of the resistors eats the LDO margins at crossings that the
        five corners leave out.
      - Handled on SKY130. The configuration adds fs at 125 C and 3.6 V with

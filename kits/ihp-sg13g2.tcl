@@ -23,8 +23,9 @@ namespace eval ::pamsize::kits {
         magicrc     ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
         gds_fix     ihp-sg13g2-fix.py
         spiceinit   ihp-sg13g2/libs.tech/ngspice/.spiceinit
-        limits      signoff/ldo_ihp.limits.toml
-        config      signoff/ldo_ihp.toml
+        blocks      {
+            ldo  {limits signoff/ldo_ihp.limits.toml config signoff/ldo_ihp.toml}
+        }
         length_unit u
         sections    {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}
         nmos        {device sg13_hv_nmos min_w 0.15 min_l 0.45 probe n.%s.nsg13_hv_nmos}

@@ -21,8 +21,12 @@ namespace eval ::pamsize::kits {
         magicrc     sky130A/libs.tech/magic/sky130A.magicrc
         gds_fix     {}
         spiceinit   {}
-        limits      signoff/ldo_sky130.limits.toml
-        config      signoff/ldo_sky130.toml
+        blocks      {
+            ldo  {limits signoff/ldo_sky130.limits.toml config signoff/ldo_sky130.toml}
+            pump {limits signoff/pump_sky130.limits.toml config signoff/pump_sky130.toml
+                  sizing {unit_w 10 switch_l 0.5 fly_w 30 fly_l 30 in_n_w 1 in_p_w 2.5
+                          driver_share 0.25 fanout 4}}
+        }
         length_unit {}
         sections    {tt tt ss ss ff ff sf sf fs fs}
         nmos        {device sky130_fd_pr__nfet_g5v0d10v5 min_w 0.42 min_l 0.5

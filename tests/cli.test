@@ -7,7 +7,7 @@ test cli-1.1 {help lists the commands, blocks and kits} -setup {
 } -body {
     lassign [pamsize $folder help] code output
     list $code [regexp {\n  netlist BLOCK KIT} $output] [regexp {\n  help\n} $output] \
-        [regexp {\nblocks: ldo\n} $output] [regexp {\nkits: ihp-sg13g2, sky130$} $output]
+        [regexp {\nblocks: ldo, pump\n} $output] [regexp {\nkits: ihp-sg13g2, sky130$} $output]
 } -cleanup {
     file delete -force $folder
 } -result {0 1 1 1 1}
@@ -39,10 +39,19 @@ test cli-1.9 {the layout command refuses a kit without sizes, leaving build/ unt
 test cli-1.4 {an unknown block is refused before anything is read} -setup {
     set folder [scratch]
 } -body {
-    list {*}[pamsize $folder netlist pump sky130] [file exists [file join $folder build]]
+    list {*}[pamsize $folder netlist mixer sky130] [file exists [file join $folder build]]
 } -cleanup {
     file delete -force $folder
-} -result {1 {pamsize: unknown block "pump", expected one of: ldo} 0}
+} -result {1 {pamsize: unknown block "mixer", expected one of: ldo, pump} 0}
+
+test cli-1.10 {a kit without the block is refused, and the pump has no layout yet, each leaving build/ untouched} -setup {
+    set folder [scratch]
+} -body {
+    list [pamsize $folder netlist pump ihp-sg13g2] [pamsize $folder size pump ihp-sg13g2] \
+        [pamsize $folder layout pump sky130] [file exists [file join $folder build]]
+} -cleanup {
+    file delete -force $folder
+} -result {{1 {pamsize: kit ihp-sg13g2 has no pump, its blocks are: ldo}} {1 {pamsize: kit ihp-sg13g2 has no pump, its blocks are: ldo}} {1 {pamsize: the pump has no layout in this release}} 0}
 
 test cli-1.5 {a missing kit argument is refused} -setup {
     set folder [scratch]

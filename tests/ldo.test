@@ -207,7 +207,9 @@ proc crossing {name process temp {res ""}} {
 proc with_config {text} {
     set file [file join /tmp pamsize-config-[pid].toml]
     write_file $file "include = \"signoff/ldo_sky130.limits.toml\"\n\n$text"
-    return [dict replace [kit sky130] config $file]
+    set kit [kit sky130]
+    dict set kit blocks ldo config $file
+    return $kit
 }
 
 test ldo-3.1 {each kit is sized at its five locked corners and the three crossings, each on the tables it shares} -body {
@@ -242,7 +244,9 @@ test ldo-3.4 {a configuration without crossings gives the locked corners, and a 
     set none [llength [pamsize::limits::kit_corners [with_config ""]]]
     set repeated [catch {pamsize::limits::kit_corners [with_config [crossing tt tt 27]]} first]
     set garbled [catch {pamsize::limits::kit_corners [with_config [string map {"temp = 27" "temp 27"} [crossing x tt 27]]]} second]
-    set missing [catch {pamsize::limits::kit_corners [dict replace [kit sky130] config /tmp/pamsize-none-[pid].toml]} third]
+    set kit [kit sky130]
+    dict set kit blocks ldo config /tmp/pamsize-none-[pid].toml
+    set missing [catch {pamsize::limits::kit_corners $kit} third]
     list $none $repeated [string match "*pamsize-config-*.toml: corner tt is also a corner of signoff/ldo_sky130.limits.toml" $first] \
         $garbled [string match "*line 7: cannot read the corner line \"temp 27\"" $second] \
         $missing [string match "cannot open limits file /tmp/pamsize-none-*" $third]

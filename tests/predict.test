@@ -120,7 +120,8 @@ test predict-2.2 {signoff sim output is read by corner and load, and a garbled f
 
 test predict-2.3 {check-predict refuses nokit and a corner the kit does not have, and names the crossings too} -setup {
     set folder [scratch]
-    file copy [file join $root signoff ldo_sky130.toml] [file join $folder signoff]
+    file copy [file join $root signoff ldo_sky130.toml] [file join $root signoff pump_sky130.toml] \
+        [file join $folder signoff]
 } -body {
     list [pamsize $folder check-predict ldo nokit] [pamsize $folder check-predict ldo sky130 --corners tt,hot]
 } -cleanup {

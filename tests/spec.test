@@ -66,10 +66,10 @@ test spec-2.1 {size refuses the kit nokit, a bad specification and an unknown bl
     set before [snapshot [file join $folder build]]
 } -body {
     list [pamsize $folder size ldo nokit] [pamsize $folder size ldo sky130 --spec bad.tcl] \
-        [pamsize $folder size pump sky130] \
+        [pamsize $folder size mixer sky130] \
         [expr {[snapshot [file join $folder build]] eq $before ? "build unchanged" : "build changed"}]
 } -cleanup {
     file delete -force $folder
-} -result {{1 {pamsize: no kit "nokit": there is no kits/nokit.tcl, the kits are: ihp-sg13g2, sky130}} {1 {pamsize: bad.tcl line 4: vin: the range is swapped or empty, expected the low end first}} {1 {pamsize: unknown block "pump", expected one of: ldo}} {build unchanged}}
+} -result {{1 {pamsize: no kit "nokit": there is no kits/nokit.tcl, the kits are: ihp-sg13g2, sky130}} {1 {pamsize: bad.tcl line 4: vin: the range is swapped or empty, expected the low end first}} {1 {pamsize: unknown block "mixer", expected one of: ldo, pump}} {build unchanged}}
 
 cleanupTests

@@ -302,7 +302,7 @@ test table-3.1 {tables refuses the kit nokit and a corner that the limits do not
         [file exists [file join $folder build]]
 } -cleanup {
     file delete -force $folder
-} -result {{1 {pamsize: no kit "nokit": there is no kits/nokit.tcl, the kits are: ihp-sg13g2, sky130}} {1 {pamsize: no corner "hot" in signoff/ldo_sky130.limits.toml}} 0}
+} -result {{1 {pamsize: no kit "nokit": there is no kits/nokit.tcl, the kits are: ihp-sg13g2, sky130}} {1 {pamsize: no corner "hot" in signoff/ldo_sky130.limits.toml or signoff/pump_sky130.limits.toml}} 0}
 
 test table-3.2 {tables fails and writes no table when ngspice is not found} -setup {
     set folder [scratch]

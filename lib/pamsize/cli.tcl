@@ -1,7 +1,7 @@
 # Command line
 
 namespace eval ::pamsize::cli {
-    variable blocks {ldo}
+    variable blocks {ldo pump}
 }
 
 proc ::pamsize::cli::Fail {message} {
@@ -125,9 +125,9 @@ proc ::pamsize::cli::netlist {args} {
     if {[dict exists $options --sizes]} {
         set sizes_file [dict get $options --sizes]
     }
-    set sizes [::pamsize::sizes::read $sizes_file $kit]
+    set sizes [::pamsize::sizes::read $sizes_file $kit $block]
     ::pamsize::netlist::check_minimums $sizes $kit_data $sizes_file
-    set text [::pamsize::netlist::ldo $sizes $kit_data $sizes_file]
+    set text [::pamsize::netlist::$block $sizes $kit_data $sizes_file]
 
     set out [file join build $kit [dict get $sizes cell].spice]
     if {[dict exists $options --out]} {
@@ -173,15 +173,21 @@ proc ::pamsize::cli::Table_corner {kit_data wanted} {
             return [list $corner]
         }
     }
-    set where [dict get $kit_data limits]
-    set config [file join [file dirname $::pamsize::kit::folder] [dict get $kit_data config]]
-    if {[file exists $config]} {
+    set files [dict values [dict get $kit_data blocks]]
+    set where [join [lmap block $files {dict get $block limits}] " or "]
+    set configs [lmap block $files {dict get $block config}]
+    set root [file dirname $::pamsize::kit::folder]
+    set present [llength [lmap config $configs {
+        if {![file exists [file join $root $config]]} continue
+        set config
+    }]]
+    if {$present == [llength $configs]} {
         foreach corner [::pamsize::limits::table_corners $kit_data] {
             if {[dict get $corner name] eq $wanted} {
                 return [list $corner]
             }
         }
-        append where " or the crossings of [dict get $kit_data config] that need tables"
+        append where " or the crossings of [join $configs { or }] that need tables"
     }
     Fail "no corner \"$wanted\" in $where"
 }
@@ -205,7 +211,9 @@ proc ::pamsize::cli::Block_and_kit {arguments allowed usage} {
     if {$block ni $blocks} {
         Fail "unknown block \"$block\", expected one of: [join $blocks {, }]"
     }
-    return [list $block $kit [::pamsize::kit::load $kit] $options]
+    set kit_data [::pamsize::kit::load $kit]
+    ::pamsize::kit::block $kit_data $block
+    return [list $block $kit $kit_data $options]
 }
 
 proc ::pamsize::cli::size {args} {
@@ -214,14 +222,14 @@ proc ::pamsize::cli::size {args} {
     if {[dict exists $options --spec]} {
         set file [dict get $options --spec]
     }
-    set spec [::pamsize::spec::read $file]
-    set corners [::pamsize::limits::kit_corners $kit_data]
+    set spec [::pamsize::spec::read $file $block]
+    set corners [::pamsize::limits::kit_corners $kit_data $block]
 
     puts "pamsize: sizing $block on $kit from $file at [join [lmap corner $corners {dict get $corner name}] {, }]"
     flush stdout
-    set sizes [::pamsize::ldo::size $kit_data $spec $corners]
-    set rows [::pamsize::ldo::predict $kit_data $spec $corners $sizes]
-    set unsolved [::pamsize::ldo::unsolved $rows]
+    set sizes [::pamsize::${block}::size $kit_data $spec $corners]
+    set rows [::pamsize::${block}::predict $kit_data $spec $corners $sizes]
+    set unsolved [::pamsize::${block}::unsolved $rows]
     if {[llength $unsolved] > 0} {
         Fail "the sized $block cannot be predicted at [join $unsolved {; }]"
     }
@@ -229,17 +237,23 @@ proc ::pamsize::cli::size {args} {
     # Write both files only once both are known
     set sizes_file [file join build $kit $block.sizes]
     set predict_file [file join build $kit $block.predict]
-    ::pamsize::netlist::write $sizes_file [::pamsize::ldo::sizes_text $sizes $file]
-    ::pamsize::netlist::write $predict_file [::pamsize::ldo::predict_text $rows $file]
-    puts "pamsize: [dict get $sizes pass_fingers] pass fingers, [dict get $sizes cc_units] capacitor units,\
-        [dict get $sizes tail_units] tail units, Rz length [dict get $sizes rz_l] um"
+    ::pamsize::netlist::write $sizes_file [::pamsize::${block}::sizes_text $sizes $file]
+    ::pamsize::netlist::write $predict_file [::pamsize::${block}::predict_text $rows $file]
+    if {$block eq "ldo"} {
+        puts "pamsize: [dict get $sizes pass_fingers] pass fingers, [dict get $sizes cc_units] capacitor units,\
+            [dict get $sizes tail_units] tail units, Rz length [dict get $sizes rz_l] um"
+    } else {
+        puts "pamsize: [dict get $sizes fly_units] flying capacitor units a side,\
+            [dict get $sizes charge_units] charge and [dict get $sizes transfer_units] transfer switch units,\
+            drivers of [dict get $sizes drive_n_units] NMOS and [dict get $sizes drive_p_units] PMOS units"
+    }
     puts "pamsize: wrote $sizes_file and $predict_file"
 }
 
 proc ::pamsize::cli::check_predict {args} {
     lassign [Block_and_kit $args {--corners} "pamsize check-predict BLOCK KIT ?--corners A,B?"] \
         block kit kit_data options
-    set all [::pamsize::limits::kit_corners $kit_data]
+    set all [::pamsize::limits::kit_corners $kit_data $block]
     set names [lmap corner $all {dict get $corner name}]
     set corners $names
     if {[dict exists $options --corners]} {
@@ -250,45 +264,60 @@ proc ::pamsize::cli::check_predict {args} {
             }
         }
     }
-    set config [dict get $kit_data config]
+    set config [dict get [::pamsize::kit::block $kit_data $block] config]
 
     # Predict afresh from the sizes that the netlist was written from
     set sizes_file [file join build $kit $block.sizes]
-    set sizes [::pamsize::sizes::read $sizes_file $kit]
-    set spec [::pamsize::spec::read [file join specs $block.tcl]]
+    set sizes [::pamsize::sizes::read $sizes_file $kit $block]
+    set spec [::pamsize::spec::read [file join specs $block.tcl] $block]
     set chosen [lmap corner $all {
         if {[dict get $corner name] ni $corners} continue
         set corner
     }]
     set folder [file join build $kit check_predict]
     set predict_file [file join $folder $block.predict]
-    set rows [::pamsize::ldo::predict $kit_data $spec $chosen $sizes]
-    foreach reason [::pamsize::ldo::unsolved $rows] {
+    set rows [::pamsize::${block}::predict $kit_data $spec $chosen $sizes]
+    foreach reason [::pamsize::${block}::unsolved $rows] {
         puts "pamsize: not predicted at $reason"
     }
-    ::pamsize::netlist::write $predict_file [::pamsize::ldo::predict_text $rows $sizes_file]
-    set predicted [::pamsize::predict::read $predict_file]
+    ::pamsize::netlist::write $predict_file [::pamsize::${block}::predict_text $rows $sizes_file]
+    set predicted [::pamsize::predict::read $predict_file $block]
 
-    puts "pamsize: running op, loop and dropout on the $kit schematic at [join $corners {, }]"
+    set benches [::pamsize::predict::Block $block benches]
+    puts "pamsize: running [join $benches {, }] on the $kit schematic at [join $corners {, }]"
     flush stdout
-    set simulated [::pamsize::predict::simulate $config $corners $folder]
+    set simulated [::pamsize::predict::simulate $config $corners [file join $folder $block] $block]
     set failed 0
-    set rows [::pamsize::predict::compare $predicted $simulated $corners]
+    if {$block eq "ldo"} {
+        set rows [::pamsize::predict::compare $predicted $simulated $corners]
+    } else {
+        set rows [::pamsize::predict::compare_pump $predicted $simulated $corners]
+    }
+    set unit [::pamsize::predict::Block $block unit]
+    set open 0
     foreach row $rows {
-        puts "pamsize: [::pamsize::predict::describe $row]"
-        if {[lindex $row end] ne "pass"} {
-            incr failed
+        puts "pamsize: [::pamsize::predict::describe $row $unit]"
+        switch -- [lindex $row end] {
+            pass {}
+            open { incr open }
+            default { incr failed }
         }
+    }
+    if {$open > 0} {
+        puts "pamsize: $open comparisons open, not predicted (signoff/pending)"
     }
     if {$failed > 0} {
         Fail "prediction check of $block on $kit: $failed of [llength $rows] comparisons outside their tolerance"
     }
-    puts "pamsize: prediction check of $block on $kit: all [llength $rows] comparisons within their tolerance"
+    puts "pamsize: prediction check of $block on $kit: all [expr {[llength $rows] - $open}] comparisons made are within their tolerance"
 }
 
 # Draw a block in Magic from its sizes, then mend the stream where the kit needs it
 proc ::pamsize::cli::layout {args} {
     lassign [Block_and_kit $args {} "pamsize layout BLOCK KIT"] block kit kit_data options
+    if {$block ne "ldo"} {
+        Fail "the $block has no layout in this release"
+    }
     set folder [file join build $kit]
     set sizes_file [file join $folder $block.sizes]
     if {![file isfile $sizes_file]} {

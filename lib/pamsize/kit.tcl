@@ -3,7 +3,7 @@
 namespace eval ::pamsize::kit {
     variable folder $::pamsize::sizes::kits_folder
     variable fields {
-        title pdk models magicrc spiceinit limits config length_unit sections
+        title pdk models magicrc spiceinit blocks length_unit sections
         nmos pmos resistor capacitor sizing tables layout gds_fix
     }
 
@@ -90,6 +90,7 @@ proc ::pamsize::kit::load {name} {
     }
 
     check_layout $name $file [dict get $kit layout]
+    check_blocks $name $file [dict get $kit blocks]
 
     dict set kit name $name
     dict set kit root $::env(PDK_ROOT)
@@ -141,6 +142,30 @@ proc ::pamsize::kit::check_layout {name file layout} {
                 "kit $name: $file: layout $key is \"$value\", not [dict get {word {a word} layer {a layer name} layers {a list of layer names} length {a length in um} parameters {a list of names and values} lengths {a list of names and lengths in um} numbers {a list of names and numbers}} $kind]"
         }
     }
+}
+
+# Check the blocks entry of a kit: each block names its limits and its configuration
+proc ::pamsize::kit::check_blocks {name file blocks} {
+    if {[catch {dict size $blocks} count] || $count == 0} {
+        return -code error -errorcode {PAMSIZE KIT} "kit $name: $file: blocks is not a list of blocks and their files"
+    }
+    dict for {block files} $blocks {
+        foreach key {limits config} {
+            if {[catch {dict exists $files $key} found] || !$found} {
+                return -code error -errorcode {PAMSIZE KIT} "kit $name: $file: block $block has no $key file"
+            }
+        }
+    }
+}
+
+# Give the limits and configuration files of one block of a kit
+proc ::pamsize::kit::block {kit block} {
+    set blocks [dict get $kit blocks]
+    if {![dict exists $blocks $block]} {
+        return -code error -errorcode {PAMSIZE KIT} \
+            "kit [dict get $kit name] has no $block, its blocks are: [join [dict keys $blocks] {, }]"
+    }
+    return [dict get $blocks $block]
 }
 
 # Give the full path of a kit file

@@ -132,21 +132,35 @@ proc ::pamsize::limits::corner {file name} {
     Fail "$file: no corner \"$name\", the corners are: [join $names {, }]"
 }
 
-# Give the corners a kit is sized and checked at
+# Give the corners that a block of a kit is sized and checked at
 #
-# These are the locked corners, then the crossings that the signoff
-# configuration adds. Each corner gets a tables key naming the corner whose
-# device tables serve it. The tables depend on process and temperature only,
-# so a crossing shares those of the first corner with both, and only a
-# crossing without one is swept on its own.
-proc ::pamsize::limits::kit_corners {kit_data} {
+# These are the locked corners of the block, then the crossings that its
+# signoff configuration adds. Each corner gets a tables key naming the corner
+# whose device tables serve it. The tables depend on process and temperature
+# only, so a corner takes those of the first corner of the kit, over all its
+# blocks in the kit's order, at the same process and temperature.
+proc ::pamsize::limits::kit_corners {kit_data {block ldo}} {
+    set owners [table_corners $kit_data]
+    return [lmap corner [Block_corners $kit_data $block] {
+        foreach owner $owners {
+            if {[Same_tables $owner $corner]} {
+                dict set corner tables [dict get $owner name]
+                break
+            }
+        }
+        set corner
+    }]
+}
+
+# Read the locked corners and the crossings of one block, refusing a repeated name
+proc ::pamsize::limits::Block_corners {kit_data block} {
     set root [file dirname $::pamsize::kit::folder]
-    set limits [dict get $kit_data limits]
-    set config [dict get $kit_data config]
+    set files [::pamsize::kit::block $kit_data $block]
+    set limits [dict get $files limits]
+    set config [dict get $files config]
     set locked [corners [file join $root $limits]]
     set crossings [corners [file join $root $config] 1]
 
-    # Refuse a crossing that repeats a locked name
     set names [lmap corner $locked {dict get $corner name}]
     foreach corner $crossings {
         set name [dict get $corner name]
@@ -155,27 +169,41 @@ proc ::pamsize::limits::kit_corners {kit_data} {
         }
         lappend names $name
     }
+    return [concat $locked $crossings]
+}
 
-    # Share the tables of an earlier corner at the same process and temperature
-    set result [lmap corner $locked {dict set corner tables [dict get $corner name]}]
-    foreach corner $crossings {
-        dict set corner tables [dict get $corner name]
-        foreach earlier $result {
-            if {[dict get $earlier process] eq [dict get $corner process]
-                    && [dict get $earlier temp] == [dict get $corner temp]} {
-                dict set corner tables [dict get $earlier tables]
-                break
-            }
-        }
-        lappend result $corner
-    }
-    return $result
+proc ::pamsize::limits::Same_tables {a b} {
+    return [expr {[dict get $a process] eq [dict get $b process] && [dict get $a temp] == [dict get $b temp]}]
 }
 
 # Give the corners that need device tables of their own
+#
+# The first corner of each process and temperature, over every block of the
+# kit, owns the tables. A later corner of the same name at another process or
+# temperature would need another table under the same file name, so it fails.
 proc ::pamsize::limits::table_corners {kit_data} {
-    return [lmap corner [kit_corners $kit_data] {
-        if {[dict get $corner tables] ne [dict get $corner name]} continue
-        set corner
-    }]
+    set owners {}
+    foreach block [dict keys [dict get $kit_data blocks]] {
+        foreach corner [Block_corners $kit_data $block] {
+            set shared 0
+            foreach owner $owners {
+                if {[Same_tables $owner $corner]} {
+                    set shared 1
+                    break
+                }
+            }
+            if {$shared} {
+                continue
+            }
+            foreach owner $owners {
+                if {[dict get $owner name] eq [dict get $corner name]} {
+                    Fail "kit [dict get $kit_data name]: corner [dict get $corner name] of $block is at\
+                        [dict get $corner process], [dict get $corner temp] C, and another corner of that name\
+                        is at [dict get $owner process], [dict get $owner temp] C"
+                }
+            }
+            lappend owners [dict set corner tables [dict get $corner name]]
+        }
+    }
+    return $owners
 }

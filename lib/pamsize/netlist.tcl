@@ -1,8 +1,17 @@
-# LDO netlist writer
+# Netlist writers of the LDO and the charge pump
 
 namespace eval ::pamsize::netlist {
     # Device kind of each sized part, by key prefix
     variable parts {
+        fly         capacitor
+        charge      nmos
+        transfer    pmos
+        drive_n     nmos
+        drive_p     pmos
+        pre_n       nmos
+        pre_p       pmos
+        in_n        nmos
+        in_p        pmos
         pass        pmos
         pair        nmos
         mirror      pmos
@@ -135,6 +144,64 @@ proc ::pamsize::netlist::ldo {sizes kit_data source} {
     lappend lines {*}[resistors XR1 $div_r1_units SENSE FB DA $resistor [resistor_size $kit_data $div_l]]
     lappend lines {*}[resistors XR2 $div_r2_units FB VSS DB $resistor [resistor_size $kit_data $div_l]]
     lappend lines {*}[units XRD [expr {2 * $div_dummies}] {VSS VSS VSS} $resistor [resistor_size $kit_data $div_l]]
+
+    lappend lines ".ends $cell"
+    return [join $lines \n]\n
+}
+
+# List one inverter as repeated NMOS and PMOS units
+proc ::pamsize::netlist::inverter {name in out n_count n_size p_count p_size kit_data} {
+    set lines {}
+    lappend lines {*}[units ${name}N $n_count "$out $in VSS VSS" [dict get $kit_data nmos device] $n_size]
+    lappend lines {*}[units ${name}P $p_count "$out $in VDD VDD" [dict get $kit_data pmos device] $p_size]
+    return $lines
+}
+
+# Build the charge-pump deck
+#
+# CLK and its complement CKB feed two matched chains of two inverters and a
+# bottom-plate driver each, and a weak latch across the chains' middle nodes
+# keeps their edges together, so that one top plate rises as the other falls.
+proc ::pamsize::netlist::pump {sizes kit_data source} {
+    set title [dict get $kit_data title]
+    set nmos [dict get $kit_data nmos device]
+    set pmos [dict get $kit_data pmos device]
+    set capacitor [dict get $kit_data capacitor device]
+    dict with sizes {}
+    set in_n [dimensions $kit_data $in_n_w $in_n_l]
+    set in_p [dimensions $kit_data $in_p_w $in_p_l]
+    set pre_n [dimensions $kit_data $pre_n_w $pre_n_l]
+    set pre_p [dimensions $kit_data $pre_p_w $pre_p_l]
+    set drive_n [dimensions $kit_data $drive_n_w $drive_n_l]
+    set drive_p [dimensions $kit_data $drive_p_w $drive_p_l]
+
+    set lines {}
+    lappend lines "* $cell on $title, written by pamsize netlist from $source"
+    lappend lines ".subckt $cell VDD CLK VOUT VSS"
+
+    lappend lines "* clock complement"
+    lappend lines {*}[inverter XI0 CLK CKB 1 $in_n 1 $in_p $kit_data]
+    foreach {side input first second bottom} {A CLK A1 A2 BA B CKB B1 B2 BB} {
+        lappend lines "* clock chain $side and its bottom-plate driver"
+        lappend lines {*}[inverter XI${side}1 $input $first 1 $in_n 1 $in_p $kit_data]
+        lappend lines {*}[inverter XI${side}2 $first $second $pre_n_units $pre_n $pre_p_units $pre_p $kit_data]
+        lappend lines {*}[inverter XD$side $second $bottom $drive_n_units $drive_n $drive_p_units $drive_p $kit_data]
+    }
+    lappend lines "* latch that aligns the two chains"
+    lappend lines {*}[inverter XLA A2 B2 1 $in_n 1 $in_p $kit_data]
+    lappend lines {*}[inverter XLB B2 A2 1 $in_n 1 $in_p $kit_data]
+
+    lappend lines "* flying capacitors, top plate first"
+    lappend lines {*}[units XCA $fly_units {TA BA} $capacitor [dimensions $kit_data $fly_w $fly_l]]
+    lappend lines {*}[units XCB $fly_units {TB BB} $capacitor [dimensions $kit_data $fly_w $fly_l]]
+
+    lappend lines "* cross-coupled charge switches, body at VSS"
+    lappend lines {*}[units XMNA $charge_units {VDD TB TA VSS} $nmos [dimensions $kit_data $charge_w $charge_l]]
+    lappend lines {*}[units XMNB $charge_units {VDD TA TB VSS} $nmos [dimensions $kit_data $charge_w $charge_l]]
+
+    lappend lines "* cross-coupled transfer switches, n-well at VOUT"
+    lappend lines {*}[units XMPA $transfer_units {VOUT TB TA VOUT} $pmos [dimensions $kit_data $transfer_w $transfer_l]]
+    lappend lines {*}[units XMPB $transfer_units {VOUT TA TB VOUT} $pmos [dimensions $kit_data $transfer_w $transfer_l]]
 
     lappend lines ".ends $cell"
     return [join $lines \n]\n

@@ -8,8 +8,27 @@ namespace eval ::pamsize::predict {
         pm      {column pm_deg unit deg absolute 10.0}
         iq      {column iq_ua unit uA relative 0.3}
         dropout {column dropout_mv unit mV relative 0.3}
+        droop   {column droop_mv unit mV relative 0.3}
+        ripple  {column ripple_mv unit mV relative 0.3}
     }
-    variable benches {op loop dropout}
+
+    # Each block's benches, the columns its predictions must hold, and the
+    # unit of its loads (the scale from amperes)
+    variable blocks {
+        ldo  {benches {op loop dropout} columns {corner iload_ma ugf_mhz pm_deg dropout_mv}
+              load iload_ma scale 1e3 unit mA}
+        pump {benches {pump} columns {corner iload_ua droop_mv ripple_mv}
+              load iload_ua scale 1e6 unit uA}
+    }
+}
+
+# Give one entry of a block's check
+proc ::pamsize::predict::Block {block key} {
+    variable blocks
+    if {![dict exists $blocks $block]} {
+        Fail "no prediction check for block \"$block\""
+    }
+    return [dict get $blocks $block $key]
 }
 
 # Hold a predicted figure to its tolerance
@@ -26,8 +45,10 @@ proc ::pamsize::predict::Fail {message} {
     return -code error -errorcode {PAMSIZE PREDICT} $message
 }
 
-# Read a prediction file into a dict keyed by corner and load in mA
-proc ::pamsize::predict::read {file} {
+# Read a prediction file into a dict keyed by corner and load, in the block's unit
+proc ::pamsize::predict::read {file {block ldo}} {
+    set required [Block $block columns]
+    set load_column [Block $block load]
     if {[catch {open $file r} channel]} {
         Fail "cannot open the predictions $file: $channel"
     }
@@ -45,7 +66,7 @@ proc ::pamsize::predict::read {file} {
         set fields [split $line \t]
         if {$columns eq ""} {
             set columns $fields
-            foreach name {corner iload_ma ugf_mhz pm_deg dropout_mv} {
+            foreach name $required {
                 if {$name ni $columns} {
                     Fail "$file: the column line has no $name"
                 }
@@ -62,7 +83,7 @@ proc ::pamsize::predict::read {file} {
             }
             dict set row $name $value
         }
-        dict set result [dict get $row corner] [Load [dict get $row iload_ma]] $row
+        dict set result [dict get $row corner] [Load [dict get $row $load_column]] $row
     }
     if {[dict size $result] == 0} {
         Fail "$file: no prediction"
@@ -70,13 +91,14 @@ proc ::pamsize::predict::read {file} {
     return $result
 }
 
-# Spell a load in mA the same way everywhere
+# Spell a load the same way everywhere
 proc ::pamsize::predict::Load {milliamps} {
     return [format %g $milliamps]
 }
 
-# Read the figures that signoff sim printed, keyed by corner and load in mA
-proc ::pamsize::predict::parse {bench text} {
+# Read the figures that signoff sim printed, keyed by corner and load, the
+# load in amperes times scale
+proc ::pamsize::predict::parse {bench text {scale 1e3}} {
     set result [dict create]
     foreach line [split $text \n] {
         if {![regexp "^$bench (\\S+) (\[^:\]*): (.*)\$" $line -> corner where figures]} {
@@ -88,8 +110,8 @@ proc ::pamsize::predict::parse {bench text} {
         if {![regexp {iload=([0-9.eE+-]+)([munp]?)} $where -> value prefix]} {
             Fail "$bench $corner: no load in \"$where\""
         }
-        set scale [dict get {"" 1e3 m 1 u 1e-3 n 1e-6 p 1e-9} $prefix]
-        set load [Load [expr {$value * $scale}]]
+        set factor [dict get {"" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12} $prefix]
+        set load [Load [expr {$value * $factor * $scale}]]
         foreach pair [split $figures ,] {
             if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name number] || ![string is double -strict $number]} {
                 Fail "$bench $corner: cannot read \"[string trim $pair]\" in \"$line\""
@@ -159,8 +181,8 @@ proc ::pamsize::predict::compare {predicted simulated corners} {
     return $rows
 }
 
-# Say one comparison row in words
-proc ::pamsize::predict::describe {row} {
+# Say one comparison row in words, the load in the block's unit
+proc ::pamsize::predict::describe {row {load_unit mA}} {
     variable figures
     lassign $row corner load figure guess value status
     if {$figure eq "pm_sense"} {
@@ -176,16 +198,17 @@ proc ::pamsize::predict::describe {row} {
         }
     }
     if {$guess eq "-"} {
-        return [format "%-7s %-9s %-9s %-9s not predicted, simulated %9.3f %s" \
-            [string toupper $status] $corner "$load mA" $figure $value $unit]
+        return [format "%-7s %-13s %-9s %-9s not predicted, simulated %9.3f %s" \
+            [string toupper $status] $corner "$load $load_unit" $figure $value $unit]
     }
-    return [format "%-7s %-9s %-9s %-9s predicted %9.3f, simulated %9.3f %s, %s" \
-        [string toupper $status] $corner "$load mA" $figure $guess $value $unit $rule]
+    return [format "%-7s %-13s %-9s %-9s predicted %9.3f, simulated %9.3f %s, %s" \
+        [string toupper $status] $corner "$load $load_unit" $figure $guess $value $unit $rule]
 }
 
 # Run the benches on the schematic, a corner at a time, side by side
-proc ::pamsize::predict::simulate {config corners folder} {
-    variable benches
+proc ::pamsize::predict::simulate {config corners folder {block ldo}} {
+    set benches [Block $block benches]
+    set scale [Block $block scale]
     set runs {}
     foreach corner $corners {
         foreach bench $benches {
@@ -204,7 +227,7 @@ proc ::pamsize::predict::simulate {config corners folder} {
             lappend errors "$bench at $corner: $error"
             continue
         }
-        set figures [parse $bench $text]
+        set figures [parse $bench $text $scale]
         if {![dict exists $figures $corner]} {
             lappend errors "$bench at $corner printed no figures (exit status $status):\n$text"
             continue
@@ -219,4 +242,38 @@ proc ::pamsize::predict::simulate {config corners folder} {
         Fail "signoff sim failed: [join $errors {; }]"
     }
     return $result
+}
+
+# Compare the pump's predictions with simulated figures, one row a comparison
+#
+# The bench prints the droop in V and the ripple in mV. Each row is
+# {corner load figure predicted simulated status}, the load in uA, and the
+# status pass, fail, or open for a ripple at no load that was not predicted.
+proc ::pamsize::predict::compare_pump {predicted simulated corners} {
+    set rows {}
+    foreach corner $corners {
+        if {![dict exists $predicted $corner]} {
+            Fail "no prediction for corner $corner"
+        }
+        foreach load [lsort -real [dict keys [dict get $predicted $corner]]] {
+            set row [dict get $predicted $corner $load]
+            foreach {figure scale} {droop 1e3 ripple 1} {
+                if {![dict exists $simulated $corner $load $figure]} {
+                    Fail "$corner [format %g $load] uA: ngspice gave no $figure"
+                }
+                set guess [dict get $row ${figure}_mv]
+                set value [expr {[dict get $simulated $corner $load $figure] * $scale}]
+
+                # The model moves no charge at no load, so it leaves that ripple open
+                if {$guess eq "-"} {
+                    set status [expr {$figure eq "ripple" && $load == 0 ? "open" : "fail"}]
+                    lappend rows [list $corner $load $figure - $value $status]
+                    continue
+                }
+                set good [Within $figure $guess $value]
+                lappend rows [list $corner $load $figure $guess $value [expr {$good ? "pass" : "fail"}]]
+            }
+        }
+    }
+    return $rows
 }

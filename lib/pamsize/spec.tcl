@@ -1,26 +1,42 @@
 # Specification reader
 
 namespace eval ::pamsize::spec {
-    # Each key with its unit and whether it is a range
-    variable keys {
-        vin             {V range}
-        vout            {V value}
-        vref            {V value}
-        r1              {Ohm value}
-        r2              {Ohm value}
-        iload           {A range}
-        cload           {F value}
-        dropout         {V value}
-        dropout_target  {V value}
-        ugf             {Hz value}
-        ugf_target      {Hz value}
-        phase_margin    {deg value}
-        pm_target       {deg value}
-        iq              {A value}
-        iq_stop         {A value}
-        vin_headroom    {V value}
-        extraction      {% value}
+    # Each block's keys with their unit and shape: a value, a range, or a
+    # range that may start at zero
+    variable blocks {
+        ldo {
+            vin             {V range}
+            vout            {V value}
+            vref            {V value}
+            r1              {Ohm value}
+            r2              {Ohm value}
+            iload           {A range}
+            cload           {F value}
+            dropout         {V value}
+            dropout_target  {V value}
+            ugf             {Hz value}
+            ugf_target      {Hz value}
+            phase_margin    {deg value}
+            pm_target       {deg value}
+            iq              {A value}
+            iq_stop         {A value}
+            vin_headroom    {V value}
+            extraction      {% value}
+        }
+        pump {
+            vdd             {V range}
+            fclk            {Hz value}
+            iload           {A range_from_zero}
+            cload           {F value}
+            droop           {V value}
+            ripple          {V value}
+            droop_target    {V value}
+            ripple_target   {V value}
+            switch_margin   {V value}
+            settling        {% value}
+        }
     }
+    variable keys {}
     variable prefixes {T 1e12 G 1e9 M 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 
     variable values {}
@@ -61,12 +77,12 @@ proc ::pamsize::spec::Record {key args} {
     }
     set unit [lindex [dict get $keys $key] 0]
     set shape [lindex [dict get $keys $key] 1]
-    if {$shape eq "range"} {
+    if {$shape in {range range_from_zero}} {
         if {[llength $args] != 1 || [llength [lindex $args 0]] != 2} {
             Fail "$key: expected a range of two values in $unit, such as {1$unit 2$unit}"
         }
         lassign [lindex $args 0] low high
-        set low [Value $key $low $unit]
+        set low [Value $key $low $unit [expr {$shape eq "range_from_zero"}]]
         set high [Value $key $high $unit]
         if {!($low < $high)} {
             Fail "$key: the range is swapped or empty, expected the low end first"
@@ -83,12 +99,15 @@ proc ::pamsize::spec::Record {key args} {
     return
 }
 
-proc ::pamsize::spec::Value {key text unit} {
+proc ::pamsize::spec::Value {key text unit {zero 0}} {
     if {[catch {quantity $text $unit} message]} {
         Fail "$key: $message"
     }
+    if {$zero && $message == 0} {
+        return 0.0
+    }
     if {!($message > 0)} {
-        Fail "$key: expected a positive value in $unit, got \"$text\""
+        Fail "$key: expected [expr {$zero ? "zero or a positive value" : "a positive value"}] in $unit, got \"$text\""
     }
     return $message
 }
@@ -98,9 +117,14 @@ proc ::pamsize::spec::Unknown {name args} {
     Fail "unknown key \"$name\", expected one of: [join [dict keys $keys] {, }]"
 }
 
-# Read a specification file into a dict of plain numbers
-proc ::pamsize::spec::read {file} {
+# Read the specification of a block into a dict of plain numbers
+proc ::pamsize::spec::read {file {block ldo}} {
+    variable blocks
     variable keys
+    if {![dict exists $blocks $block]} {
+        Fail "no specification keys for block \"$block\", the blocks are: [join [dict keys $blocks] {, }]"
+    }
+    set keys [dict get $blocks $block]
     variable values {}
     variable first_line {}
     variable line 0
@@ -121,11 +145,15 @@ proc ::pamsize::spec::read {file} {
     set missing {}
     dict for {key info} $keys {
         if {![dict exists $values $key]} {
-            lappend missing "$key ([lindex $info 0][expr {[lindex $info 1] eq "range" ? " range" : ""}])"
+            lappend missing "$key ([lindex $info 0][expr {[string match range* [lindex $info 1]] ? " range" : ""}])"
         }
     }
     if {[llength $missing] > 0} {
         Fail "$file: missing [expr {[llength $missing] == 1 ? "key" : "keys"}] [join $missing {, }]"
+    }
+
+    if {$block eq "pump"} {
+        return [Pump_targets $file $values]
     }
 
     # Recompute the output from the divider
@@ -134,6 +162,19 @@ proc ::pamsize::spec::read {file} {
     if {$error > 0.001} {
         Fail "$file: vref (1 + r1/r2) gives [format %.4f $vout] V, [format %.2f [expr {$error * 100}]]%\
             from vout [dict get $values vout] V, more than 0.1%"
+    }
+    return $values
+}
+
+# Keep the pump's design targets inside its limits
+proc ::pamsize::spec::Pump_targets {file values} {
+    foreach {target limit} {droop_target droop ripple_target ripple} {
+        if {[dict get $values $target] > [dict get $values $limit]} {
+            Fail "$file: $target [dict get $values $target] is above the limit $limit [dict get $values $limit]"
+        }
+    }
+    if {[dict get $values settling] >= 1} {
+        Fail "$file: settling must be under 100%"
     }
     return $values
 }

@@ -46,10 +46,20 @@ proc ::pamsize::table::file_name {kit device corner} {
     return [file join [folder $kit] ${device}_$corner.tsv]
 }
 
-# Give the corners of a kit's limits file
+# Give the locked corners of every block of a kit, the first of each name
 proc ::pamsize::table::corners {kit_data} {
-    set file [file join [file dirname $::pamsize::kit::folder] [dict get $kit_data limits]]
-    return [::pamsize::limits::corners $file]
+    set result {}
+    set names {}
+    dict for {block files} [dict get $kit_data blocks] {
+        set file [file join [file dirname $::pamsize::kit::folder] [dict get $files limits]]
+        foreach corner [::pamsize::limits::corners $file] {
+            if {[dict get $corner name] ni $names} {
+                lappend names [dict get $corner name]
+                lappend result $corner
+            }
+        }
+    }
+    return $result
 }
 
 # Write the sweep deck of one kit and corner

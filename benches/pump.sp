@@ -1,0 +1,30 @@
+* pamsize charge-pump bench: droop, ripple and efficiency
+VDD vdd 0 {vdd}
+* the clock at VDD levels, with 1 ns edges
+VCLK clk 0 pulse(0 {vdd} 0 1n 1n {0.5 / fclk - 1n} {1 / fclk})
+XDUT vdd clk vout 0 pamsize_pump
+* the load current is read through VLOAD for the output power
+VLOAD vout load 0
+ILOAD load 0 {iload}
+CL vout 0 {cload}
+* start near the doubled supply, so that 15 us settles it
+.ic v(vout)={2 * vdd - 0.2}
+
+.control
+set num_threads=1
+save v(vout) v(vdd) v(clk) i(vdd) i(vclk) i(vload)
+* a fixed maximum step of 0.2 ns, a fifth of a clock edge, over 20 us; the figures from the last 5 us
+tran 0.2n 20u 0 0.2n
+meas tran vout_mean avg v(vout) from = 15u to = 20u
+meas tran vdd_mean avg v(vdd) from = 15u to = 20u
+meas tran vout_pp pp v(vout) from = 15u to = 20u
+let pout = v(vout) * i(vload)
+let pin = -(v(vdd) * i(vdd) + v(clk) * i(vclk))
+meas tran pout_mean avg pout from = 15u to = 20u
+meas tran pin_mean avg pin from = 15u to = 20u
+let droop = 2 * vdd_mean - vout_mean
+let ripple = vout_pp * 1000
+let efficiency = pout_mean / pin_mean * 100
+print droop ripple efficiency
+.endc
+.end

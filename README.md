@@ -1,6 +1,6 @@
 # pamsize
 
-pamsize turns a regulator specification into sized, laid-out and extracted PMOS-pass LDOs. It is a Tcl tool that runs under tclsh and inside Magic. This release builds the gm/ID tables of both kits (SKY130 and IHP SG13G2) from ngspice sweeps, sizes the LDO cell `pamsize_ldo` on both kits from its specification (`specs/ldo.tcl`) at the locked corners and the crossing corners of each sign-off configuration, checks the predicted figures against ngspice, and lays the LDO out whole on both kits with the same Magic Tcl, which the sign-off command then judges. The charge-pump doubler follows in a later release, and every item not yet built stands in `signoff/pending`.
+pamsize turns a regulator specification into sized, laid-out and extracted PMOS-pass LDOs, and sizes a charge-pump doubler from the same tables. It is a Tcl tool that runs under tclsh and inside Magic. This release builds the gm/ID tables of both kits (SKY130 and IHP SG13G2) from ngspice sweeps, sizes the LDO cell `pamsize_ldo` on both kits from its specification (`specs/ldo.tcl`) at the locked corners and the crossing corners of each sign-off configuration, checks the predicted figures against ngspice, and lays the LDO out whole on both kits with the same Magic Tcl, which the sign-off command then judges. It also sizes the cross-coupled charge-pump doubler `pamsize_pump` on SKY130 from `specs/pump.tcl` at netlist level, predicts its droop and ripple and holds them against ngspice. The pump's layout belongs to a later release, and every item not yet built stands in `signoff/pending`.
 
 ## Using it
 
@@ -8,11 +8,11 @@ You need two commands.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the device tables, the sizes and predictions (`build/KIT/ldo.sizes`, `build/KIT/ldo.predict`), the netlists and the layouts (`build/KIT/pamsize_ldo.gds`) of both kits, from source |
+| `make` | Builds the device tables, the sizes and predictions (`build/KIT/ldo.sizes`, `build/KIT/ldo.predict`, and `build/sky130/pump.sizes`, `build/sky130/pump.predict`), the netlists and the LDO layouts (`build/KIT/pamsize_ldo.gds`), from source |
 | `make layout` | Draws the LDO of each kit in Magic from its sizes (`bin/pamsize layout ldo KIT`, see doc/layout.md) |
 | `make tables` | Builds only the device tables, one ngspice sweep for each kit and corner, side by side (see doc/tables.md) |
-| `make check-predict` | Compares the predictions with ngspice on the schematic netlists (see doc/sizing.md); `KIT=sky130 CORNERS=tt` narrows it |
-| `make check` | Builds the tables and sizes, runs the unit tests (`tclsh tests/all.tcl`), builds everything, runs the prediction check for both kits, `signoff run signoff/ldo_sky130.toml` with its planted faults and `signoff run signoff/ldo_ihp.toml` (side by side on four cores or more), and prints `signoff/pending` |
+| `make check-predict` | Compares the predictions with ngspice on the schematic netlists (see doc/sizing.md and doc/pump.md); `KIT=sky130 BLOCKS=pump CORNERS=tt` narrows it |
+| `make check` | Builds the tables and sizes, runs the unit tests (`tclsh tests/all.tcl`), builds everything, runs the prediction check of the LDO on both kits and of the pump, then `signoff run signoff/ldo_sky130.toml` with its planted faults, `signoff run signoff/ldo_ihp.toml` and `signoff run signoff/pump_sky130.toml` (two at a time on four cores or more), and prints `signoff/pending` |
 
 A unit test that fails and is listed in `signoff/pending` as `pamsize:miss:TEST` is reported as a listed miss and does not fail the run. Such a test that passes fails the run until its row is removed.
 
@@ -20,7 +20,7 @@ CI runs `.ci/run`, which installs what it uses and then calls `make check`.
 
 ## Tools
 
-pamsize needs tclsh 8.6, make, Magic, netgen, ngspice, KLayout with a Python that imports its klayout module (named by `$PYTHON_EXE`), and the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on the design machines. `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the project's testbenches in `benches/` on the netlist extracted with wire resistance, at the locked corners of `signoff/ldo_KIT.limits.toml`, at the three crossing corners that `signoff/ldo_KIT.toml` adds and over 30 mismatch samples, and holds each figure against the specification. Only a last line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and no release is cut while that file holds a row.
+pamsize needs tclsh 8.6, make, Magic, netgen, ngspice, KLayout with a Python that imports its klayout module (named by `$PYTHON_EXE`), and the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on the design machines. `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the project's testbenches in `benches/` on the netlist extracted with wire resistance, at the locked corners of `signoff/ldo_KIT.limits.toml`, at the three crossing corners that `signoff/ldo_KIT.toml` adds and over 30 mismatch samples, and holds each figure against the specification. The pump has no layout yet, so `signoff/pump_sky130.toml` holds its rows on the schematic, at the locked corners of `signoff/pump_sky130.limits.toml` and one crossing. Only a last line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and no release is cut while that file holds a row.
 
 No Debian package that the project asks for was missing, so no substitute is used.
 
@@ -36,12 +36,23 @@ No Debian package that the project asks for was missing, so no substitute is use
 
 The regulator contains a constant-gm bias reference with a start-up branch, an NMOS-input error amplifier with a PMOS mirror load, the thick-oxide PMOS pass device, Miller compensation (Cc in series with Rz from the pass gate to VOUT) and a 200 k over 300 k divider, so Vout = 1.2 V x (1 + 200/300) = 2.000 V. The sizing procedure and its predictions are described in doc/sizing.md.
 
+## The charge pump
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 V to 1.98 V |
+| CLK | input | 10 MHz at VDD levels |
+| VOUT | output | About twice VDD, 0 to 50 uA into 100 pF |
+| VSS | ground | Ground and substrate |
+
+The doubler contains two flying MIM capacitors driven in antiphase at their bottom plates, a cross-coupled NMOS pair that charges their top plates from VDD, and a cross-coupled PMOS pair with its n-well at VOUT that passes the high top plate to VOUT. Every device is thick-oxide. Its sizing and predictions are described in doc/pump.md.
+
 ## Files
 
 | Folder | Contents |
 |---|---|
 | bin/ | `pamsize`, the tclsh entry point (`pamsize help`) |
-| lib/pamsize/ | the package: command line, kit loading, sizes and specification readers, netlist writer, corner reader, device tables, LDO sizing and the prediction check |
+| lib/pamsize/ | the package: command line, kit loading, sizes and specification readers, netlist writers, corner reader, device tables, LDO and pump sizing, and the prediction check |
 | lib/pamsize/layout/ | Magic Tcl that draws the LDO from the sizes file on either kit, with no kit name or rule value of its own |
 | kits/ | kit data, one Tcl file a kit, with each kit's layout rules, layers and generator parameters in its `layout` entry; kits/ihp-sg13g2-fix.py adds the rhigh layers that Magic leaves out of SG13G2 GDS |
 | specs/ | the specifications, one Tcl file a block |

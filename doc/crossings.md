@@ -1,4 +1,4 @@
-# Crossing study of the LDO
+# Crossing studies
 
 The locked corners pair each process with one temperature, one supply and one passive corner. The specification's ranges allow other crossings, so the LDO was run outside CI at the ones that bear on its rows: slow and cold, fast and hot at low supply, and the resistor and capacitor corners against the transistor corners. Every crossing that found a fault, or that binds a row, is kept as a corner of `signoff/ldo_KIT.toml` and runs in CI, or stands in `signoff/pending` until it is mended. The study corners are the same on both kits, with the SG13G2 passives at bcs for low and wcs for high.
 
@@ -58,3 +58,28 @@ You rerun the SG13G2 study with `signoff run signoff/crossings/ldo_ihp.toml --on
 | Supply rejection at 1 MHz (stretch) | none | 4.8 dB to 8.5 dB | tt |
 
 Two crossings miss the margin at 1 mA: ff_cold_rchigh with 34.9 deg and sf_cold_highvin_rchigh with 39.1 deg. Both are cold with wcs passives at 3.6 V, where the zero resistor stands at 1.45 times its nominal value and the pass device is strong. The loop gain then stays above unity past the zero and crosses a second time near 7 MHz. On the schematic, ff_cold_rchigh at 1 mA crosses at 7.33 MHz with 29.5 deg, while the sizing model predicts 1.73 MHz and 128 deg there, because it finds one crossing only. At 0.1 mA and 10 mA the same corner keeps 75.9 and 121 deg. The case is not mended yet. It stands in `signoff/pending` under pamsize:crossings:ldo_ihp, and it is not a corner of `signoff/ldo_ihp.toml`, whose sign-off holds the rows at its own eight corners.
+
+## Charge pump on SKY130
+
+The pump's locked corners pair slow with hot at the low supply and fast with cold at the high supply. The charge switch is weakest slow and cold at the low supply, where its threshold at VSB = VDD is highest, and the crossover at each clock edge is largest fast and hot at the high supply. ss at -40 C and 1.62 V with low capacitors (ss_cold_rclow) is a corner of `signoff/pump_sky130.toml`, so it runs in CI and binds the sizing. The other crossings run outside CI with `signoff run signoff/crossings/pump_sky130.toml --only spec`, on the schematic, since the pump has no layout yet.
+
+The table was taken from that run on the sizes of this release (seven flying capacitor units a side). Every corner meets both rows on the schematic, with the droop at most 0.245 V against 0.4 V and the ripple at most 16.8 mV against 40 mV.
+
+| Corner | Process | VDD (V) | Temperature (C) | Passives | Droop 0 uA (mV) | Droop 50 uA (mV) | Ripple 50 uA (mV) | Efficiency (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | typical | 22.0 | 210.8 | 14.41 | 81.1 |
+| ss_hot | ss | 1.62 | 125 | high | 19.6 | 195.7 | 10.68 | 82.1 |
+| ff_cold | ff | 1.98 | -40 | low | 27.9 | 233.0 | 16.76 | 80.5 |
+| ss_cold_rclow (CI) | ss | 1.62 | -40 | low | 24.1 | 240.5 | 13.89 | 81.6 |
+| ff_hot_rclow | ff | 1.98 | 125 | low | 41.6 | 245.0 | 15.28 | 77.8 |
+| ff_hot_rchigh | ff | 1.98 | 125 | high | 33.2 | 195.2 | 13.98 | 78.5 |
+| fs_hot_rclow | fs | 1.98 | 125 | low | 33.5 | 240.7 | 14.71 | 79.1 |
+| ss_hot_rclow | ss | 1.62 | 125 | low | 24.7 | 241.7 | 12.10 | 81.1 |
+| sf_cold_rclow | sf | 1.62 | -40 | low | 31.2 | 243.5 | 13.09 | 81.0 |
+| ss_cold_rchigh | ss | 1.62 | -40 | high | 19.2 | 192.3 | 12.72 | 82.7 |
+| ff_cold_lowvdd_rclow | ff | 1.62 | -40 | low | 25.3 | 235.8 | 14.99 | 81.2 |
+| tt_lowvdd_rclow | tt | 1.62 | 27 | low | 22.0 | 237.2 | 13.80 | 81.3 |
+| tt_highvdd_rclow | tt | 1.98 | 27 | low | 33.2 | 243.2 | 16.17 | 79.0 |
+
+The low capacitors set the droop more than the process does, because the droop is mostly I/(2 f Cfly). Fast and hot at the high supply gives the most droop without load (41.6 mV) and the lowest efficiency, from the crossover current at the clock edges.
+
