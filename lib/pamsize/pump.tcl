@@ -1,11 +1,4 @@
 # Charge-pump doubler sizing and prediction
-#
-# Two flying capacitors are driven at their bottom plates in antiphase. A
-# cross-coupled NMOS pair charges each top plate from VDD while its bottom is
-# low, and a cross-coupled PMOS pair passes the high top plate to VOUT. The
-# model follows one flying capacitor through its two half periods: charged
-# through the NMOS switch and the bottom driver's NMOS, then discharged into
-# the output through the PMOS switch and the bottom driver's PMOS.
 
 namespace eval ::pamsize::pump {
     variable max_fly_units 40
