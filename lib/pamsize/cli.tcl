@@ -177,11 +177,11 @@ proc ::pamsize::cli::Table_corner {kit_data wanted} {
     set where [join [lmap block $files {dict get $block limits}] " or "]
     set configs [lmap block $files {dict get $block config}]
     set root [file dirname $::pamsize::kit::folder]
-    set present [llength [lmap config $configs {
-        if {![file exists [file join $root $config]]} continue
+    set missing [lmap config $configs {
+        if {[file exists [file join $root $config]]} continue
         set config
-    }]]
-    if {$present == [llength $configs]} {
+    }]
+    if {[llength $missing] == 0} {
         foreach corner [::pamsize::limits::table_corners $kit_data] {
             if {[dict get $corner name] eq $wanted} {
                 return [list $corner]
@@ -239,14 +239,7 @@ proc ::pamsize::cli::size {args} {
     set predict_file [file join build $kit $block.predict]
     ::pamsize::netlist::write $sizes_file [::pamsize::${block}::sizes_text $sizes $file]
     ::pamsize::netlist::write $predict_file [::pamsize::${block}::predict_text $rows $file]
-    if {$block eq "ldo"} {
-        puts "pamsize: [dict get $sizes pass_fingers] pass fingers, [dict get $sizes cc_units] capacitor units,\
-            [dict get $sizes tail_units] tail units, Rz length [dict get $sizes rz_l] um"
-    } else {
-        puts "pamsize: [dict get $sizes fly_units] flying capacitor units a side,\
-            [dict get $sizes charge_units] charge and [dict get $sizes transfer_units] transfer switch units,\
-            drivers of [dict get $sizes drive_n_units] NMOS and [dict get $sizes drive_p_units] PMOS units"
-    }
+    puts "pamsize: [::pamsize::${block}::summary $sizes]"
     puts "pamsize: wrote $sizes_file and $predict_file"
 }
 
@@ -288,11 +281,8 @@ proc ::pamsize::cli::check_predict {args} {
     flush stdout
     set simulated [::pamsize::predict::simulate $config $corners [file join $folder $block] $block]
     set failed 0
-    if {$block eq "ldo"} {
-        set rows [::pamsize::predict::compare $predicted $simulated $corners]
-    } else {
-        set rows [::pamsize::predict::compare_pump $predicted $simulated $corners]
-    }
+    set compare [::pamsize::predict::Block $block compare]
+    set rows [::pamsize::predict::$compare $predicted $simulated $corners]
     set unit [::pamsize::predict::Block $block unit]
     set open 0
     foreach row $rows {
@@ -315,7 +305,9 @@ proc ::pamsize::cli::check_predict {args} {
 # Draw a block in Magic from its sizes, then mend the stream where the kit needs it
 proc ::pamsize::cli::layout {args} {
     lassign [Block_and_kit $args {} "pamsize layout BLOCK KIT"] block kit kit_data options
-    if {$block ne "ldo"} {
+    set root [pwd]
+    set script [file join $root lib pamsize layout $block.tcl]
+    if {![file isfile $script]} {
         Fail "the $block has no layout in this release"
     }
     set folder [file join build $kit]
@@ -327,8 +319,6 @@ proc ::pamsize::cli::layout {args} {
     set gds [file join $folder [dict get $sizes cell].gds]
     file delete -force $gds
 
-    set root [pwd]
-    set script [file join $root lib pamsize layout $block.tcl]
     set rcfile [::pamsize::kit::path $kit_data magicrc]
     puts "pamsize: drawing $block on $kit in Magic"
     flush stdout

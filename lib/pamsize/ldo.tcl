@@ -671,6 +671,12 @@ proc ::pamsize::ldo::Loads {spec} {
     return [list $light [expr {sqrt($light * $heavy)}] $heavy]
 }
 
+# Say the chosen sizes in one line
+proc ::pamsize::ldo::summary {sizes} {
+    return "[dict get $sizes pass_fingers] pass fingers, [dict get $sizes cc_units] capacitor units,\
+        [dict get $sizes tail_units] tail units, Rz length [dict get $sizes rz_l] um"
+}
+
 # Write the sizes file text
 proc ::pamsize::ldo::sizes_text {sizes source} {
     return [::pamsize::sizes::text ldo $sizes "LDO sizes" $source]

@@ -12,13 +12,13 @@ namespace eval ::pamsize::predict {
         ripple  {column ripple_mv unit mV relative 0.3}
     }
 
-    # Each block's benches, the columns its predictions must hold, and the
-    # unit of its loads (the scale from amperes)
+    # Each block's benches, the columns its predictions must hold, the unit
+    # of its loads (the scale from amperes) and its comparison
     variable blocks {
         ldo  {benches {op loop dropout} columns {corner iload_ma ugf_mhz pm_deg dropout_mv}
-              load iload_ma scale 1e3 unit mA}
+              load iload_ma scale 1e3 unit mA compare compare}
         pump {benches {pump} columns {corner iload_ua droop_mv ripple_mv}
-              load iload_ua scale 1e6 unit uA}
+              load iload_ua scale 1e6 unit uA compare compare_pump}
     }
 }
 

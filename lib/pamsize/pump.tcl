@@ -264,6 +264,13 @@ proc ::pamsize::pump::predict {kit spec corners sizes} {
     return $rows
 }
 
+# Say the chosen sizes in one line
+proc ::pamsize::pump::summary {sizes} {
+    return "[dict get $sizes fly_units] flying capacitor units a side,\
+        [dict get $sizes charge_units] charge and [dict get $sizes transfer_units] transfer switch units,\
+        drivers of [dict get $sizes drive_n_units] NMOS and [dict get $sizes drive_p_units] PMOS units"
+}
+
 # Write the sizes file text
 proc ::pamsize::pump::sizes_text {sizes source} {
     return [::pamsize::sizes::text pump $sizes "Charge-pump sizes" $source]
