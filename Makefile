@@ -3,7 +3,12 @@
 KITS := sky130 ihp-sg13g2
 # the charge pump is sized on SKY130 only, at netlist level
 PUMP_KITS := sky130
+
+# run as many jobs as the machine has cores, unless told otherwise
 JOBS ?= $(shell nproc)
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(JOBS)
+endif
 
 TABLE_SOURCES := bin/pamsize lib/pamsize/table.tcl lib/pamsize/limits.tcl lib/pamsize/kit.tcl \
 	lib/pamsize/cli.tcl $(wildcard signoff/*.limits.toml)
@@ -21,15 +26,12 @@ $(foreach kit,$(KITS),$(eval $(call kit_tables,$(kit))))
 PACKAGE := bin/pamsize $(wildcard lib/pamsize/*.tcl)
 LAYOUT_SOURCES := $(wildcard lib/pamsize/layout/*.tcl) $(PACKAGE) specs/ldo.tcl
 
-.PHONY: all tables table-files sizes netlist layout test check-predict signoff check pending clean
+.PHONY: all tables sizes netlist layout test check-predict check-newton signoff check pending clean
 
 all: tables sizes netlist layout
 
 # the sweeps run side by side, one ngspice thread each
-tables:
-	$(MAKE) --no-print-directory -j$(JOBS) table-files
-
-table-files: $(TABLES)
+tables: $(TABLES)
 
 sizes: $(foreach kit,$(KITS),build/$(kit)/ldo.sizes) $(foreach kit,$(PUMP_KITS),build/$(kit)/pump.sizes)
 
@@ -37,9 +39,11 @@ netlist: $(foreach kit,$(KITS),build/$(kit)/pamsize_ldo.spice) $(foreach kit,$(P
 
 layout: $(foreach kit,$(KITS),build/$(kit)/pamsize_ldo.gds)
 
-# sizes, predictions and netlist of a block on a kit, from its specification and the tables
+# sizes, predictions and netlist of a block on a kit, from its specification and the tables,
+# and the LDO's node guesses for the benches
 define block_sizes
-build/$(2)/$(1).sizes build/$(2)/$(1).predict &: specs/$(1).tcl kits/$(2).tcl $$(PACKAGE) \
+build/$(2)/$(1).sizes build/$(2)/$(1).predict $(if $(filter ldo,$(1)),build/$(2)/$(1)_guess.spice) &: \
+		specs/$(1).tcl kits/$(2).tcl $$(PACKAGE) \
 		$$(foreach corner,$$(CORNERS_$(2)),build/$(2)/tables/nmos_$$(corner).tsv build/$(2)/tables/pmos_$$(corner).tsv)
 	bin/pamsize size $(1) $(2)
 
@@ -69,7 +73,8 @@ CHECKED := $(foreach kit,$(KITS),ldo:$(kit)) $(foreach kit,$(PUMP_KITS),pump:$(k
 check-predict:
 	@set -e; for pair in $(filter $(foreach block,$(BLOCKS),$(foreach kit,$(KIT),$(block):$(kit))),$(CHECKED)); do \
 		block=$${pair%%:*}; kit=$${pair#*:}; \
-		for file in build/$$kit/$$block.sizes build/$$kit/pamsize_$$block.spice; do \
+		for file in build/$$kit/$$block.sizes build/$$kit/pamsize_$$block.spice \
+				$$(test $$block = ldo && echo build/$$kit/ldo_guess.spice); do \
 			test -f $$file || { echo "check-predict: $$file is missing, run make first"; exit 1; }; \
 		done; \
 		bin/pamsize check-predict $$block $$kit $(if $(CORNERS),--corners $(CORNERS)); \
@@ -83,13 +88,45 @@ signoff: all
 		signoff-pump_sky130
 
 signoff-%:
-	signoff run signoff/$*.toml
+	@start=$$(date +%s); signoff run signoff/$*.toml; \
+		echo "signoff/$*.toml took $$(( $$(date +%s) - start )) s"
+
+# Every operating point that the sign-off and the prediction check solved must have
+# been reached by Newton's method alone within ngspice's standard 100 steps. The
+# benches that the prediction check leaves out are run on the schematic at tt first.
+NEWTON_BENCHES := line psrr step startup
+NEWTON_FOLDERS := build/signoff/ldo_sky130/spec build/signoff/ldo_ihp/spec build/signoff/pump_sky130/spec \
+	$(foreach kit,$(KITS),build/$(kit)/check_predict build/$(kit)/newton)
+check-newton:
+	@set -e; for pair in ldo_sky130:sky130 ldo_ihp:ihp-sg13g2; do \
+		config=$${pair%%:*}; kit=$${pair#*:}; \
+		rm -rf build/$$kit/newton; \
+		for bench in $(NEWTON_BENCHES); do \
+			echo "check-newton: $$bench on the $$kit schematic at tt"; \
+			signoff sim signoff/$$config.toml $$bench --schematic --corner tt --samples 0 -j 1 \
+				--out build/$$kit/newton/$$bench > /dev/null; \
+		done; \
+	done
+	@set -e; for folder in $(NEWTON_FOLDERS); do bin/pamsize check-newton $$folder; done
 
 pending:
 	@echo "==== signoff/pending"
 	@cat signoff/pending
 
-check: tables sizes test all check-predict signoff pending
+# The stages run in turn, each with every core, and each says how long it took.
+# The open items are printed whether or not a stage failed.
+STAGES := tables sizes test all check-predict signoff check-newton
+check:
+	@for stage in $(STAGES); do \
+		start=$$(date +%s); \
+		if ! $(MAKE) --no-print-directory $$stage; then \
+			echo "==== stage $$stage failed after $$(( $$(date +%s) - start )) s"; \
+			$(MAKE) --no-print-directory pending; \
+			exit 1; \
+		fi; \
+		echo "==== stage $$stage took $$(( $$(date +%s) - start )) s"; \
+	done; \
+	$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf build

@@ -5,14 +5,20 @@ XDUT vin vout vout vref 0 pamsize_ldo
 BL vout 0 i = {iload} * min(1, max(v(vout), 0) / 1.5)
 CL vout cl {cload}
 VCL cl 0 0
-.nodeset v(vout)=2.0 v(xdut.fb)=1.2 v(xdut.gate)={vdd - 1.2} v(xdut.mir)={vdd - 1.2}
-+ v(xdut.nb)=1.0 v(xdut.pb)={vdd - 1.3} v(xdut.tail)=0.2 v(xdut.st)=0 v(xdut.st1)=2.5
-* Newton gets 5000 steps before source stepping, because the extracted SG13G2 start-up node
-* sits in weak inversion at -40 C and can need thousands from these guesses.
-.option gminsteps=0 itl1=5000
+* Newton's method alone, from guesses taken from the predicted operating point
+.param guess_scale = 1
+.param guess_load = {iload}
+.option itl1=100 gminsteps=0 srcsteps=0
 
 .control
+set num_threads=1
+* Move the guesses to the run's temperature, and switch the transient operating
+* point off, so that an operating point Newton cannot reach fails the run.
+alterparam guess_temp = $temp
+reset
+optran 1 0 0 0 1u 0
 op
+rusage totiter
 * ngspice gives a delivering source a negative current
 let vout = v(vout)
 let iq = (-i(vin) - @bl[i]) * 1e6

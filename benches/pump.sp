@@ -10,8 +10,14 @@ CL vout 0 {cload}
 * start near the doubled supply, so that 15 us settles it
 .ic v(vout)={2 * vdd - 0.2}
 
+* Newton's method alone, with no stepping, for the operating point
+.option itl1=100 gminsteps=0 srcsteps=0
+
 .control
 set num_threads=1
+optran 1 0 0 0 1u 0
+op
+rusage totiter
 save v(vout) v(vdd) v(clk) i(vdd) i(vclk) i(vload)
 * a fixed maximum step of 0.2 ns, a fifth of a clock edge, over 20 us; the figures from the last 5 us
 tran 0.2n 20u 0 0.2n

@@ -360,11 +360,12 @@ supplies, three passive corners) and single devices at chosen bias points.
      - spec:iq and spec:phase_margin at ss_cold_rchigh on SG13G2, which now
        report no value.
      - Built. Every run of the CI corners of both kits gives its figures.
-       The benches also preset the start-up node and the first node of its
-       pull-up, and allow 5000 Newton steps, because the extracted SG13G2
-       start-up node sits in weak inversion at -40 C (doc/sizing.md). The
-       line, start-up, step and supply-rejection benches still start from
-       their operating point guesses.
+       The fixed guesses and the 5000 Newton steps that followed were
+       replaced by guesses from the predicted operating point and Newton
+       alone (finding 17 of the review of the operating-point change
+       below), and the transient operating point is now switched off. The
+       dropout bench no longer powers up from 0 V. It starts from the
+       guessed operating point like the others.
    * - 20
      - The predicted headroom added the NMOS diode of one bias branch to the
        PMOS diode of the other, 0.920 V and 1.377 V at sf_cold on the
@@ -399,6 +400,73 @@ supplies, three passive corners) and single devices at chosen bias points.
        tracks the pass device over temperature and passives.
      - The crossing study, then the corner in CI.
      - Open. It stands in signoff/pending under pamsize:crossings:ldo_ihp.
+
+Review of the operating-point, loop and power-up change
+-------------------------------------------------------
+
+The plan was changed after the SG13G2 LDO and the pump were run at cases
+outside their sign-off, and the change was reviewed again. Its findings carry
+the numbers of that review (17 to 25). This release builds 17, 23 and 24.
+The others stay open in signoff/pending or in the issues that follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 17 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status today
+   * - 17
+     - The benches typed fixed node guesses and allowed 5,000 Newton steps.
+       33 of the 142 SG13G2 sign-off runs, every one at tt, failed them and
+       were found by source stepping, which cost about a third of a 63 min
+       23 s CI run on two cores.
+     - high
+     - Guesses from the predicted operating point, itl1 at most 100, no
+       gmin or source stepping and no transient operating point, so that a
+       run Newton cannot solve fails.
+     - The Newton check (`make check-newton`, tests/newton.test) on every
+       run of both LDO sign-offs, the pump's and the prediction check. CI on
+       two cores measured (doc/ci_budget.md).
+     - Built. On the extracted SG13G2 layout at tt, four typed guesses were
+       0.3 V to 0.5 V off and the start-up chain below its first node had
+       none, so Newton ended in NaN (doc/sizing.md). With the fitted guesses
+       every operating point of both LDO sign-offs converged in at most
+       10 iterations.
+   * - 23
+     - Guesses from the predicted operating point could not reach many runs.
+       A deck cannot tell the locked corners apart, the start-up nodes were
+       not predicted, and under a layout fault only nets labelled in the top
+       cell can be reached, while the layout labelled only its ports.
+     - high
+     - Guesses as expressions of supply, temperature and load, the start-up
+       nodes predicted and held near a rail, every guessed net labelled in
+       the top cell, and an operating-point test on the schematic and the
+       extracted netlist.
+     - build/KIT/ldo_guess.spice with the error of each fit,
+       tests/guess.test (the fit, the include in ngspice, the start-up
+       prediction against the schematic on both kits), the labels in
+       lib/pamsize/layout/floorplan.tcl, and the Newton check.
+     - Built. Each guess is fitted over every sizing corner and three loads,
+       and the bench moves it to its own temperature by alterparam. The
+       start-up node is predicted at 4 mV to 43 mV at every corner of both
+       kits. The start-up clamp of finding 19 does not exist yet, so its
+       control node is not guessed.
+   * - 24
+     - The repairs add about 100 runs, and CI on two cores would come to
+       about 69 min.
+     - high
+     - New figures from runs that exist, the prediction check's loads in one
+       ngspice process, short benches, and a measured two-core run with
+       every landing that adds simulations.
+     - doc/ci_budget.md, recorded from a clean clone on two cores.
+     - Built for the benches of this release. The line and dropout figures
+       come from DC sweeps instead of transients, the step and start-up
+       transients are shorter, and each change was compared at one corner
+       before and after (doc/ci_budget.md).
 
 Second review
 -------------

@@ -26,7 +26,7 @@ test cli-1.3 {an unknown command is refused} -setup {
     pamsize $folder draw ldo sky130
 } -cleanup {
     file delete -force $folder
-} -result {1 {pamsize: unknown command "draw", expected netlist, layout, tables, corners, size, check-predict or help (see pamsize help)}}
+} -result {1 {pamsize: unknown command "draw", expected netlist, layout, tables, corners, size, check-predict, check-newton or help (see pamsize help)}}
 
 test cli-1.9 {the layout command refuses a kit without sizes, leaving build/ untouched} -setup {
     set folder [scratch]

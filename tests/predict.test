@@ -137,4 +137,152 @@ test predict-2.4 {check-predict fails without the signoff configuration, whose c
     file delete -force $folder
 } -result {1 1}
 
+# Figures of several loads solved in one run
+set loop_loads {0.1m 1m 10m}
+set loop_text "predict_loop tt cload=100p load_1=0.1m load_2=1m load_3=10m: iload_1=0.0001, ugf_1=1.366, pm_1=73.014,\
+    iload_2=0.001, ugf_2=1.7667, pm_2=108.71, iload_3=0.01, ugf_3=1.672, pm_3=112.9\nNot a sign-off. Schematic of pamsize_ldo\n"
+
+# Give whether reading the loop text with one change fails, and its message
+proc parse_changed {from to} {
+    set failed [catch {pamsize::predict::parse_loads predict_loop [string map [list $from $to] $::loop_text] \
+        $::loop_loads} message]
+    return [list $failed $message]
+}
+
+test predict-2.5 {figures of three loads in one run are read into their loads} -body {
+    set figures [pamsize::predict::parse_loads predict_loop $loop_text $loop_loads]
+    list [dict keys [dict get $figures tt]] [dict get $figures tt 0.1 pm] [dict get $figures tt 1 ugf] \
+        [dict get $figures tt 10 pm] [dict get $figures tt 10]
+} -result {{0.1 1 10} 73.014 1.7667 112.9 {ugf 1.672 pm 112.9}}
+
+test predict-2.6 {a missing load, or a slot that ran at another load, fails} -body {
+    list [parse_changed "iload_2=0.001, ugf_2=1.7667, pm_2=108.71, " ""] [parse_changed iload_3=0.01 iload_3=0.001]
+} -result {{1 {predict_loop tt: slot 2 printed no iload, so the load 1m has no figures}} {1 {predict_loop tt: slot 3 ran at 0.001 A, not at the load 10m}}}
+
+test predict-2.7 {a garbled figure, a figure without its slot and a failed run fail} -body {
+    lassign [parse_changed pm_3=112.9 pm_3=none] garbled message
+    list $garbled [string match {predict_loop tt: cannot read "pm_3=none" in *} $message] \
+        [parse_changed pm_3=112.9 pm=112.9] \
+        [lindex [parse_changed ": iload_1=0.0001," ": ngspice: Error: op simulation(s) aborted; see run.log,"] 0]
+} -result {1 1 {1 {predict_loop tt: cannot read "pm=112.9" in "predict_loop tt cload=100p load_1=0.1m load_2=1m load_3=10m: iload_1=0.0001, ugf_1=1.366, pm_1=73.014, iload_2=0.001, ugf_2=1.7667, pm_2=108.71, iload_3=0.01, ugf_3=1.672, pm=112.9"}} 1}
+
+test predict-2.8 {the pump's loads are keyed in microamperes, and a slot that was not asked for fails} -body {
+    set text "predict_pump tt cload=100p fclk=10meg load_1=0.0 load_2=50u: iload_1=0, droop_1=0.021956, ripple_1=1.762,\
+        iload_2=5e-05, droop_2=0.21077, ripple_2=14.413"
+    set figures [pamsize::predict::parse_loads predict_pump $text {0 50u} 1e6]
+    list [dict get $figures tt 0 droop] [dict get $figures tt 50 ripple] \
+        [catch {pamsize::predict::parse_loads predict_pump $text {0} 1e6} message] $message
+} -result {0.021956 14.413 1 {predict_pump tt: "iload_2=5e-05" is at slot 2, and the last slot asked for is 1}}
+
+test predict-2.9 {a bench's loads come from its rows without samples, light to heavy, with its other conditions} -setup {
+    set folder [file join /tmp pamsize-predict-rows-[pid]]
+    file mkdir $folder
+    set limits [file join $folder limits.toml]
+    set config [file join $folder config.toml]
+    write_file $config "# test\ninclude = \"$limits\"\n\n\[\[bench\]\]\nname = \"op\"\n"
+    write_file $limits [join {
+        {[[spec]]} {name = "vout"} {figure = "op.vout"} {at = {iload = "1m", cload = "100p"}} {}
+        {[[spec]]} {name = "vout_mismatch"} {figure = "op.vout"} {samples = 30} {at = {iload = "2m", cload = "100p"}} {}
+        {[[spec]]  # light first} {name = "iq"} {figure = "op.iq"} {at = {iload = ["10m", "0.1m", "1m"], cload = "100p"}} {}
+        {[[spec]]} {name = "pm"} {figure = "loop.pm"} {at = {iload = ["1m"], cload = "1n"}} {}
+        {[[spec]]} {name = "gain"} {figure = "loop.gain"} {at = {iload = "1m", cload = "100p"}} {}
+    } \n]
+} -body {
+    set rows [pamsize::predict::rows $config]
+    set op [pamsize::predict::conditions $rows op]
+    catch {pamsize::predict::conditions $rows loop} loop
+    catch {pamsize::predict::conditions $rows dropout} dropout
+    write_file $limits "\[\[spec\]\]\nfigure = \"op.iq\"\nat = {iload = \[\"1m\" \"2m\"\]}\n"
+    catch {pamsize::predict::rows $config} garbled
+    list [llength $rows] $op $loop $dropout [file tail $garbled]
+} -cleanup {
+    file delete -force $folder
+} -result {5 {loads {0.1m 1m 10m} others {cload 100p}} {the rows of bench loop set cload to 1n and to 100p, but one run takes one value} {no row without samples names a figure of bench dropout} {limits.toml line 3: cannot read the conditions {iload = ["1m" "2m"]}}}
+
+# Decks that solve every load of a corner in one run, on stand-in cells
+
+# Run a deck on a stand-in cell in a folder of its own, giving its printed lines
+#
+# The header and the parameters after the deck play the part of the sign-off
+# command's, whose last .param wins over the deck's own, and of the guess include.
+proc run_deck {bench cell parameters} {
+    global root cases
+    set folder [file join /tmp pamsize-predict-deck-[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    try {
+        set header "* [file rootname $bench] on [file rootname $cell]\n.temp 27\n.param guess_temp = 27\n"
+        append header ".include [file join $cases $cell]\n"
+        set deck [lsearch -all -inline -not -exact [split [read_file [file join $root benches $bench]] \n] .end]
+        set footer ""
+        foreach {name value} $parameters {
+            append footer ".param $name=$value\n"
+        }
+        write_file [file join $folder run.sp] "$header[join [lrange $deck 1 end] \n]\n$footer.end\n"
+        write_file [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+        set here [pwd]
+        cd $folder
+        catch {exec ngspice -b run.sp 2>@1} output
+        cd $here
+    } finally {
+        file delete -force $folder
+    }
+    return [split $output \n]
+}
+
+# Give the figures of printed lines, name by name
+proc printed {lines} {
+    set figures [dict create]
+    foreach line $lines {
+        if {[regexp {^(?:\w+\.)?(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+test predict-3.1 {the operating point deck solves three loads in one run and counts Newton once} -body {
+    # 3.3 V over 330 k is 10 uA at every load, and 1.3 k drops 0.13 V at 0.1 mA and 1.3 V at 1 mA
+    set lines [run_deck predict_op.sp bench_resistor_ldo.spice {vdd 3.3 cload 100p load_1 0.1m load_2 1m load_3 1.2m}]
+    set figures [printed $lines]
+    list [llength [lsearch -all -glob $lines "Total iterations = *"]] \
+        [lmap slot {1 2 3} {format %.4g [dict get $figures iload_$slot]}] \
+        [lmap slot {1 2 3} {format %.4g [dict get $figures iq_$slot]}] \
+        [format %.4f [dict get $figures vout_1]] [format %.4f [dict get $figures vout_2]]
+} -result {1 {0.0001 0.001 0.0012} {10 10 10} 3.1700 2.0000}
+
+test predict-3.2 {the loop deck gives the two-pole margin at each of its three loads} -body {
+    # A gain of 1000 with poles at 1 kHz and 1 MHz crosses unity at 0.786 MHz with 51.9 deg.
+    # The stand-in sits at 1.2 V, where the load is a conductance, so the loads stay light.
+    set lines [run_deck predict_loop.sp bench_two_pole_ldo.spice {vdd 3.3 cload 100p load_1 0.1m load_2 0.5m load_3 1m}]
+    set figures [printed $lines]
+    list [llength [lsearch -all -glob $lines "Total iterations = *"]] \
+        [lmap slot {1 2 3} {format %.4g [dict get $figures iload_$slot]}] \
+        [lmap slot {1 2 3} {expr {abs([dict get $figures ugf_$slot] - 0.786) < 0.016}}] \
+        [lmap slot {1 2 3} {expr {abs([dict get $figures pm_$slot] - 51.9) < 1.0}}]
+} -result {1 {0.0001 0.0005 0.001} {1 1 1} {1 1 1}}
+
+test predict-3.3 {the pump deck gives the droop of an ideal doubler at both loads} -setup {
+    set cell [file join /tmp pamsize-predict-pump-[pid].spice]
+    write_file $cell [join {
+        {* Ideal doubler stand-in for pamsize_pump, 1 k of output resistance and 100 k of quiescent load}
+        {.subckt pamsize_pump VDD CLK VOUT VSS}
+        {EDOUBLE N1 VSS VDD VSS 2}
+        {VSENSE N1 N2 0}
+        {ROUTPUT N2 VOUT 1k}
+        {BSUPPLY VDD VSS i = 2 * i(VSENSE)}
+        {RQUIESCENT VDD VSS 100k}
+        {.ends pamsize_pump}
+    } \n]\n
+} -body {
+    # 50 uA through 1 k droops 50 mV, and no load droops nothing
+    set lines [run_deck predict_pump.sp $cell {vdd 1.8 cload 100p fclk 10meg load_1 0 load_2 50u}]
+    set figures [printed $lines]
+    list [llength [lsearch -all -glob $lines "Total iterations = *"]] \
+        [lmap slot {1 2} {format %.4g [dict get $figures iload_$slot]}] \
+        [expr {abs([dict get $figures droop_1]) < 1e-6}] [format %.4f [dict get $figures droop_2]]
+} -cleanup {
+    file delete $cell
+} -result {1 {0 5e-05} 1 0.0500}
+
 cleanupTests

@@ -29,11 +29,17 @@ proc ::pamsize::cli::usage {} {
         "      Size BLOCK from its specification (specs/BLOCK.tcl) on the\n" \
         "      kit's tables at the corners of its limits and the crossings of\n" \
         "      its signoff configuration, and write build/KIT/BLOCK.sizes and\n" \
-        "      build/KIT/BLOCK.predict.\n" \
+        "      build/KIT/BLOCK.predict, and for the LDO the benches' node\n" \
+        "      guesses in build/KIT/ldo_guess.spice.\n" \
         "  check-predict BLOCK KIT ?--corners A,B?\n" \
         "      Predict the figures again from build/KIT/BLOCK.sizes, run the op,\n" \
         "      loop and dropout benches on the schematic netlist through\n" \
         "      signoff sim, and compare.\n" \
+        "  check-newton FOLDER ?--limit N?\n" \
+        "      Read every run.log below FOLDER and check that its operating\n" \
+        "      point was solved by Newton alone in at most N iterations\n" \
+        "      (default 100), with one \"Total iterations = N\" line and no\n" \
+        "      stepping. No run.log found is a failure.\n" \
         "  corners KIT\n" \
         "      Print the names of the corners that the kit's tables are swept\n" \
         "      at: those of its limits and each crossing of its signoff\n" \
@@ -83,6 +89,9 @@ proc ::pamsize::cli::dispatch {arguments} {
         check-predict {
             check_predict {*}$arguments
         }
+        check-newton {
+            check_newton {*}$arguments
+        }
         layout {
             layout {*}$arguments
         }
@@ -90,7 +99,7 @@ proc ::pamsize::cli::dispatch {arguments} {
             Fail "no command given\n[string trimright [usage]]"
         }
         default {
-            Fail "unknown command \"$command\", expected netlist, layout, tables, corners, size, check-predict or help (see pamsize help)"
+            Fail "unknown command \"$command\", expected netlist, layout, tables, corners, size, check-predict, check-newton or help (see pamsize help)"
         }
     }
 }
@@ -234,13 +243,22 @@ proc ::pamsize::cli::size {args} {
         Fail "the sized $block cannot be predicted at [join $unsolved {; }]"
     }
 
-    # Write both files only once both are known
+    # Write the files only once all are known
     set sizes_file [file join build $kit $block.sizes]
     set predict_file [file join build $kit $block.predict]
+    set written [list $sizes_file $predict_file]
+    if {[namespace which ::pamsize::${block}::guess_text] ne ""} {
+        set guess_file [file join build $kit ${block}_guess.spice]
+        set guess [::pamsize::${block}::guess_text $kit_data $spec $corners $sizes $sizes_file]
+        lappend written $guess_file
+    }
     ::pamsize::netlist::write $sizes_file [::pamsize::${block}::sizes_text $sizes $file]
     ::pamsize::netlist::write $predict_file [::pamsize::${block}::predict_text $rows $file]
+    if {[info exists guess]} {
+        ::pamsize::netlist::write $guess_file $guess
+    }
     puts "pamsize: [::pamsize::${block}::summary $sizes]"
-    puts "pamsize: wrote $sizes_file and $predict_file"
+    puts "pamsize: wrote [join $written {, }]"
 }
 
 proc ::pamsize::cli::check_predict {args} {
@@ -302,6 +320,21 @@ proc ::pamsize::cli::check_predict {args} {
     puts "pamsize: prediction check of $block on $kit: all [expr {[llength $rows] - $open}] comparisons made are within their tolerance"
 }
 
+proc ::pamsize::cli::check_newton {args} {
+    lassign [options $args {--limit}] positional options
+    if {[llength $positional] != 1} {
+        Fail "usage: pamsize check-newton FOLDER ?--limit N?"
+    }
+    set limit $::pamsize::newton::limit
+    if {[dict exists $options --limit]} {
+        set limit [dict get $options --limit]
+        if {![regexp {^(0|[1-9][0-9]*)$} $limit]} {
+            Fail "--limit \"$limit\" is not a whole number of iterations"
+        }
+    }
+    ::pamsize::newton::check_folder [lindex $positional 0] $limit
+}
+
 # Draw a block in Magic from its sizes, then mend the stream where the kit needs it
 proc ::pamsize::cli::layout {args} {
     lassign [Block_and_kit $args {} "pamsize layout BLOCK KIT"] block kit kit_data options
@@ -336,10 +369,16 @@ proc ::pamsize::cli::layout {args} {
         if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
             Fail "PYTHON_EXE is not set, and $kit needs [file join kits $fix] on its stream"
         }
-        if {[catch {exec $::env(PYTHON_EXE) [file join $root kits $fix] $gds $gds >@ stdout 2>@ stderr} message]} {
-            file delete -force $gds
+
+        # Mend a copy and rename it over the stream, so that a failed mend leaves no stream behind
+        set unmended $gds.unmended
+        file rename -force $gds $unmended
+        if {[catch {exec $::env(PYTHON_EXE) [file join $root kits $fix] $unmended $gds.part >@ stdout 2>@ stderr} message]} {
+            file delete -force $unmended $gds.part
             Fail "[file join kits $fix] failed on $gds: $message"
         }
+        file rename -force $gds.part $gds
+        file delete $unmended
     }
     puts "pamsize: wrote $gds"
 }

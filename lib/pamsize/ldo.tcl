@@ -709,3 +709,136 @@ proc ::pamsize::ldo::predict_text {rows source} {
 proc ::pamsize::ldo::unsolved {rows} {
     return [::pamsize::sizes::unsolved $rows 1e3 mA]
 }
+
+# Drain current of a device of a given width at one bias
+#
+# Below the tables' least VDS the current is taken as linear in VDS, because
+# the start-up node and the chain above it sit there in deep triode.
+proc ::pamsize::ldo::Current {kit device table l width vgs vds vsb} {
+    set least [lindex $::pamsize::table::vds_values 0]
+    set point [::pamsize::table::lookup [dict get $kit name] $device $table $l $vgs \
+        [expr {max($vds, $least)}] $vsb]
+    set current [expr {[dict get $point id] * $width}]
+    if {$vds < $least} {
+        set current [expr {$current * $vds / $least}]
+    }
+    return $current
+}
+
+# Stand a long device in for one longer than the tables hold, at equal W/L
+proc ::pamsize::ldo::Long {kit l width} {
+    set longest [lindex [lsort -real [dict get $kit tables lengths]] end]
+    if {$l <= $longest} {
+        return [list $l $width]
+    }
+    return [list $longest [expr {$width * $longest / double($l)}]]
+}
+
+# Node voltages down the start-up pull-up chain at one current, ST last
+#
+# Each unit has its gate at VSS and its body at VIN. An empty list means that
+# the chain cannot carry the current within the tables.
+proc ::pamsize::ldo::Chain {kit table sizes vin current} {
+    set size [dict remove $sizes kit cell]
+    dict with size {}
+    lassign [Long $kit $start_pu_l $start_pu_w] l width
+    set highest [lindex $::pamsize::table::vds_values end]
+    set nodes {}
+    set source $vin
+    for {set i 0} {$i < $start_pu_units} {incr i} {
+        set vsb [expr {$vin - $source}]
+        set error [list apply {{kit table l width source vsb current vsd} {
+            expr {[::pamsize::ldo::Current $kit pmos $table $l $width $source $vsd $vsb] - $current}
+        }} $kit $table $l $width $source $vsb $current]
+        if {[catch {Bisect $error 1e-9 [expr {min($source, $highest)}] 40} vsd options]} {
+            if {[lrange [dict get $options -errorcode] 0 1] ne {PAMSIZE TABLE}} {
+                return -options $options $vsd
+            }
+            return {}
+        }
+        if {$vsd eq ""} {
+            return {}
+        }
+        set source [expr {$source - $vsd}]
+        lappend nodes $source
+    }
+    return $nodes
+}
+
+# Start-up node where the pull-down, driven from NB, sinks what the chain gives
+proc ::pamsize::ldo::Pull_down {kit table sizes vgs current} {
+    set size [dict remove $sizes kit cell]
+    dict with size {}
+    set error [list apply {{kit table l width vgs current vds} {
+        expr {[::pamsize::ldo::Current $kit nmos $table $l $width $vgs $vds 0] - $current}
+    }} $kit $table $start_pd_l $start_pd_w $vgs $current]
+    return [Bisect $error 1e-9 [lindex $::pamsize::table::vds_values end] 40]
+}
+
+# Operating point of the start-up branch once the bias runs
+proc ::pamsize::ldo::startup {kit corner sizes point} {
+    variable startup_cache
+    set table [Tables $corner]
+    set vin [dict get $point vin]
+    set vgs [dict get $point vgs_bias]
+    set key [list [dict get $kit name] $table $vin $vgs [dict filter $sizes key start_*]]
+    if {[info exists startup_cache] && [dict exists $startup_cache $key]} {
+        return [dict get $startup_cache $key]
+    }
+    set error [list apply {{kit table sizes vin vgs current} {
+        set nodes [::pamsize::ldo::Chain $kit $table $sizes $vin $current]
+        if {[llength $nodes] == 0} {
+            return -$vin
+        }
+        set st [::pamsize::ldo::Pull_down $kit $table $sizes $vgs $current]
+        if {$st eq ""} {
+            set st $vin
+        }
+        return [expr {[lindex $nodes end] - $st}]
+    }} $kit $table $sizes $vin $vgs]
+    set current [Bisect $error 1e-13 1e-5 40]
+    if {$current eq ""} {
+        Fail "corner [dict get $corner name]: the start-up branch has no operating point\
+            between 0.1 pA and 10 uA"
+    }
+    set nodes [Chain $kit $table $sizes $vin $current]
+    set start [dict create current $current st [lindex $nodes end] chain [lrange $nodes 0 end-1]]
+    dict set startup_cache $key $start
+    return $start
+}
+
+# Predicted voltage of every node that the benches guess, at one corner and load
+proc ::pamsize::ldo::nodes {kit spec corner sizes load} {
+    set factors [passives $kit $corner]
+    set point [operating_point $kit $spec $corner $sizes $factors $load]
+    set start [startup $kit $corner $sizes $point]
+    set vin [dict get $point vin]
+    set nodes [dict create \
+        vout [dict get $spec vout] \
+        fb [dict get $spec vref] \
+        gate [dict get $point vgate] \
+        cz [dict get $point vgate] \
+        mir [dict get $point vmir] \
+        tail [dict get $point vtail] \
+        nb [dict get $point vgs_bias] \
+        pb [expr {$vin - [dict get $point vsg_bias_p]}] \
+        rs [dict get $point drop_bias] \
+        st [dict get $start st]]
+    set i 0
+    foreach voltage [dict get $start chain] {
+        dict set nodes st[incr i] $voltage
+    }
+    return $nodes
+}
+
+# Write the node guesses of the benches, fitted over every corner and load
+proc ::pamsize::ldo::guess_text {kit spec corners sizes source} {
+    set points {}
+    foreach corner $corners {
+        foreach load [Loads $spec] {
+            lappend points [list [dict get $corner vdd] [dict get $corner temp] $load \
+                [nodes $kit $spec $corner $sizes $load]]
+        }
+    }
+    return [::pamsize::guess::text "LDO on [dict get $kit title]" $source xdut $points]
+}

@@ -36,6 +36,21 @@ namespace eval ::pamsize::spec {
             settling        {% value}
         }
     }
+    # Each block's design targets with the limit each must stay inside, and
+    # the sense in which a target is refused
+    variable targets {
+        ldo {
+            dropout_target  dropout         above
+            ugf_target      ugf             below
+            pm_target       phase_margin    below
+            iq_stop         iq              above
+            vin_headroom    vout_at_dropout above
+        }
+        pump {
+            droop_target    droop           above
+            ripple_target   ripple          above
+        }
+    }
     variable keys {}
     variable prefixes {T 1e12 G 1e9 M 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 
@@ -152,8 +167,15 @@ proc ::pamsize::spec::read {file {block ldo}} {
         Fail "$file: missing [expr {[llength $missing] == 1 ? "key" : "keys"}] [join $missing {, }]"
     }
 
+    # Keep the targets inside their limits
+    Targets $file $block $values
+
+    # Check the pump's settling
     if {$block eq "pump"} {
-        return [Pump_targets $file $values]
+        if {[dict get $values settling] >= 1} {
+            Fail "$file: settling must be under 100%"
+        }
+        return $values
     }
 
     # Recompute the output from the divider
@@ -166,15 +188,32 @@ proc ::pamsize::spec::read {file {block ldo}} {
     return $values
 }
 
-# Keep the pump's design targets inside its limits
-proc ::pamsize::spec::Pump_targets {file values} {
-    foreach {target limit} {droop_target droop ripple_target ripple} {
-        if {[dict get $values $target] > [dict get $values $limit]} {
-            Fail "$file: $target [dict get $values $target] is above the limit $limit [dict get $values $limit]"
+# Keep each design target inside its limit
+proc ::pamsize::spec::Targets {file block values} {
+    variable targets
+
+    # Derive the limits that are not keys
+    #
+    # The output at the dropout point sits 100 mV under vout. A vin_headroom
+    # above it would leave the input where dropout is read outside the
+    # headroom check.
+    set limits $values
+    if {$block eq "ldo"} {
+        dict set limits vout_at_dropout [expr {[dict get $values vout] - 0.1}]
+    }
+
+    # Refuse each target past its limit
+    foreach {target limit sense} [dict get $targets $block] {
+        set value [dict get $values $target]
+        set bound [dict get $limits $limit]
+
+        # Allow a part in 10^9 so that a target written equal to its limit in
+        # other units, such as 700mV against 0.7V, still passes after rounding.
+        set slack [expr {1e-9 * abs($bound)}]
+        if {($sense eq "above" && $value > $bound + $slack) || ($sense eq "below" && $value < $bound - $slack)} {
+            # Show six digits, or the prefix arithmetic prints 40.1mV as 0.040100000000000004.
+            lassign [lmap number [list $value $bound] {expr {double([format %.6g $number])}}] value bound
+            Fail "$file: $target $value is $sense the limit $limit $bound"
         }
     }
-    if {[dict get $values settling] >= 1} {
-        Fail "$file: settling must be under 100%"
-    }
-    return $values
 }

@@ -470,8 +470,8 @@ proc ::pamsize::table::Length {header l} {
     Fail "L $l um is not in the table, the lengths are [join $lengths {, }] um"
 }
 
-# Interpolate a whole VGS sweep at one length, VDS and VSB
-proc ::pamsize::table::Column {table l vds vsb} {
+# Interpolate a VGS sweep at one length, VDS and VSB, whole or from one row to another
+proc ::pamsize::table::Column {table l vds vsb {first 0} {last end}} {
     set header [dict get $table header]
     set rows [dict get $table rows]
     set length [Length $header $l]
@@ -491,8 +491,11 @@ proc ::pamsize::table::Column {table l vds vsb} {
             lappend weights $base [expr {$swt * $dwt}]
         }
     }
+    if {$last eq "end"} {
+        set last [expr {$nvgs - 1}]
+    }
     set column {}
-    for {set g 0} {$g < $nvgs} {incr g} {
+    for {set g $first} {$g <= $last} {incr g} {
         set sum {0 0 0 0 0 0 0}
         foreach {base weight} $weights {
             set row [lindex $rows [expr {$base + $g}]]
@@ -531,8 +534,8 @@ proc ::pamsize::table::lookup {kit device corner l vgs vds vsb} {
     set table [Find $kit $device $corner]
     set gates [dict get $table header vgs]
     lassign [Bracket $gates $vgs VGS V] g gw
-    set column [Column $table $l $vds $vsb]
-    set row [Blend [lindex $column $g] [lindex $column [expr {$g + 1}]] $gw]
+    set column [Column $table $l $vds $vsb $g [expr {$g + 1}]]
+    set row [Blend [lindex $column 0] [lindex $column 1] $gw]
     return [Point $table $row $vgs]
 }
 

@@ -67,6 +67,12 @@ proc ::pamsize::layout::grow {area by} {
     return [list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]]
 }
 
+# Move a rectangle by an offset
+proc ::pamsize::layout::shift {area dx dy} {
+    lassign $area x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
 # Widen a rectangle about its centre until each side is at least a given length
 proc ::pamsize::layout::at_least {area side} {
     lassign $area x1 y1 x2 y2

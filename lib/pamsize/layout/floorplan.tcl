@@ -4,6 +4,10 @@ namespace eval ::pamsize::layout {
     # Nets that reach the pass array and the compensation from the trunks
     variable fixed_trunks {VSS VIN GATE}
     variable ports {VIN VOUT SENSE VREF VSS}
+
+    # Internal nets labelled in the top cell, so that the benches' node guesses still reach
+    # them by name when a layout fault keeps LVS from naming the extracted nets
+    variable named_nets {FB GATE CZ MIR TAIL NB PB RS ST}
 }
 
 # Plan every device group from the sizes
@@ -327,8 +331,10 @@ proc ::pamsize::layout::place_blocks {plan} {
     lassign [dict get $rz cz] rz_cz_x rz_cz_y
     set rz_cz_x [expr {$rz_cz_x + $rz_x}]
     set half_wire [half compensation wire]
-    rect $track [expr {$rz_cz_x - $half_wire}] $cz_bar [expr {$rz_cz_x + $half_wire}] [expr {$rz_cz_y + $rz_y}]
+    set cz_wire [list [expr {$rz_cz_x - $half_wire}] $cz_bar [expr {$rz_cz_x + $half_wire}] [expr {$rz_cz_y + $rz_y}]]
+    rect $track {*}$cz_wire
     vias $track [layer cap_top] [via_spot $track [layer cap_top] $rz_cz_x $cz_bar]
+    dict set plan wires CZ [list $track $cz_wire]
 
     dict set plan caps_x $caps_x
     dict set plan rz_x $rz_x
@@ -367,6 +373,7 @@ proc ::pamsize::layout::place_tiers {plan} {
     set drawn [dict get $plan drawn]
     set reach {}
     set raised {}
+    set tracks {}
     set y [dict get $plan footer_y1]
     foreach tier [dict get $plan tiers] {
         set x [dict get $plan channel_end]
@@ -378,6 +385,11 @@ proc ::pamsize::layout::place_tiers {plan} {
             set ox [expr {$x - [dict get $group exit_x]}]
             set oy [expr {$y - $gy1}]
             place [dict get $group cell] [dict get $group cell] $ox $oy
+            dict for {net areas} [dict get $group tracks] {
+                foreach area $areas {
+                    dict lappend tracks $net [shift $area $ox $oy]
+                }
+            }
             foreach exit [dict get $group exits] {
                 lassign $exit net ey
                 set ey [expr {$ey + $oy}]
@@ -400,6 +412,7 @@ proc ::pamsize::layout::place_tiers {plan} {
     }
     dict set plan reach $reach
     dict set plan raised $raised
+    dict set plan tracks $tracks
     dict set plan groups_top [expr {$y - $group_gap}]
     return $plan
 }
@@ -550,7 +563,9 @@ proc ::pamsize::layout::draw_trunks {plan} {
             set high $block_top
         }
         set tx [dict get $plan trunk_x $net]
-        rect [layer trunk] [expr {$tx - $half_trunk}] $low [expr {$tx + $half_trunk}] $high
+        set area [list [expr {$tx - $half_trunk}] $low [expr {$tx + $half_trunk}] $high]
+        rect [layer trunk] {*}$area
+        dict set plan wires $net [list [layer trunk] $area]
     }
     dict set plan block_top $block_top
     return $plan
@@ -580,6 +595,37 @@ proc ::pamsize::layout::label_ports {plan} {
         5 inout ground
 }
 
+# Label the internal nets by their schematic names, each on the foot of its wire in the top
+# cell or else over the middle of its track in a group. A label in the top cell needs paint
+# of its own layer there, so a track is first covered with a patch of the same metal, which
+# lies inside the track and changes neither the shapes nor the connections.
+proc ::pamsize::layout::label_nets {plan sizes} {
+    variable named_nets
+    set height [dim floorplan label_height]
+    set reach [dim tracks reach]
+    set nets $named_nets
+    foreach ends [lrange [::pamsize::netlist::chain [dict get $sizes start_pu_units] VIN ST ST] 0 end-1] {
+        lappend nets [lindex $ends 1]
+    }
+    foreach net $nets {
+        if {[dict exists $plan wires $net]} {
+            lassign [dict get $plan wires $net] layer wire
+            lassign $wire x1 y1 x2 y2
+            set area [list $x1 $y1 $x2 [expr {min($y2, $y1 + $height)}]]
+        } elseif {[dict exists $plan tracks $net]} {
+            set layer [layer track]
+            lassign [lindex [dict get $plan tracks $net] 0] x1 y1 x2 y2
+            set middle [expr {($x1 + $x2) / 2}]
+            set area [list [expr {$middle - $reach}] $y1 [expr {$middle + $reach}] $y2]
+        } else {
+            error "net $net has no wire or track to carry its label"
+        }
+        rect $layer {*}$area
+        box values {*}$area
+        label $net c $layer
+    }
+}
+
 # Draw the whole LDO into the top cell
 proc ::pamsize::layout::ldo_draw {top sizes} {
     set plan [ldo_modules $sizes]
@@ -592,4 +638,5 @@ proc ::pamsize::layout::ldo_draw {top sizes} {
     set plan [draw_supplies $plan]
     set plan [draw_trunks $plan]
     label_ports $plan
+    label_nets $plan $sizes
 }

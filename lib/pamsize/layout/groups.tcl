@@ -42,6 +42,7 @@ proc ::pamsize::layout::group_draw {group trunks} {
     # Stack the rows upwards, each between its two channels
     set y 0
     set exits {}
+    set tracks {}
     set bars {}
     foreach plan [dict get $group plans] {
         if {$y > 0 && [dict get $group kind] ne "resistor"} {
@@ -63,8 +64,13 @@ proc ::pamsize::layout::group_draw {group trunks} {
         }
         set bottom_edge [expr {[dict get $plan bottom] + $dy}]
         set top_edge [expr {[dict get $plan top] + $dy}]
-        lappend exits {*}[draw_channel $pins bottom $below $bottom_edge -1 $dx $dy $trunks]
-        lappend exits {*}[draw_channel $pins top $above $top_edge 1 $dx $dy $trunks]
+        foreach {side assigned edge direction} [list bottom $below $bottom_edge -1 top $above $top_edge 1] {
+            set channel [draw_channel $pins $side $assigned $edge $direction $dx $dy $trunks]
+            lappend exits {*}[dict get $channel exits]
+            dict for {net areas} [dict get $channel tracks] {
+                dict lappend tracks $net {*}$areas
+            }
+        }
         set y [expr {$top_edge + [channel_height $above_count] + $row_gap}]
     }
     set y [expr {$y - $row_gap}]
@@ -86,5 +92,5 @@ proc ::pamsize::layout::group_draw {group trunks} {
         set outer [grow $outer $well_margin]
         rect [layer well] {*}$outer
     }
-    return [dict create cell $cell box $outer exits $exits exit_x $exit_x]
+    return [dict create cell $cell box $outer exits $exits exit_x $exit_x tracks $tracks]
 }

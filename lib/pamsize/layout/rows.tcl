@@ -128,8 +128,9 @@ proc ::pamsize::layout::channel_height {count} {
     return [expr {2 * $track_clearance + ($count - 1) * $track_pitch}]
 }
 
-# Draw the tracks of a channel and the risers that reach them. The edge is the row's top or
-# bottom, direction is 1 upwards or -1 downwards, and dx dy place the row.
+# Draw the tracks of a channel and the risers that reach them, and give the exit levels and
+# the track areas by net. The edge is the row's top or bottom, direction is 1 upwards or
+# -1 downwards, and dx dy place the row.
 proc ::pamsize::layout::draw_channel {pins side tracks edge direction dx dy exits} {
     set track_width [dim tracks width]
     set track_pitch [dim tracks pitch]
@@ -139,10 +140,13 @@ proc ::pamsize::layout::draw_channel {pins side tracks edge direction dx dy exit
     set half [expr {$track_width / 2}]
     set level {}
     set exit_levels {}
+    set areas {}
     foreach track $tracks {
         lassign $track net low high index
         set y [expr {$edge + $direction * ($track_clearance + $index * $track_pitch)}]
-        rect $track_metal [expr {$low + $dx}] [expr {$y - $half}] [expr {$high + $dx}] [expr {$y + $half}]
+        set area [list [expr {$low + $dx}] [expr {$y - $half}] [expr {$high + $dx}] [expr {$y + $half}]]
+        rect $track_metal {*}$area
+        dict lappend areas $net $area
         dict lappend level $net [list $low $high $y]
         if {$net in $exits} {
             lappend exit_levels [list $net $y]
@@ -167,5 +171,5 @@ proc ::pamsize::layout::draw_channel {pins side tracks edge direction dx dy exit
             [expr {$x + $dx - $half_width + $width}] $target
         vias $pin_metal $track_metal [via_spot $pin_metal $track_metal [expr {$x + $dx}] $target]
     }
-    return $exit_levels
+    return [dict create exits $exit_levels tracks $areas]
 }

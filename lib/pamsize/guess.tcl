@@ -1,0 +1,189 @@
+# Node guesses for the testbenches
+
+namespace eval ::pamsize::guess {
+    # Terms of each fitted guess, in the order of its coefficients
+    variable terms {1 supply celsius load load_squared}
+}
+
+proc ::pamsize::guess::Fail {message} {
+    return -code error -errorcode {PAMSIZE GUESS} $message
+}
+
+# Refuse anything but a plain finite number, NaN and Inf included
+proc ::pamsize::guess::Number {value} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        Fail "\"$value\" is not a number"
+    }
+}
+
+# Give the terms of one point: constant, supply, temperature and the log of the load to second order
+proc ::pamsize::guess::Row {supply celsius load} {
+    foreach value [list $supply $celsius $load] {
+        Number $value
+    }
+    if {!($load > 0)} {
+        Fail "load $load A must be positive"
+    }
+    set decades [expr {log($load / 1e-3)}]
+    return [list 1.0 $supply [expr {$celsius - 27.0}] $decades [expr {$decades * $decades}]]
+}
+
+# Solve a square system by Gaussian elimination with partial pivoting
+#
+# A pivot under 1e-9 of its column's diagonal is taken as zero, because the
+# rounding left in a term that the points do not fix grows with their count.
+proc ::pamsize::guess::Solve {matrix vector} {
+    set size [llength $vector]
+    set scales {}
+    for {set column 0} {$column < $size} {incr column} {
+        lappend scales [expr {abs([lindex $matrix $column $column])}]
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) <= 1e-9 * [lindex $scales $column]} {
+            Fail "the points do not fix every term of the fit"
+        }
+
+        # Swap the pivot row up
+        set swap [lindex $matrix $column]
+        lset matrix $column [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        set swap [lindex $vector $column]
+        lset vector $column [lindex $vector $pivot]
+        lset vector $pivot $swap
+
+        # Clear the column under the pivot
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+
+    # Substitute back
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# Fit a + b supply + c (celsius - 27) + d x + e x^2, with x = ln(load / 1 mA), by least squares
+#
+# Each point is a list of supply, temperature, load and voltage. The result
+# holds the coefficients and the largest error over the points.
+proc ::pamsize::guess::fit {points} {
+    variable terms
+    set size [llength $terms]
+    if {[llength $points] < $size} {
+        Fail "[llength $points] points cannot fix [llength $terms] terms"
+    }
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set vector [lrepeat $size 0.0]
+    foreach point $points {
+        if {[llength $point] != 4} {
+            Fail "expected supply, temperature, load and voltage, got \"$point\""
+        }
+        lassign $point supply celsius load voltage
+        foreach value $point {
+            if {[catch {Number $value}]} {
+                Fail "\"$value\" in \"$point\" is not a number"
+            }
+        }
+        set row [Row $supply $celsius $load]
+        for {set i 0} {$i < $size} {incr i} {
+            for {set k 0} {$k < $size} {incr k} {
+                lset matrix $i $k [expr {[lindex $matrix $i $k] + [lindex $row $i] * [lindex $row $k]}]
+            }
+            lset vector $i [expr {[lindex $vector $i] + [lindex $row $i] * $voltage}]
+        }
+    }
+    set coefficients [Solve $matrix $vector]
+
+    # Find the worst point of the fit
+    set worst 0.0
+    foreach point $points {
+        lassign $point supply celsius load voltage
+        set error [expr {abs([evaluate $coefficients $supply $celsius $load] - $voltage)}]
+        set worst [expr {max($worst, $error)}]
+    }
+    return [dict create coefficients $coefficients error $worst]
+}
+
+# Evaluate a fitted guess
+proc ::pamsize::guess::evaluate {coefficients supply celsius load} {
+    set value 0.0
+    foreach coefficient $coefficients term [Row $supply $celsius $load] {
+        set value [expr {$value + $coefficient * $term}]
+    }
+    return $value
+}
+
+# Write one fitted guess as an ngspice function of the bench's supply, temperature and load
+#
+# A coefficient under 1e-12 is written as 0, because it is the rounding left
+# by the fit of a term that the node does not follow.
+proc ::pamsize::guess::function {name coefficients} {
+    lassign [lmap value $coefficients {
+        format %.6g [expr {abs($value) < 1e-12 ? 0.0 : $value}]
+    }] a b c d e
+    return ".func guess_${name}(supply, celsius, load) {$a + $b * supply + $c * (celsius - 27)\
+        + $d * ln(load / 1m) + $e * ln(load / 1m) * ln(load / 1m)}"
+}
+
+# Build the guess include of a block from its predicted nodes
+#
+# Points is a list of supply, temperature, load and a dict of node voltages.
+# The bench sets guess_scale (1 where it starts at the supply, 0 where it
+# powers up from 0 V) and guess_load, and moves guess_temp to the run's
+# temperature by alterparam, because a .param cannot read .temp.
+proc ::pamsize::guess::text {title source instance points} {
+    if {[llength $points] == 0} {
+        Fail "no predicted operating point to fit the guesses to"
+    }
+
+    # Take every node that any point names, so that one missing elsewhere is caught
+    set names {}
+    foreach point $points {
+        foreach name [dict keys [lindex $point 3]] {
+            if {$name ni $names} {
+                lappend names $name
+            }
+        }
+    }
+    set lines [list "* $title node guesses, generated by pamsize size from $source" \
+        "* Each guess is fitted over [llength $points] predicted operating points as" \
+        "* a + b vdd + c (temp - 27) + d x + e x^2 with x = ln(iload / 1 mA), and its largest error is given."]
+    lappend lines ".param guess_temp = 27"
+    set nodesets {}
+    foreach name $names {
+        set data [lmap point $points {
+            lassign $point supply celsius load nodes
+            if {![dict exists $nodes $name]} {
+                Fail "no prediction of node $name at $supply V, $celsius C and $load A"
+            }
+            list $supply $celsius $load [dict get $nodes $name]
+        }]
+        set result [fit $data]
+        lappend lines "* $name within [format %.3f [dict get $result error]] V"
+        lappend lines [function $name [dict get $result coefficients]]
+        set node [expr {$name eq "vout" ? "vout" : "$instance.$name"}]
+        lappend nodesets "v($node)={guess_scale * guess_${name}(vdd, guess_temp, guess_load)}"
+    }
+    lappend lines ".nodeset [lindex $nodesets 0]"
+    foreach nodeset [lrange $nodesets 1 end] {
+        lappend lines "+ $nodeset"
+    }
+    return [join $lines \n]\n
+}

@@ -8,11 +8,12 @@ You need two commands.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the device tables, the sizes and predictions (`build/KIT/ldo.sizes`, `build/KIT/ldo.predict`, and `build/sky130/pump.sizes`, `build/sky130/pump.predict`), the netlists and the LDO layouts (`build/KIT/pamsize_ldo.gds`), from source |
+| `make` | Builds the device tables, the sizes and predictions (`build/KIT/ldo.sizes`, `build/KIT/ldo.predict`, and `build/sky130/pump.sizes`, `build/sky130/pump.predict`), the benches' node guesses (`build/KIT/ldo_guess.spice`), the netlists and the LDO layouts (`build/KIT/pamsize_ldo.gds`), from source, with as many jobs as the machine has cores |
 | `make layout` | Draws the LDO of each kit in Magic from its sizes (`bin/pamsize layout ldo KIT`, see doc/layout.md) |
 | `make tables` | Builds only the device tables, one ngspice sweep for each kit and corner, side by side (see doc/tables.md) |
 | `make check-predict` | Compares the predictions with ngspice on the schematic netlists (see doc/sizing.md and doc/pump.md); `KIT=sky130 BLOCKS=pump CORNERS=tt` narrows it |
-| `make check` | Builds the tables and sizes, runs the unit tests (`tclsh tests/all.tcl`), builds everything, runs the prediction check of the LDO on both kits and of the pump, then `signoff run signoff/ldo_sky130.toml` with its planted faults, `signoff run signoff/ldo_ihp.toml` and `signoff run signoff/pump_sky130.toml` (two at a time on four cores or more), and prints `signoff/pending` |
+| `make check-newton` | Checks that every operating point of the last sign-off runs and prediction checks was reached by Newton's method alone within 100 iterations (see doc/sizing.md) |
+| `make check` | Builds the tables and sizes, runs the unit tests (`tclsh tests/all.tcl`), builds everything, runs the prediction check of the LDO on both kits and of the pump, then `signoff run signoff/ldo_sky130.toml` with its planted faults, `signoff run signoff/ldo_ihp.toml` and `signoff run signoff/pump_sky130.toml` (two at a time on four cores or more), then the Newton check, and prints `signoff/pending`. Each stage prints the seconds it took |
 
 A unit test that fails and is listed in `signoff/pending` as `pamsize:miss:TEST` is reported as a listed miss and does not fail the run. Such a test that passes fails the run until its row is removed.
 

@@ -118,14 +118,25 @@ Every row of the SG13G2 limits was run with `signoff sim signoff/ldo_ihp.toml BE
 | Undershoot (stretch) | at most 10 % | 9.6 % | ss_hot |
 | Supply rejection at 1 MHz (stretch) | none | 4.7 dB to 8.4 dB | ss_hot, fs_hot_rclow |
 
-## Testbenches
+## Operating points and node guesses
 
-The op, loop, line, step and supply-rejection benches start from operating point guesses with gmin stepping off. They preset the start-up node to 0 V and the node below the first start-up pull-up to 2.5 V. Without these two guesses ngspice needed 300 to 400 Newton iterations for the sized SG13G2 LDO at ss_cold_rchigh (800 to 1000 for one trial size), because the nodes of the pull-up chain started at 0 V behind devices that were off. It gave up after its limit of 100, failed in source stepping and fell back to a transient operating point, so the op and loop benches printed no figure there. The earlier SG13G2 design failed the same way and converged once the start-up node alone was preset. The second guess is a plain number, because ngspice stops on an expression for a node that the cell lacks. A stand-in cell without these nodes only draws a warning. The SKY130 schematic gives every figure at its eight corners with the changed benches. On the extracted SG13G2 layout the start-up node sits in weak inversion at -40 C (see Known limits), and Newton needs thousands of steps there, so the benches allow 5000 (`itl1`) before source stepping.
+Every bench solves its operating point by Newton's method alone. It allows ngspice's standard 100 iterations (`itl1`), turns gmin stepping, source stepping and the transient operating point off, and prints the iteration count (`rusage totiter`) right after its `op`. An operating point that Newton cannot reach is an error, so the run fails and the row with it. `make check-newton` reads every run of the sign-off and of the prediction check and fails any that took more than 100 iterations, shows any stepping, or lacks the count (`pamsize check-newton FOLDER`).
+
+Newton starts from node guesses that the sizing step writes beside the sizes, in build/KIT/ldo_guess.spice. The step predicts the voltage of every node that the benches guess (vout, fb, gate, cz, mir, tail, nb, pb, rs, the start-up node st and each node of its pull-up chain) at every corner and at 0.1, 1 and 10 mA. A deck cannot tell the corners apart, since they carry no parameters and several share a supply and temperature, so each guess is a least-squares fit over those points:
+
+    V = a + b vdd + c (temp - 27) + d x + e x^2, with x = ln(iload / 1 mA)
+
+The file gives each node's largest error of the fit. On the sizes of this release it is 95 mV for the pass gate on SG13G2 and 54 mV on SKY130 (the process skew at one supply and temperature), and under 60 mV for every other node. The signoff configurations include the file for every run, and each bench sets `guess_scale` (1 where it starts at the supply, 0 where the input starts at 0 V) and `guess_load`, and moves `guess_temp` to the run's temperature by `alterparam` and `reset`, because a `.param` cannot read `.temp`. Every guessed net is labelled in the top cell of the layout, so a layout fault cannot take the guesses away.
+
+The start-up branch is predicted from the tables. Its pull-up is a chain of long PMOS units with their gates at VSS and their bodies at VIN, each stood in for by the table's longest device at equal W/L. The current is found where the chain and the pull-down, driven from NB, agree on the start-up node. Below the tables' least VDS of 50 mV a device's current is taken as linear in VDS, because the start-up node and the top of the chain sit there in deep triode. At tt and 1 mA the prediction lies within 20 mV of the schematic for every chain node and within 7 mV for the start-up node and NB on both kits (tests/guess.test). The start-up node is predicted at 4 mV to 43 mV over every corner of both kits, so the kick device is off once the bias runs.
+
+### Why the SG13G2 runs stepped
+
+At main 4ff72b6 the benches typed fixed guesses (pass gate and mirror at vdd - 1.2 V, NB at 1.0 V, PB at vdd - 1.3 V, tail at 0.2 V, st at 0 V, st1 at 2.5 V) and allowed 5,000 Newton steps before source stepping. On the extracted SG13G2 layout at tt the operating point after 5,000 steps was NaN on every node, and source stepping found it (2 min 39 s for the op bench at three loads and 30 samples). The true nodes at tt and 1 mA were the pass gate at 2.57 V, the mirror at 2.43 V, NB at 0.54 V, PB at 2.50 V and the tail at 0.43 V, so four guesses were 0.3 V to 0.5 V off, and the chain nodes st2 to st5 had no guess at all. The same deck converged in 26 iterations on the schematic and on the extracted netlist with its wire resistances shorted, so the resistance of the wiring turned poor guesses into a failed solve. With the true values as guesses the extracted deck converged in 13 iterations, with the chain guesses left out it failed, and with the main nodes 0.2 V to 0.3 V off it failed again. The start-up node was not in weak inversion there: it sits at 17 mV at tt and is predicted at 43 mV at sf_cold_rchigh. With the fitted guesses every operating point of both sign-offs converged in 4 to 10 iterations.
 
 ## Known limits
 
 - The SKY130 NMOS table at ss_cold_rchigh holds a gm of exactly 0 at 0.5 um, VGS up to 0.05 V and 1.7 V or 2.0 V of VSB, because ngspice's figure underflows at -40 C. The table reader takes a zero gm or gds as 1e-30 where the device is off (id under 1e-18 A) and refuses it anywhere else.
-- On SG13G2 at -40 C the start-up node sits in weak inversion. At sf_cold_rchigh on the extracted layout it stands at 0.40 V, where the pull-down (0.61 V of gate drive) only just sinks the pull-up current, so the kick device is close to conducting and ngspice needs thousands of Newton steps to find the operating point. The benches allow 5000. A pull-up of 12 units held the node at 16 mV on the schematic, but the extracted layout then lost regulation at ss_cold_rchigh in the dropout ramp (865 mV of dropout), so 6 units stay until the start-up branch is redesigned.
 - The quiescent current model leaves out the start-up branch, so the prediction runs 3% to 9% low on SG13G2 (25.6 uA predicted against 26.8 uA simulated at fs_hot_rclow) and 5% to 10% low on SKY130.
 - The headroom is predicted for each branch on its own: the NMOS diode with the PMOS source above it, the PMOS diode with the 8-unit NMOS and the resistor below it, and the mirror side of the amplifier. The SKY130 LDO needs 1.44 V to 1.69 V and the SG13G2 LDO 1.33 V to 1.61 V, against the 1.9 V target. This figure is compared with the tables by hand in tests/ldo.test but not yet with a ramp bench in ngspice.
 - The predictions run pessimistic in UGF (2% to 14% low) and dropout (11% to 22% high) and optimistic in margin (1 to 5 degrees high), all well inside the check's tolerances.
