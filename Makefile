@@ -60,8 +60,8 @@ build/$(1)/pamsize_ldo.gds: build/$(1)/ldo.sizes kits/$(1).tcl $$(wildcard kits/
 endef
 $(foreach kit,$(KITS),$(eval $(call kit_layout,$(kit))))
 
-# the table and sizing tests read the tables, sizes and predictions under build/
-test: tables sizes
+# the tests read the tables, sizes, predictions and netlists under build/
+test: tables sizes netlist
 	tclsh tests/all.tcl
 
 # The check predicts again from the sizes on disk and simulates the netlist on

@@ -48,7 +48,7 @@ below 2 VDD. Cp is the capacitance that the top plate carries besides its flying
 
 The model leaves out the crossover at each clock edge. It therefore predicts no ripple at no load, and this figure is not compared (it stands in `signoff/pending`). The crossover ripple also explains most of the ripple under-estimate at 50 uA, which is 28% at ss_cold_rclow, close to the 30% tolerance. The droop without load agrees within 22%, although the crossover loss is left out, because the doubled gate capacitance over-counts gates that turn off during the edge.
 
-`make check-predict` compares the droop at 0 and 50 uA and the ripple at 50 uA with the pump testbench on the schematic, each within 30%. These figures come from the check-predict run of this release's sizes.
+`make check-predict` compares the droop at 0 and 50 uA and the ripple at 50 uA with the pump testbench on the schematic, each within 30%. It runs benches/predict_pump.sp, which holds the same circuit and measures as benches/pump.sp and runs both loads in one ngspice run. These figures come from the check-predict run of this release's sizes.
 
 | Corner | Droop 0 uA, predicted / ngspice (mV) | Droop 50 uA (mV) | Ripple 50 uA (mV) | Ripple 0 uA, ngspice (mV) |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ The model leaves out the crossover at each clock edge. It therefore predicts no 
 
 ## Testbench
 
-`benches/pump.sp` clocks the pump at 10 MHz with 1 ns edges, loads VOUT with the load current and 100 pF, and starts VOUT 0.2 V under twice VDD. It runs a 20 us transient with a fixed maximum step of 0.2 ns and reads the last 5 us. It prints the droop (twice the mean VDD less the mean VOUT, in V), the ripple (VOUT peak to peak, in mV) and the efficiency (output power over the power of VDD and CLK, in %). At tt a 0.1 ns step moved the droop by 0.5% and the ripple by 1.6%, and took twice as long.
+`benches/pump.sp` clocks the pump at 10 MHz with 1 ns edges, loads VOUT with the load current and 100 pF, and starts VOUT 0.2 V under twice VDD. It solves its operating point by Newton's method alone (doc/sizing.md), runs a 20 us transient with a fixed maximum step of 0.2 ns and reads the last 5 us. It prints the droop (twice the mean VDD less the mean VOUT, in V), the ripple (VOUT peak to peak, in mV) and the efficiency (output power over the power of VDD and CLK, in %). At tt a 0.1 ns step moved the droop by 0.5% and the ripple by 1.6%, and took twice as long.
 
 ## Sign-off figures
 
