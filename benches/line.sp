@@ -1,5 +1,5 @@
 * pamsize LDO line regulation bench
-VIN vin 0 {vdd}
+VIN vin 0 pwl(0 {vdd} 5u {vdd} 15u 3.0 35u 3.0 45u 3.6 65u 3.6)
 VREF vref 0 1.2
 XDUT vin vout vout vref 0 pamsize_ldo
 BL vout 0 i = {iload} * min(1, max(v(vout), 0) / 1.5)
@@ -18,24 +18,15 @@ reset
 optran 1 0 0 0 1u 0
 op
 rusage totiter
-let vout_nominal = v(vout)
-set nominal = $&vout_nominal
 
-* Solve the operating point again at each end of the input range, the guesses
-* following the supply. The input steps through alterparam and not a DC sweep,
-* because a sweep of the SKY130 schematic in HSPICE compatibility lost
-* convergence at 3.0 V.
-alterparam vdd = 3.0
-reset
-optran 1 0 0 0 1u 0
-op
-let vout_low = v(vout)
-set low = $&vout_low
-alterparam vdd = 3.6
-reset
-optran 1 0 0 0 1u 0
-op
-let line_reg = abs(v(vout) - $low) / $nominal * 100
+* Ramp the input rather than solve each end as an operating point or a DC
+* sweep. Newton from the fitted guesses failed at 3.6 V at ss_cold_rchigh, and
+* a DC sweep of the SKY130 schematic stopped converging near 3.03 V at tt.
+tran 0.05u 65u 0 0.1u
+meas tran vout_nominal find v(vout) at = 4u
+meas tran vout_low find v(vout) at = 34u
+meas tran vout_high find v(vout) at = 64u
+let line_reg = abs(vout_high - vout_low) / vout_nominal * 100
 print line_reg
 .endc
 .end

@@ -17,7 +17,7 @@ set num_threads=1
 optran 1 0 0 0 1u 0
 op
 rusage totiter
-tran 0.1u 50u 0 0.5u
+tran 0.05u 50u 0 0.1u
 meas tran vout find v(vout) at = 50u
 print vout
 .endc

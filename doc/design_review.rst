@@ -463,13 +463,14 @@ The others stay open in signoff/pending or in the issues that follow.
        ngspice process, short benches, and a measured two-core run with
        every landing that adds simulations.
      - doc/ci_budget.md, recorded from a clean clone on two cores.
-     - Built for the benches of this release. The line figure comes from
-       operating points at 3.0 V and 3.6 V instead of a 65 us transient,
-       the dropout ramp starts at the operating point and lasts 40 us
-       instead of a power-up and a 100 us ramp, the step and start-up
-       transients are shorter, and the prediction check solves the three
-       loads of a corner in one ngspice run. Each bench change was compared
-       at one corner before and after (doc/ci_budget.md).
+     - Built for the benches of this release. The dropout ramp starts at
+       the operating point and lasts 40 us instead of a power-up and a
+       100 us ramp, the step transient is 12 us instead of 30 us, and the
+       prediction check solves the three loads of a corner in one ngspice
+       run. Each bench change was compared at one corner before and after
+       (doc/ci_budget.md). The line and start-up benches keep their
+       transients, because the faster forms tried failed
+       (doc/ci_budget.md).
 
 Second review
 -------------
