@@ -405,8 +405,8 @@ Review of the operating-point, loop and power-up change
 -------------------------------------------------------
 
 The plan was changed after the SG13G2 LDO and the pump were run at cases
-outside their sign-off, and the change was reviewed again. Its findings carry
-the numbers of that review (17 to 25). This release builds 17, 23 and 24.
+outside their sign-off. The findings below are those of the design review of
+that change, under its numbers (17 to 25). This release builds 17, 23 and 24.
 The others stay open in signoff/pending or in the issues that follow.
 
 .. list-table::

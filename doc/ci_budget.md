@@ -1,25 +1,71 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with only two cores. Each landing records its own run here, read from `.ci/run` and the sign-off log, so that a stage that grows is seen before it reaches the limit.
+CI must end within 60 minutes on a machine with only two cores, and within 45 minutes while the repairs of the operating points, the loop, the power-up and the pump are under way, so that those issues have room. Each landing that adds simulations records a run of `.ci/run` here, measured on a clean clone with shared/ beside it and an empty HOME, never estimated. `make check` prints the seconds of each stage as it runs, and `.ci/run` adds the install and the total.
 
 ## Budget
 
 | Stage | Budget on 8 cores | Budget on 2 cores |
 |---|---|---|
+| Install | 0.5 min | 0.5 min |
 | Tables, both kits | 0.5 min | 1 min |
-| Sizing, both kits | 1 min | 1 min |
-| Unit tests | 1.5 min | 3 min |
-| Netlists and layout | 1 min | 2 min |
-| Prediction check, LDO on both kits and the pump | 2.5 min | 6 min |
-| signoff, SKY130 LDO, with three faults | 13 min | 39 min |
-| signoff, SG13G2 LDO | run beside the SKY130 sign-off | not yet within budget |
-| signoff, pump on the schematic | 1 min | 2 min |
-| Reserve | | 10 min |
-| Total | under 19 min | under 60 min |
+| Sizing, both kits and the pump | 1 min | 1.5 min |
+| Unit tests, with the netlists | 1.5 min | 2 min |
+| Layouts | 0.5 min | 0.5 min |
+| Prediction check, LDO on both kits and the pump | 1.5 min | 3 min |
+| signoff, SKY130 LDO with three faults | 8 min | 16 min |
+| signoff, SG13G2 LDO | beside the SKY130 sign-off | 5 min |
+| signoff, pump on the schematic | 1 min | 1.5 min |
+| Newton check | 0.5 min | 0.5 min |
+| Reserve | | 13.5 min |
+| Total | under 15 min | under 45 min |
 
-## Runs
+## Measured runs
 
-The 2-core figure of a run is its CPU time divided by two, because the sign-off simulations run one ngspice thread each and keep every core busy.
+Both runs are of commit dab0259 on a clean clone, with `bash .ci/run` and CI=true. The two-core run was pinned with `taskset -c 0,1`, so `nproc` gave 2, make ran two jobs and the sign-off configurations ran one after the other. The CPU time is that of `/usr/bin/time -v` around `.ci/run` (user and system).
+
+| Stage | 8 cores | 2 cores |
+|---|---|---|
+| Install | 2 s | 2 s |
+| Tables | 14 s | 39 s |
+| Sizing | 44 s | 51 s |
+| Unit tests | 51 s | 69 s |
+| Layouts | 1 s | 1 s |
+| Prediction check | 60 s | 130 s |
+| signoff, SKY130 LDO (spec / faults) | 449 s (290 s / 158 s) | 855 s (572 s / 281 s) |
+| signoff, SG13G2 LDO (spec) | 176 s (175 s), beside the SKY130 run | 222 s (221 s) |
+| signoff, pump | 35 s, after the SG13G2 run | 59 s |
+| signoff stage | 449 s | 1136 s |
+| Newton check | 19 s | 15 s |
+| Whole `.ci/run` | 640 s (10 min 40 s) | 1444 s (24 min 4 s) |
+| CPU time | 3177 s (53.0 min) | 2592 s (43.2 min) |
+| Verdicts | SIGNOFF PASS for both LDOs (faults 3 of 3), SIGNOFF OPEN for the pump | the same |
+
+At main 4ff72b6 the same kind of run on two cores took 63 min 23 s, with 1237 s in the SKY130 LDO's spec check, 563 s in its faults and 1408 s in the SG13G2 spec check. Those three now take 572 s, 281 s and 221 s.
+
+In both runs every operating point of both LDO sign-offs (142 runs each, on the extracted netlists at eight corners and over 30 mismatch samples) was reached by Newton's method in at most 10 iterations, those of the pump in at most 20, and those of the prediction check and the Newton check's own schematic runs in at most 20. No log shows gmin stepping, source stepping or a transient operating point.
+
+## Where the time went
+
+Most of the saving is the Newton fix (doc/sizing.md). The SG13G2 operating points no longer spend 5,000 iterations and then a source-stepping ramp at tt, and no run of either kit falls back to anything slower than Newton's method.
+
+The rest comes from the benches. Each change was compared at tt on the extracted SG13G2 layout first, by running the bench's old and new bodies on the same header and netlist, and then over every corner in the sign-off runs.
+
+| Bench | Before | After | Figure at tt, before and after | One run at tt, SG13G2, before and after |
+|---|---|---|---|---|
+| dropout | powers up from 0 V in 10 us, holds to 50 us, ramps to 1.8 V at 150 us, 0.1 us maximum step | starts at the guessed operating point and ramps to 1.8 V in 40 us, 0.2 us maximum step | SG13G2 98.392 mV and 98.376 mV, SKY130 111.219 mV and 111.166 mV (ss_hot on SG13G2: 131.230 mV and 131.218 mV) | 46 s and 4.3 s |
+| step | the load steps at 10 us, the run lasts 30 us | the load steps at 2 us, the run lasts 12 us | SG13G2 7.3184 % and 7.3184 %, SKY130 6.0530 % and 6.0530 % | 25 s and 20 s |
+| prediction check | one ngspice run for each load | one ngspice run for every load of a corner and bench, 120 runs down to 52 | the 208 comparison lines are identical | 302 s and 268 s of CPU for the whole check, the mean of five pairs |
+
+A DC sweep gave the same dropout (98.40 mV at tt on SG13G2) in 4.5 s, but it was not kept, because DC sweeps proved unreliable on SKY130 (below).
+
+Two benches keep their old transients, because each faster form failed somewhere:
+
+- Line regulation still ramps the input over 65 us. Solving the operating point again at 3.0 V and 3.6 V from the fitted guesses failed by Newton at ss_cold_rchigh on SG13G2 and at sf_cold and sf_cold_rchigh on SKY130, all at 0.1 mA, because those supplies and temperatures are far from the corners that the guesses were fitted to. A DC sweep of the input stopped converging near 3.03 V on the SKY130 schematic at tt and 10 mA under the HSPICE compatibility mode that signoff sets for SKY130. A 17 us ramp with 6 us holds did not settle, and read 0.025 % against 0.0068 % at tt and 10 mA.
+- Start-up keeps its 0.1 us maximum step. With 0.5 us the SKY130 run at fs_hot_rclow and 0.1 mA ended with the pass gate at -0.90 V and VOUT at 3.63 V, where 0.25 us and 0.1 us both gave 2.0045 V.
+
+## Earlier runs
+
+The runs below were recorded before this budget was measured stage by stage. Their 2-core figure is the CPU time divided by two, an estimate that later proved optimistic.
 
 | Commit | Cores | Wall time of `.ci/run` | CPU time | Sign-off verdict | 2-core estimate |
 |---|---|---|---|---|---|
@@ -34,10 +80,4 @@ The 2-core figure of a run is its CPU time divided by two, because the sign-off 
 | 7f74b6e | 8 | 26 min 56 s (SKY130 spec 895 s and faults 396 s beside SG13G2 spec 995 s) | 157.9 min | SIGNOFF PASS for both | about 79 min, over the limit |
 | 743379c | 8 | 18 min 23 s | 105.9 min | SIGNOFF PASS for both | about 53 min |
 | a32a9cf | 8 | 15 min 43 s (SKY130 spec 405 s and faults 287 s beside SG13G2 spec 482 s, then the pump's spec 35 s) | 86.5 min | SIGNOFF PASS for both LDOs, SIGNOFF OPEN for the pump (its rows wait for a layout) | about 43 min |
-
-The spec check and the three planted faults take most of the time. Each fault rebuilds the sizes, netlist and layout in a copy, extracts it again and simulates its one row at every corner, or runs the prediction check at tt. It runs 142 simulations on the netlist extracted with wire resistance, at eight corners and over 30 mismatch samples. On one earlier layout at seven corners, the extraction with wire resistance made the spec check about four times slower than capacitance alone (171 s against 45 s). It is kept because the regulator then loses a further 9 mV of dropout at 10 mA in its wiring, which capacitance alone does not show.
-
-From d8882d1 on, `make check` also signs off the SG13G2 LDO, beside the SKY130 one when the machine has four cores or more, and the prediction check runs at eight corners of each kit. On eight cores CI still ends in 27 minutes, but the CPU time has tripled, so a machine with two cores would need about 79 minutes, over the 60-minute limit. Most of the growth is the SG13G2 sign-off. At -40 C its start-up node sits in weak inversion, and ngspice needs thousands of Newton steps for each operating point of the extracted layout (the benches allow 5000), about 40 s of CPU each where the other corners take a few seconds. A SG13G2 sign-off run on its own took 45 CPU minutes. A start-up branch that holds its node firmly low at every corner is the way to bring CI back under budget on two cores. A wider pull-down (80 um) holds the node at 20 mV on the schematic, but the extracted layout then still fell back to transient operating points at four corners with the standard Newton limit, so it was not taken.
-
-From a32a9cf on, CI also sizes the charge pump, runs its prediction check (eight pump testbench runs at four corners, about 3.5 CPU minutes) and signs it off on the schematic (the same eight runs again). The pump adds about 7 CPU minutes. The CPU time of the whole run varies from run to run on this machine, mostly in the SG13G2 sign-off, so the 2-core estimate is still close to the limit.
-
+| 4ff72b6 | 2 | 63 min 23 s (SKY130 spec 1237 s and faults 563 s, SG13G2 spec 1408 s) | not recorded | SIGNOFF PASS for both LDOs, SIGNOFF OPEN for the pump | measured, over the limit |
