@@ -4,7 +4,7 @@
 
 ## Specification
 
-The specification is a Tcl file of key and value lines, read in a safe interpreter. Every value carries its unit, and a range is written as two values in braces. A missing or unknown key, a value without its unit, a swapped range and a divider whose output differs from `vout` by more than 0.1% stop the tool with the file, the line and what was expected, and nothing under build/ is written.
+The specification is a Tcl file of key and value lines, read in a safe interpreter. Every value carries its unit, and a range is written as two values in braces. A missing or unknown key, a value without its unit, a swapped range and a divider whose output differs from `vout` by more than 0.1% stop the tool with the file, the line and what was expected, and nothing under build/ is written. So does a design target past its limit, named with both values: `dropout_target` above `dropout`, `ugf_target` below `ugf`, `pm_target` below `phase_margin`, `iq_stop` above `iq`, or `vin_headroom` above `vout` less 100 mV, the output at the dropout point. A target equal to its limit is taken.
 
 | Key | Value | Meaning |
 |---|---|---|
