@@ -138,7 +138,7 @@ test predict-2.4 {check-predict fails without the signoff configuration, whose c
 } -result {1 1}
 
 # Figures of several loads solved in one run
-set loop_loads {0.1m 1m 10m}
+set loop_loads {1e-4 1e-3 1e-2}
 set loop_text "predict_loop tt cload=100p load_1=0.1m load_2=1m load_3=10m: iload_1=0.0001, ugf_1=1.366, pm_1=73.014,\
     iload_2=0.001, ugf_2=1.7667, pm_2=108.71, iload_3=0.01, ugf_3=1.672, pm_3=112.9\nNot a sign-off. Schematic of pamsize_ldo\n"
 
@@ -157,7 +157,7 @@ test predict-2.5 {figures of three loads in one run are read into their loads} -
 
 test predict-2.6 {a missing load, or a slot that ran at another load, fails} -body {
     list [parse_changed "iload_2=0.001, ugf_2=1.7667, pm_2=108.71, " ""] [parse_changed iload_3=0.01 iload_3=0.001]
-} -result {{1 {predict_loop tt: slot 2 printed no iload, so the load 1m has no figures}} {1 {predict_loop tt: slot 3 ran at 0.001 A, not at the load 10m}}}
+} -result {{1 {predict_loop tt: slot 2 printed no iload, so the load of 1e-3 A has no figures}} {1 {predict_loop tt: slot 3 ran at 0.001 A, not at the load of 1e-2 A}}}
 
 test predict-2.7 {a garbled figure, a figure without its slot and a failed run fail} -body {
     lassign [parse_changed pm_3=112.9 pm_3=none] garbled message
@@ -169,35 +169,21 @@ test predict-2.7 {a garbled figure, a figure without its slot and a failed run f
 test predict-2.8 {the pump's loads are keyed in microamperes, and a slot that was not asked for fails} -body {
     set text "predict_pump tt cload=100p fclk=10meg load_1=0.0 load_2=50u: iload_1=0, droop_1=0.021956, ripple_1=1.762,\
         iload_2=5e-05, droop_2=0.21077, ripple_2=14.413"
-    set figures [pamsize::predict::parse_loads predict_pump $text {0 50u} 1e6]
+    set figures [pamsize::predict::parse_loads predict_pump $text {0 5e-5} 1e6]
     list [dict get $figures tt 0 droop] [dict get $figures tt 50 ripple] \
         [catch {pamsize::predict::parse_loads predict_pump $text {0} 1e6} message] $message
 } -result {0.021956 14.413 1 {predict_pump tt: "iload_2=5e-05" is at slot 2, and the last slot asked for is 1}}
 
-test predict-2.9 {a bench's loads come from its rows without samples, light to heavy, with its other conditions} -setup {
-    set folder [file join /tmp pamsize-predict-rows-[pid]]
-    file mkdir $folder
-    set limits [file join $folder limits.toml]
-    set config [file join $folder config.toml]
-    write_file $config "# test\ninclude = \"$limits\"\n\n\[\[bench\]\]\nname = \"op\"\n"
-    write_file $limits [join {
-        {[[spec]]} {name = "vout"} {figure = "op.vout"} {at = {iload = "1m", cload = "100p"}} {}
-        {[[spec]]} {name = "vout_mismatch"} {figure = "op.vout"} {samples = 30} {at = {iload = "2m", cload = "100p"}} {}
-        {[[spec]]  # light first} {name = "iq"} {figure = "op.iq"} {at = {iload = ["10m", "0.1m", "1m"], cload = "100p"}} {}
-        {[[spec]]} {name = "pm"} {figure = "loop.pm"} {at = {iload = ["1m"], cload = "1n"}} {}
-        {[[spec]]} {name = "gain"} {figure = "loop.gain"} {at = {iload = "1m", cload = "100p"}} {}
-    } \n]
-} -body {
-    set rows [pamsize::predict::rows $config]
-    set op [pamsize::predict::conditions $rows op]
-    catch {pamsize::predict::conditions $rows loop} loop
-    catch {pamsize::predict::conditions $rows dropout} dropout
-    write_file $limits "\[\[spec\]\]\nfigure = \"op.iq\"\nat = {iload = \[\"1m\" \"2m\"\]}\n"
-    catch {pamsize::predict::rows $config} garbled
-    list [llength $rows] $op $loop $dropout [file tail $garbled]
-} -cleanup {
-    file delete -force $folder
-} -result {5 {loads {0.1m 1m 10m} others {cload 100p}} {the rows of bench loop set cload to 1n and to 100p, but one run takes one value} {no row without samples names a figure of bench dropout} {limits.toml line 3: cannot read the conditions {iload = ["1m" "2m"]}}}
+test predict-2.9 {the one-run decks take the predicted loads light to heavy and the specification's conditions} -body {
+    set values {cload 1e-10 fclk 1e7 vout 2.0}
+    set forward [pamsize::predict::options {1e-4 1e-3 1e-2} $values {cload}]
+    set reverse [pamsize::predict::options {1e-2 1e-4 1e-3 1e-4} $values {cload}]
+    set pump [pamsize::predict::options {5e-5 0} $values {cload fclk}]
+    list $forward [expr {$forward eq $reverse}] $pump \
+        [catch {pamsize::predict::options {1e-4} {cload 1e-10} {cload fclk}} missing] $missing \
+        [catch {pamsize::predict::options {0.1m} $values {cload}} garbled] $garbled \
+        [catch {pamsize::predict::options {} $values {cload}} none] $none
+} -result {{--at load_1=0.0001 --at load_2=0.001 --at load_3=0.01 --at cload=1e-10} 1 {--at load_1=0 --at load_2=5e-05 --at cload=1e-10 --at fclk=1e+07} 1 {the specification gives no fclk for the decks that run every load at once} 1 {load "0.1m" is not a current in A} 1 {no load to run}}
 
 # Decks that solve every load of a corner in one run, on stand-in cells
 

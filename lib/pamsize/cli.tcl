@@ -297,7 +297,14 @@ proc ::pamsize::cli::check_predict {args} {
     set benches [::pamsize::predict::Block $block benches]
     puts "pamsize: running [join $benches {, }] on the $kit schematic at [join $corners {, }]"
     flush stdout
-    set simulated [::pamsize::predict::simulate $config $corners [file join $folder $block] $block]
+
+    # Simulate at the loads that were predicted, with the specification's load capacitance and clock
+    set scale [::pamsize::predict::Block $block scale]
+    set loads [lsort -real -unique [concat {*}[lmap corner [dict keys $predicted] {
+        dict keys [dict get $predicted $corner]
+    }]]]
+    set loads [lmap load $loads {expr {$load / $scale}}]
+    set simulated [::pamsize::predict::simulate $config $corners [file join $folder $block] $block $loads $spec]
     set failed 0
     set compare [::pamsize::predict::Block $block compare]
     set rows [::pamsize::predict::$compare $predicted $simulated $corners]

@@ -14,13 +14,14 @@ namespace eval ::pamsize::predict {
 
     # Each block's benches, the columns its predictions must hold, the unit
     # of its loads (the scale from amperes) and its comparison. A bench under
-    # together solves all the loads of its rows in one ngspice process, in
-    # the deck named beside it, so that the kit's models are read once.
+    # together solves every predicted load in one ngspice process, in the deck
+    # named beside it, so that the kit's models are read once, and conditions
+    # names the specification's values that such a deck takes.
     variable blocks {
-        ldo  {benches {op loop dropout} together {op predict_op loop predict_loop}
+        ldo  {benches {op loop dropout} together {op predict_op loop predict_loop} conditions {cload}
               columns {corner iload_ma ugf_mhz pm_deg dropout_mv}
               load iload_ma scale 1e3 unit mA compare compare}
-        pump {benches {pump} together {pump predict_pump}
+        pump {benches {pump} together {pump predict_pump} conditions {cload fclk}
               columns {corner iload_ua droop_mv ripple_mv}
               load iload_ua scale 1e6 unit uA compare compare_pump}
     }
@@ -127,143 +128,37 @@ proc ::pamsize::predict::parse {bench text {scale 1e3}} {
     return $result
 }
 
-# Read a SPICE number with its scale suffix, such as 0.1m or 50u
-proc ::pamsize::predict::Number {word} {
-    variable prefixes
-    set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?$}
-    if {![regexp -nocase $pattern $word -> number prefix]} {
-        Fail "cannot read the number \"$word\""
+# Give the signoff options that run a deck's loads in one run, light to heavy,
+# with the conditions that its rows would set, taken from the specification
+proc ::pamsize::predict::options {loads values keys} {
+    if {[llength $loads] == 0} {
+        Fail "no load to run"
     }
-    return [expr {$number * [dict get $prefixes [string tolower $prefix]]}]
-}
-
-# Read an inline table of conditions into a dict of lists of words
-proc ::pamsize::predict::Table {file number text} {
-    set rest [string trim [string range $text 1 end-1]]
-    set result [dict create]
-    while {$rest ne ""} {
-        set pattern {^(\w+)\s*=\s*(\[[^\]]*\]|"[^"]*"|[^,\s]+)\s*(?:,\s*(.*))?$}
-        if {![regexp $pattern $rest -> key value rest]} {
-            Fail "$file line $number: cannot read the conditions $text"
+    foreach load $loads {
+        if {![string is double -strict $load] || $load < 0} {
+            Fail "load \"$load\" is not a current in A"
         }
-        set words {}
-        foreach word [split [string trim $value {[]}] ,] {
-            set word [string trim $word]
-            if {$word eq ""} {
-                continue
-            }
-            if {![regexp {^"([^"]*)"$} $word -> content] && ![regexp {^([^\s"]+)$} $word -> content]} {
-                Fail "$file line $number: cannot read the conditions $text"
-            }
-            lappend words $content
+    }
+    set result {}
+    set slot 0
+    foreach load [lsort -real -unique $loads] {
+        lappend result --at load_[incr slot]=[format %.6g $load]
+    }
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            Fail "the specification gives no $key for the decks that run every load at once"
         }
-        dict set result $key $words
+        lappend result --at $key=[format %.6g [dict get $values $key]]
     }
     return $result
-}
-
-# Read the figure, samples and conditions of each specification row of a
-# configuration and of the limits file that it includes
-proc ::pamsize::predict::rows {config} {
-    set rows {}
-    set files [list $config]
-    for {set index 0} {$index < [llength $files]} {incr index} {
-        set file [lindex $files $index]
-        if {[catch {open $file r} channel]} {
-            Fail "cannot open $file: $channel"
-        }
-        set lines [split [::read $channel] \n]
-        close $channel
-
-        set table ""
-        set row {}
-        set number 0
-        foreach line $lines {
-            incr number
-            set line [string trim $line]
-            if {$line eq "" || [string index $line 0] eq "#"} {
-                continue
-            }
-
-            # Close the open row at the next table header
-            if {[string index $line 0] eq "\["} {
-                if {$table eq {[[spec]]}} {
-                    lappend rows $row
-                }
-                regsub {\s*#.*$} $line "" table
-                set row [dict create figure "" samples 0 at {}]
-                continue
-            }
-
-            # Follow the include, which comes before any table
-            if {$table eq ""} {
-                if {[regexp {^include\s*=\s*"([^"]+)"} $line -> name]} {
-                    lappend files $name
-                }
-                continue
-            }
-            if {$table ne {[[spec]]}} {
-                continue
-            }
-
-            # Take the keys that choose a row's runs
-            if {[regexp {^figure\s*=\s*"([^"]*)"} $line -> figure]} {
-                dict set row figure $figure
-            } elseif {[regexp {^samples\s*=\s*([0-9]+)\s*(#.*)?$} $line -> samples]} {
-                dict set row samples $samples
-            } elseif {[regexp {^at\s*=\s*(\{.*\})\s*(#.*)?$} $line -> text]} {
-                dict set row at [Table $file $number $text]
-            } elseif {[regexp {^(figure|samples|at)\s*=} $line]} {
-                Fail "$file line $number: cannot read \"$line\""
-            }
-        }
-        if {$table eq {[[spec]]}} {
-            lappend rows $row
-        }
-    }
-    return $rows
-}
-
-# Give the loads that the rows of a bench name, light to heavy, and the one
-# value of each other condition, from the rows that run without samples
-proc ::pamsize::predict::conditions {rows bench} {
-    set loads {}
-    set others [dict create]
-    set found 0
-    foreach row $rows {
-        if {[lindex [split [dict get $row figure] .] 0] ne $bench || [dict get $row samples] > 0} {
-            continue
-        }
-        incr found
-        dict for {key words} [dict get $row at] {
-            foreach word $words {
-                if {$key eq "iload"} {
-                    dict set loads [Number $word] $word
-                    continue
-                }
-                if {[dict exists $others $key] && [dict get $others $key] ne $word} {
-                    Fail "the rows of bench $bench set $key to [dict get $others $key] and to $word,\
-                        but one run takes one value"
-                }
-                dict set others $key $word
-            }
-        }
-    }
-    if {$found == 0} {
-        Fail "no row without samples names a figure of bench $bench"
-    }
-    if {[dict size $loads] == 0} {
-        Fail "the rows of bench $bench set no iload"
-    }
-    set words [lmap amperes [lsort -real [dict keys $loads]] {dict get $loads $amperes}]
-    return [dict create loads $words others $others]
 }
 
 # Read the figures of a run that solved several loads in turn, keyed by
 # corner and load, the load in amperes times scale
 #
-# The deck gives each figure the slot of its load as a suffix, as pm_2, and
-# prints the load of each slot as iload_2, which must be the load asked for.
+# The loads are in A, light to heavy. The deck gives each figure the slot of
+# its load as a suffix, as pm_2, and prints the load of each slot as iload_2,
+# which must be the load asked for.
 proc ::pamsize::predict::parse_loads {bench text loads {scale 1e3}} {
     set result [dict create]
     foreach line [split $text \n] {
@@ -293,14 +188,13 @@ proc ::pamsize::predict::parse_loads {bench text loads {scale 1e3}} {
         foreach load $loads {
             incr slot
             if {![dict exists $slots $slot iload]} {
-                Fail "$bench $corner: slot $slot printed no iload, so the load $load has no figures"
+                Fail "$bench $corner: slot $slot printed no iload, so the load of $load A has no figures"
             }
-            set amperes [Number $load]
             set ran [dict get $slots $slot iload]
-            if {abs($ran - $amperes) > 1e-4 * abs($amperes) + 1e-15} {
-                Fail "$bench $corner: slot $slot ran at $ran A, not at the load $load"
+            if {abs($ran - $load) > 1e-4 * abs($load) + 1e-15} {
+                Fail "$bench $corner: slot $slot ran at $ran A, not at the load of $load A"
             }
-            set key [Load [expr {$amperes * $scale}]]
+            set key [Load [expr {$load * $scale}]]
             dict for {name number} [dict remove [dict get $slots $slot] iload] {
                 dict set result $corner $key $name $number
             }
@@ -394,27 +288,17 @@ proc ::pamsize::predict::describe {row {load_unit mA}} {
 
 # Run the benches on the schematic, a corner at a time, side by side
 #
-# A bench under together runs its rows' loads in one signoff run, the loads
-# passed as load_1, load_2 and on. Another bench runs as its rows ask.
-proc ::pamsize::predict::simulate {config corners folder {block ldo}} {
+# A bench under together runs every predicted load, in A, in one signoff run,
+# the loads passed as load_1, load_2 and on. Another bench runs as its rows ask.
+proc ::pamsize::predict::simulate {config corners folder block loads values} {
     set benches [Block $block benches]
     set together [Block $block together]
     set scale [Block $block scale]
-
-    # Take the loads and conditions of each bench from its rows
+    set options [options $loads $values [Block $block conditions]]
+    set loads [lsort -real -unique $loads]
     set asked [dict create]
-    set rows [rows $config]
     dict for {bench deck} $together {
-        set conditions [conditions $rows $bench]
-        set options {}
-        set slot 0
-        foreach load [dict get $conditions loads] {
-            lappend options --at load_[incr slot]=$load
-        }
-        dict for {key word} [dict get $conditions others] {
-            lappend options --at $key=$word
-        }
-        dict set asked $bench [dict create deck $deck loads [dict get $conditions loads] options $options]
+        dict set asked $bench [dict create deck $deck loads $loads options $options]
     }
 
     # Start every run

@@ -71,7 +71,7 @@ For each corner and for 0.1 mA, 1 mA and 10 mA the tool predicts the DC loop gai
 
 ## Prediction check
 
-`make check-predict` (or `bin/pamsize check-predict ldo KIT`) predicts again from build/KIT/ldo.sizes, runs the operating-point, loop and dropout benches on the schematic netlist through `signoff sim` at the eight corners, without mismatch samples and with one thread for each run, and prints one line for each comparison. The decks benches/predict_op.sp and benches/predict_loop.sp solve the three loads of a corner in one ngspice run, stepping the load by `alterparam` and `reset`, so the models load once a corner. They take their loads from the rows of the configuration, and each figure carries the number of its load (`pm_3`). Only the lightest load's Newton count is printed, because the Newton check takes one count a log. The other loads are held to the same 100 iterations and fail the run if Newton stops. The unity-gain frequency, the dropout and the quiescent current must lie within 30% of ngspice, and the phase margin within 10 degrees. The sense of the margin against load is compared between two loads only where their predicted margins differ by more than 20 degrees. A corner that cannot be predicted fails every comparison. `KIT=sky130 CORNERS=tt` narrows the check.
+`make check-predict` (or `bin/pamsize check-predict ldo KIT`) predicts again from build/KIT/ldo.sizes, runs the operating-point, loop and dropout benches on the schematic netlist through `signoff sim` at the eight corners, without mismatch samples and with one thread for each run, and prints one line for each comparison. The decks benches/predict_op.sp and benches/predict_loop.sp solve the three loads of a corner in one ngspice run, stepping the load by `alterparam` and `reset`, so the models load once a corner. They run at the loads that were predicted, with the load capacitance of the specification, and each figure carries the number of its load (`pm_3`). Only the lightest load's Newton count is printed, because the Newton check takes one count a log. The other loads are held to the same 100 iterations and fail the run if Newton stops. The unity-gain frequency, the dropout and the quiescent current must lie within 30% of ngspice, and the phase margin within 10 degrees. The sense of the margin against load is compared between two loads only where their predicted margins differ by more than 20 degrees. A corner that cannot be predicted fails every comparison. `KIT=sky130 CORNERS=tt` narrows the check.
 
 The tables below give predicted over simulated figures from the prediction check in the CI run of `.ci/run` at commit d8882d1. All 96 comparisons passed on each kit.
 
