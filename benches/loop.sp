@@ -41,14 +41,66 @@ if icl < 1e-9
   let gain = (volt_ratio * curr_ratio - 1) / (volt_ratio + curr_ratio + 2)
   let gain_db = db(gain)
   let gain_deg = 180 / pi * cph(gain)
-  meas ac ugf_hz when gain_db = 0 fall = 1
-  meas ac phase_deg find gain_deg at = ugf_hz
+
+  * crossing measures
+  * Walk the sweep for every unity crossing, because a loop may fall through
+  * unity more than once and a failed meas would void the run.
+  let hertz = real(frequency)
+  let points = length(gain_db)
+  let rises = 0
+  let falls = 0
+  let unity_hz = 0
+  let least = 0
+  let octave = 0
+  let octave_found = 0
+  let point = 1
+  while point lt points
+    let low = log10(hertz[point - 1])
+    let high = log10(hertz[point])
+    if gain_db[point - 1] lt 0 and gain_db[point] ge 0
+      let rises = rises + 1
+    end
+
+    * interpolate a falling crossing in log frequency
+    if gain_db[point - 1] ge 0 and gain_db[point] lt 0
+      let share = gain_db[point - 1] / (gain_db[point - 1] - gain_db[point])
+      let margin = 180 + gain_deg[point - 1] + share * (gain_deg[point] - gain_deg[point - 1])
+      if falls eq 0
+        let unity_hz = 10 ^ (low + share * (high - low))
+        let least = margin
+      end
+      if margin lt least
+        let least = margin
+      end
+      let falls = falls + 1
+    end
+
+    * take the gain an octave above the first falling crossing
+    if falls gt 0 and octave_found eq 0 and hertz[point] ge 2 * unity_hz
+      let share = (log10(2 * unity_hz) - low) / (high - low)
+      let octave = gain_db[point - 1] + share * (gain_db[point] - gain_db[point - 1])
+      let octave_found = 1
+    end
+    let point = point + 1
+  end
+
+  * Print no margin where the gain never falls through unity, so that the
+  * run fails for want of a figure rather than passing on a zero.
+  if falls gt 0
+    let ugf = unity_hz / 1e6
+    let pm = least
+    print ugf
+    print pm
+  end
+  let crossings = rises + falls
+  print crossings
+  if octave_found gt 0
+    let gain_octave_db = octave
+    print gain_octave_db
+  end
   meas ac dc_gain_db find gain_db at = 10
-  let ugf = ugf_hz / 1e6
-  let pm = 180 + phase_deg
-  print ugf
-  print pm
   print dc_gain_db
+  * end of crossing measures
 else
   echo "loop: the load capacitor carries $&icl A, so this is no DC operating point and no figure is given"
 end

@@ -6,12 +6,12 @@ BL vout 0 i = {iload} * min(1, max(v(vout), 0) / 1.5)
 CL vout cl {cload}
 VCL cl 0 0
 
-* Loads of the three slots, light to heavy, and the slot in use. The load
+* Loads of the five slots, light to heavy, and the slot in use. The load
 * expression has no spaces, because signoff finds each parameter of a run in it.
-.param load_1 = 0.1m load_2 = 1m load_3 = 10m
+.param load_1 = 0.1m load_2 = 0.3m load_3 = 1m load_4 = 3m load_5 = 10m
 .param cload = 100p
 .param slot = 1
-.param iload = {slot==1?load_1:slot==2?load_2:load_3}
+.param iload = {slot==1?load_1:slot==2?load_2:slot==3?load_3:slot==4?load_4:load_5}
 .csparam load_in_use = {iload}
 
 * Newton's method alone, from guesses taken from the predicted operating point
@@ -28,7 +28,7 @@ set num_threads=1
 * Move the guesses to the run's temperature, and switch the transient operating
 * point off, so that an operating point Newton cannot reach fails the run.
 alterparam guess_temp = $temp
-foreach index 1 2 3
+foreach index 1 2 3 4 5
   alterparam slot = $index
   reset
   optran 1 0 0 0 1u 0
@@ -63,14 +63,66 @@ foreach index 1 2 3
     let gain = (volt_ratio * curr_ratio - 1) / (volt_ratio + curr_ratio + 2)
     let gain_db = db(gain)
     let gain_deg = 180 / pi * cph(gain)
-    meas ac ugf_hz_$index when gain_db = 0 fall = 1
-    meas ac phase_deg_$index find gain_deg at = ugf_hz_$index
+
+    * crossing measures
+    * Walk the sweep for every unity crossing, because a loop may fall through
+    * unity more than once and a failed meas would void the run.
+    let hertz = real(frequency)
+    let points = length(gain_db)
+    let rises = 0
+    let falls = 0
+    let unity_hz = 0
+    let least = 0
+    let octave = 0
+    let octave_found = 0
+    let point = 1
+    while point lt points
+      let low = log10(hertz[point - 1])
+      let high = log10(hertz[point])
+      if gain_db[point - 1] lt 0 and gain_db[point] ge 0
+        let rises = rises + 1
+      end
+
+      * interpolate a falling crossing in log frequency
+      if gain_db[point - 1] ge 0 and gain_db[point] lt 0
+        let share = gain_db[point - 1] / (gain_db[point - 1] - gain_db[point])
+        let margin = 180 + gain_deg[point - 1] + share * (gain_deg[point] - gain_deg[point - 1])
+        if falls eq 0
+          let unity_hz = 10 ^ (low + share * (high - low))
+          let least = margin
+        end
+        if margin lt least
+          let least = margin
+        end
+        let falls = falls + 1
+      end
+
+      * take the gain an octave above the first falling crossing
+      if falls gt 0 and octave_found eq 0 and hertz[point] ge 2 * unity_hz
+        let share = (log10(2 * unity_hz) - low) / (high - low)
+        let octave = gain_db[point - 1] + share * (gain_db[point] - gain_db[point - 1])
+        let octave_found = 1
+      end
+      let point = point + 1
+    end
+
+    * Print no margin where the gain never falls through unity, so that the
+    * run fails for want of a figure rather than passing on a zero.
+    if falls gt 0
+      let ugf_$index = unity_hz / 1e6
+      let pm_$index = least
+      print ugf_$index
+      print pm_$index
+    end
+    let crossings_$index = rises + falls
+    print crossings_$index
+    if octave_found gt 0
+      let gain_octave_db_$index = octave
+      print gain_octave_db_$index
+    end
     meas ac dc_gain_db_$index find gain_db at = 10
-    let ugf_$index = ugf_hz_$index / 1e6
-    let pm_$index = 180 + phase_deg_$index
-    print ugf_$index
-    print pm_$index
     print dc_gain_db_$index
+    * end of crossing measures
   else
     echo "loop: at $&load_in_use A the load capacitor carries $&icl A, so this is no DC operating point and no figure is given"
   end

@@ -6,12 +6,12 @@ BL vout 0 i = {iload} * min(1, max(v(vout), 0) / 1.5)
 CL vout cl {cload}
 VCL cl 0 0
 
-* Loads of the three slots, light to heavy, and the slot in use. The load
+* Loads of the five slots, light to heavy, and the slot in use. The load
 * expression has no spaces, because signoff finds each parameter of a run in it.
-.param load_1 = 0.1m load_2 = 1m load_3 = 10m
+.param load_1 = 0.1m load_2 = 0.3m load_3 = 1m load_4 = 3m load_5 = 10m
 .param cload = 100p
 .param slot = 1
-.param iload = {slot==1?load_1:slot==2?load_2:load_3}
+.param iload = {slot==1?load_1:slot==2?load_2:slot==3?load_3:slot==4?load_4:load_5}
 .csparam load_in_use = {iload}
 
 * Newton's method alone, from guesses taken from the predicted operating point
@@ -24,7 +24,7 @@ set num_threads=1
 * Move the guesses to the run's temperature, and switch the transient operating
 * point off, so that an operating point Newton cannot reach fails the run.
 alterparam guess_temp = $temp
-foreach index 1 2 3
+foreach index 1 2 3 4 5
   alterparam slot = $index
   reset
   optran 1 0 0 0 1u 0

@@ -18,9 +18,14 @@ reset
 optran 1 0 0 0 1u 0
 op
 rusage totiter
-ac dec 20 1k 10meg
+ac dec 20 10 100meg
 meas ac gain_db find vdb(vout) at = 1meg
 let psrr = -gain_db
 print psrr
+
+* take the worst supply gain over the whole sweep
+meas ac peak_db max vdb(vout)
+let supply_gain = peak_db
+print supply_gain
 .endc
 .end

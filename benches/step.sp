@@ -2,7 +2,8 @@
 VIN vin 0 {vdd}
 VREF vref 0 1.2
 XDUT vin vout vout vref 0 pamsize_ldo
-BL vout 0 i = (0.1m + 9.9m * min(max((time - 2u) / {tedge}, 0), 1)) * min(1, max(v(vout), 0) / 1.5)
+* the load steps up at 2 us and back down at 12 us, once the output has recovered
+BL vout 0 i = (0.1m + 9.9m * (min(max((time - 2u) / {tedge}, 0), 1) - min(max((time - 12u) / {tedge}, 0), 1))) * min(1, max(v(vout), 0) / 1.5)
 CL vout 0 {cload}
 * Newton's method alone, from guesses taken from the predicted operating point
 .param guess_scale = 1
@@ -18,10 +19,16 @@ reset
 optran 1 0 0 0 1u 0
 op
 rusage totiter
-tran 0.02u 12u 0 0.05u
+tran 0.02u 22u 0 0.05u
 meas tran vout_before find v(vout) at = 1.9u
 meas tran vout_min min v(vout) from = 2u to = 12u
 let undershoot = (vout_before - vout_min) / vout_before * 100
 print undershoot
+
+* measure the release against the output just before it
+meas tran vout_loaded find v(vout) at = 11.9u
+meas tran vout_max max v(vout) from = 12u to = 22u
+let overshoot = (vout_max - vout_loaded) / vout_loaded * 100
+print overshoot
 .endc
 .end

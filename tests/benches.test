@@ -66,6 +66,107 @@ proc two_pole_margin {gain pole1 pole2} {
     return [list $middle $margin]
 }
 
+# Give the gain in dB and the phase in degrees of gain (1 + jf/z)... / (1 + jf/p)... at f Hz
+proc loop_gain {gain zeros poles hertz} {
+    set db [expr {20 * log10($gain)}]
+    set radians 0.0
+    foreach zero $zeros {
+        set db [expr {$db + 10 * log10(1 + ($hertz / $zero) ** 2)}]
+        set radians [expr {$radians + atan($hertz / $zero)}]
+    }
+    foreach pole $poles {
+        set db [expr {$db - 10 * log10(1 + ($hertz / $pole) ** 2)}]
+        set radians [expr {$radians - atan($hertz / $pole)}]
+    }
+    return [list $db [expr {$radians * 180 / acos(-1)}]]
+}
+
+# List the unity crossings of that loop gain from 10 Hz to 1 GHz as direction, frequency and margin
+proc unity_crossings {gain zeros poles} {
+    set result {}
+    set before [lindex [loop_gain $gain $zeros $poles 10.0] 0]
+    for {set step 1} {$step <= 8000} {incr step} {
+        set low [expr {10 * 10 ** (($step - 1) / 1000.0)}]
+        set high [expr {10 * 10 ** ($step / 1000.0)}]
+        set after [lindex [loop_gain $gain $zeros $poles $high] 0]
+        if {($before >= 0) != ($after >= 0)} {
+            # Bisect the step in log frequency
+            for {set halving 0} {$halving < 60} {incr halving} {
+                set middle [expr {sqrt($low * $high)}]
+                if {([lindex [loop_gain $gain $zeros $poles $middle] 0] >= 0) == ($before >= 0)} {
+                    set low $middle
+                } else {
+                    set high $middle
+                }
+            }
+            set phase [lindex [loop_gain $gain $zeros $poles $middle] 1]
+            lappend result [expr {$before >= 0 ? "falling" : "rising"}] $middle [expr {180 + $phase}]
+        }
+        set before $after
+    }
+    return $result
+}
+
+# Give the gain and pole of the stand-ins' 10 ohm output into the bench's load,
+# which is a conductance below 1.5 V, and the sense line's 1 Meg
+proc output_divider {iload cload} {
+    set conductance [expr {$iload / 1.5 + 1e-6}]
+    set pi [expr {acos(-1)}]
+    return [list [expr {1 / (1 + 10 * $conductance)}] [expr {(1 + 10 * $conductance) / (2 * $pi * 10 * $cload)}]]
+}
+
+# Give gain, zeros and poles of a two-lead stand-in at 1 mA and 100 pF
+#
+# The values are those of tests/cases/bench_lead_*_ldo.spice: 1000 with a
+# pole at 1 Meg and 353.678 pF, and two leads of rlead and clead over 1 k,
+# each loss made up by its buffer.
+proc lead_loop {rlead clead} {
+    set pi [expr {acos(-1)}]
+    lassign [output_divider 1e-3 100e-12] divider divider_pole
+    set zero [expr {1 / (2 * $pi * $rlead * $clead)}]
+    set pole [expr {$zero * ($rlead + 1e3) / 1e3}]
+    return [list [expr {1000 * $divider}] [list $zero $zero] \
+        [list [expr {1 / (2 * $pi * 1e6 * 353.678e-12)}] $pole $pole $divider_pole]]
+}
+
+# Run the loop deck on a two-lead stand-in and hold it to the hand crossings
+#
+# Gives the count of crossings, whether the margin and first crossing match,
+# and which falling crossing has the least margin by hand.
+proc lead_check {test cell rlead clead} {
+    set crossings [unity_crossings {*}[lead_loop $rlead $clead]]
+    set margins {}
+    set unity ""
+    foreach {direction hertz margin} $crossings {
+        if {$direction eq "falling"} {
+            lappend margins $margin
+            if {$unity eq ""} {
+                set unity $hertz
+            }
+        }
+    }
+    set least [tcl::mathfunc::min {*}$margins]
+    set result [run_bench loop.sp $cell {vdd 3.3 iload 1m cload 100p}]
+    puts [format "  %s: %g crossings, %.3f MHz with %.2f deg, by hand %d crossings, %.3f MHz, margins %s deg" \
+        $test [figure $result crossings] [figure $result ugf] [figure $result pm] [expr {[llength $crossings] / 3}] \
+        [expr {$unity / 1e6}] [join [lmap margin $margins {format %.2f $margin}] " and "]]
+    list [format %g [figure $result crossings]] \
+        [expr {abs([figure $result pm] - $least) < 1.0}] \
+        [within [figure $result ugf] [expr {$unity / 1e6}] 0.02] \
+        [lindex {first second third} [lsearch -exact $margins $least]]
+}
+
+# Give the trimmed lines of a deck between its crossing measure comments
+proc crossing_measures {bench} {
+    set lines [lmap line [split [read_file [file join $::root benches $bench]] \n] {string trim $line}]
+    set first [lsearch -exact $lines "* crossing measures"]
+    set last [lsearch -exact $lines "* end of crossing measures"]
+    if {$first < 0 || $last < $first} {
+        error "$bench has no crossing measures between its marking comments"
+    }
+    return [lrange $lines $first $last]
+}
+
 test bench-1.1 {op gives the quiescent current of a known resistor in uA} -body {
     # 3.3 V over 330 k is 10 uA, and 1.3 k drops 1.3 V at 1 mA so VOUT sits at 2.0 V
     set result [run_bench op.sp bench_resistor_ldo.spice {vdd 3.3 iload 1m cload 100p}]
@@ -94,13 +195,73 @@ test bench-3.1 {loop gain by both injections matches a two-pole hand calculation
     set result [run_bench loop.sp bench_two_pole_ldo.spice {vdd 3.3 iload 1m cload 100p}]
     list [within [figure $result ugf] [expr {$unity / 1e6}] 0.02] \
         [expr {abs([figure $result pm] - $margin) < 1.0}] \
-        [within [figure $result dc_gain_db] 60.0 0.01]
-} -result {1 1 1}
+        [within [figure $result dc_gain_db] 60.0 0.01] [format %g [figure $result crossings]]
+} -result {1 1 1 1}
+
+test bench-3.2 {a loop that falls through unity twice gives the worse margin, here at the second fall} -body {
+    lead_check bench-3.2 bench_lead_30meg_ldo.spice 14e3 5.68411e-12
+} -result {3 1 1 second}
+
+test bench-3.3 {the same loop with its leads ending at 20 MHz gives the worse margin at the first fall} -body {
+    lead_check bench-3.3 bench_lead_20meg_ldo.spice 9e3 8.84194e-12
+} -result {3 1 1 first}
+
+test bench-3.4 {a one-pole loop loses 6 dB an octave above its crossing} -body {
+    # 1000 with a pole at 1 kHz, far below the crossing near 1 MHz, so -6.02 dB
+    set pi [expr {acos(-1)}]
+    lassign [output_divider 1e-3 100e-12] divider divider_pole
+    set factors [list [expr {1000 * $divider}] {} [list [expr {1 / (2 * $pi * 1e6 * 159.155e-12)}] $divider_pole]]
+    set unity [lindex [unity_crossings {*}$factors] 1]
+    set hand [lindex [loop_gain {*}$factors [expr {2 * $unity}]] 0]
+    set result [run_bench loop.sp bench_one_pole_ldo.spice {vdd 3.3 iload 1m cload 100p}]
+    puts [format "  bench-3.4: %.3f dB at %.3f MHz, by hand %.3f dB" [figure $result gain_octave_db] \
+        [expr {2 * [figure $result ugf]}] $hand]
+    list [expr {abs([figure $result gain_octave_db] - $hand) < 0.2}] [format %g [figure $result crossings]]
+} -result {1 1}
+
+test bench-3.5 {a loop gain that never reaches unity prints no margin, unity-gain frequency or octave gain, and no crossing} -body {
+    # 0.5 at DC, so -6.08 dB with the output divider
+    set result [run_bench loop.sp bench_low_gain_ldo.spice {vdd 3.3 iload 1m cload 100p}]
+    lassign $result figures
+    puts "  bench-3.5: printed [join [dict keys $figures] {, }]"
+    list [dict exists $figures pm] [dict exists $figures ugf] [dict exists $figures gain_octave_db] \
+        [format %g [figure $result crossings]] [within [figure $result dc_gain_db] -6.08 0.01]
+} -result {0 0 0 0 1}
+
+test bench-3.6 {the one-run loop deck measures as the loop deck, apart from the slot suffix} -body {
+    set single [crossing_measures loop.sp]
+    set slotted [crossing_measures predict_loop.sp]
+    puts "  bench-3.6: [llength $single] lines in loop.sp, [llength $slotted] in predict_loop.sp"
+    list [expr {[lmap line $slotted {string map {_$index ""} $line}] eq $single}] \
+        [expr {"print pm_\$index" in $slotted}]
+} -result {1 1}
 
 test bench-4.1 {line regulation of the resistor stand-in is its supply ratio} -body {
     # VOUT moves with the supply, 0.6 V of 3.3 V scaled by nothing but the load
     set result [run_bench line.sp bench_resistor_ldo.spice {vdd 3.3 iload 1m cload 100p}]
     within [figure $result line_reg] [expr {0.6 / 2.0 * 100}] 0.01
 } -result 1
+
+test bench-5.1 {the supply gain of a divider stand-in is its ratio, at the low end of the sweep} -body {
+    # 1 k over 1 k holds 1.6 V at 0.1 mA, where the load is a fixed current,
+    # so the supply reaches the output halved, and 100 pF on 500 ohms puts a pole at 3.18 MHz
+    set result [run_bench psrr.sp bench_divider_ldo.spice {vdd 3.3 iload 0.1m cload 100p}]
+    set hand [expr {20 * log10(0.5)}]
+    set rejection [expr {-$hand + 10 * log10(1 + (1e6 * 2 * acos(-1) * 500 * 100e-12) ** 2)}]
+    puts [format "  bench-5.1: supply gain %.3f dB, by hand %.3f dB; rejection at 1 MHz %.3f dB, by hand %.3f dB" \
+        [figure $result supply_gain] $hand [figure $result psrr] $rejection]
+    list [expr {abs([figure $result supply_gain] - $hand) < 0.2}] [expr {abs([figure $result psrr] - $rejection) < 0.2}]
+} -result {1 1}
+
+test bench-6.1 {the release overshoot of 2.0 V behind 10 ohms is the drop that 9.9 mA leaves} -body {
+    # 10 ohms drop 1 mV at 0.1 mA and 100 mV at 10 mA. With 100 pF the output
+    # settles in 1 ns, far inside the 1 us edges, so the capacitor does not count.
+    set result [run_bench step.sp bench_output_resistance_ldo.spice {vdd 3.3 tedge 1u cload 100p}]
+    set overshoot [expr {9.9e-3 * 10 / 1.9 * 100}]
+    set undershoot [expr {9.9e-3 * 10 / 1.999 * 100}]
+    puts [format "  bench-6.1: overshoot %.4f%%, by hand %.4f%%; undershoot %.4f%%, by hand %.4f%%" \
+        [figure $result overshoot] $overshoot [figure $result undershoot] $undershoot]
+    list [within [figure $result overshoot] $overshoot 0.05] [within [figure $result undershoot] $undershoot 0.05]
+} -result {1 1}
 
 cleanupTests

@@ -211,7 +211,7 @@ proc startup_check {kit_name} {
     global startup_runs
     if {![info exists startup_runs] || ![dict exists $startup_runs $kit_name]} {
         set nodes [predicted $kit_name]
-        set names [concat [chain $nodes] nb gate]
+        set names [concat [chain $nodes] nb gate sn]
         dict set startup_runs $kit_name [list $nodes [simulated $kit_name $names]]
     }
     return [dict get $startup_runs $kit_name]
@@ -339,6 +339,45 @@ test guess-4.4 {a function writes each coefficient and a rounding under 1e-12 as
     pamsize::guess::function mid {1.25 0.5 1e-13 -2e-3 -3e-14}
 } -result {.func guess_mid(supply, celsius, load) {1.25 + 0.5 * supply + 0 * (celsius - 27) + -0.002 * ln(load / 1m) + 0 * ln(load / 1m) * ln(load / 1m)}}
 
+test guess-4.6 {a lowered node lies at or below every point and a raised one at or above, each saying so} -body {
+    set result {}
+    foreach step {0.05 -0.05} {
+        set points [move [grid] 4 $step]
+        set wrapped [lmap point $points {
+            lassign $point supply celsius load voltage
+            list $supply $celsius $load [dict create gate $voltage mid $voltage]
+        }]
+        set text [pamsize::guess::text test cases xdut $wrapped gate]
+        set raised [pamsize::guess::text test cases xdut $wrapped {} mid]
+        set fit [pamsize::guess::fit $points]
+        set shift [dict get $fit above]
+        set coefficients [dict get $fit coefficients]
+        lset coefficients 0 [expr {[lindex $coefficients 0] - $shift}]
+        set gaps [lmap point $points {
+            lassign $point supply celsius load voltage
+            expr {[pamsize::guess::evaluate $coefficients {*}[lrange $point 0 2]] - $voltage}
+        }]
+        set highest [tcl::mathfunc::max {*}$gaps]
+        set lowest [tcl::mathfunc::min {*}$gaps]
+        lappend result [expr {$highest <= 1e-12}] [expr {$lowest >= -2 * [dict get $fit error] - 1e-12}] \
+            [string match "*gate within * V, lowered by [format %.3f $shift] V*" $text] \
+            [expr {[string match "*mid within * V, lowered*" $text] == 0}] \
+            [expr {[string first [pamsize::guess::function gate $coefficients] $text] >= 0}]
+
+        # Raise the other node by the most that its fit lies below a point
+        set up [dict get $fit coefficients]
+        lset up 0 [expr {[lindex $up 0] + [dict get $fit below]}]
+        set gaps [lmap point $points {
+            lassign $point supply celsius load voltage
+            expr {[pamsize::guess::evaluate $up {*}[lrange $point 0 2]] - $voltage}
+        }]
+        lappend result [expr {[tcl::mathfunc::min {*}$gaps] >= -1e-12}] \
+            [string match "*mid within * V, raised by [format %.3f [dict get $fit below]] V*" $raised] \
+            [expr {[string first [pamsize::guess::function mid $up] $raised] >= 0}]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
 test guess-4.5 {ngspice reads the nodesets of two nodes at 125 C within 1 mV of the fitted guesses} -body {
     set points [two_node_points]
     set include [pamsize::guess::text "Two nodes" test xdut $points]
@@ -402,10 +441,10 @@ foreach {kit_name title} {sky130 SKY130 ihp-sg13g2 {IHP SG13G2}} number {1 2} {
         misses $predicted $simulated $names $startup_tolerance
     } -result {}
 
-    test guess-5.$number.2 "the $title NB and gate at tt and 1 mA are within 60 mV of ngspice" -body {
+    test guess-5.$number.2 "the $title NB, gate and load sense at tt and 1 mA are within 60 mV of ngspice" -body {
         lassign [startup_check $kit_name] predicted simulated
-        report $kit_name $predicted $simulated {nb gate}
-        misses $predicted $simulated {nb gate} $bias_tolerance
+        report $kit_name $predicted $simulated {nb gate sn}
+        misses $predicted $simulated {nb gate sn} $bias_tolerance
     } -result {}
 
     # A node within the tolerance T of the simulation moves by its own voltage when
@@ -422,7 +461,7 @@ foreach {kit_name title} {sky130 SKY130 ihp-sg13g2 {IHP SG13G2}} number {1 2} {
             expr {$upper - $lower > 2 * $startup_tolerance}
         }]
         set high [expr {[lindex $voltages 0] > 2 * $startup_tolerance}]
-        set bias_high [lmap name {nb gate} {expr {[dict get $predicted $name] > 2 * $bias_tolerance}}]
+        set bias_high [lmap name {nb gate sn} {expr {[dict get $predicted $name] > 2 * $bias_tolerance}}]
 
         # Double the prediction and reverse its chain
         set doubled [dict map {name value} $predicted {expr {2 * $value}}]
@@ -433,8 +472,8 @@ foreach {kit_name title} {sky130 SKY130 ihp-sg13g2 {IHP SG13G2}} number {1 2} {
         list [lsort -unique $steps] $high $bias_high \
             [expr {[llength [misses $doubled $simulated $names $startup_tolerance]] > 0}] \
             [expr {[llength [misses $reversed $simulated $names $startup_tolerance]] > 0}] \
-            [misses $doubled $simulated {nb gate} $bias_tolerance]
-    } -result {1 1 {1 1} 1 1 {nb gate}}
+            [misses $doubled $simulated {nb gate sn} $bias_tolerance]
+    } -result {1 1 {1 1 1} 1 1 {nb gate sn}}
 }
 
 cleanupTests

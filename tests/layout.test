@@ -45,6 +45,80 @@ foreach {kit number} {sky130 1 ihp-sg13g2 2} {
     } $kit] 0 end]
 }
 
+# Draw the LDO in a scratch copy from the kit's project sizes with some keys changed
+proc draw_ldo {kit changes} {
+    set folder [scratch]
+    file copy [file join $::root specs] $folder
+    set text [read_file [file join $::root build $kit ldo.sizes]]
+    foreach {key value} $changes {
+        set text [set_key $text $key $value]
+    }
+    write_file [file join $folder build $kit ldo.sizes] $text
+    lassign [pamsize $folder layout ldo $kit] code output
+    if {$code != 0} {
+        file delete -force $folder
+        error "pamsize layout ldo $kit failed: [string range $output end-600 end]"
+    }
+    return $folder
+}
+
+# List the instances of a drawn cell named after one of the prefixes
+proc instances {folder cell prefixes} {
+    set names {}
+    foreach line [split [read_file [file join $folder $cell.mag]] \n] {
+        if {[regexp {^use \S+\s+((\w+)_\d+)$} $line -> name prefix] && $prefix in $prefixes} {
+            lappend names $name
+        }
+    }
+    return [lsort -dictionary $names]
+}
+
+# List the layers of a net's labels in a drawn cell
+proc label_layers {folder cell net} {
+    set layers {}
+    foreach line [split [read_file [file join $folder $cell.mag]] \n] {
+        if {[regexp {^[rf]label (\S+) .* (\S+)$} $line -> layer text] && $text eq $net} {
+            lappend layers $layer
+        }
+    }
+    return $layers
+}
+
+# Count the texts of a net in the top cell of a stream
+proc gds_texts {gds net} {
+    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
+        error "PYTHON_EXE is not set"
+    }
+    set script {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+print(sum(1 for index in layout.layer_indexes()
+          for shape in top.shapes(index).each(db.Shapes.STexts) if shape.text_string == sys.argv[2]))
+}
+    return [exec $::env(PYTHON_EXE) -c $script $gds $net]
+}
+
+set sense_keys {sense_units 2 sense_diode_units 3 adapt_units 5 tail_units 4}
+foreach {kit number} {sky130 1 ihp-sg13g2 2} {
+    test layout-$number.3 "the load sense units and the SN label are in the $kit layout" -setup {
+        unset -nocomplain folder
+        puts "drawing the LDO on $kit with $sense_keys"
+        set folder [draw_ldo $kit $sense_keys]
+        set drawn [file join $folder build $kit]
+    } -body {
+        list [instances $drawn pamsize_ldo_mirror {XMSN XMSD XMTA XMT}] \
+            [instances $drawn pamsize_ldo_amp {XMSN XMSD XMTA XMT}] \
+            [label_layers $drawn pamsize_ldo SN] [gds_texts [file join $drawn pamsize_ldo.gds] SN]
+    } -cleanup {
+        if {[info exists folder]} {
+            file delete -force $folder
+        }
+    } -result {{XMSN_1 XMSN_2} {XMSD_1 XMSD_2 XMSD_3 XMT_1 XMT_2 XMT_3 XMT_4 XMTA_1 XMTA_2 XMTA_3 XMTA_4 XMTA_5} metal3 1}
+}
+
 # Strap width from the kit's current figures, computed outside Magic at 200 internal units per um
 foreach part {draw pass} {
     source [file join $root lib pamsize layout $part.tcl]

@@ -49,9 +49,53 @@ test ldo-1.3 {the loop solver gives the hand margin, 90 deg less atan(UGF / p2),
     set ugf [pamsize::ldo::Crossover $network]
     set p2 [expr {1e-2 * 4e-12 / (2 * $pi * (2e-12 * 100e-12 + 4e-12 * 102e-12))}]
     set hand [expr {90 - atan($ugf / $p2) * 180 / $pi}]
-    set margin [expr {180 + [pamsize::ldo::Phase $network $ugf]}]
-    list [format %.1f [expr {$p2 / 1e6}]] [expr {abs($margin - $hand) <= 3}]
-} -result {10.5 1}
+    set judged [pamsize::crossings::judge [pamsize::crossings::sweep [list pamsize::ldo::Gain $network] 10 1e8 40]]
+    list [format %.1f [expr {$p2 / 1e6}]] [expr {abs([dict get $judged pm] - $hand) <= 3}] [dict get $judged crossings]
+} -result {10.5 1 1}
+
+test ldo-1.13 {the loop from its polynomials equals the node solve from 10 Hz to 100 MHz} -body {
+    set lead [dict replace $network rz 5e3 cgd 0.5e-12 outer_poles {3e7 5e7} outer_zeros {6e7}]
+    set polynomials [pamsize::ldo::Polynomials $lead]
+    set worst 0.0
+    foreach frequency {10 1e3 1e5 1e6 3e6 1e7 3e7 1e8} {
+        lassign [pamsize::ldo::Gain $lead $frequency] re im
+        lassign [pamsize::ldo::Fast_gain $lead $polynomials $frequency] fast_re fast_im
+        set worst [expr {max($worst, hypot($re - $fast_re, $im - $fast_im) / hypot($re, $im))}]
+    }
+    expr {$worst < 1e-9}
+} -result 1
+
+test ldo-1.14 {the load sense lowers the amplifier's output conductance by M gm_sense / (2 gm_mirror)} -body {
+    set kit [kit ihp-sg13g2]
+    set corner [corner ihp-sg13g2 tt]
+    set sizes [dict replace [built_sizes ihp-sg13g2] adapt_units 2]
+    set factors [pamsize::ldo::passives $kit $corner]
+    set point [pamsize::ldo::operating_point $kit $spec $corner $sizes $factors 10e-3]
+    set loop [pamsize::ldo::loop $kit $spec $sizes $factors $point]
+    set diode [dict get $point diode]
+    set mirror [expr {([dict get $diode gm] + [dict get $diode gds]) / [dict get $point adapt_gm]}]
+    set hand [expr {[dict get $point sense gm] / ($mirror * 2 * [dict get $point mirror gm])}]
+    set none [pamsize::ldo::loop $kit $spec [dict replace $sizes adapt_units 0] $factors \
+        [dict replace $point adapt_gm 0.0]]
+    puts "  sense gain [format %.3f [dict get $loop sense_gain]], by hand [format %.3f $hand],\
+        DC gain [format %.2f [dict get $loop gain_db]] dB against [format %.2f [dict get $none gain_db]] dB"
+    set rise [expr {[dict get $loop gain_db] - [dict get $none gain_db]}]
+    list [near [dict get $loop sense_gain] $hand 1e-6] [expr {$hand > 0.05}] \
+        [expr {abs($rise + 20 * log10(1 - $hand)) < 0.01}]
+} -result {1 1 1}
+
+test ldo-1.15 {the quiescent current adds the divider, the bias, the tail and the load sense} -body {
+    set kit [kit sky130]
+    set corner [corner sky130 tt]
+    set sizes [built_sizes sky130]
+    set factors [pamsize::ldo::passives $kit $corner]
+    set one [pamsize::ldo::operating_point $kit $spec $corner $sizes $factors 10e-3]
+    set two [pamsize::ldo::operating_point $kit $spec $corner [dict replace $sizes sense_units 2] $factors 10e-3]
+    dict with one {}
+    list [near $iq [expr {$divider + 2 * $ibias + $ifixed + $iadapt + $isense}] 1e-9] \
+        [near $itail [expr {$ifixed + $iadapt}] 1e-9] \
+        [near [dict get $two isense] [expr {2 * $isense}] 0.05] [expr {[dict get $two iadapt] > 1.5 * $iadapt}]
+} -result {1 1 1 1}
 
 test ldo-1.4 {the rule UGF of the sized SKY130 LDO is beta gm1 A2 / (2 pi (Cc (1 + A2) + Cg)) from its own parts} -body {
     set kit [kit sky130]
@@ -212,13 +256,14 @@ proc with_config {text} {
     return $kit
 }
 
-test ldo-3.1 {each kit is sized at its five locked corners and the three crossings, each on the tables it shares} -body {
+test ldo-3.1 {each kit is sized at its five locked corners and its crossings, each on the tables it shares} -body {
     lmap name {sky130 ihp-sg13g2} {
         lmap corner [pamsize::limits::kit_corners [kit $name]] {
             list [dict get $corner name] [dict get $corner tables]
         }
     }
-} -result [lrepeat 2 {{tt tt} {ss_hot ss_hot} {ff_cold ff_cold} {sf_cold sf_cold} {fs_hot fs_hot} {fs_hot_rclow fs_hot} {sf_cold_rchigh sf_cold} {ss_cold_rchigh ss_cold_rchigh}}]
+} -result [list {{tt tt} {ss_hot ss_hot} {ff_cold ff_cold} {sf_cold sf_cold} {fs_hot fs_hot} {fs_hot_rclow fs_hot} {sf_cold_rchigh sf_cold} {ss_cold_rchigh ss_cold_rchigh}} \
+    {{tt tt} {ss_hot ss_hot} {ff_cold ff_cold} {sf_cold sf_cold} {fs_hot fs_hot} {fs_hot_rclow fs_hot} {sf_cold_rchigh sf_cold} {ss_cold_rchigh ss_cold_rchigh} {ff_cold_rchigh ff_cold} {sf_cold_highvin_rchigh sf_cold}}]
 
 test ldo-3.2 {a crossing shares the tables of the first corner at its process and temperature, in either order} -body {
     lmap order {{a b} {b a}} {
@@ -266,27 +311,47 @@ proc light_point {name} {
     return [list $point [pamsize::ldo::loop $::ihp $::spec $::ihp_sizes $factors $point]]
 }
 
-test ldo-3.5 {a crossing just over the current stop ends the sizing with its name, just under it passes} -body {
-    set iq [dict get [lindex [light_point fs_hot_rclow] 0] iq]
+test ldo-3.5 {a current stop just under the largest predicted current is named at its corner and load, just over it passes} -body {
+    set factors [pamsize::ldo::passives $ihp [corner ihp-sg13g2 fs_hot_rclow]]
+    set iq [dict get [pamsize::ldo::operating_point $ihp $spec [corner ihp-sg13g2 fs_hot_rclow] $ihp_sizes \
+        $factors 10e-3] iq]
     set over [pamsize::ldo::Conflicts $ihp [dict replace $spec iq_stop [expr {$iq * 0.999}]] $ihp_corners $ihp_sizes]
     set under [pamsize::ldo::Conflicts $ihp [dict replace $spec iq_stop [expr {$iq * 1.001}]] $ihp_corners $ihp_sizes]
-    list [llength $over] [string match "fs_hot_rclow: quiescent current*" [lindex $over 0]] $under
+    list [llength $over] [string match "fs_hot_rclow: quiescent current * at 10 mA, over*" [lindex $over 0]] $under
 } -result {1 1 {}}
 
-test ldo-3.6 {a crossing just under the margin target is named, just over it passes} -body {
+test ldo-3.6 {a margin target just over the least predicted margin is named at its corner and load, just under it passes} -body {
     set pm [dict get [lindex [light_point fs_hot_rclow] 1] pm]
     set over [pamsize::ldo::Conflicts $ihp [dict replace $spec pm_target [expr {$pm + 0.05}]] $ihp_corners $ihp_sizes]
     set under [pamsize::ldo::Conflicts $ihp [dict replace $spec pm_target [expr {$pm - 0.05}]] $ihp_corners $ihp_sizes]
-    list [llength $over] [string match "fs_hot_rclow: phase margin*" [lindex $over 0]] $under
+    list [llength $over] [string match "fs_hot_rclow at 0.1 mA: phase margin*" [lindex $over 0]] $under
 } -result {1 1 {}}
 
-test ldo-3.7 {the tail is the fewest units whose lowest loop crossover holds the target, in either corner order} -body {
-    set built [dict get $ihp_sizes tail_units]
-    set below [expr {$built - 1}]
-    set forward [pamsize::ldo::Tail $ihp $spec $ihp_corners $ihp_sizes $below]
-    set backward [pamsize::ldo::Tail $ihp $spec [lreverse $ihp_corners] $ihp_sizes $below]
-    list [expr {[lindex $forward 0] == $built}] [expr {$forward eq $backward}]
-} -result {1 1}
+# Lowest predicted crossing at full load over the corners
+proc lowest_heavy_ugf {kit sizes corners} {
+    set lowest ""
+    foreach corner $corners {
+        set factors [pamsize::ldo::passives $kit $corner]
+        set point [pamsize::ldo::operating_point $kit $::spec $corner $sizes $factors 10e-3]
+        set ugf [dict get [pamsize::ldo::loop $kit $::spec $sizes $factors $point 0] ugf]
+        if {$lowest eq "" || $ugf < $lowest} {
+            set lowest $ugf
+        }
+    }
+    return $lowest
+}
+
+test ldo-3.7 {the fewest fixed tail units hold the target and one fewer does not, in either corner order} -body {
+    set forward [lindex [pamsize::ldo::Tail $ihp $spec $ihp_corners $ihp_sizes 1] 0]
+    set backward [lindex [pamsize::ldo::Tail $ihp $spec [lreverse $ihp_corners] $ihp_sizes 1] 0]
+    set target [dict get $spec ugf_target]
+    set at [lowest_heavy_ugf $ihp [dict replace $ihp_sizes tail_units $forward] $ihp_corners]
+    set below [lowest_heavy_ugf $ihp [dict replace $ihp_sizes tail_units [expr {$forward - 1}]] $ihp_corners]
+    puts "  fewest fixed tail units $forward: [format %.3f [expr {$at / 1e6}]] MHz,\
+        one fewer [format %.3f [expr {$below / 1e6}]] MHz"
+    list [expr {$forward == $backward}] [expr {$at >= $target}] [expr {$below < $target}] \
+        [expr {$forward <= [dict get $ihp_sizes tail_units]}]
+} -result {1 1 1 1}
 
 test ldo-3.8 {the worst margin is the least over every corner and load, in either corner order} -body {
     set chosen [list [corner ihp-sg13g2 fs_hot_rclow] [corner ihp-sg13g2 sf_cold_rchigh]]
@@ -299,18 +364,19 @@ test ldo-3.8 {the worst margin is the least over every corner and load, in eithe
         [expr {$forward == min([lindex $each 0], [lindex $each 1])}] [expr {$forward == $backward}]
 } -result {1 1 1}
 
-test ldo-3.9 {the zero resistor with the best worst margin is kept, whichever length is listed first} -body {
-    set chosen [list [corner ihp-sg13g2 fs_hot_rclow]]
-    set results [lmap lengths {{2 7} {7 2}} {
+test ldo-3.9 {the fastest design is kept over the zero resistor lengths, whichever is listed first} -body {
+    set chosen [list [corner ihp-sg13g2 fs_hot_rclow] [corner ihp-sg13g2 ss_cold_rchigh]]
+    set designs [lmap lengths {{2 3} {3 2} 2 3} {
         set trial $ihp
         dict set trial sizing rz_lengths $lengths
-        dict get [pamsize::ldo::compensate $trial $spec $chosen $ihp_sizes] rz_l
+        pamsize::ldo::compensate $trial $spec $chosen $ihp_sizes
     }]
-    set margins [lmap length {2 7} {
-        pamsize::ldo::Worst_margin $ihp $spec $chosen [dict replace $ihp_sizes rz_l $length]
-    }]
-    list $results [expr {[lindex $margins 1] > [lindex $margins 0]}]
-} -result {{7 7} 1}
+    set scores [lmap design $designs {pamsize::ldo::Slowest $ihp $spec $chosen $design}]
+    puts "  scores [lmap score $scores {format %.3f [expr {$score / 1e6}]}] MHz"
+    list [expr {[lindex $designs 0] eq [lindex $designs 1]}] \
+        [expr {[lindex $scores 0] == max([lindex $scores 2], [lindex $scores 3])}] \
+        [expr {[lindex $scores 2] != [lindex $scores 3]}]
+} -result {1 1 1}
 
 test ldo-3.10 {a garbled or missing UGF measure and a bad zero resistor list stop the sizing} -body {
     set corners [list [corner ihp-sg13g2 tt]]
@@ -341,5 +407,104 @@ test ldo-3.12 {the PMOS diode of a wide bias device is looked up within the tabl
     set point [pamsize::ldo::operating_point $ihp $spec $corner $ihp_sizes $factors 1e-4]
     list [expr {3.6 - [dict get $point vgs_bias] > 3.0}] [expr {[dict get $point vsg_bias_p] > 0.5}]
 } -result {1 1}
+
+# Loop figures of the built SG13G2 LDO at every corner and load
+proc loops {} {
+    global ihp spec ihp_sizes ihp_corners
+    set result {}
+    foreach corner $ihp_corners {
+        set factors [pamsize::ldo::passives $ihp $corner]
+        foreach load [pamsize::ldo::Loads $spec] {
+            set point [pamsize::ldo::operating_point $ihp $spec $corner $ihp_sizes $factors $load]
+            lappend result [list [dict get $corner name] $load [pamsize::ldo::loop $ihp $spec $ihp_sizes $factors $point]]
+        }
+    }
+    return $result
+}
+
+# Largest or least of one loop figure, with where it is
+proc extreme {key sense} {
+    set best ""
+    foreach entry [loops] {
+        lassign $entry name load loop
+        set value [dict get $loop $key]
+        if {$best eq "" || ($sense eq "max" ? $value > [lindex $best 0] : $value < [lindex $best 0])} {
+            set best [list $value $name $load]
+        }
+    }
+    return $best
+}
+
+test ldo-4.1 {an octave target just under the largest predicted octave gain is named, just over it passes} -body {
+    lassign [extreme octave_db max] octave name load
+    set result {}
+    foreach target [list [expr {$octave - 0.01}] [expr {$octave + 0.01}]] {
+        set pamsize::ldo::octave_target $target
+        lappend result [pamsize::ldo::Conflicts $ihp $spec $ihp_corners $ihp_sizes]
+    }
+    set pamsize::ldo::octave_target -4.0
+    list [llength [lindex $result 0]] \
+        [string match "$name at [format %g [expr {$load * 1e3}]] mA: loop gain * dB an octave above*" \
+            [lindex $result 0 0]] [lindex $result 1]
+} -result {1 1 {}}
+
+test ldo-4.2 {a limit just over the least margin with the gain scaled by 0.7 or 1.4 is named, just under it passes} -body {
+    set result {}
+    foreach {key scale} {pm_low 0.7 pm_high 1.4} {
+        lassign [extreme $key min] margin name load
+        set over [pamsize::ldo::Conflicts $ihp [dict replace $spec phase_margin [expr {$margin + 0.05}]] \
+            $ihp_corners $ihp_sizes]
+        set under [pamsize::ldo::Conflicts $ihp [dict replace $spec phase_margin [expr {$margin - 0.05}]] \
+            $ihp_corners $ihp_sizes]
+        lappend result [expr {[lsearch -glob $over "$name at * times $scale, under*"] >= 0}] \
+            [expr {[lsearch -glob $under "* times $scale, under*"] < 0}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test ldo-4.3 {a sense return just over the largest predicted one passes, just under it is named} -body {
+    lassign [extreme sense_gain max] gain name load
+    set result {}
+    foreach limit [list [expr {$gain * 0.999}] [expr {$gain * 1.001}]] {
+        set pamsize::ldo::max_sense_gain $limit
+        lappend result [llength [lsearch -all -glob [pamsize::ldo::Conflicts $ihp $spec $ihp_corners $ihp_sizes] \
+            "*load sense returns*"]]
+    }
+    set pamsize::ldo::max_sense_gain 0.5
+    list [expr {[lindex $result 0] >= 1}] [lindex $result 1]
+} -result {1 0}
+
+test ldo-4.4 {the score takes the slowest corner at each load, in either corner order} -body {
+    set chosen [list [corner ihp-sg13g2 fs_hot_rclow] [corner ihp-sg13g2 ss_cold_rchigh]]
+    set forward [pamsize::ldo::Slowest $ihp $spec $chosen $ihp_sizes]
+    set backward [pamsize::ldo::Slowest $ihp $spec [lreverse $chosen] $ihp_sizes]
+    set total 0.0
+    foreach load [pamsize::ldo::Loads $spec] {
+        set each [lmap corner $chosen {
+            set factors [pamsize::ldo::passives $ihp $corner]
+            set point [pamsize::ldo::operating_point $ihp $spec $corner $ihp_sizes $factors $load]
+            dict get [pamsize::ldo::loop $ihp $spec $ihp_sizes $factors $point] ugf
+        }]
+        set total [expr {$total + log([tcl::mathfunc::min {*}$each])}]
+    }
+    set hand [expr {exp($total / 5)}]
+    list [near $forward $hand 1e-9] [expr {$forward == $backward}]
+} -result {1 1}
+
+test ldo-4.5 {the most fixed tail units stay under the current stop, and one more does not} -body {
+    set most [pamsize::ldo::Most_tail $ihp $spec $ihp_corners [dict replace $ihp_sizes tail_units 1]]
+    list [pamsize::ldo::Within_current $ihp $spec $ihp_corners [dict replace $ihp_sizes tail_units $most]] \
+        [pamsize::ldo::Within_current $ihp $spec $ihp_corners [dict replace $ihp_sizes tail_units [expr {$most + 1}]]] \
+        [expr {$most >= [dict get $ihp_sizes tail_units]}]
+} -result {1 0 1}
+
+test ldo-4.6 {a predicted loop without a falling crossing stops with the loop named} -body {
+    set flat [dict create gm1 1e-9 g1 1e-7 cg 2e-12 rz 1.0 cc 4e-12 cgd 0 gm2 1e-2 g2 1e-4 \
+        cl 100e-12 outer_poles {} outer_zeros {}]
+    set sweep [pamsize::crossings::sweep [list pamsize::ldo::Gain $flat] 10 1e8 40]
+    list [catch {pamsize::ldo::Judge $sweep} message options] [dict get $options -errorcode] \
+        [string match "predicted loop: *" $message]
+} -result {1 {PAMSIZE SIZING} 1}
+
 
 cleanupTests

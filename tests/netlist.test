@@ -47,7 +47,7 @@ test netlist-1.1 {the small case matches its expected netlist} -setup {
         [read_file [file join $cases ldo_small.spice]]]
 } -cleanup {
     file delete -force $folder
-} -result {0 {pamsize: wrote build/sky130/pamsize_ldo.spice, 51 instances, from ldo_small.sizes} same}
+} -result {0 {pamsize: wrote build/sky130/pamsize_ldo.spice, 60 instances, from ldo_small.sizes} same}
 
 test netlist-1.2 {the default paths are used and the title names the sizes file} -setup {
     set folder [scratch]
@@ -97,6 +97,12 @@ test netlist-2.2 {unit counts follow their keys} -body {
     lmap prefix {XMB2 XMT XCC XM1 XM2 XM3 XM4 XMDN XMDP} {llength [instances $text $prefix]}
 } -result {5 7 4 3 3 1 1 2 2}
 
+test netlist-2.7 {the load sense counts follow their keys} -body {
+    set text [netlist_of [set_key [set_key [set_key [small_sizes] sense_units 4] sense_diode_units 1] adapt_units 16]]
+    list {*}[lmap prefix {XMSN XMSD XMTA XMT} {llength [instances $text $prefix]}] \
+        [lindex [lines_of $text XMSN] 0] [lindex [lines_of $text XMSD] 0] [lindex [lines_of $text XMTA] end]
+} -result {4 1 16 3 {XMSN_1 SN GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=1.5} {XMSD_1 SN SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4.5} {XMTA_16 TAIL SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4.5}}
+
 test netlist-2.3 {bias_p_units sets both bias PMOS groups} -body {
     set text [netlist_of [set_key [small_sizes] bias_p_units 3]]
     list [llength [instances $text XMB3]] [llength [instances $text XMB4]] [llength [instances $text XMB1]]
@@ -129,7 +135,7 @@ test netlist-3.1 {device names come from the kit file} -setup {
     list $code [llength [regexp -all -inline {nfet_01v8} $text]] [string first g5v0d10v5 [join [lines_of $text XMT]]]
 } -cleanup {
     file delete -force $folder
-} -result {0 16 -1}
+} -result {0 23 -1}
 
 test netlist-3.2 {a length under the kit minimum is refused} -body {
     refused [set_key [small_sizes] pass_l 0.3]

@@ -4,26 +4,39 @@ source [file join [file dirname [info script]] helpers.tcl]
 lappend auto_path [file join $root lib]
 package require pamsize
 
-# Make a prediction dict of one corner from rows of load, UGF, margin and dropout
+# Make a prediction dict of one corner from rows of load, UGF, margin, octave gain and dropout
 proc predicted {rows} {
     set result [dict create]
-    foreach {load ugf pm dropout} $rows {
+    foreach {load ugf pm octave dropout} $rows {
         dict set result tt [pamsize::predict::Load $load] [dict create corner tt iload_ma $load \
-            ugf_mhz $ugf pm_deg $pm iq_ua 16 dropout_mv $dropout]
+            ugf_mhz $ugf pm_deg $pm octave_db $octave iq_ua 16 dropout_mv $dropout]
     }
     return $result
 }
 
 proc simulated {rows} {
     set result [dict create]
-    foreach {load ugf pm dropout} $rows {
-        set figures [dict create ugf $ugf pm $pm iq 17]
+    foreach {load ugf pm octave dropout} $rows {
+        set figures [dict create ugf $ugf pm $pm gain_octave_db $octave iq 17]
         if {$dropout ne "-"} {
             dict set figures dropout $dropout
         }
         dict set result tt [pamsize::predict::Load $load] $figures
     }
     return $result
+}
+
+# Change rows, given as load, figure and value, the figure one of ugf, pm, octave and dropout
+proc with {rows args} {
+    set fields {ugf 1 pm 2 octave 3 dropout 4}
+    foreach {load figure value} $args {
+        set at [lsearch -exact [lmap {first - - - -} $rows {set first}] $load]
+        if {$at < 0} {
+            error "no row at $load mA"
+        }
+        lset rows [expr {$at * 5 + [dict get $fields $figure]}] $value
+    }
+    return $rows
 }
 
 # Give the comparisons that failed, as figure and load
@@ -37,46 +50,43 @@ proc failures {guess sim} {
     return $result
 }
 
-set good {0.1 1.5 64 - 1 1.7 92 - 10 1.7 96 110}
+set good {0.1 1.5 64 -5.0 - 0.3 1.6 78 -5.5 - 1 1.7 92 -6.0 - 3 1.7 95 -6.5 - 10 1.7 96 -7.0 110}
 
 test predict-1.1 {a prediction within every tolerance passes} -body {
-    failures {0.1 1.4 60 - 1 1.6 90 - 10 1.6 92 120} $good
+    failures [with $good 0.1 ugf 1.4 0.1 pm 60 1 ugf 1.6 1 pm 90 3 octave -4.0 10 ugf 1.6 10 pm 92 10 dropout 120] $good
 } -result {}
 
 test predict-1.2 {a unity-gain frequency doubled or halved fails} -body {
-    list [failures {0.1 1.4 60 - 1 1.6 90 - 10 3.4 92 120} $good] \
-        [failures {0.1 1.4 60 - 1 1.6 90 - 10 0.85 92 120} $good]
+    list [failures [with $good 10 ugf 3.4] $good] [failures [with $good 10 ugf 0.85] $good]
 } -result {{{ugf 10}} {{ugf 10}}}
 
 test predict-1.3 {a dropout doubled or halved fails} -body {
-    list [failures {0.1 1.4 60 - 1 1.6 90 - 10 1.6 92 220} $good] \
-        [failures {0.1 1.4 60 - 1 1.6 90 - 10 1.6 92 55} $good]
+    list [failures [with $good 10 dropout 220] $good] [failures [with $good 10 dropout 55] $good]
 } -result {{{dropout 10}} {{dropout 10}}}
 
 test predict-1.4 {just inside and just past 30% of the simulated figure} -body {
-    list [failures {0.1 1.5 64 - 1 1.7 92 - 10 2.2 96 142.9} $good] \
-        [failures {0.1 1.5 64 - 1 1.7 92 - 10 2.22 96 143.1} $good]
+    list [failures [with $good 10 ugf 2.2 10 dropout 142.9] $good] \
+        [failures [with $good 10 ugf 2.22 10 dropout 143.1] $good]
 } -result {{} {{ugf 10} {dropout 10}}}
 
 test predict-1.5 {a margin just inside and just past 10 degrees} -body {
-    list [failures {0.1 1.5 54.01 - 1 1.7 92 - 10 1.7 96 110} $good] \
-        [failures {0.1 1.5 53.99 - 1 1.7 92 - 10 1.7 96 110} $good]
+    list [failures [with $good 0.1 pm 54.01] $good] [failures [with $good 0.1 pm 53.99] $good]
 } -result {{} {{pm 0.1}}}
 
 test predict-1.6 {margins against load predicted in the opposite order fail, in both orders} -body {
-    set rising {0.1 1.5 60 - 1 1.7 80 - 10 1.7 100 110}
-    set falling {0.1 1.5 100 - 1 1.7 80 - 10 1.7 60 110}
+    set rising [with $good 0.1 pm 60 0.3 pm 70 1 pm 80 3 pm 90 10 pm 100]
+    set falling [with $good 0.1 pm 100 0.3 pm 90 1 pm 80 3 pm 70 10 pm 60]
     list [failures $falling $rising] [failures $rising $falling]
-} -result {{{pm 0.1} {pm 10} {pm_sense 0.1-10}} {{pm 0.1} {pm 10} {pm_sense 0.1-10}}}
+} -result [lrepeat 2 {{pm 0.1} {pm 0.3} {pm 3} {pm 10} {pm_sense 0.1-3} {pm_sense 0.1-10} {pm_sense 0.3-10}}]
 
 test predict-1.7 {a close pair of margins in the other order passes} -body {
-    # 86 and 84 predicted at 1 and 10 mA against 82 and 87 simulated
-    failures {0.1 1.5 60 - 1 1.7 86 - 10 1.7 84 110} {0.1 1.5 60 - 1 1.7 82 - 10 1.7 87 110}
+    # 86 and 84 predicted at 3 and 10 mA against 82 and 87 simulated
+    failures [with $good 3 pm 86 10 pm 84] [with $good 3 pm 82 10 pm 87]
 } -result {}
 
 test predict-1.8 {a reversed sense is named beside the margins it moves} -body {
-    failures {0.1 1.5 50 - 1 1.7 80 - 10 1.7 100 110} {0.1 1.5 71 - 1 1.7 80 - 10 1.7 69 110}
-} -result {{pm 0.1} {pm 10} {pm_sense 0.1-10}}
+    failures [with $good 0.1 pm 50 10 pm 100] [with $good 0.1 pm 71 10 pm 69]
+} -result {{pm 0.1} {pm 10} {pm_sense 0.1-10} {pm_sense 0.3-10}}
 
 test predict-1.9 {a figure that ngspice did not give and a corner without prediction fail} -body {
     set sim [simulated $good]
@@ -87,29 +97,46 @@ test predict-1.9 {a figure that ngspice did not give and a corner without predic
 
 test predict-1.10 {a corner that could not be predicted fails every figure} -body {
     set guess [predicted $good]
-    foreach load {0.1 1 10} {
-        foreach key {ugf_mhz pm_deg iq_ua dropout_mv} {
+    foreach load {0.1 0.3 1 3 10} {
+        foreach key {ugf_mhz pm_deg octave_db iq_ua dropout_mv} {
             dict set guess tt $load $key -
         }
     }
-    lmap row [pamsize::predict::compare $guess [simulated $good] tt] {lindex $row end}
-} -result {fail fail fail fail fail fail fail fail fail fail}
+    set statuses [lmap row [pamsize::predict::compare $guess [simulated $good] tt] {lindex $row end}]
+    list [llength $statuses] [lsort -unique $statuses]
+} -result {21 fail}
+
+test predict-1.11 {an octave gain just inside and just past 3 dB, above and below} -body {
+    # 6.0 dB down is simulated at 1 mA
+    list [failures [with $good 1 octave -3.01] $good] [failures [with $good 1 octave -2.99] $good] \
+        [failures [with $good 1 octave -8.99] $good] [failures [with $good 1 octave -9.01] $good]
+} -result {{} {{gain_octave_db 1}} {} {{gain_octave_db 1}}}
+
+test predict-1.12 {an octave gain that ngspice did not give fails, and so does one not predicted} -body {
+    set sim [simulated $good]
+    dict unset sim tt 3 gain_octave_db
+    list [catch {pamsize::predict::compare [predicted $good] $sim tt} message] $message \
+        [failures [with $good 3 octave -] $good]
+} -result {1 {tt 3 mA: ngspice gave no gain_octave_db} {{gain_octave_db 3}}}
 
 # Reading files and signoff output
-test predict-2.1 {the prediction file reads back, and a garbled or short line fails} -setup {
+test predict-2.1 {a prediction file of five loads reads back, and a garbled or short line fails} -setup {
     set file [file join /tmp pamsize-predict-[pid].tsv]
-    set text "# test\ncorner\tiload_ma\tugf_mhz\tpm_deg\tiq_ua\tdropout_mv\ntt\t0.1\t1.5\t60\t16\t-\ntt\t10\t1.7\t90\t16\t120\n"
+    set text [read_file [file join $cases ldo_five_loads.predict]]
 } -body {
-    write_file $file $text
-    set good [dict get [pamsize::predict::read $file] tt 10 dropout_mv]
-    write_file $file [string map {1.7 1,7} $text]
+    set predictions [pamsize::predict::read [file join $cases ldo_five_loads.predict]]
+    set good [list [dict keys [dict get $predictions tt]] [dict get $predictions tt 10 dropout_mv] \
+        [dict get $predictions ss_hot 0.3 octave_db]]
+    write_file $file [string map {1.8841 1,8841} $text]
     catch {pamsize::predict::read $file} garbled
-    write_file $file [string map {\t120 ""} $text]
+    write_file $file [string map {\t116.95 ""} $text]
     catch {pamsize::predict::read $file} short
+    write_file $file [string map {\toctave_db ""} $text]
+    catch {pamsize::predict::read $file} no_octave
     file delete $file
     catch {pamsize::predict::read $file} missing
-    list $good [file tail $garbled] [file tail $short] [string match "cannot open*" $missing]
-} -match glob -result {120 {pamsize-predict-*.tsv line 4: ugf_mhz "1,7" is not a number} {pamsize-predict-*.tsv line 4: expected 6 columns, got 5} 1}
+    list $good [file tail $garbled] [file tail $short] [file tail $no_octave] [string match "cannot open*" $missing]
+} -match glob -result {{{0.1 0.3 1 3 10} 116.95 -6.81} {pamsize-predict-*.tsv line 4: ugf_mhz "1,8841" is not a number} {pamsize-predict-*.tsv line 7: expected 16 columns, got 15} {pamsize-predict-*.tsv: the column line has no octave_db} 1}
 
 test predict-2.2 {signoff sim output is read by corner and load, and a garbled figure fails} -body {
     set text "loop tt cload=100p iload=0.1m: ugf_hz=1.4e+06, ugf=1.4, pm=64.27\nloop tt cload=100p iload=10m: ugf=1.7, pm=95.8\nrow phase_margin, met\n"
@@ -138,9 +165,13 @@ test predict-2.4 {check-predict fails without the signoff configuration, whose c
 } -result {1 1}
 
 # Figures of several loads solved in one run
-set loop_loads {1e-4 1e-3 1e-2}
-set loop_text "predict_loop tt cload=100p load_1=0.1m load_2=1m load_3=10m: iload_1=0.0001, ugf_1=1.366, pm_1=73.014,\
-    iload_2=0.001, ugf_2=1.7667, pm_2=108.71, iload_3=0.01, ugf_3=1.672, pm_3=112.9\nNot a sign-off. Schematic of pamsize_ldo\n"
+set loop_loads {1e-4 3e-4 1e-3 3e-3 1e-2}
+set loop_text "predict_loop tt cload=1e-10 load_1=0.0001 load_2=0.0003 load_3=0.001 load_4=0.003 load_5=0.01:\
+    iload_1=0.0001, ugf_1=1.7661, pm_1=70.763, crossings_1=1, gain_octave_db_1=-6.7061, dc_gain_db_1=75.547,\
+    iload_2=0.0003, ugf_2=2.2133, pm_2=93.534, crossings_2=1, gain_octave_db_2=-3.6835, dc_gain_db_2=76.185,\
+    iload_3=0.001, ugf_3=2.3049, pm_3=106.63, crossings_3=1, gain_octave_db_3=-2.7759, dc_gain_db_3=76.342,\
+    iload_4=0.003, ugf_4=2.2828, pm_4=110.63, crossings_4=1, gain_octave_db_4=-2.8638, dc_gain_db_4=75.48,\
+    iload_5=0.01, ugf_5=2.2201, pm_5=111.7, crossings_5=1, gain_octave_db_5=-3.0165, dc_gain_db_5=72.575\nNot a sign-off. Schematic of pamsize_ldo\n"
 
 # Give whether reading the loop text with one change fails, and its message
 proc parse_changed {from to} {
@@ -149,22 +180,25 @@ proc parse_changed {from to} {
     return [list $failed $message]
 }
 
-test predict-2.5 {figures of three loads in one run are read into their loads} -body {
+test predict-2.5 {figures of five loads in one run are read into their loads} -body {
     set figures [pamsize::predict::parse_loads predict_loop $loop_text $loop_loads]
     list [dict keys [dict get $figures tt]] [dict get $figures tt 0.1 pm] [dict get $figures tt 1 ugf] \
-        [dict get $figures tt 10 pm] [dict get $figures tt 10]
-} -result {{0.1 1 10} 73.014 1.7667 112.9 {ugf 1.672 pm 112.9}}
+        [dict get $figures tt 0.3 gain_octave_db] [dict get $figures tt 10]
+} -result {{0.1 0.3 1 3 10} 70.763 2.3049 -3.6835 {ugf 2.2201 pm 111.7 crossings 1 gain_octave_db -3.0165 dc_gain_db 72.575}}
 
 test predict-2.6 {a missing load, or a slot that ran at another load, fails} -body {
-    list [parse_changed "iload_2=0.001, ugf_2=1.7667, pm_2=108.71, " ""] [parse_changed iload_3=0.01 iload_3=0.001]
-} -result {{1 {predict_loop tt: slot 2 printed no iload, so the load of 1e-3 A has no figures}} {1 {predict_loop tt: slot 3 ran at 0.001 A, not at the load of 1e-2 A}}}
+    list [parse_changed "iload_2=0.0003, ugf_2=2.2133, pm_2=93.534, crossings_2=1, gain_octave_db_2=-3.6835, dc_gain_db_2=76.185, " ""] \
+        [parse_changed iload_3=0.001 iload_3=0.0003]
+} -result {{1 {predict_loop tt: slot 2 printed no iload, so the load of 3e-4 A has no figures}} {1 {predict_loop tt: slot 3 ran at 0.0003 A, not at the load of 1e-3 A}}}
 
-test predict-2.7 {a garbled figure, a figure without its slot and a failed run fail} -body {
-    lassign [parse_changed pm_3=112.9 pm_3=none] garbled message
+test predict-2.7 {a garbled figure, a figure without its slot, a sixth slot and a failed run fail} -body {
+    lassign [parse_changed pm_3=106.63 pm_3=none] garbled message
+    lassign [parse_changed pm_3=106.63 pm=106.63] unslotted other
     list $garbled [string match {predict_loop tt: cannot read "pm_3=none" in *} $message] \
-        [parse_changed pm_3=112.9 pm=112.9] \
+        $unslotted [string match {predict_loop tt: cannot read "pm=106.63" in *} $other] \
+        [parse_changed dc_gain_db_5=72.575 "dc_gain_db_5=72.575, iload_6=0.02"] \
         [lindex [parse_changed ": iload_1=0.0001," ": ngspice: Error: op simulation(s) aborted; see run.log,"] 0]
-} -result {1 1 {1 {predict_loop tt: cannot read "pm=112.9" in "predict_loop tt cload=100p load_1=0.1m load_2=1m load_3=10m: iload_1=0.0001, ugf_1=1.366, pm_1=73.014, iload_2=0.001, ugf_2=1.7667, pm_2=108.71, iload_3=0.01, ugf_3=1.672, pm=112.9"}} 1}
+} -result {1 1 1 1 {1 {predict_loop tt: "iload_6=0.02" is at slot 6, and the last slot asked for is 5}} 1}
 
 test predict-2.8 {the pump's loads are keyed in microamperes, and a slot that was not asked for fails} -body {
     set text "predict_pump tt cload=100p fclk=10meg load_1=0.0 load_2=50u: iload_1=0, droop_1=0.021956, ripple_1=1.762,\
@@ -176,14 +210,14 @@ test predict-2.8 {the pump's loads are keyed in microamperes, and a slot that wa
 
 test predict-2.9 {the one-run decks take the predicted loads light to heavy and the specification's conditions} -body {
     set values {cload 1e-10 fclk 1e7 vout 2.0}
-    set forward [pamsize::predict::options {1e-4 1e-3 1e-2} $values {cload}]
-    set reverse [pamsize::predict::options {1e-2 1e-4 1e-3 1e-4} $values {cload}]
+    set forward [pamsize::predict::options {1e-4 3e-4 1e-3 3e-3 1e-2} $values {cload}]
+    set reverse [pamsize::predict::options {1e-2 3e-3 1e-4 1e-3 1e-4 3e-4} $values {cload}]
     set pump [pamsize::predict::options {5e-5 0} $values {cload fclk}]
     list $forward [expr {$forward eq $reverse}] $pump \
         [catch {pamsize::predict::options {1e-4} {cload 1e-10} {cload fclk}} missing] $missing \
         [catch {pamsize::predict::options {0.1m} $values {cload}} garbled] $garbled \
         [catch {pamsize::predict::options {} $values {cload}} none] $none
-} -result {{--at load_1=0.0001 --at load_2=0.001 --at load_3=0.01 --at cload=1e-10} 1 {--at load_1=0 --at load_2=5e-05 --at cload=1e-10 --at fclk=1e+07} 1 {the specification gives no fclk for the decks that run every load at once} 1 {load "0.1m" is not a current in A} 1 {no load to run}}
+} -result {{--at load_1=0.0001 --at load_2=0.0003 --at load_3=0.001 --at load_4=0.003 --at load_5=0.01 --at cload=1e-10} 1 {--at load_1=0 --at load_2=5e-05 --at cload=1e-10 --at fclk=1e+07} 1 {the specification gives no fclk for the decks that run every load at once} 1 {load "0.1m" is not a current in A} 1 {no load to run}}
 
 # Decks that solve every load of a corner in one run, on stand-in cells
 
@@ -227,26 +261,35 @@ proc printed {lines} {
     return $figures
 }
 
-test predict-3.1 {the operating point deck solves three loads in one run and counts Newton once} -body {
-    # 3.3 V over 330 k is 10 uA at every load, and 1.3 k drops 0.13 V at 0.1 mA and 1.3 V at 1 mA
-    set lines [run_deck predict_op.sp bench_resistor_ldo.spice {vdd 3.3 cload 100p load_1 0.1m load_2 1m load_3 1.2m}]
+test predict-3.1 {the operating point deck solves five loads in one run and counts Newton once} -body {
+    # 3.3 V over 330 k is 10 uA at every load, and 1.3 k drops 0.13 V at 0.1 mA, 0.39 V at 0.3 mA and 1.3 V at 1 mA
+    set lines [run_deck predict_op.sp bench_resistor_ldo.spice \
+        {vdd 3.3 cload 100p load_1 0.1m load_2 0.3m load_3 1m load_4 1.1m load_5 1.2m}]
     set figures [printed $lines]
+    puts "  predict-3.1: [lmap slot {1 2 3 4 5} {format %.4f [dict get $figures vout_$slot]}] V"
     list [llength [lsearch -all -glob $lines "Total iterations = *"]] \
-        [lmap slot {1 2 3} {format %.4g [dict get $figures iload_$slot]}] \
-        [lmap slot {1 2 3} {format %.4g [dict get $figures iq_$slot]}] \
-        [format %.4f [dict get $figures vout_1]] [format %.4f [dict get $figures vout_2]]
-} -result {1 {0.0001 0.001 0.0012} {10 10 10} 3.1700 2.0000}
+        [lmap slot {1 2 3 4 5} {format %.4g [dict get $figures iload_$slot]}] \
+        [lmap slot {1 2 3 4 5} {format %.4g [dict get $figures iq_$slot]}] \
+        [lmap slot {1 2 3} {format %.4f [dict get $figures vout_$slot]}]
+} -result {1 {0.0001 0.0003 0.001 0.0011 0.0012} {10 10 10 10 10} {3.1700 2.9100 2.0000}}
 
-test predict-3.2 {the loop deck gives the two-pole margin at each of its three loads} -body {
-    # A gain of 1000 with poles at 1 kHz and 1 MHz crosses unity at 0.786 MHz with 51.9 deg.
-    # The stand-in sits at 1.2 V, where the load is a conductance, so the loads stay light.
-    set lines [run_deck predict_loop.sp bench_two_pole_ldo.spice {vdd 3.3 cload 100p load_1 0.1m load_2 0.5m load_3 1m}]
+test predict-3.2 {the loop deck gives the two-pole margin and octave gain at each of its five loads} -body {
+    # A gain of 1000 with poles at 1 kHz and 1 MHz crosses unity at 0.786 MHz with 51.9 deg,
+    # and falls to -9.33 dB at twice that. The stand-in sits at 1.2 V, where the load is a
+    # conductance, so the loads stay light.
+    set lines [run_deck predict_loop.sp bench_two_pole_ldo.spice \
+        {vdd 3.3 cload 100p load_1 0.1m load_2 0.3m load_3 0.5m load_4 0.8m load_5 1m}]
     set figures [printed $lines]
+    set slots {1 2 3 4 5}
+    puts "  predict-3.2: margins [lmap slot $slots {format %.2f [dict get $figures pm_$slot]}] deg,\
+        octave gains [lmap slot $slots {format %.2f [dict get $figures gain_octave_db_$slot]}] dB"
     list [llength [lsearch -all -glob $lines "Total iterations = *"]] \
-        [lmap slot {1 2 3} {format %.4g [dict get $figures iload_$slot]}] \
-        [lmap slot {1 2 3} {expr {abs([dict get $figures ugf_$slot] - 0.786) < 0.016}}] \
-        [lmap slot {1 2 3} {expr {abs([dict get $figures pm_$slot] - 51.9) < 1.0}}]
-} -result {1 {0.0001 0.0005 0.001} {1 1 1} {1 1 1}}
+        [lmap slot $slots {format %.4g [dict get $figures iload_$slot]}] \
+        [lmap slot $slots {expr {abs([dict get $figures ugf_$slot] - 0.786) < 0.016}}] \
+        [lmap slot $slots {expr {abs([dict get $figures pm_$slot] - 51.9) < 1.0}}] \
+        [lmap slot $slots {expr {abs([dict get $figures gain_octave_db_$slot] + 9.33) < 0.2}}] \
+        [lmap slot $slots {format %g [dict get $figures crossings_$slot]}]
+} -result {1 {0.0001 0.0003 0.0005 0.0008 0.001} {1 1 1 1 1} {1 1 1 1 1} {1 1 1 1 1} {1 1 1 1 1}}
 
 test predict-3.3 {the pump deck gives the droop of an ideal doubler at both loads} -setup {
     set cell [file join /tmp pamsize-predict-pump-[pid].spice]

@@ -20,7 +20,7 @@ test sizes-1.1 {sizes.tcl sources on its own and reads every key} -body {
     set sizes [read_alone [small_sizes]]
     list [dict size $sizes] [dict get $sizes kit] [dict get $sizes cell] \
         [dict get $sizes pass_fingers] [dict get $sizes start_kick_l]
-} -result {36 sky130 pamsize_ldo 6 1}
+} -result {41 sky130 pamsize_ldo 6 1}
 
 test sizes-1.2 {values come back as written} -body {
     set sizes [read_alone [set_key [set_key [small_sizes] pass_w 12.0] start_pu_w 4.2e-1]]
@@ -48,7 +48,7 @@ test sizes-2.1 {a missing key is refused} -body {
 
 test sizes-2.2 {an unknown key is refused} -body {
     refused "[small_sizes]pass_width 10\n"
-} -match glob -result {exit 1, build unchanged, exit 1, no build: pamsize: build/sky130/ldo.sizes line 50: unknown key "pass_width", expected one of: kit, cell, pass_w, *}
+} -match glob -result {exit 1, build unchanged, exit 1, no build: pamsize: build/sky130/ldo.sizes line 55: unknown key "pass_width", expected one of: kit, cell, pass_w, *}
 
 test sizes-2.3 {a non-numeric value is refused} -body {
     refused [set_key [small_sizes] pair_w ten]
@@ -64,7 +64,7 @@ test sizes-2.5 {the kit nokit is refused} -body {
 
 test sizes-2.6 {a repeated key is refused} -body {
     refused "[small_sizes]tail_units 3\n"
-} -result {exit 1, build unchanged, exit 1, no build: pamsize: build/sky130/ldo.sizes line 50: tail_units: repeated key, first given on line 17}
+} -result {exit 1, build unchanged, exit 1, no build: pamsize: build/sky130/ldo.sizes line 55: tail_units: repeated key, first given on line 17}
 
 test sizes-2.7 {a zero length is refused} -body {
     refused [set_key [small_sizes] pass_l 0]
@@ -72,7 +72,7 @@ test sizes-2.7 {a zero length is refused} -body {
 
 test sizes-2.8 {a negative length is refused} -body {
     refused [set_key [small_sizes] cc_w -30]
-} -result {exit 1, build unchanged, exit 1, no build: pamsize: build/sky130/ldo.sizes line 39: cc_w: expected a positive length in um, got -30}
+} -result {exit 1, build unchanged, exit 1, no build: pamsize: build/sky130/ldo.sizes line 44: cc_w: expected a positive length in um, got -30}
 
 test sizes-2.9 {a non-integer count is refused} -body {
     refused [set_key [small_sizes] pass_fingers 6.5]
@@ -105,7 +105,7 @@ test sizes-3.2 {a command on its own line runs nothing} -body {
     set marker [file join /tmp pamsize-marker-[pid]]
     set result [refused "[small_sizes]file mkdir $marker\n"]
     list [file exists $marker] $result
-} -match glob -result {0 {exit 1, build unchanged, exit 1, no build: *line 50: unknown key "file", *}}
+} -match glob -result {0 {exit 1, build unchanged, exit 1, no build: *line 55: unknown key "file", *}}
 
 test sizes-3.3 {a variable reference is refused} -body {
     catch {read_alone [set_key [small_sizes] pass_w {$env(HOME)}]} message

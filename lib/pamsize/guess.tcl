@@ -111,14 +111,18 @@ proc ::pamsize::guess::fit {points} {
     }
     set coefficients [Solve $matrix $vector]
 
-    # Find the worst point of the fit
+    # Find the worst point of the fit, and the most it lies above a point
     set worst 0.0
+    set above 0.0
+    set below 0.0
     foreach point $points {
         lassign $point supply celsius load voltage
-        set error [expr {abs([evaluate $coefficients $supply $celsius $load] - $voltage)}]
-        set worst [expr {max($worst, $error)}]
+        set error [expr {[evaluate $coefficients $supply $celsius $load] - $voltage}]
+        set worst [expr {max($worst, abs($error))}]
+        set above [expr {max($above, $error)}]
+        set below [expr {max($below, -$error)}]
     }
-    return [dict create coefficients $coefficients error $worst]
+    return [dict create coefficients $coefficients error $worst above $above below $below]
 }
 
 # Evaluate a fitted guess
@@ -148,7 +152,11 @@ proc ::pamsize::guess::function {name coefficients} {
 # The bench sets guess_scale (1 where it starts at the supply, 0 where it
 # powers up from 0 V) and guess_load, and moves guess_temp to the run's
 # temperature by alterparam, because a .param cannot read .temp.
-proc ::pamsize::guess::text {title source instance points} {
+#
+# Each node in lowered is moved down by the most that its fit lies above a
+# point, so that its guess is never above the prediction, and each node in
+# raised is moved up in the same way.
+proc ::pamsize::guess::text {title source instance points {lowered {}} {raised {}}} {
     if {[llength $points] == 0} {
         Fail "no predicted operating point to fit the guesses to"
     }
@@ -176,8 +184,21 @@ proc ::pamsize::guess::text {title source instance points} {
             list $supply $celsius $load [dict get $nodes $name]
         }]
         set result [fit $data]
-        lappend lines "* $name within [format %.3f [dict get $result error]] V"
-        lappend lines [function $name [dict get $result coefficients]]
+        set coefficients [dict get $result coefficients]
+        if {$name in $lowered} {
+            set shift [dict get $result above]
+            lset coefficients 0 [expr {[lindex $coefficients 0] - $shift}]
+            lappend lines "* $name within [format %.3f [dict get $result error]] V, lowered by\
+                [format %.3f $shift] V so that it lies at or below every point"
+        } elseif {$name in $raised} {
+            set shift [dict get $result below]
+            lset coefficients 0 [expr {[lindex $coefficients 0] + $shift}]
+            lappend lines "* $name within [format %.3f [dict get $result error]] V, raised by\
+                [format %.3f $shift] V so that it lies at or above every point"
+        } else {
+            lappend lines "* $name within [format %.3f [dict get $result error]] V"
+        }
+        lappend lines [function $name $coefficients]
         set node [expr {$name eq "vout" ? "vout" : "$instance.$name"}]
         lappend nodesets "v($node)={guess_scale * guess_${name}(vdd, guess_temp, guess_load)}"
     }

@@ -4,6 +4,23 @@ namespace eval ::pamsize::ldo {
     variable pi 3.141592653589793
     variable max_cc_units 16
     variable max_tail_units 40
+    variable max_adapt_units 16
+    variable min_tail_units 2
+
+    # Highest start-up node with the bias running, and the longest pull-up chain
+    variable startup_off 0.1
+    variable max_startup_units 16
+
+    # Largest loop gain an octave above the first crossing, in dB
+    variable octave_target -4.0
+
+    # Largest share of the amplifier's output conductance that the load sense may cancel
+    variable max_sense_gain 0.5
+
+    # Frequencies over which the predicted loop is judged
+    variable sweep_from 10.0
+    variable sweep_to 1e8
+    variable per_decade 40
 }
 
 proc ::pamsize::ldo::Fail {message} {
@@ -185,16 +202,35 @@ proc ::pamsize::ldo::Operating_point {kit spec corner sizes factors load vin} {
     set pass [Device $kit pmos $table $pass_l $pass_width [expr {$load + $divider}] $vsd 0]
     set vgate [expr {$vin - [dict get $pass vgs]}]
 
+    # Load sense and its diode, iterated on the diode voltage
+    set vsense 0.6
+    for {set i 0} {$i < 4} {incr i} {
+        set sense [::pamsize::table::lookup [dict get $kit name] pmos $table $sense_l [dict get $pass vgs] \
+            [expr {min($vin - $vsense, [lindex $::pamsize::table::vds_values end])}] 0]
+        set isense [expr {[dict get $sense id] * $sense_w * $sense_units}]
+        set diode [Device $kit nmos $table $bias_n_l [expr {$bias_n_w * $sense_diode_units}] $isense $vsense 0]
+        set vsense [dict get $diode vgs]
+    }
+    foreach key {gm gds} {
+        dict set sense $key [expr {[dict get $sense $key] * $sense_w * $sense_units}]
+    }
+
     # Tail, pair and mirror, iterated on the tail voltage
     set vtail 0.3
+    set vsg_mirror 1.0
     for {set i 0} {$i < 4} {incr i} {
         set tail_width [expr {$bias_n_w * $tail_units}]
         set tail [::pamsize::table::lookup [dict get $kit name] nmos $table $bias_n_l $vgs_bias \
             [expr {max($vtail, 0.05)}] 0]
-        set itail [expr {[dict get $tail id] * $tail_width}]
+        set adapt [::pamsize::table::lookup [dict get $kit name] nmos $table $bias_n_l $vsense \
+            [expr {max($vtail, 0.05)}] 0]
+        set ifixed [expr {[dict get $tail id] * $tail_width}]
+        set iadapt [expr {[dict get $adapt id] * $bias_n_w * $adapt_units}]
+        set itail [expr {$ifixed + $iadapt}]
         set half [expr {$itail / 2}]
-        set mirror [Diode $kit pmos $table $mirror_l [expr {$mirror_w * $mirror_units}] $half]
-        set vmir [expr {$vin - [dict get $mirror vgs]}]
+        set mirror [Device $kit pmos $table $mirror_l [expr {$mirror_w * $mirror_units}] $half $vsg_mirror 0]
+        set vsg_mirror [dict get $mirror vgs]
+        set vmir [expr {$vin - $vsg_mirror}]
         set pair [Device $kit nmos $table $pair_l [expr {$pair_w * $pair_units}] $half \
             [expr {max($vmir - $vtail, 0.05)}] $vtail]
         set vtail [expr {$vref - [dict get $pair vgs]}]
@@ -211,7 +247,9 @@ proc ::pamsize::ldo::Operating_point {kit spec corner sizes factors load vin} {
         vtail $vtail vmir $vmir vgate $vgate vgs_bias $vgs_bias vsg_bias_p [dict get $bias_p vgs] \
         vdsat_bias_p [dict get $bias_p vdsat] vdsat_bias_n [dict get $bias_n vdsat] drop_bias $drop \
         pass $pass pair $output mirror $mirror load_side $load_side tail $tail \
-        iq [expr {$divider + 2 * $ibias + $itail}]]
+        vsense $vsense isense $isense sense $sense diode $diode ifixed $ifixed iadapt $iadapt \
+        adapt_gm [expr {[dict get $adapt gm] * $bias_n_w * $adapt_units}] \
+        iq [expr {$divider + 2 * $ibias + $itail + $isense}]]
 }
 
 # Small-signal loop at one corner and load, with its margin unless told to leave it out
@@ -228,7 +266,18 @@ proc ::pamsize::ldo::loop {kit spec sizes factors point {margin 1}} {
 
     set gm1 [dict get $pair gm]
     set gm_pass [dict get $pass gm]
-    set rout1 [expr {1.0 / ([dict get $pair gds] + [dict get $load_side gds])}]
+
+    # The load sense moves the tail, and the mirror node moves with the tail. The
+    # output follows the mirror node through the amplifier's own output conductance,
+    # so the sense path lowers that conductance by the factor below.
+    set diode [dict get $point diode]
+    set sense_gain [expr {[dict get $point sense gm] * [dict get $point adapt_gm]
+        / (([dict get $diode gm] + [dict get $diode gds]) * 2 * [dict get $mirror gm])}]
+    if {$sense_gain >= 1} {
+        Fail "the load sense returns [format %.2f $sense_gain] of the amplifier's output conductance, so the\
+            amplifier latches"
+    }
+    set rout1 [expr {1.0 / (([dict get $pair gds] + [dict get $load_side gds]) * (1 - $sense_gain))}]
     set a2 [expr {$gm_pass / ([dict get $pass gds] + 1.0 / [dict get $point rdiv])}]
     set cgd [expr {[dict get $pass cgd] * $extraction}]
     set cg [expr {([dict get $pass cgg] - [dict get $pass cgd]) * $extraction}]
@@ -253,19 +302,49 @@ proc ::pamsize::ldo::loop {kit spec sizes factors point {margin 1}} {
     set network [dict create gm1 [expr {$beta * $gm1}] g1 [expr {1.0 / $rout1}] cg $cg rz $rz cc $cc \
         cgd $cgd gm2 $gm_pass g2 [expr {[dict get $pass gds] + 1.0 / [dict get $point rdiv]}] cl $cl \
         outer_poles [list $p_mirror $p_feedback] outer_zeros [list [expr {2 * $p_mirror}]]]
-    set ugf [Crossover $network]
-    set pm ""
-    if {$margin} {
-        set pm [expr {180 + [Phase $network $ugf]}]
+    set result [dict create gain $gain gain_db [expr {20 * log10($gain)}] a2 $a2 gm1 $gm1 \
+        gm_pass $gm_pass cg $cg cc $cc cc_total $cc_total rz $rz sense_gain $sense_gain \
+        p1 $p1 p2 $p2 p3 $p3 mirror $p_mirror feedback $p_feedback zero $zero \
+        ugf_rule [expr {$beta * $gm1 * $a2 / (2 * $pi * ($cc_total * (1 + $a2) + $cg))}]]
+    if {!$margin} {
+        return [dict merge $result [dict create ugf [Crossover $network]]]
     }
 
-    # Rule values of the sizing step
-    set ugf_rule [expr {$beta * $gm1 * $a2 / (2 * $pi * ($cc_total * (1 + $a2) + $cg))}]
+    # Judge the loop over frequency, then with its gain scaled up and down
+    variable loop_cache
+    set key [list $network $result]
+    if {[info exists loop_cache] && [dict exists $loop_cache $key]} {
+        return [dict get $loop_cache $key]
+    }
+    variable sweep_from
+    variable sweep_to
+    variable per_decade
+    set sweep [::pamsize::crossings::sweep [list ::pamsize::ldo::Fast_gain $network [Polynomials $network]] \
+        $sweep_from $sweep_to $per_decade]
+    set judged [Judge $sweep]
+    foreach key {ugf pm crossings octave_db} {
+        dict set result $key [dict get $judged $key]
+    }
+    foreach {key scale} {pm_high 1.4 pm_low 0.7} {
+        set scaled [lmap point $sweep {
+            lassign $point f re im
+            list $f [expr {$re * $scale}] [expr {$im * $scale}]
+        }]
+        dict set result $key [dict get [Judge $scaled] pm]
+    }
+    dict set loop_cache $key $result
+    return $result
+}
 
-    return [dict create gain $gain gain_db [expr {20 * log10($gain)}] a2 $a2 gm1 $gm1 \
-        gm_pass $gm_pass cg $cg cc $cc cc_total $cc_total rz $rz \
-        p1 $p1 p2 $p2 p3 $p3 mirror $p_mirror feedback $p_feedback zero $zero \
-        ugf $ugf pm $pm ugf_rule $ugf_rule]
+# Judge a predicted sweep, naming the loop in the error where it has no clean crossing
+proc ::pamsize::ldo::Judge {sweep} {
+    if {[catch {::pamsize::crossings::judge $sweep} judged options]} {
+        if {[dict get $options -errorcode] ne {PAMSIZE CROSSING}} {
+            return -options $options $judged
+        }
+        Fail "predicted loop: $judged"
+    }
+    return $judged
 }
 
 # Complex arithmetic on {real imaginary} pairs
@@ -284,6 +363,76 @@ proc ::pamsize::ldo::Divide {a b} {
 
 proc ::pamsize::ldo::Subtract {a b} {
     return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+# Multiply and add polynomials in s, lowest power first
+proc ::pamsize::ldo::Times {a b} {
+    set product [lrepeat [expr {[llength $a] + [llength $b] - 1}] 0.0]
+    set i 0
+    foreach x $a {
+        set j $i
+        foreach y $b {
+            lset product $j [expr {[lindex $product $j] + $x * $y}]
+            incr j
+        }
+        incr i
+    }
+    return $product
+}
+
+proc ::pamsize::ldo::Plus {a b} {
+    set sum {}
+    foreach x [concat $a [lrepeat [expr {max(0, [llength $b] - [llength $a])}] 0.0]] \
+            y [concat $b [lrepeat [expr {max(0, [llength $a] - [llength $b])}] 0.0]] {
+        lappend sum [expr {$x + $y}]
+    }
+    return $sum
+}
+
+# Numerator and denominator of the output over the amplifier's current, as polynomials in s
+#
+# The matrix is that of Gain below. The output is gm1 times the cofactor of
+# the first row and last column over the determinant, by Cramer's rule.
+proc ::pamsize::ldo::Polynomials {network} {
+    dict with network {}
+    set grz [expr {1.0 / $rz}]
+    set y [list \
+        [list [list [expr {$g1 + $grz}] [expr {$cg + $cgd}]] [list [expr {-$grz}] 0.0] [list 0.0 [expr {-$cgd}]]] \
+        [list [list [expr {-$grz}] 0.0] [list $grz $cc] [list 0.0 [expr {-$cc}]]] \
+        [list [list $gm2 [expr {-$cgd}]] [list 0.0 [expr {-$cc}]] [list $g2 [expr {$cl + $cc + $cgd}]]]]
+    set determinant {0.0}
+    foreach {i j k sign} {0 1 2 1 0 2 1 -1 1 0 2 -1 1 2 0 1 2 0 1 1 2 1 0 -1} {
+        set term [Times [Times [lindex $y 0 $i] [lindex $y 1 $j]] [lindex $y 2 $k]]
+        set determinant [Plus $determinant [lmap c $term {expr {$sign * $c}}]]
+    }
+    set cofactor [Plus [Times [lindex $y 1 0] [lindex $y 2 1]] \
+        [lmap c [Times [lindex $y 1 1] [lindex $y 2 0]] {expr {-$c}}]]
+    return [list [lmap c $cofactor {expr {$gm1 * $c}}] $determinant]
+}
+
+# Value of a real polynomial at s = j w, as {real imaginary}
+proc ::pamsize::ldo::At {polynomial w} {
+    set re 0.0
+    set im 0.0
+    foreach c [lreverse $polynomial] {
+        lassign [list [expr {-$im * $w + $c}] [expr {$re * $w}]] re im
+    }
+    return [list $re $im]
+}
+
+# Loop gain at one frequency from the polynomials, with the outer poles and zeros
+proc ::pamsize::ldo::Fast_gain {network polynomials frequency} {
+    variable pi
+    set w [expr {2 * $pi * $frequency}]
+    lassign $polynomials numerator denominator
+    set gain [Multiply {-1.0 0.0} [Divide [At $numerator $w] [At $denominator $w]]]
+    foreach pole [dict get $network outer_poles] {
+        set gain [Divide $gain [list 1.0 [expr {$frequency / $pole}]]]
+    }
+    foreach zero [dict get $network outer_zeros] {
+        set gain [Multiply $gain [list 1.0 [expr {$frequency / $zero}]]]
+    }
+    return $gain
 }
 
 # Loop gain at one frequency
@@ -330,22 +479,6 @@ proc ::pamsize::ldo::Gain {network frequency} {
         set gain [Multiply $gain [list 1.0 [expr {$frequency / $zero}]]]
     }
     return $gain
-}
-
-# Phase in degrees of the loop at a frequency, followed up from 1 Hz so it never wraps
-proc ::pamsize::ldo::Phase {network frequency} {
-    variable pi
-    set phase 0.0
-    set steps 400
-    for {set i 0} {$i <= $steps} {incr i} {
-        set f [expr {$frequency ** (double($i) / $steps)}]
-        lassign [Gain $network $f] re im
-        set angle [expr {atan2($im, $re) * 180 / $pi}]
-        set step [expr {$angle - $phase}]
-        set step [expr {$step - 360 * round($step / 360.0)}]
-        set phase [expr {$phase + $step}]
-    }
-    return $phase
 }
 
 # Frequency where the loop gain magnitude falls to one
@@ -436,7 +569,7 @@ proc ::pamsize::ldo::size {kit spec corners} {
     foreach key {pass_w pass_l pair_w pair_l pair_units mirror_w mirror_l mirror_units
             bias_n_w bias_n_l bias_ratio bias_p_w bias_p_l bias_p_units rbias_l rbias_units
             start_pu_w start_pu_l start_pu_units start_pd_w start_pd_l start_kick_w start_kick_l
-            cc_w cc_l} {
+            sense_w sense_l sense_units sense_diode_units cc_w cc_l} {
         dict set sizes $key [dict get $template $key]
     }
 
@@ -455,6 +588,7 @@ proc ::pamsize::ldo::size {kit spec corners} {
     # Start from one unit of everything that is solved below
     dict set sizes pass_fingers 1
     dict set sizes tail_units 4
+    dict set sizes adapt_units 0
     dict set sizes cc_units 1
     dict set sizes rz_l [dict get $kit resistor min_l]
     dict set sizes rz_units 1
@@ -463,13 +597,40 @@ proc ::pamsize::ldo::size {kit spec corners} {
     for {set round 1} {$round <= 4} {incr round} {
         set fingers [widest $kit $spec $corners $sizes]
         if {$round > 1 && $fingers == [dict get $sizes pass_fingers]} {
-            return $sizes
+            return [Startup_chain $kit $spec $corners $sizes]
         }
         puts "pamsize: $fingers pass fingers for the dropout target"
         dict set sizes pass_fingers $fingers
         set sizes [compensate $kit $spec $corners $sizes]
     }
     Fail "the pass width and the amplifier do not settle in 4 rounds"
+}
+
+# Fewest pull-up units, from the template's count, that let the pull-down hold
+# the start-up node low once the bias runs, so that the kick device stays off
+proc ::pamsize::ldo::Startup_chain {kit spec corners sizes} {
+    variable startup_off
+    variable max_startup_units
+    set light [lindex [dict get $spec iload] 0]
+    for {set units [dict get $sizes start_pu_units]} {$units <= $max_startup_units} {incr units} {
+        dict set sizes start_pu_units $units
+        set highest ""
+        foreach corner $corners {
+            set factors [passives $kit $corner]
+            set point [operating_point $kit $spec $corner $sizes $factors $light]
+            set st [dict get [startup $kit $corner $sizes $point] st]
+            if {$highest eq "" || $st > [lindex $highest 0]} {
+                set highest [list $st [dict get $corner name]]
+            }
+        }
+        if {[lindex $highest 0] <= $startup_off} {
+            puts "pamsize: $units start-up pull-up units, start-up node at most\
+                [format %.3f [lindex $highest 0]] V ([lindex $highest 1])"
+            return $sizes
+        }
+    }
+    Fail "with $max_startup_units start-up pull-up units the start-up node stands at\
+        [format %.3f [lindex $highest 0]] V at [lindex $highest 1] once the bias runs, over $startup_off V"
 }
 
 # Widest pass device over the corners
@@ -482,80 +643,244 @@ proc ::pamsize::ldo::widest {kit spec corners sizes} {
     return $fingers
 }
 
-# Choose Cc, the tail and Rz for a given pass device
+# Choose Cc, Rz, the fixed tail and the load-following tail for a given pass device
+#
+# The fewest capacitor units win. At that count every count of adaptive tail
+# units and every zero resistor length is tried. The fewest fixed tail units
+# hold the unity-gain frequency at full load, and the most that the current
+# stop allows give the fastest loop at light load. Between the two, the most
+# fixed units that meet every margin target are found by halving, since more
+# fixed tail raises the light-load crossing towards the output pole. Of those,
+# the design with the fastest slowest crossings over the corners is kept.
 proc ::pamsize::ldo::compensate {kit spec corners sizes} {
     variable max_cc_units
-
-    # Find the fewest capacitor units that meet UGF, margin and current together
-    set conflicts {}
-    set first_tail 1
+    variable max_adapt_units
+    variable min_tail_units
+    set closest ""
     for {set cc_units 1} {$cc_units <= $max_cc_units} {incr cc_units} {
         dict set sizes cc_units $cc_units
-
-        # Give each zero resistor its fewest tail units and rank it by its worst margin
         set best ""
-        set fewest ""
-        foreach length [RzLengths $kit] {
-            dict set sizes rz_l $length
-            lassign [Tail $kit $spec $corners $sizes $first_tail] tail reason
-            if {$tail eq ""} {
-                set conflicts [list $reason]
-                continue
-            }
-            if {$fewest eq "" || $tail < $fewest} {
-                set fewest $tail
-            }
-            dict set sizes tail_units $tail
-            set worst [Worst_margin $kit $spec $corners $sizes]
-            if {$best eq "" || $worst > [lindex $best 2]} {
-                set best [list $length $tail $worst]
+        for {set adapt 0} {$adapt <= $max_adapt_units} {incr adapt} {
+            dict set sizes adapt_units $adapt
+            foreach length [RzLengths $kit] {
+                dict set sizes rz_l $length
+                lassign [Tail $kit $spec $corners $sizes $min_tail_units] low reason
+                if {$low eq ""} {
+                    set closest [Closer $closest [list 3 [list $reason] $sizes]]
+                    continue
+                }
+                dict set sizes tail_units $low
+                set conflicts [Conflicts $kit $spec $corners $sizes 1]
+                if {[llength $conflicts] > 0} {
+                    set closest [Closer $closest [list [lindex $conflicts 0] [lrange $conflicts 1 end] $sizes]]
+                    continue
+                }
+                set high [Most_tail $kit $spec $corners $sizes]
+                while {$low < $high} {
+                    set middle [expr {($low + $high + 1) / 2}]
+                    dict set sizes tail_units $middle
+                    if {[llength [Conflicts $kit $spec $corners $sizes 1]] == 0} {
+                        set low $middle
+                    } else {
+                        set high [expr {$middle - 1}]
+                    }
+                }
+                dict set sizes tail_units $low
+                set slowest [Slowest $kit $spec $corners $sizes]
+                if {$best eq "" || $slowest > [lindex $best 0]} {
+                    set best [list $slowest $sizes]
+                }
             }
         }
-        if {$best eq ""} {
-            continue
+        if {$best ne ""} {
+            lassign $best slowest sizes
+            puts "pamsize: $cc_units capacitor units, [dict get $sizes tail_units] fixed and\
+                [dict get $sizes adapt_units] adaptive tail units, Rz length [dict get $sizes rz_l] um:\
+                every target met, slowest crossings [format %.2f [expr {$slowest / 1e6}]] MHz in the mean,\
+                least margin [format %.1f [Worst_margin $kit $spec $corners $sizes]] deg"
+            return $sizes
         }
-        set first_tail $fewest
-        lassign $best length tail
-        dict set sizes rz_l $length
-        dict set sizes tail_units $tail
-
-        set conflicts [Conflicts $kit $spec $corners $sizes]
-        puts "pamsize: $cc_units capacitor units, [dict get $sizes tail_units] tail units,\
-            Rz length [dict get $sizes rz_l] um: [expr {[llength $conflicts] ? [join $conflicts {; }] : "every target met"}]"
-        if {[llength $conflicts] == 0} {
-            break
-        }
+        puts "pamsize: $cc_units capacitor units: no zero resistor and tail meet every target"
     }
-    if {[llength $conflicts] > 0} {
-        Fail "no capacitor of 1 to $max_cc_units units meets the unity-gain frequency, phase margin\
-            and quiescent current together, with $max_cc_units units: [join $conflicts {; }]"
-    }
 
-    return $sizes
+    # Name the conflicts of the design that came closest, all of them
+    lassign $closest rank reasons closest_sizes
+    if {$rank < 3} {
+        set reasons [Conflicts $kit $spec $corners $closest_sizes 0]
+    }
+    Fail "no capacitor of 1 to $max_cc_units units meets the unity-gain frequency, phase margin\
+        and quiescent current together; closest with [dict get $closest_sizes cc_units] capacitor units,\
+        Rz length [dict get $closest_sizes rz_l] um, [dict get $closest_sizes tail_units] fixed and\
+        [dict get $closest_sizes adapt_units] adaptive tail units: [join $reasons {; }]"
 }
 
-# Name the corners that miss the margin at light load or the current stop
-proc ::pamsize::ldo::Conflicts {kit spec corners sizes} {
-    set light [lindex [dict get $spec iload] 0]
+# Most fixed tail units that keep the quiescent current under the stop at every corner and load
+#
+# The sizes given must meet the stop already.
+proc ::pamsize::ldo::Most_tail {kit spec corners sizes} {
+    variable max_tail_units
+    set low [dict get $sizes tail_units]
+    set high $max_tail_units
+    while {$low < $high} {
+        set middle [expr {($low + $high + 1) / 2}]
+        dict set sizes tail_units $middle
+        if {[Within_current $kit $spec $corners $sizes]} {
+            set low $middle
+        } else {
+            set high [expr {$middle - 1}]
+        }
+    }
+    return $low
+}
+
+proc ::pamsize::ldo::Within_current {kit spec corners sizes} {
+    foreach corner $corners {
+        set factors [passives $kit $corner]
+        foreach load [Loads $spec] {
+            if {[catch {operating_point $kit $spec $corner $sizes $factors $load} point options]} {
+                if {[dict get $options -errorcode] ne {PAMSIZE SIZING}} {
+                    return -options $options $point
+                }
+                return 0
+            }
+            if {[dict get $point iq] > [dict get $spec iq_stop]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Score a design by its slowest crossing at each load, over every corner
+#
+# The score is the mean of their logarithms, so that a faster loop at one load
+# counts as much as at another. It gives the geometric mean in Hz.
+proc ::pamsize::ldo::Slowest {kit spec corners sizes} {
+    set total 0.0
+    set loads [Loads $spec]
+    foreach load $loads {
+        set slowest ""
+        foreach corner $corners {
+            set factors [passives $kit $corner]
+            set point [operating_point $kit $spec $corner $sizes $factors $load]
+            set ugf [dict get [loop $kit $spec $sizes $factors $point] ugf]
+            if {$slowest eq "" || $ugf < $slowest} {
+                set slowest $ugf
+            }
+        }
+        set total [expr {$total + log($slowest)}]
+    }
+    return [expr {exp($total / [llength $loads])}]
+}
+
+# Keep the candidate of lower rank: 0 margin missed with gain scaled, 1 octave,
+# 2 margin, 3 current or unity-gain frequency
+proc ::pamsize::ldo::Closer {closest candidate} {
+    if {$closest eq "" || [lindex $candidate 0] <= [lindex $closest 0]} {
+        return $candidate
+    }
+    return $closest
+}
+
+# Name the corners and loads that miss a target
+#
+# With first set, the search stops at the first miss and gives its rank
+# ahead of the reason, so that a rejected candidate costs little.
+proc ::pamsize::ldo::Conflicts {kit spec corners sizes {first 0}} {
     set conflicts {}
+    set loads [Loads $spec]
+
+    # Check the current first, which needs no sweep
     foreach corner $corners {
         set name [dict get $corner name]
         set factors [passives $kit $corner]
-        set point [operating_point $kit $spec $corner $sizes $factors $light]
-        set small [loop $kit $spec $sizes $factors $point]
-        if {[dict get $small pm] < [dict get $spec pm_target]} {
-            lappend conflicts "$name: phase margin [format %.1f [dict get $small pm]] deg at\
-                [format %g [expr {$light * 1e3}]] mA, under [dict get $spec pm_target] deg"
+        foreach load $loads {
+            set point [operating_point $kit $spec $corner $sizes $factors $load]
+            if {[dict get $point iq] > [dict get $spec iq_stop]} {
+                set reason "$name: quiescent current [format %.1f [expr {[dict get $point iq] * 1e6}]] uA at\
+                    [Milliamps $load] mA, over [format %.1f [expr {[dict get $spec iq_stop] * 1e6}]] uA"
+                if {$first} {
+                    return [list 3 $reason]
+                }
+                lappend conflicts $reason
+            }
         }
-        if {[dict get $point iq] > [dict get $spec iq_stop]} {
-            lappend conflicts "$name: quiescent current [format %.1f [expr {[dict get $point iq] * 1e6}]] uA\
-                over [format %.1f [expr {[dict get $spec iq_stop] * 1e6}]] uA"
+    }
+
+    # Judge every loop over frequency
+    set target [dict get $spec pm_target]
+    set floor [dict get $spec phase_margin]
+    variable octave_target
+    variable max_sense_gain
+    foreach corner [Hardest_first $corners] {
+        set name [dict get $corner name]
+        set factors [passives $kit $corner]
+        foreach load $loads {
+            set where "$name at [Milliamps $load] mA"
+            set point [operating_point $kit $spec $corner $sizes $factors $load]
+            if {[catch {loop $kit $spec $sizes $factors $point} small options]} {
+                if {[dict get $options -errorcode] ne {PAMSIZE SIZING}} {
+                    return -options $options $small
+                }
+                set misses [list 2 "$where: $small"]
+            } else {
+                set misses {}
+                if {[dict get $small pm] < $target} {
+                    lappend misses 2 "$where: phase margin [format %.1f [dict get $small pm]] deg, under $target deg"
+                }
+                if {[dict get $small sense_gain] > $max_sense_gain} {
+                    lappend misses 1 "$where: the load sense returns [format %.2f [dict get $small sense_gain]]\
+                        of the amplifier's output conductance, over $max_sense_gain"
+                }
+                if {[dict get $small octave_db] > $octave_target} {
+                    lappend misses 1 "$where: loop gain [format %.1f [dict get $small octave_db]] dB an octave\
+                        above the crossing, over $octave_target dB"
+                }
+                foreach {key scale} {pm_low 0.7 pm_high 1.4} {
+                    if {[dict get $small $key] < $floor} {
+                        lappend misses 0 "$where: phase margin [format %.1f [dict get $small $key]] deg with the\
+                            loop gain times $scale, under $floor deg"
+                    }
+                }
+            }
+            foreach {rank reason} $misses {
+                if {$first} {
+                    Hardest $name
+                    return [list $rank $reason]
+                }
+                lappend conflicts $reason
+            }
         }
     }
     return $conflicts
 }
 
-# Fewest tail units that hold the unity-gain frequency at full load at every corner
+# Order the corners so that the one that last missed a target comes first
+proc ::pamsize::ldo::Hardest_first {corners} {
+    variable hardest
+    if {![info exists hardest]} {
+        return $corners
+    }
+    set front [lsearch -all -inline -index 1 -exact [lmap corner $corners {list $corner [dict get $corner name]}] $hardest]
+    if {[llength $front] == 0} {
+        return $corners
+    }
+    set rest [lmap corner $corners {
+        if {[dict get $corner name] eq $hardest} continue
+        set corner
+    }]
+    return [concat [list [lindex $front 0 0]] $rest]
+}
+
+proc ::pamsize::ldo::Hardest {name} {
+    variable hardest $name
+}
+
+proc ::pamsize::ldo::Milliamps {load} {
+    return [format %g [expr {$load * 1e3}]]
+}
+
+# Fewest fixed tail units that hold the unity-gain frequency at full load at every corner
 #
 # The kit's template names the measure. The Miller rule ignores the zero, so
 # it is kept only where the zero resistor is too short to move the crossover.
@@ -578,7 +903,13 @@ proc ::pamsize::ldo::Tail {kit spec corners sizes first} {
                 }
                 return [list "" "$tail tail units: $point"]
             }
-            set ugf [dict get [loop $kit $spec $sizes $factors $point 0] $key]
+            if {[catch {loop $kit $spec $sizes $factors $point 0} small options]} {
+                if {[dict get $options -errorcode] ne {PAMSIZE SIZING}} {
+                    return -options $options $small
+                }
+                return [list "" "$tail tail units at [dict get $corner name]: $small"]
+            }
+            set ugf [dict get $small $key]
             if {$lowest eq "" || $ugf < $lowest} {
                 set lowest $ugf
             }
@@ -648,7 +979,7 @@ proc ::pamsize::ldo::predict {kit spec corners sizes} {
             ::pamsize::sizes::solve row {
                 set point [operating_point $kit $spec $corner $sizes $factors $load]
                 set small [loop $kit $spec $sizes $factors $point]
-                foreach key {gain_db p1 p2 p3 mirror feedback zero ugf pm} {
+                foreach key {gain_db p1 p2 p3 mirror feedback zero ugf pm crossings octave_db} {
                     dict set row $key [dict get $small $key]
                 }
                 dict set row iq [dict get $point iq]
@@ -665,10 +996,10 @@ proc ::pamsize::ldo::predict {kit spec corners sizes} {
     return $rows
 }
 
-# The light, middle and full loads, spaced by a decade
+# The loads of the sizing and the benches, light to full
 proc ::pamsize::ldo::Loads {spec} {
     lassign [dict get $spec iload] light heavy
-    return [list $light [expr {sqrt($light * $heavy)}] $heavy]
+    return [list $light [expr {3 * $light}] [expr {sqrt($light * $heavy)}] [expr {0.3 * $heavy}] $heavy]
 }
 
 # Say the chosen sizes in one line
@@ -685,20 +1016,20 @@ proc ::pamsize::ldo::sizes_text {sizes source} {
 # Write the prediction file text
 proc ::pamsize::ldo::predict_text {rows source} {
     set columns {corner iload_ma dc_gain_db p1_hz p2_hz p3_hz mirror_hz feedback_hz zero_hz
-        ugf_mhz pm_deg iq_ua dropout_mv vin_min_v}
+        ugf_mhz pm_deg crossings octave_db iq_ua dropout_mv vin_min_v}
     set lines [list "# LDO predictions, generated by pamsize from $source" [join $columns \t]]
     foreach row $rows {
         set load [format %g [expr {[dict get $row iload] * 1e3}]]
         if {[dict exists $row unsolved]} {
             lappend lines "# [dict get $row corner] $load mA not solved: [dict get $row unsolved]"
-            lappend lines [join [concat [dict get $row corner] $load [lrepeat 12 -]] \t]
+            lappend lines [join [concat [dict get $row corner] $load [lrepeat [expr {[llength $columns] - 2}] -]] \t]
             continue
         }
         dict with row {}
         lappend lines [join [list $corner $load [format %.2f $gain_db] \
             [format %.4g $p1] [format %.4g $p2] [format %.4g $p3] [format %.4g $mirror] \
             [format %.4g $feedback] [format %.4g $zero] [format %.4f [expr {$ugf / 1e6}]] \
-            [format %.2f $pm] [format %.3f [expr {$iq * 1e6}]] \
+            [format %.2f $pm] $crossings [format %.2f $octave_db] [format %.3f [expr {$iq * 1e6}]] \
             [expr {$dropout eq "" ? "-" : [format %.2f [expr {$dropout * 1e3}]]}] \
             [format %.3f $vin_min]] \t]
     }
@@ -823,6 +1154,7 @@ proc ::pamsize::ldo::nodes {kit spec corner sizes load} {
         nb [dict get $point vgs_bias] \
         pb [expr {$vin - [dict get $point vsg_bias_p]}] \
         rs [dict get $point drop_bias] \
+        sn [dict get $point vsense] \
         st [dict get $start st]]
     set i 0
     foreach voltage [dict get $start chain] {
@@ -840,5 +1172,9 @@ proc ::pamsize::ldo::guess_text {kit spec corners sizes source} {
                 [nodes $kit $spec $corner $sizes $load]]
         }
     }
-    return [::pamsize::guess::text "LDO on [dict get $kit title]" $source xdut $points]
+    # Guess the pass gate low and the sense diode high, so that the guess errs on
+    # a pass device driven hard with its sense current to match. Newton failed
+    # from a gate guessed 70 mV high, and from a gate guessed low with the sense
+    # diode guessed low, at the cold SG13G2 corners.
+    return [::pamsize::guess::text "LDO on [dict get $kit title]" $source xdut $points {gate cz} {sn}]
 }

@@ -13,6 +13,7 @@ namespace eval ::pamsize::netlist {
         in_n        nmos
         in_p        pmos
         pass        pmos
+        sense       pmos
         pair        nmos
         mirror      pmos
         bias_n      nmos
@@ -126,6 +127,7 @@ proc ::pamsize::netlist::ldo {sizes kit_data source} {
 
     lappend lines "* error amplifier"
     lappend lines {*}[units XMT $tail_units {TAIL NB VSS VSS} $nmos [dimensions $kit_data $bias_n_w $bias_n_l]]
+    lappend lines {*}[units XMTA $adapt_units {TAIL SN VSS VSS} $nmos [dimensions $kit_data $bias_n_w $bias_n_l]]
     lappend lines {*}[units XM1 $pair_units {MIR FB TAIL VSS} $nmos [dimensions $kit_data $pair_w $pair_l]]
     lappend lines {*}[units XM2 $pair_units {GATE VREF TAIL VSS} $nmos [dimensions $kit_data $pair_w $pair_l]]
     lappend lines {*}[units XMDN 2 {VSS VSS VSS VSS} $nmos [dimensions $kit_data $pair_w $pair_l]]
@@ -135,6 +137,11 @@ proc ::pamsize::netlist::ldo {sizes kit_data source} {
 
     lappend lines "* pass device"
     lappend lines {*}[units XMP $pass_fingers {VOUT GATE VIN VIN} $pmos [dimensions $kit_data $pass_w $pass_l]]
+
+    # Sense a small copy of the load current and mirror it into the tail
+    lappend lines "* load sense"
+    lappend lines {*}[units XMSN $sense_units {SN GATE VIN VIN} $pmos [dimensions $kit_data $sense_w $sense_l]]
+    lappend lines {*}[units XMSD $sense_diode_units {SN SN VSS VSS} $nmos [dimensions $kit_data $bias_n_w $bias_n_l]]
 
     lappend lines "* compensation"
     lappend lines {*}[resistors XRZ $rz_units GATE CZ RZ $resistor [resistor_size $kit_data $rz_l]]

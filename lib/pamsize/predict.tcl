@@ -1,15 +1,16 @@
 # Prediction check against ngspice
 
 namespace eval ::pamsize::predict {
-    # Each figure with its prediction column, unit and tolerance, relative to
-    # the simulated figure or absolute in its unit
+    # Each figure, by the name its bench prints, with its prediction column,
+    # unit and tolerance, relative to the simulated figure or absolute in its unit
     variable figures {
-        ugf     {column ugf_mhz unit MHz relative 0.3}
-        pm      {column pm_deg unit deg absolute 10.0}
-        iq      {column iq_ua unit uA relative 0.3}
-        dropout {column dropout_mv unit mV relative 0.3}
-        droop   {column droop_mv unit mV relative 0.3}
-        ripple  {column ripple_mv unit mV relative 0.3}
+        ugf            {column ugf_mhz unit MHz relative 0.3}
+        pm             {column pm_deg unit deg absolute 10.0}
+        gain_octave_db {column octave_db unit dB absolute 3.0}
+        iq             {column iq_ua unit uA relative 0.3}
+        dropout        {column dropout_mv unit mV relative 0.3}
+        droop          {column droop_mv unit mV relative 0.3}
+        ripple         {column ripple_mv unit mV relative 0.3}
     }
 
     # Each block's benches, the columns its predictions must hold, the unit
@@ -19,7 +20,7 @@ namespace eval ::pamsize::predict {
     # names the specification's values that such a deck takes.
     variable blocks {
         ldo  {benches {op loop dropout} together {op predict_op loop predict_loop} conditions {cload}
-              columns {corner iload_ma ugf_mhz pm_deg dropout_mv}
+              columns {corner iload_ma ugf_mhz pm_deg octave_db dropout_mv}
               load iload_ma scale 1e3 unit mA compare compare}
         pump {benches {pump} together {pump predict_pump} conditions {cload fclk}
               columns {corner iload_ua droop_mv ripple_mv}
@@ -219,7 +220,7 @@ proc ::pamsize::predict::compare {predicted simulated corners} {
         set loads [lsort -real [dict keys [dict get $predicted $corner]]]
         foreach load $loads {
             set row [dict get $predicted $corner $load]
-            set wanted {ugf pm iq}
+            set wanted {ugf pm gain_octave_db iq}
             if {[dict get $row dropout_mv] ne "-" || ($load == [lindex $loads end] && [dict get $row ugf_mhz] eq "-")} {
                 lappend wanted dropout
             }
@@ -279,10 +280,10 @@ proc ::pamsize::predict::describe {row {load_unit mA}} {
         }
     }
     if {$guess eq "-"} {
-        return [format "%-7s %-13s %-9s %-9s not predicted, simulated %9.3f %s" \
+        return [format "%-7s %-13s %-9s %-14s not predicted, simulated %9.3f %s" \
             [string toupper $status] $corner "$load $load_unit" $figure $value $unit]
     }
-    return [format "%-7s %-13s %-9s %-9s predicted %9.3f, simulated %9.3f %s, %s" \
+    return [format "%-7s %-13s %-9s %-14s predicted %9.3f, simulated %9.3f %s, %s" \
         [string toupper $status] $corner "$load $load_unit" $figure $guess $value $unit $rule]
 }
 

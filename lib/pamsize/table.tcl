@@ -471,7 +471,7 @@ proc ::pamsize::table::Length {header l} {
 }
 
 # Interpolate a VGS sweep at one length, VDS and VSB, whole or from one row to another
-proc ::pamsize::table::Column {table l vds vsb {first 0} {last end}} {
+proc ::pamsize::table::Column {table l vds vsb {first 0} {last end} {field ""}} {
     set header [dict get $table header]
     set rows [dict get $table rows]
     set length [Length $header $l]
@@ -495,6 +495,18 @@ proc ::pamsize::table::Column {table l vds vsb {first 0} {last end}} {
         set last [expr {$nvgs - 1}]
     }
     set column {}
+
+    # Interpolate one field alone where only it is wanted
+    if {$field ne ""} {
+        for {set g $first} {$g <= $last} {incr g} {
+            set sum 0.0
+            foreach {base weight} $weights {
+                set sum [expr {$sum + $weight * [lindex $rows [expr {$base + $g}] $field]}]
+            }
+            lappend column $sum
+        }
+        return $column
+    }
     for {set g $first} {$g <= $last} {incr g} {
         set sum {0 0 0 0 0 0 0}
         foreach {base weight} $weights {
@@ -562,9 +574,8 @@ proc ::pamsize::table::vgs_for_current {kit device corner l current vds vsb} {
         Fail "current \"$current\" must be a positive number of A/um"
     }
     set gates [dict get $table header vgs]
-    set column [Column $table $l $vds $vsb]
     set width [dict get $table header width]
-    set series [lmap row $column {expr {[lindex $row 0] - log($width)}}]
+    set series [lmap value [Column $table $l $vds $vsb 0 end 0] {expr {$value - log($width)}}]
 
     # Scan down from the top, so leakage at the bottom never answers
     set vgs [Cross $gates $series [expr {[llength $gates] - 1}] 0 [expr {log($current)}]]

@@ -25,6 +25,10 @@ XMT_2 TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
 XMT_3 TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
 XMT_4 TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
 XMT_5 TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
+XMTA_1 TAIL SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
+XMTA_2 TAIL SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
+XMTA_3 TAIL SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
+XMTA_4 TAIL SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
 XM1_1 MIR FB TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2
 XM1_2 MIR FB TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2
 XM2_1 GATE VREF TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2
@@ -238,6 +242,9 @@ XMP_197 VOUT GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5
 XMP_198 VOUT GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5
 XMP_199 VOUT GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5
 XMP_200 VOUT GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5
+* load sense
+XMSN_1 SN GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4
+XMSD_1 SN SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
 * compensation
 XRZ_1 GATE CZ VSS sky130_fd_pr__res_xhigh_po_0p35 L=20
 XCC_1 CZ VOUT sky130_fd_pr__cap_mim_m3_1 W=30 L=30

@@ -23,6 +23,10 @@ XMS3_1 PB ST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1
 XMT_1 TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4.5
 XMT_2 TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4.5
 XMT_3 TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4.5
+XMTA_1 TAIL SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4.5
+XMTA_2 TAIL SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4.5
+XMTA_3 TAIL SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4.5
+XMTA_4 TAIL SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4.5
 XM1_1 MIR FB TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2
 XM1_2 MIR FB TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2
 XM2_1 GATE VREF TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2
@@ -44,6 +48,12 @@ XMP_3 VOUT GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5
 XMP_4 VOUT GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5
 XMP_5 VOUT GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5
 XMP_6 VOUT GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5
+* load sense
+XMSN_1 SN GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=1.5
+XMSN_2 SN GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=1.5
+XMSD_1 SN SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4.5
+XMSD_2 SN SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4.5
+XMSD_3 SN SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4.5
 * compensation
 XRZ_1 GATE RZ1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=15
 XRZ_2 RZ1 CZ VSS sky130_fd_pr__res_xhigh_po_0p35 L=15

@@ -7,7 +7,7 @@ namespace eval ::pamsize::layout {
 
     # Internal nets labelled in the top cell, so that the benches' node guesses still reach
     # them by name when a layout fault keeps LVS from naming the extracted nets
-    variable named_nets {FB GATE CZ MIR TAIL NB PB RS ST}
+    variable named_nets {FB GATE CZ MIR TAIL NB PB RS ST SN}
 }
 
 # Plan every device group from the sizes
@@ -21,7 +21,18 @@ proc ::pamsize::layout::ldo_groups {sizes} {
     set pair [mos nmos [dict get $s pair_w] [dict get $s pair_l]]
     set tail [mos nmos [dict get $s bias_n_w] [dict get $s bias_n_l]]
     set middle [centroid_row $pair [dict get $s pair_units] XMDN {VSS VSS VSS} XM1 {MIR FB TAIL} XM2 {GATE VREF TAIL}]
+
+    # Spread the sense diodes among the adaptive tail units, ahead of the fixed ones
     set tails {}
+    set count {A 0 B 0}
+    foreach letter [interleave [dict get $s sense_diode_units] [dict get $s adapt_units]] {
+        dict incr count $letter
+        if {$letter eq "A"} {
+            lappend tails [unit XMSD_[dict get $count A] $tail {SN SN VSS}]
+        } else {
+            lappend tails [unit XMTA_[dict get $count B] $tail {TAIL SN VSS}]
+        }
+    }
     for {set k 1} {$k <= [dict get $s tail_units]} {incr k} {
         lappend tails [unit XMT_$k $tail {TAIL NB VSS}]
     }
@@ -35,9 +46,14 @@ proc ::pamsize::layout::ldo_groups {sizes} {
     }
     set amplifier [group_plan pamsize_ldo_amp nmos VSS $rows $unit_gap]
 
-    # Lay the mirror load between its dummies
+    # Lay the load sense units, then the mirror load between its dummies
+    set sense [mos pmos [dict get $s sense_w] [dict get $s sense_l]]
+    set row {}
+    for {set k 1} {$k <= [dict get $s sense_units]} {incr k} {
+        lappend row [unit XMSN_$k $sense {SN GATE VIN}]
+    }
     set load [mos pmos [dict get $s mirror_w] [dict get $s mirror_l]]
-    set row [centroid_row $load [dict get $s mirror_units] XMDP {VIN VIN VIN} XM3 {MIR MIR VIN} XM4 {GATE MIR VIN}]
+    lappend row {*}[centroid_row $load [dict get $s mirror_units] XMDP {VIN VIN VIN} XM3 {MIR MIR VIN} XM4 {GATE MIR VIN}]
     set mirror [group_plan pamsize_ldo_mirror pmos VIN [list $row] $unit_gap]
 
     # Lay the bias NMOS, the diode in the middle, then the start-up pull-down and kick devices
@@ -429,6 +445,7 @@ proc ::pamsize::layout::tie_vss {plan} {
     rect $track [expr {$vss_x - [dim floorplan bus_overlap]}] [expr {$vss_y - $half_bus}] \
         [expr {$tx + $half_trunk}] [expr {$vss_y + $half_bus}]
     vias $track $trunk [via_spot $track $trunk $tx $vss_y]
+    bridge $plan VSS $vss_y
     set plan [add_reach $plan VSS $vss_y]
 
     lassign [dict get $plan rz vss] rz_vss_x rz_vss_y

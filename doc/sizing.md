@@ -21,34 +21,53 @@ The specification is a Tcl file of key and value lines, read in a safe interpret
 
 ## Corners
 
-The rules are evaluated at the five corners of the kit's locked limits and at the crossings that the kit's signoff configuration adds, each with the resistor and capacitor values of its own corner. On both kits the crossings are fs_hot_rclow (fs, 125 C, 3.6 V, low passives), sf_cold_rchigh and ss_cold_rchigh (sf and ss, -40 C, 3.0 V, high passives).
+The rules are evaluated at the five corners of the kit's locked limits and at the crossings that the kit's signoff configuration adds, each with the resistor and capacitor values of its own corner. On both kits the crossings are fs_hot_rclow (fs, 125 C, 3.6 V, low passives), sf_cold_rchigh and ss_cold_rchigh (sf and ss, -40 C, 3.0 V, high passives). SG13G2 adds ff_cold_rchigh (ff, -40 C, 3.6 V, wcs passives) and sf_cold_highvin_rchigh (sf, -40 C, 3.6 V, wcs passives), where its earlier design lost its margin (doc/crossings.md).
 
-The device tables depend on process and temperature only. A crossing therefore reads the tables of the first corner with its process and temperature (fs_hot_rclow those of fs_hot, sf_cold_rchigh those of sf_cold), and only ss_cold_rchigh is swept on its own. `pamsize corners KIT` prints the corners that are swept, and `make tables` builds them. A missing or unreadable configuration, a garbled corner line and a crossing that repeats the name of a locked corner stop the tool.
+The device tables depend on process and temperature only. A crossing therefore reads the tables of the first corner with its process and temperature (fs_hot_rclow those of fs_hot, sf_cold_rchigh and sf_cold_highvin_rchigh those of sf_cold, ff_cold_rchigh those of ff_cold), and only ss_cold_rchigh is swept on its own. `pamsize corners KIT` prints the corners that are swept, and `make tables` builds them. A missing or unreadable configuration, a garbled corner line and a crossing that repeats the name of a locked corner stop the tool.
 
-The resistor and capacitor figures in kits/KIT.tcl were measured with ngspice on the kits' models. SKY130's res_xhigh_po has almost no temperature coefficient in these models (24.97 k at 27 C, 24.94 k at 125 C for one 25 k unit). SG13G2's rhigh falls to 0.79 of its 27 C value at 125 C and to 0.75 at the bcs corner, so it stands at 0.60 of nominal at fs_hot_rclow and at 1.45 of nominal at the two cold wcs crossings. On SG13G2 the bias current and the quiescent current therefore peak at fs_hot_rclow, and the unity-gain frequency is lowest at ss_cold_rchigh.
+The resistor and capacitor figures in kits/KIT.tcl were measured with ngspice on the kits' models. SKY130's res_xhigh_po has almost no temperature coefficient in these models (24.97 k at 27 C, 24.94 k at 125 C for one 25 k unit). SG13G2's rhigh falls to 0.79 of its 27 C value at 125 C and to 0.75 at the bcs corner, so it stands at 0.60 of nominal at fs_hot_rclow and at 1.45 of nominal at the cold wcs crossings. On SG13G2 the bias current and the quiescent current therefore peak at fs_hot_rclow, and the zero resistor is largest at the cold wcs crossings.
+
+## Circuit
+
+The regulator is a PMOS pass device driven by a two-stage loop: an NMOS pair with a PMOS mirror load and an NMOS tail, whose output is the pass gate, with a Miller capacitor Cc in series with a zero resistor Rz from the gate to the output. A constant-gm reference with a start-up branch biases the tail. The divider feeds the pair's inverting input.
+
+The tail has two parts. The fixed part is mirrored from the reference (tail_units). The adaptive part follows the load: a sense PMOS shares the pass device's gate and source, its drain current flows into an NMOS diode (SN), and adapt_units devices mirror that diode into the tail. The sense device is 5 um (SG13G2) or 10 um (SKY130) wide and 4 um long, so one unit carries about 1/1,500 to 1/4,400 of the load at 10 mA and much less at light load, where its long channel leaves it in weak inversion while the pass device is not. The unity-gain frequency therefore rises with the load, where the output pole rises too, and the light-load crossing stays well below the output pole at 0.1 mA.
+
+The sense current, its diode and the adaptive tail count in the quiescent current at every load. Because the mirror node moves with the tail and the gate follows the mirror node through the amplifier's output conductance, the sense path returns part of that conductance: the loop model takes the amplifier's output conductance times (1 - G), with G = gm_sense (gm_adapt / gm_diode) / (2 gm_mirror). The sizing keeps G at 0.5 or less at every corner and load, well away from 1, where the amplifier would latch.
+
+A sense device of the smallest width at the pass device's length was tried first, and dropped. The kits' models give a narrow device far more current per micron than the 10 um device of the tables (3.3 times at 0.42 um on SKY130 near its threshold), so the predicted sense current was low by that much, and the SN node was predicted 67 mV below the schematic at tt. The 4 um long sense device is read from the tables directly.
 
 ## Procedure
 
 1. The divider is made of equal 25 k units, 8 for R1 and 12 for R2, and the unit length comes from the kit's resistor data.
 2. The bias current of the constant-gm reference is solved on the tables: VGS of the diode device at I equals VGS of the 8-unit device at I/8 with its source at I R, plus I R. The search stops at the current that lifts the source to the tables' last VSB (2.0 V).
 3. The pass width is solved at the input of the dropout point, VIN_d = Vout - 0.1 V + 150 mV, never at the corner's supply. The gate can be pulled no lower than the tail voltage plus the pair's saturation voltage, and the table's ID/W at that VSG and 150 mV of VSD gives the number of 10 um fingers for 10 mA plus the divider current. The widest corner is kept.
-4. For 1, 2, 3 and more Miller capacitor units, each zero resistor length of the kit's template is given the fewest tail units that hold the unity-gain frequency at 10 mA at 1.2 MHz or more at every corner.
-5. Of these lengths, the one that leaves the highest margin over every corner and all three loads is kept, with its tail.
-6. The first capacitor count at which every corner is predicted to keep 55 degrees at 0.1 mA and at most 27 uA of quiescent current is kept. Where no count up to 16 meets the three together, the tool stops and names the corners and figures in conflict.
-7. Because the gate floor moves with the tail, steps 3 to 6 are repeated until the pass width no longer changes.
+4. For 1, 2, 3 and more Miller capacitor units, every count of adaptive tail units from 0 to 16 and every zero resistor length of the kit's template is tried. Each is given the fewest fixed tail units that hold the unity-gain frequency at 10 mA at 1.2 MHz or more at every corner.
+5. That design is judged at every corner and at 0.1, 0.3, 1, 3 and 10 mA (see Judging the loop). It must keep a predicted margin of 55 degrees at every unity crossing, 45 degrees with the loop gain scaled by 1.4 and by 0.7, a loop gain 4 dB or more under unity one octave above the first crossing, a sense return of 0.5 or less, and at most 27 uA of quiescent current.
+6. More fixed tail units raise the light-load crossing towards the output pole. Between the fewest and the most that the current stop allows, the most that still meet every target are found by halving.
+7. Of the designs that meet every target at the fewest capacitor units, the one whose slowest crossings are fastest is kept: the score is the geometric mean, over the five loads, of the lowest unity-gain frequency over the corners at that load. Where no count up to 16 meets the targets together, the tool stops and names every conflict of the design that came closest.
+8. Because the gate floor moves with the tail, steps 3 to 7 are repeated until the pass width no longer changes.
+9. The start-up pull-up chain gets the fewest units, from the template's count, with which the start-up node stands at 0.1 V or less at every corner once the bias runs, so that the kick device is off.
+
+Rz is not chosen at one corner. Each length is judged at every corner, and so at the cold wcs crossings, where rhigh stands at 1.45 times its nominal value and the zero is lowest.
 
 The kit's `sizing` entry holds the template of fixed sizes and two entries of the procedure:
 
 | Entry | SKY130 | SG13G2 | Meaning |
 |---|---|---|---|
 | ugf_measure | rule | loop | how step 4 finds the unity-gain frequency |
-| rz_lengths | 0.51 to 2 um | 0.5 to 7 um | zero resistor lengths tried in steps 4 and 5 |
+| rz_lengths | 0.51 to 2 um | 0.5 to 7 um | zero resistor lengths tried in steps 4 to 7 |
+| sense_w, sense_l | 10 um, 4 um | 5 um, 4 um | one unit of the sense device |
 
-With `rule` the frequency is the Miller rule beta gm1 A2 / (2 pi (Cc (1 + A2) + Cg)), where Cc includes the pass device's gate-drain capacitance and A2 = gm_pass / (gds_pass + 1/(R1 + R2)), because the benches load the output with a current. With `loop` it is the crossover of the whole predicted loop (see Predictions). The rule cannot see the zero. On SG13G2 the 7 um zero resistor places the zero at 1.1 MHz at the cold wcs crossings, which lifts the crossover there from 0.84 MHz (rule) to 1.34 MHz (loop), so SG13G2 is sized on the loop. SKY130 keeps the rule, because its layout was signed off from the sizes that the rule gives. On the loop, 7 tail units would already hold 1.2 MHz there in place of 8.
+With `rule` the frequency is the Miller rule beta gm1 A2 / (2 pi (Cc (1 + A2) + Cg)), where Cc includes the pass device's gate-drain capacitance and A2 = gm_pass / (gds_pass + 1/(R1 + R2)), because the benches load the output with a current. With `loop` it is a crossover of the whole predicted loop. The targets of step 5 are always judged on the whole loop.
 
-Longer zero resistors than the template lists are not tried, because the loop model has been held to ngspice only up to them. With 6 um on SKY130 it predicted 96.6 degrees at ff_cold and 1 mA, where the schematic gave 76.8 degrees. On SG13G2 the prediction check holds the model to ngspice with 7 um at all eight corners. Longer lengths bring the zero and the pole of Rz with the gate capacitance onto the crossover at the cold wcs crossings. In trial sizings with 12 um the predicted margin at ss_cold_rchigh and 1 mA fell to about 30 degrees, and these lengths were not simulated.
+Longer zero resistors than the template lists are not tried, because the loop model has been held to ngspice only up to them.
 
-The plan placed the zero at the output pole at 1 mA and held that pole to 1.43 times the unity-gain frequency. Both rules were tried on the SKY130 tables. The zero at the output pole gave a 3.7 k resistor, which left 50.6 degrees at fs_hot and 0.1 mA with two capacitor units, and the pole rule alone could not see the zero. The margin is therefore held on the whole predicted loop.
+## Judging the loop
+
+The predicted loop gain is evaluated from 10 Hz to 100 MHz at 40 points a decade. The loop is the two-stage network solved node by node (pass gate, the node between Rz and Cc, and the output), written as the ratio of two polynomials in s by Cramer's rule once for each design, with the mirror and feedback poles and the mirror's zero as separate factors. The crossing finder (lib/pamsize/crossings.tcl) unwraps the phase from 10 Hz, finds every unity crossing by interpolating the dB magnitude in log frequency, and gives the count of crossings, the first falling crossing, the least margin over every falling crossing, and the loop gain at twice the first crossing. A sweep without a falling crossing, one that ends above unity, one that ends before the octave, and a garbled point stop the tool. tests/crossings.test holds it to hand calculations: a two-pole loop, a shelf that stays within 1 dB of unity for a decade, three crossings with the worse margin first and last, and a one-pole loop whose gain an octave above its crossing is -6.02 dB.
+
+The earlier sizing judged the margin at one crossing, found by bisection, and at three loads. On SG13G2 its loop gain lay within a few dB of unity from about 1 MHz to 10 MHz at 1 mA and 3 mA, above a zero at about 1 MHz, so the crossing slid along that shelf with corner and load. On the schematic at ff_cold_rchigh and 1 mA the loop crossed once, at 7.3 MHz, with 29.5 degrees and a loop gain 16.4 dB down an octave later, past a poorly damped pair of poles near 8 MHz. The model had placed the crossing at 1.7 MHz with 128 degrees. There was one crossing, not two. The octave target keeps the crossing off such a shelf.
 
 ## The SG13G2 template
 
@@ -122,13 +141,15 @@ Every row of the SG13G2 limits was run with `signoff sim signoff/ldo_ihp.toml BE
 
 Every bench solves its operating point by Newton's method alone. It allows ngspice's standard 100 iterations (`itl1`), turns gmin stepping, source stepping and the transient operating point off, and prints the iteration count (`rusage totiter`) right after its `op`. An operating point that Newton cannot reach is an error, so the run fails and the row with it. `make check-newton` reads every run of the sign-off and of the prediction check and fails any that took more than 100 iterations, shows any stepping, or lacks the count (`pamsize check-newton FOLDER`).
 
-Newton starts from node guesses that the sizing step writes beside the sizes, in build/KIT/ldo_guess.spice. The step predicts the voltage of every node that the benches guess (vout, fb, gate, cz, mir, tail, nb, pb, rs, the start-up node st and each node of its pull-up chain) at every corner and at 0.1, 1 and 10 mA. A deck cannot tell the corners apart, since they carry no parameters and several share a supply and temperature, so each guess is a least-squares fit over those points:
+Newton starts from node guesses that the sizing step writes beside the sizes, in build/KIT/ldo_guess.spice. The step predicts the voltage of every node that the benches guess (vout, fb, gate, cz, mir, tail, nb, pb, rs, the sense diode sn, the start-up node st and each node of its pull-up chain) at every corner and at the five loads. A deck cannot tell the corners apart, since they carry no parameters and several share a supply and temperature, so each guess is a least-squares fit over those points:
 
     V = a + b vdd + c (temp - 27) + d x + e x^2, with x = ln(iload / 1 mA)
 
-The file gives each node's largest error of the fit. On the sizes of this release it is 95 mV for the pass gate on SG13G2 and 54 mV on SKY130 (the process skew at one supply and temperature), and under 60 mV for every other node. The signoff configurations include the file for every run, and each bench sets `guess_scale` (1 where it starts at the supply, 0 where the input starts at 0 V) and `guess_load`, and moves `guess_temp` to the run's temperature by `alterparam` and `reset`, because a `.param` cannot read `.temp`. Every guessed net is labelled in the top cell of the layout, so a layout fault cannot take the guesses away.
+The file gives each node's largest error of the fit. On SG13G2 it is 91 mV for the pass gate (ss_cold_rchigh and sf_cold_rchigh share 3.0 V and -40 C, and their gates lie 96 mV apart), 58 mV for the sense diode and under 75 mV for every other node. Newton's reach is lopsided, so two guesses are moved off the fit. At ss_cold_rchigh and 0.1 mA on the extracted SG13G2 layout, Newton converged in 6 to 8 iterations from the predicted nodes with the gate guessed up to 100 mV low, and failed with it 70 mV or more high, which leaves the pass device nearly off with the output held at 2 V. At sf_cold_highvin_rchigh and 0.1 mA it failed with the gate guessed low and the sense diode guessed low together, and converged with the sense diode guessed high. The pass gate (and cz beside it) is therefore lowered by the most its fit lies above a point, and the sense diode raised by the most its fit lies below one, and the file says by how much.
 
-The start-up branch is predicted from the tables. Its pull-up is a chain of long PMOS units with their gates at VSS and their bodies at VIN, each stood in for by the table's longest device at equal W/L. The current is found where the chain and the pull-down, driven from NB, agree on the start-up node. Below the tables' least VDS of 50 mV a device's current is taken as linear in VDS, because the start-up node and the top of the chain sit there in deep triode. At tt and 1 mA the prediction lies within 20 mV of the schematic for every chain node and within 7 mV for the start-up node and NB on both kits (tests/guess.test). The start-up node is predicted at 4 mV to 43 mV over every corner of both kits, so the kick device is off once the bias runs.
+The signoff configurations include the file for every run, and each bench sets `guess_scale` (1 where it starts at the supply, 0 where the input starts at 0 V) and `guess_load`, and moves `guess_temp` to the run's temperature by `alterparam` and `reset`, because a `.param` cannot read `.temp`. Every guessed net is labelled in the top cell of the layout, so a layout fault cannot take the guesses away.
+
+The start-up branch is predicted from the tables. Its pull-up is a chain of long PMOS units with their gates at VSS and their bodies at VIN, each stood in for by the table's longest device at equal W/L. The current is found where the chain and the pull-down, driven from NB, agree on the start-up node. Below the tables' least VDS of 50 mV a device's current is taken as linear in VDS, because the start-up node and the top of the chain sit there in deep triode. tests/guess.test holds the prediction at tt and 1 mA to the schematic on both kits: every chain node within 50 mV, and NB, the gate and the sense diode within 60 mV. At 3.6 V and -40 C with wcs passives the earlier six-unit SG13G2 chain left the start-up node at 0.60 V to 0.70 V, predicted and simulated alike (0.68 V predicted 0.70 V at sf_cold_highvin_rchigh), with the kick device partly on. The sizing step now lengthens the chain until the node stands at 0.1 V or less at every corner: 8 units on SG13G2 (0.048 V at most) and 3 on SKY130 (0.013 V).
 
 ### Why the SG13G2 runs stepped
 
