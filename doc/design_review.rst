@@ -399,15 +399,17 @@ supplies, three passive corners) and single devices at chosen bias points.
      - Find every unity crossing in the model, and choose a zero that
        tracks the pass device over temperature and passives.
      - The crossing study, then the corner in CI.
-     - Open. It stands in signoff/pending under pamsize:crossings:ldo_ihp.
+     - Fixed. The sizing step finds every crossing of the predicted loop,
+       and both corners run in CI on SG13G2. There was one crossing, on a
+       shelf, not two (finding 18 of the review below).
 
 Review of the operating-point, loop and power-up change
 -------------------------------------------------------
 
 The plan was changed after the SG13G2 LDO and the pump were run at cases
 outside their sign-off. The findings below are those of the design review of
-that change, under its numbers (17 to 25). This release builds 17, 23 and 24.
-The others stay open in signoff/pending or in the issues that follow.
+that change, under its numbers (17 to 25). This release builds 17, 18, 22, 23
+and 24. The others stay open in signoff/pending or in the issues that follow.
 
 .. list-table::
    :header-rows: 1
@@ -436,6 +438,47 @@ The others stay open in signoff/pending or in the issues that follow.
        none, so Newton ended in NaN (doc/sizing.md). With the fitted guesses
        every operating point of both LDO sign-offs converged in at most
        10 iterations.
+   * - 18
+     - The sizing step judged the loop at one crossing and three loads. The
+       SG13G2 loop gain lay within a few dB of unity from 1 MHz to 10 MHz,
+       so the crossing slid to 7.3 MHz with 29.5 deg at ff_cold_rchigh and
+       1 mA on the schematic, and the supply-to-output gain reached +9.5 dB
+       near 16 MHz.
+     - high
+     - The predicted loop from 10 Hz to 100 MHz at five loads, every
+       crossing, 55 deg predicted, 45 deg with the gain scaled by 1.4 and
+       0.7, and -4 dB an octave above the first crossing. Two more SG13G2
+       corners in CI.
+     - tests/crossings.test (one crossing, a shelf, three crossings in both
+       orders, no crossing, garbled and cut sweeps, the one-pole octave),
+       tests/benches.test (two-crossing stand-ins through the loop bench in
+       both orders), tests/ldo.test 4.1 to 4.6, the rows phase_margin_mid,
+       supply_gain and release_overshoot, the prediction check at five loads
+       with the octave figure, and the crossing study (doc/crossings.md).
+     - Built. After extraction at fifteen corners and five loads the SG13G2
+       LDO crosses unity once at every point, with at least 51.9 deg and
+       at most -5.04 dB an octave above the crossing (commit 0af4c8c).
+       Predicted and simulated least margins agree within 3.7 deg on the
+       schematic at every CI corner and load. The supply-to-output gain
+       still peaks at +5.3 dB (stretch row).
+   * - 22
+     - The SG13G2 unity-gain frequency at ss_cold_rchigh came from the zero
+       of its 7 um Rz. Without that lift, a fixed tail that restores 1.2 MHz
+       draws about 32 uA at fs_hot_rclow, over the 27 uA stop.
+     - high
+     - A tail part proportional to the load, from a sense PMOS beside the
+       pass device, counted in the stop at every load. A MOS nulling
+       resistor is the second design.
+     - tests/ldo.test 1.14 (the sense return against its hand value),
+       1.15 (the quiescent current of each part), 3.5 to 3.7 and 4.3 to 4.5,
+       tests/guess.test 5.x (the sense diode against the schematic),
+       tests/layout.test 1.3 and 2.3 (the sense devices in the layout), and
+       spec:iq and spec:ugf at every CI corner.
+     - Built on both kits. SG13G2 sizes without a conflict to 6 fixed and 1
+       adaptive tail units with a 3 um Rz, 1.39 MHz at ss_hot and 21.7 uA at
+       most after extraction. The nulling resistor was not needed. The load
+       steps are slower than before (undershoot 12.4% and release overshoot
+       14.9% at ss_hot, stretch rows), which doc/sizing.md explains.
    * - 23
      - Guesses from the predicted operating point could not reach many runs.
        A deck cannot tell the locked corners apart, the start-up nodes were
@@ -450,11 +493,13 @@ The others stay open in signoff/pending or in the issues that follow.
        tests/guess.test (the fit, the include in ngspice, the start-up
        prediction against the schematic on both kits), the labels in
        lib/pamsize/layout/floorplan.tcl, and the Newton check.
-     - Built. Each guess is fitted over every sizing corner and three loads,
-       and the bench moves it to its own temperature by alterparam. The
-       start-up node is predicted at 4 mV to 43 mV at every corner of both
-       kits. The start-up clamp of finding 19 does not exist yet, so its
-       control node is not guessed.
+     - Built. Each guess is fitted over every sizing corner and five loads,
+       and the bench moves it to its own temperature by alterparam. The pass
+       gate is guessed low and the sense diode high, where Newton was seen
+       to fail from the other side. The sizing step lengthens the start-up
+       chain until the start-up node stands at 0.1 V or less at every
+       corner (0.048 V at most on SG13G2 with 8 units). The start-up clamp
+       of finding 19 does not exist yet, so its control node is not guessed.
    * - 24
      - The repairs add about 100 runs, and CI on two cores would come to
        about 69 min.
@@ -497,6 +542,6 @@ A second review of the plan raised two cases.
        under findings 4 to 6. Seven more crossings were run outside CI on the
        sized LDO at a3196e3 and every row was met there (doc/crossings.md).
        The sizing step now evaluates the configuration's crossings on both
-       kits (finding 17). SG13G2 holds every row at the same three crossings
-       in CI. Its crossing study misses the margin at two of the seven
-       further crossings (finding 22).
+       kits (finding 17). SG13G2 holds every row at five crossings in CI,
+       and both kits meet every row at all fifteen corners of the crossing
+       study (doc/crossings.md, commit 0af4c8c).

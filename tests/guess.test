@@ -337,7 +337,56 @@ test guess-4.3 {no points fail} -body {
 
 test guess-4.4 {a function writes each coefficient and a rounding under 1e-12 as 0} -body {
     pamsize::guess::function mid {1.25 0.5 1e-13 -2e-3 -3e-14}
-} -result {.func guess_mid(supply, celsius, load) {1.25 + 0.5 * supply + 0 * (celsius - 27) + -0.002 * ln(load / 1m) + 0 * ln(load / 1m) * ln(load / 1m)}}
+} -result {.func guess_mid(supply, celsius, load, corner) {1.25 + 0.5 * supply + 0 * (celsius - 27) + -0.002 * ln(load / 1m) + 0 * ln(load / 1m) * ln(load / 1m) + (0)}}
+
+test guess-4.7 {two numbered corners at a shared supply and temperature get their own offsets, and ngspice picks them} -body {
+    # Copy the 3.0 V, -40 C points twice, 100 mV up as corner 1 and 80 mV down as corner 2
+    set points [two_node_points]
+    foreach point [two_node_points] {
+        lassign $point supply celsius load nodes
+        if {$supply == 3.0 && $celsius == -40} {
+            foreach {mark step} {1 0.1 2 -0.08} {
+                lappend points [list $supply $celsius $load [dict map {name value} $nodes {expr {$value + $step}}] $mark]
+            }
+        }
+    }
+    set include [pamsize::guess::text "Two nodes" test xdut $points]
+    set errors [regexp -all -inline {within (\S+) V} $include]
+    set deck [join {
+        "* numbered corner guesses"
+        ".param vdd=3.0 guess_scale=1 guess_load=1m"
+        ".include guess.spice"
+        "VIN vout 0 {vdd}"
+        "XDUT vout 0 divider"
+        ".subckt divider top bottom"
+        "R1 top mid 1k"
+        "R2 mid bottom 1k"
+        ".ends"
+        ".control"
+        "set num_threads=1"
+        "alterparam guess_temp = -40"
+        "reset"
+        "listing e"
+        "op"
+        ".endc"
+        ".param guess_corner=2"
+        ".end"
+    } \n]\n
+    puts "  running ngspice on the guesses of corner 2"
+    flush stdout
+    set output [run_ngspice $deck [dict create guess.spice $include]]
+    set value ""
+    foreach row [split $output \n] {
+        if {[string match -nocase *.nodeset* $row]} {
+            regexp {v\(xdut\.mid\)=\s*(\S+)} $row -> value
+        }
+    }
+    set wanted [expr {1.0 + 0.1 * 3.0 - 0.001 * (-40 - 27) - 0.08}]
+    list [lsort -unique [lmap {- error} $errors {expr {$error < 0.0005}}]] \
+        [string match "*corner == 1 ? 0.1 : corner == 2 ? -0.08 : 0*" $include] \
+        [expr {$value ne "" && abs($value - $wanted) < 1e-3}] \
+        [lindex [refusal pamsize::guess::text "Two nodes" test xdut [list [concat [lindex $points 0] x]]] 0]
+} -result {1 1 1 {PAMSIZE GUESS}}
 
 test guess-4.6 {a lowered node lies at or below every point and a raised one at or above, each saying so} -body {
     set result {}

@@ -262,8 +262,7 @@ test ldo-3.1 {each kit is sized at its five locked corners and its crossings, ea
             list [dict get $corner name] [dict get $corner tables]
         }
     }
-} -result [list {{tt tt} {ss_hot ss_hot} {ff_cold ff_cold} {sf_cold sf_cold} {fs_hot fs_hot} {fs_hot_rclow fs_hot} {sf_cold_rchigh sf_cold} {ss_cold_rchigh ss_cold_rchigh}} \
-    {{tt tt} {ss_hot ss_hot} {ff_cold ff_cold} {sf_cold sf_cold} {fs_hot fs_hot} {fs_hot_rclow fs_hot} {sf_cold_rchigh sf_cold} {ss_cold_rchigh ss_cold_rchigh} {ff_cold_rchigh ff_cold} {sf_cold_highvin_rchigh sf_cold}}]
+} -result [lrepeat 2 {{tt tt} {ss_hot ss_hot} {ff_cold ff_cold} {sf_cold sf_cold} {fs_hot fs_hot} {fs_hot_rclow fs_hot} {sf_cold_rchigh sf_cold} {ss_cold_rchigh ss_cold_rchigh} {ff_cold_rchigh ff_cold} {sf_cold_highvin_rchigh sf_cold}}]
 
 test ldo-3.2 {a crossing shares the tables of the first corner at its process and temperature, in either order} -body {
     lmap order {{a b} {b a}} {
@@ -506,5 +505,16 @@ test ldo-4.6 {a predicted loop without a falling crossing stops with the loop na
         [string match "predicted loop: *" $message]
 } -result {1 {PAMSIZE SIZING} 1}
 
+
+test ldo-4.7 {a corner's guess number is read from its params, and a garbled or repeated one fails} -body {
+    set corner [corner ihp-sg13g2 ss_cold_rchigh]
+    set plain [corner ihp-sg13g2 tt]
+    set garbled [dict replace $corner params {{guess_corner = x}}]
+    set repeated [list $corner [dict replace $plain params {{vddio = 3.0, guess_corner = 3}}]]
+    list [pamsize::ldo::Guess_mark $corner] [pamsize::ldo::Guess_mark $plain] \
+        [pamsize::ldo::Guess_mark [dict replace $plain params {{vddio = 3.0}}]] \
+        [catch {pamsize::ldo::Guess_mark $garbled} message] $message \
+        [catch {pamsize::ldo::guess_text $ihp $spec $repeated $ihp_sizes test} message] $message
+} -result {3 0 0 1 {corner ss_cold_rchigh: guess_corner "x" is not a whole number of 1 or more} 1 {corner tt: guess_corner 3 is taken by another corner}}
 
 cleanupTests

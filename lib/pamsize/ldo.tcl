@@ -1163,13 +1163,34 @@ proc ::pamsize::ldo::nodes {kit spec corner sizes load} {
     return $nodes
 }
 
+# Give the number by which a corner names itself to the node guesses, 0 where it does not
+proc ::pamsize::ldo::Guess_mark {corner} {
+    if {![dict exists $corner params]} {
+        return 0
+    }
+    set params [dict get $corner params]
+    if {![regexp {\mguess_corner\s*=\s*([^,\s\}]+)} $params -> mark]} {
+        return 0
+    }
+    if {![string is integer -strict $mark] || $mark < 1} {
+        Fail "corner [dict get $corner name]: guess_corner \"$mark\" is not a whole number of 1 or more"
+    }
+    return $mark
+}
+
 # Write the node guesses of the benches, fitted over every corner and load
 proc ::pamsize::ldo::guess_text {kit spec corners sizes source} {
     set points {}
+    set marks {}
     foreach corner $corners {
+        set mark [Guess_mark $corner]
+        if {$mark > 0 && $mark in $marks} {
+            Fail "corner [dict get $corner name]: guess_corner $mark is taken by another corner"
+        }
+        lappend marks $mark
         foreach load [Loads $spec] {
             lappend points [list [dict get $corner vdd] [dict get $corner temp] $load \
-                [nodes $kit $spec $corner $sizes $load]]
+                [nodes $kit $spec $corner $sizes $load] $mark]
         }
     }
     # Guess the pass gate low and the sense diode high, so that the guess errs on

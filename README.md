@@ -21,7 +21,7 @@ CI runs `.ci/run`, which installs what it uses and then calls `make check`.
 
 ## Tools
 
-pamsize needs tclsh 8.6, make, Magic, netgen, ngspice, KLayout with a Python that imports its klayout module (named by `$PYTHON_EXE`), and the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on the design machines. `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the project's testbenches in `benches/` on the netlist extracted with wire resistance, at the locked corners of `signoff/ldo_KIT.limits.toml`, at the three crossing corners that `signoff/ldo_KIT.toml` adds and over 30 mismatch samples, and holds each figure against the specification. The pump has no layout yet, so `signoff/pump_sky130.toml` holds its rows on the schematic, at the locked corners of `signoff/pump_sky130.limits.toml` and one crossing. Only a last line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and no release is cut while that file holds a row.
+pamsize needs tclsh 8.6, make, Magic, netgen, ngspice, KLayout with a Python that imports its klayout module (named by `$PYTHON_EXE`), and the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on the design machines. `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the project's testbenches in `benches/` on the netlist extracted with wire resistance, at the locked corners of `signoff/ldo_KIT.limits.toml`, at the crossing corners that `signoff/ldo_KIT.toml` adds (three on SKY130, five on SG13G2) and over 30 mismatch samples, and holds each figure against the specification. The pump has no layout yet, so `signoff/pump_sky130.toml` holds its rows on the schematic, at the locked corners of `signoff/pump_sky130.limits.toml` and one crossing. Only a last line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and no release is cut while that file holds a row.
 
 No Debian package that the project asks for was missing, so no substitute is used.
 

@@ -13,9 +13,9 @@ The locked corners pair each process with one temperature, one supply and one pa
 | ff_hot_lowvin_rclow | ff | 3.0 | 125 | low | crossing study |
 | ff_hot_lowvin_rchigh | ff | 3.0 | 125 | high | crossing study |
 | ss_hot_rclow | ss | 3.0 | 125 | low | crossing study |
-| ff_cold_rchigh | ff | 3.6 | -40 | high | crossing study |
+| ff_cold_rchigh | ff | 3.6 | -40 | high | CI on SG13G2, crossing study on SKY130 |
 | fs_hot_lowvin_rclow | fs | 3.0 | 125 | low | crossing study |
-| sf_cold_highvin_rchigh | sf | 3.6 | -40 | high | crossing study |
+| sf_cold_highvin_rchigh | sf | 3.6 | -40 | high | CI on SG13G2, crossing study on SKY130 |
 
 The bias current of the constant-gm reference follows the thermal voltage over the resistor (the SKY130 resistor has almost no temperature coefficient in the kit's models), so hot with low passives gives the most current and the least light-load margin, and cold with high passives gives the lowest unity-gain frequency.
 
@@ -23,41 +23,37 @@ The bias current of the constant-gm reference follows the thermal voltage over t
 
 The hand sizes were first run on the schematic at the locked corners and at fs_hot_rclow, sf_cold_rchigh, ss_cold_rchigh and ff_hot_lowvin_rclow. At ss_cold_rchigh the start-up branch oscillated after the bias had started, because its 1 um by 1 um pull-down could not hold the start-up node low against the long PMOS pull-up, and the kick device kept restarting the bias. The output was then lost. The pull-down was widened to 5 um and the kick device made 0.42 um by 2 um, and ss_cold_rchigh became a CI corner so that the case stays covered.
 
-## SKY130 results after extraction
+## LDO results after extraction
 
-You rerun the study with `signoff run signoff/crossings/ldo_sky130.toml --only drc,lvs,pex,spec`. The configuration adds the seven study corners to the eight of `signoff/ldo_sky130.toml`. The table was taken from that run on the sized LDO at commit a3196e3 (156 pass fingers, two capacitor units, 8 tail units), on the netlist extracted with wire resistance. Every row was met at all fifteen corners. The hand-sized design that came before it was met at all fifteen corners too, in the run at commit e952ecd.
+You rerun the study with `signoff run signoff/crossings/ldo_KIT.toml --only drc,lvs,pex,spec`. Each configuration adds the study corners to those of `signoff/ldo_KIT.toml`, fifteen in all, and every row runs at each of them on the netlist extracted with wire resistance. The phase margin rows cover 0.1, 0.3, 1, 3 and 10 mA. The tables were taken from those runs at commit 0af4c8c, on the sizes given in doc/sizing.md, with the loop-gain bench's count of unity crossings and its gain an octave above the first crossing read from each run's log.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Output voltage at 1 mA | 1.94 V to 2.06 V | 2.0025 V | fs_hot_rclow |
-| Output voltage, 30 mismatch samples | 1.94 V to 2.06 V | 1.9727 V to 2.0390 V | tt |
-| Phase margin | at least 45 deg | 55.5 deg | ff_hot_lowvin_rclow, 0.1 mA |
-| Unity-gain frequency at 10 mA | at least 1 MHz | 1.55 MHz | ss_hot |
-| Dropout at 10 mA | at most 200 mV | 143.1 mV | ss_hot |
-| Quiescent current | at most 30 uA | 27.5 uA | fs_hot_rclow, 0.1 mA |
-| Line regulation | at most 1 % | 0.015 % | ss_hot, 10 mA |
-| Start-up | 1.94 V to 2.06 V | 1.9987 V to 2.0045 V | fs_hot_rclow |
-| Undershoot (stretch) | at most 10 % | 8.3 % | ss_hot |
-| Supply rejection at 1 MHz (stretch) | none | 4.1 dB to 8.6 dB | tt |
-
-## SG13G2 results after extraction
-
-You rerun the SG13G2 study with `signoff run signoff/crossings/ldo_ihp.toml --only drc,lvs,pex,spec`. The table was taken from that run on the sized LDO of commit d8882d1 (124 pass fingers, three capacitor units, 16 tail units, a 7 um zero resistor), on the netlist extracted with wire resistance. Every row but the phase margin was met at all fifteen corners.
+SG13G2 (129 pass fingers, two capacitor units, 6 fixed and 1 adaptive tail units, a 3 um zero resistor). Every row is met at all fifteen corners and five loads, and every one of the 75 loop runs crosses unity exactly once.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Output voltage at 1 mA | 1.94 V to 2.06 V | 2.0023 V | ff_hot_lowvin_rclow |
-| Output voltage, 30 mismatch samples | 1.94 V to 2.06 V | 1.9703 V to 2.0178 V | tt |
-| Phase margin | at least 45 deg | 34.9 deg, missed | ff_cold_rchigh, 1 mA |
-| Unity-gain frequency at 10 mA | at least 1 MHz | 1.48 MHz | ss_cold_rchigh |
-| Dropout at 10 mA | at most 200 mV | 131.2 mV | ss_hot |
-| Quiescent current | at most 30 uA | 26.6 uA | fs_hot_rclow, 0.1 mA |
-| Line regulation | at most 1 % | 0.028 % | sf_cold_rchigh, 0.1 mA |
-| Start-up | 1.94 V to 2.06 V | 1.9983 V to 2.0043 V | ff_hot_lowvin_rclow |
-| Undershoot (stretch) | at most 10 % | 8.9 % | ss_hot |
-| Supply rejection at 1 MHz (stretch) | none | 4.8 dB to 8.5 dB | tt |
+| Output voltage at 1 mA | 1.94 V to 2.06 V | 2.0010 V | ff_hot_lowvin_rclow |
+| Output voltage, 30 mismatch samples | 1.94 V to 2.06 V | 1.9816 V to 2.0211 V | tt |
+| Phase margin at 0.1, 1 and 10 mA | at least 45 deg | 51.9 deg | fs_hot_rclow, 0.1 mA |
+| Phase margin at 0.3 and 3 mA | at least 45 deg | 68.1 deg | fs_hot_rclow, 0.3 mA |
+| Unity crossings | one | one at every corner and load | |
+| Loop gain an octave above the crossing | at most -4 dB (design target) | -5.04 dB | ss_cold_rchigh, 10 mA |
+| Unity-gain frequency at 10 mA | at least 1 MHz | 1.39 MHz | ss_hot |
+| Dropout at 10 mA | at most 200 mV | 124.2 mV | ss_hot |
+| Quiescent current | at most 30 uA | 21.7 uA | ss_hot_rclow, 10 mA |
+| Line regulation | at most 1 % | 0.0071 % | fs_hot, 10 mA |
+| Start-up | 1.94 V to 2.06 V | 1.9981 V to 2.0022 V | ff_hot_lowvin_rclow |
+| Undershoot (stretch) | at most 10 % | 12.4 %, missed | ss_hot |
+| Overshoot on release (stretch) | at most 10 % | 14.9 %, missed | ss_hot |
+| Supply-to-output gain, 10 Hz to 100 MHz (stretch) | at most 0 dB | +5.3 dB, missed | ff_cold_rchigh, 10 mA |
+| Supply rejection at 1 MHz (stretch) | none | 0.46 dB to 7.5 dB | |
 
-Two crossings miss the margin at 1 mA: ff_cold_rchigh with 34.9 deg and sf_cold_highvin_rchigh with 39.1 deg. Both are cold with wcs passives at 3.6 V, where the zero resistor stands at 1.45 times its nominal value and the pass device is strong. The loop gain then stays above unity past the zero and crosses a second time near 7 MHz. On the schematic, ff_cold_rchigh at 1 mA crosses at 7.33 MHz with 29.5 deg, while the sizing model predicts 1.73 MHz and 128 deg there, because it finds one crossing only. At 0.1 mA and 10 mA the same corner keeps 75.9 and 121 deg. The case is not mended yet. It stands in `signoff/pending` under pamsize:crossings:ldo_ihp, and it is not a corner of `signoff/ldo_ihp.toml`, whose sign-off holds the rows at its own eight corners.
+Over 30 mismatch samples at fs_hot_rclow (`signoff sim signoff/ldo_ihp.toml op --corner fs_hot_rclow --samples 30`, extracted), the quiescent current spans 15.03 uA to 16.10 uA at 0.1 mA, 15.52 uA to 16.57 uA at 1 mA and 21.06 uA to 22.06 uA at 10 mA (sigma 0.24 uA to 0.25 uA).
+
+SKY130_RESULTS
+
+### The earlier SG13G2 design
+
+The design of commit d8882d1 (124 pass fingers, three capacitor units, 16 fixed tail units, a 7 um zero resistor) missed the margin at 1 mA after extraction: 34.9 deg at ff_cold_rchigh and 39.1 deg at sf_cold_highvin_rchigh. Its loop gain lay within a few dB of unity from about 1 MHz to 10 MHz at 1 mA and 3 mA, above the zero of its 7 um resistor, which stands at 1.45 times nominal at the cold wcs corners. The crossing slid along that shelf with corner and load. On the schematic at ff_cold_rchigh and 1 mA the loop crossed unity once, at 7.3 MHz, with 29.5 deg, just ahead of a poorly damped pair of poles near 8 MHz. An earlier reading of these runs as a second crossing near 7 MHz was wrong: the runs show one crossing that wanders along the shelf. The sizing model of that release judged the loop at one crossing that it found by bisection, at 1.7 MHz with 128 deg.
 
 ## Charge pump on SKY130
 

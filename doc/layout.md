@@ -56,22 +56,6 @@ tests/layout.test draws a 1 um box through the conversion helper inside Magic on
 
 ## Sign-off figures
 
-Both layouts pass the kit's DRC deck (and on SKY130 Magic's full rules), LVS and extraction in `signoff run`, and every row of the specification at the eight corners of their configurations, on the netlist extracted with wire resistance. The figures below are the worst of each row in the CI run of `.ci/run` at commit d8882d1, which ended in SIGNOFF PASS for both.
+Both layouts pass the kit's DRC deck (and on SKY130 Magic's full rules), LVS and extraction in `signoff run`, and every row of the specification at the ten corners of their configurations, on the netlist extracted with wire resistance. doc/crossings.md gives the worst of every row at those ten corners and the five corners of the crossing study, taken at commit 0af4c8c. The areas are 16,453 um2 on SKY130 and 26,050 um2 on SG13G2.
 
-| Row | Limit | SKY130 | SG13G2 |
-|---|---|---|---|
-| Output voltage at 1 mA | 1.94 V to 2.06 V | 2.0025 V (fs_hot_rclow) | 2.0022 V (fs_hot_rclow) |
-| Output voltage, 30 mismatch samples | 1.94 V to 2.06 V | 1.9717 V to 2.0274 V | 1.9703 V to 2.0178 V |
-| Phase margin | at least 45 deg | 55.6 deg (fs_hot_rclow, 0.1 mA) | 65.2 deg (fs_hot_rclow, 0.1 mA) |
-| Unity-gain frequency at 10 mA | at least 1 MHz | 1.55 MHz (ss_hot) | 1.48 MHz (ss_cold_rchigh) |
-| Dropout at 10 mA | at most 200 mV | 143.1 mV (ss_hot) | 131.2 mV (ss_hot) |
-| Quiescent current | at most 30 uA | 27.5 uA (fs_hot_rclow) | 26.6 uA (fs_hot_rclow) |
-| Line regulation | at most 1 % | 0.015 % (ss_hot, 10 mA) | 0.028 % (sf_cold_rchigh, 0.1 mA) |
-| Start-up | 1.94 V to 2.06 V | 1.9987 V to 2.0045 V | 1.9983 V to 2.0038 V |
-| Undershoot (stretch) | at most 10 % | 8.3 % (ss_hot) | 8.9 % (ss_hot) |
-| Supply rejection at 1 MHz (stretch) | none | 4.1 dB to 8.6 dB | 4.8 dB to 8.5 dB |
-| Area (stretch) | none | 16,307 um2 | 26,101 um2 |
-
-The SKY130 figures are those of the layout before the scripts were made kit-generic, but for the 30 mismatch samples (1.9717 V against 1.9727 V at worst) and the area (16,306.5 um2 against 16,307 um2). The straps are now sized with Black's law at 12.53 in place of a rounded 12.6, which makes them 0.045 um narrower, and a XOR of the two layouts with the old figure showed no difference. The SG13G2 layout is larger mostly because its three capacitor units stand in one column beside the pass array, whose VIN straps rise past them to the header.
-
-The crossing study outside CI (doc/crossings.md) finds two SG13G2 corners that miss the margin, which stand in `signoff/pending`.
+The load sense adds one PMOS unit to the mirror group, inside its VIN ring, and the sense diode and the adaptive tail units to the amplifier group, where they are spread among the tail units either side of the pair. The SN net is labelled in the top cell with the other guessed nets. tests/layout.test draws the LDO on both kits with two sense units, three diodes and five adaptive units and finds each device in its group cell and one SN label in the GDS.

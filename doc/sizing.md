@@ -82,74 +82,72 @@ The start-up pull-down is driven from the reference's NMOS gate, which falls to 
 | start_pu_units | 3 | 6 |
 | start_pd_w, start_pd_l | 5 um, 1 um | 40 um, 1 um |
 
-The tool sizes SG13G2 to 124 pass fingers, three 30 by 30 um capacitor units, 16 tail units and a 7 um zero resistor (about 23.0 k at 27 C). Sized at all eight corners, SKY130 keeps 156 pass fingers, two capacitor units, 8 tail units, a 2 um zero resistor and a divider length of 3.42 um.
+The tool sizes SG13G2 to 129 pass fingers, two 30 by 30 um capacitor units, 6 fixed and 1 adaptive tail units, a 3 um zero resistor and 8 start-up pull-up units. SKY130 takes 162 pass fingers, one capacitor unit, 2 fixed and 1 adaptive tail units, a 2 um zero resistor and a divider length of 3.42 um. Each kit has one sense unit and one sense diode.
+
+## Designs tried
+
+The load-following tail was first simulated by hand on the SG13G2 schematic at all fifteen corners and five loads (outside the sizing step), then sized by it. Each attempt below was run on the schematic.
+
+1. Six fixed tail units, a sense device of 0.5 um at the pass device's length, a 1:2 sense mirror and a 0.5 um zero resistor gave one crossing everywhere and at least 60.4 degrees, but 29.95 uA at fs_hot_rclow and 10 mA, over the 27 uA stop. The sizing step then took the sense ratio and the fixed tail together.
+2. Scored by its slowest crossing alone, the step chose 2 fixed and 3 adaptive tail units with a 2 um zero resistor (least predicted margin 69.7 degrees). The light-load crossing fell to 0.27 MHz at the cold wcs corners, which slows the load step, so the score became the geometric mean over the loads of the slowest crossing at each load.
+3. With the narrow sense device the prediction of its current was low by up to 3.3 times (see Circuit), and the sense diode was predicted 67 mV below the schematic. The 4 um long sense device from the tables replaced it.
+4. With a sense return of up to 0.7 instead of 0.5, SG13G2 took 5 fixed and 3 adaptive units. Its undershoot and release overshoot at ss_hot were 13.8% and 14.9% against 13.1% and 15.7% for the chosen design, so the 0.5 limit was kept.
+
+A MOS nulling resistor, the second design of the plan, was not needed, because the sizing step meets every target on both kits with the adaptive tail.
 
 ## Predictions
 
-For each corner and for 0.1 mA, 1 mA and 10 mA the tool predicts the DC loop gain, the poles at the pass gate (p1), the output (p2), the zero resistor (p3), the mirror and the feedback node, the zero, the unity-gain frequency and the phase margin, the quiescent current, at 10 mA the dropout, and the lowest input at which the bias and amplifier branches still work. The unity-gain frequency and margin come from the two-stage loop solved node by node (pass gate, the node between Rz and Cc, and the output) with the mirror and feedback poles as separate factors. The feedback pole takes half the pair's gate capacitance, because the tail moves with the input.
+For each corner and for 0.1, 0.3, 1, 3 and 10 mA the tool predicts the DC loop gain, the poles at the pass gate (p1), the output (p2), the zero resistor (p3), the mirror and the feedback node, the zero, the first unity-gain frequency, the least margin over every falling crossing, the number of crossings, the loop gain an octave above the first crossing, the quiescent current, at 10 mA the dropout, and the lowest input at which the bias and amplifier branches still work. The feedback pole takes half the pair's gate capacitance, because the tail moves with the input.
 
 ## Prediction check
 
-`make check-predict` (or `bin/pamsize check-predict ldo KIT`) predicts again from build/KIT/ldo.sizes, runs the operating-point, loop and dropout benches on the schematic netlist through `signoff sim` at the eight corners, without mismatch samples and with one thread for each run, and prints one line for each comparison. The decks benches/predict_op.sp and benches/predict_loop.sp solve the three loads of a corner in one ngspice run, stepping the load by `alterparam` and `reset`, so the models load once a corner. They run at the loads that were predicted, with the load capacitance of the specification, and each figure carries the number of its load (`pm_3`). Only the lightest load's Newton count is printed, because the Newton check takes one count a log. The other loads are held to the same 100 iterations and fail the run if Newton stops. The unity-gain frequency, the dropout and the quiescent current must lie within 30% of ngspice, and the phase margin within 10 degrees. The sense of the margin against load is compared between two loads only where their predicted margins differ by more than 20 degrees. A corner that cannot be predicted fails every comparison. `KIT=sky130 CORNERS=tt` narrows the check.
+`make check-predict` (or `bin/pamsize check-predict ldo KIT`) predicts again from build/KIT/ldo.sizes, runs the operating-point, loop and dropout benches on the schematic netlist through `signoff sim` at every corner of the configuration, without mismatch samples and with one thread for each run, and prints one line for each comparison. The decks benches/predict_op.sp and benches/predict_loop.sp solve the five loads of a corner in one ngspice run, stepping the load by `alterparam` and `reset`, so the models load once a corner. They run at the loads that were predicted, with the load capacitance of the specification, and each figure carries the number of its load (`pm_3`). Only the lightest load's Newton count is printed, because the Newton check takes one count a log. The other loads are held to the same 100 iterations and fail the run if Newton stops. The unity-gain frequency, the dropout and the quiescent current must lie within 30% of ngspice, the least margin within 10 degrees and the loop gain an octave above the crossing within 3 dB. The sense of the margin against load is compared between two loads only where their predicted margins differ by more than 20 degrees. A corner that cannot be predicted fails every comparison. `KIT=sky130 CORNERS=tt` narrows the check.
 
-The tables below give predicted over simulated figures from the prediction check in the CI run of `.ci/run` at commit d8882d1. All 96 comparisons passed on each kit.
+The tables below give predicted over simulated figures from `make check-predict BLOCKS=ldo` at commit 0af4c8c. Every comparison passed: 188 on SKY130 and 221 on SG13G2. The least margin is the lowest over the five loads, and the margin difference the largest over them.
 
-SG13G2, 124 pass fingers, three capacitor units, 16 tail units, Rz of 7 um:
+SG13G2, 129 pass fingers, two capacitor units, 6 fixed and 1 adaptive tail units, Rz of 3 um:
 
-| Corner | UGF at 10 mA (MHz) | PM at 0.1 mA (deg) | PM at 1 mA (deg) | PM at 10 mA (deg) | Dropout (mV) | Iq (uA) |
+| Corner | UGF at 10 mA (MHz) | Least margin (deg) | Largest margin difference (deg) | Octave gain, worst (dB) | Dropout (mV) | Iq at 10 mA (uA) |
 |---|---|---|---|---|---|---|
-| tt | 1.96 / 2.14 | 88.1 / 84.9 | 120 / 116 | 127 / 124 | 110 / 92.6 | 12.1 / 12.9 |
-| ss_hot | 1.7 / 1.77 | 86.1 / 83.9 | 120 / 117 | 126 / 124 | 149 / 125 | 15 / 15.4 |
-| ff_cold | 2.19 / 2.5 | 85.2 / 81.4 | 116 / 112 | 123 / 121 | 86.5 / 71.4 | 11.9 / 13.1 |
-| sf_cold | 1.62 / 1.75 | 96.4 / 92.9 | 122 / 119 | 126 / 124 | 87.2 / 73.1 | 8.81 / 9.4 |
-| fs_hot | 2.26 / 2.44 | 76.7 / 74.3 | 114 / 110 | 124 / 121 | 148 / 122 | 18.9 / 19.9 |
-| fs_hot_rclow | 2.83 / 3 | 66.4 / 64.3 | 105 / 102 | 118 / 116 | 146 / 121 | 25.6 / 26.8 |
-| sf_cold_rchigh | 1.38 / 1.52 | 104 / 99.7 | 128 / 124 | 131 / 129 | 87.6 / 73.5 | 7.01 / 7.55 |
-| ss_cold_rchigh | 1.33 / 1.46 | 105 / 101 | 127 / 124 | 131 / 128 | 105 / 90.4 | 7 / 7.47 |
+| tt | 1.61 / 1.67 | 73.1 / 70.8 (0.1 mA) | 2.8 | -5.2 / -5.2 | 106 / 87 | 13.5 / 14.0 |
+| ss_hot | 1.34 / 1.37 | 71.1 / 69.1 (0.1 mA) | 2.5 | -5.3 / -5.3 | 146 / 119 | 15.3 / 15.5 |
+| ff_cold | 1.93 / 2.03 | 71.5 / 68.4 (0.1 mA) | 3.0 | -5.3 / -5.3 | 84 / 66 | 13.2 / 14.0 |
+| sf_cold | 1.61 / 1.65 | 78.7 / 76.4 (0.1 mA) | 3.2 | -5.0 / -5.0 | 84 / 67 | 11.6 / 12.0 |
+| fs_hot | 1.66 / 1.71 | 64.0 / 61.7 (0.1 mA) | 2.5 | -5.4 / -5.5 | 146 / 116 | 17.3 / 17.8 |
+| fs_hot_rclow | 2.08 / 2.15 | 55.9 / 53.6 (0.1 mA) | 2.5 | -5.6 / -5.6 | 145 / 116 | 21.2 / 21.8 |
+| sf_cold_rchigh | 1.43 / 1.45 | 83.4 / 81.3 (0.1 mA) | 3.5 | -4.6 / -4.7 | 85 / 67 | 10.4 / 10.8 |
+| ss_cold_rchigh | 1.50 / 1.53 | 83.2 / 81.3 (0.1 mA) | 3.7 | -4.5 / -4.6 | 100 / 83 | 11.1 / 11.5 |
+| ff_cold_rchigh | 1.43 / 1.51 | 83.2 / 80.7 (0.1 mA) | 3.3 | -4.6 / -4.6 | 84 / 66 | 10.1 / 10.7 |
+| sf_cold_highvin_rchigh | 1.43 / 1.48 | 83.3 / 81.0 (0.1 mA) | 3.3 | -4.6 / -4.7 | 85 / 67 | 10.3 / 10.9 |
 
-SKY130, 156 pass fingers, two 30 x 30 um capacitor units, 8 tail units, Rz of 2 um:
+SKY130, 162 pass fingers, one capacitor unit, 2 fixed and 1 adaptive tail units, Rz of 2 um:
 
-| Corner | UGF at 10 mA (MHz) | PM at 0.1 mA (deg) | PM at 1 mA (deg) | PM at 10 mA (deg) | Dropout (mV) | Iq (uA) |
+| Corner | UGF at 10 mA (MHz) | Least margin (deg) | Largest margin difference (deg) | Octave gain, worst (dB) | Dropout (mV) | Iq at 10 mA (uA) |
 |---|---|---|---|---|---|---|
-| tt | 2.01 / 2.22 | 73.4 / 71.5 | 108 / 107 | 113 / 112 | 117 / 103 | 16.4 / 17.6 |
-| ss_hot | 1.55 / 1.67 | 74.8 / 72.9 | 110 / 109 | 114 / 113 | 150 / 135 | 17.9 / 18.8 |
-| ff_cold | 2.66 / 2.97 | 69.5 / 67 | 106 / 103 | 111 / 110 | 90.3 / 78.5 | 16 / 17.7 |
-| sf_cold | 2.01 / 2.23 | 78.4 / 75.6 | 109 / 108 | 113 / 112 | 125 / 106 | 13.4 / 14.2 |
-| fs_hot | 1.96 / 2.16 | 67.3 / 65.3 | 107 / 105 | 112 / 111 | 120 / 108 | 21 / 22.7 |
-| fs_hot_rclow | 2.48 / 2.71 | 59.3 / 57.3 | 102 / 99.6 | 110 / 108 | 120 / 107 | 25.5 / 27.5 |
-| sf_cold_rchigh | 1.61 / 1.79 | 85.9 / 83.3 | 112 / 111 | 115 / 114 | 125 / 106 | 11.5 / 12.2 |
-| ss_cold_rchigh | 1.61 / 1.75 | 86.2 / 84.1 | 113 / 111 | 115 / 114 | 106 / 93.4 | 11.3 / 12.1 |
-
-## SG13G2 on the schematic
-
-Every row of the SG13G2 limits was run with `signoff sim signoff/ldo_ihp.toml BENCH --schematic --corner NAME --samples 0 -j 1` at the eight corners, and the op bench with its 30 mismatch samples at tt, by hand on the sizes of commit d8882d1 before it was made (with the benches' earlier limit of 100 Newton steps). Every row was met. No figure here includes extraction. The figures of the extracted layout are in doc/layout.md.
-
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Output voltage at 1 mA | 1.94 V to 2.06 V | 2.0003 V to 2.0022 V | ss_cold_rchigh, fs_hot_rclow |
-| Output voltage, 30 mismatch samples | 1.94 V to 2.06 V | 1.9779 V to 2.0278 V | tt |
-| Phase margin | at least 45 deg | 64.3 deg | fs_hot_rclow, 0.1 mA |
-| Unity-gain frequency at 10 mA | at least 1 MHz | 1.46 MHz | ss_cold_rchigh |
-| Dropout at 10 mA | at most 200 mV | 125.5 mV | ss_hot |
-| Quiescent current | at most 30 uA | 26.8 uA | fs_hot_rclow, 0.1 mA |
-| Line regulation | at most 1 % | 0.052 % | sf_cold_rchigh, 0.1 mA |
-| Start-up | 1.94 V to 2.06 V | 1.9983 V to 2.0039 V | ss_cold_rchigh, fs_hot_rclow |
-| Undershoot (stretch) | at most 10 % | 9.6 % | ss_hot |
-| Supply rejection at 1 MHz (stretch) | none | 4.7 dB to 8.4 dB | ss_hot, fs_hot_rclow |
+| tt | 1.93 / 2.08 | 69.0 / 66.4 (0.1 mA) | 2.6 | -5.0 / -4.9 | 114 / 98 | 14.9 / 15.7 |
+| ss_hot | 1.57 / 1.66 | 69.3 / 67.4 (0.1 mA) | 2.0 | -4.9 / -4.9 | 147 / 129 | 16.5 / 17.1 |
+| ff_cold | 2.28 / 2.50 | 66.8 / 63.5 (0.1 mA) | 3.3 | -5.2 / -5.1 | 89 / 75 | 13.7 / 14.9 |
+| sf_cold | 2.49 / 2.71 | 73.3 / 70.8 (0.1 mA) | 2.8 | -4.5 / -4.5 | 121 / 100 | 15.0 / 15.7 |
+| fs_hot | 1.60 / 1.72 | 63.1 / 60.4 (0.1 mA) | 2.6 | -5.3 / -5.2 | 118 / 104 | 15.8 / 16.8 |
+| fs_hot_rclow | 1.96 / 2.10 | 55.6 / 52.8 (0.1 mA) | 2.8 | -5.4 / -5.3 | 117 / 103 | 18.2 / 19.3 |
+| sf_cold_rchigh | 2.22 / 2.42 | 78.3 / 76.3 (0.1 mA) | 2.6 | -4.2 / -4.1 | 121 / 100 | 13.9 / 14.6 |
+| ss_cold_rchigh | 2.24 / 2.35 | 78.4 / 76.5 (0.1 mA) | 3.0 | -4.2 / -4.2 | 102 / 88 | 13.8 / 14.4 |
 
 ## Operating points and node guesses
 
 Every bench solves its operating point by Newton's method alone. It allows ngspice's standard 100 iterations (`itl1`), turns gmin stepping, source stepping and the transient operating point off, and prints the iteration count (`rusage totiter`) right after its `op`. An operating point that Newton cannot reach is an error, so the run fails and the row with it. `make check-newton` reads every run of the sign-off and of the prediction check and fails any that took more than 100 iterations, shows any stepping, or lacks the count (`pamsize check-newton FOLDER`).
 
-Newton starts from node guesses that the sizing step writes beside the sizes, in build/KIT/ldo_guess.spice. The step predicts the voltage of every node that the benches guess (vout, fb, gate, cz, mir, tail, nb, pb, rs, the sense diode sn, the start-up node st and each node of its pull-up chain) at every corner and at the five loads. A deck cannot tell the corners apart, since they carry no parameters and several share a supply and temperature, so each guess is a least-squares fit over those points:
+Newton starts from node guesses that the sizing step writes beside the sizes, in build/KIT/ldo_guess.spice. The step predicts the voltage of every node that the benches guess (vout, fb, gate, cz, mir, tail, nb, pb, rs, the sense diode sn, the start-up node st and each node of its pull-up chain) at every corner and at the five loads. Several corners share a supply and temperature (on both kits three at 3.0 V and -40 C, three at 3.6 V and -40 C, and two at 3.6 V and 125 C), and the locked corners carry no parameters, so each guess is a least-squares fit:
 
-    V = a + b vdd + c (temp - 27) + d x + e x^2, with x = ln(iload / 1 mA)
+    V = a + b vdd + c (temp - 27) + d x + e x^2 + offset, with x = ln(iload / 1 mA)
 
-The file gives each node's largest error of the fit. On SG13G2 it is 91 mV for the pass gate (ss_cold_rchigh and sf_cold_rchigh share 3.0 V and -40 C, and their gates lie 96 mV apart), 58 mV for the sense diode and under 75 mV for every other node. Newton's reach is lopsided, so two guesses are moved off the fit. At ss_cold_rchigh and 0.1 mA on the extracted SG13G2 layout, Newton converged in 6 to 8 iterations from the predicted nodes with the gate guessed up to 100 mV low, and failed with it 70 mV or more high, which leaves the pass device nearly off with the output held at 2 V. At sf_cold_highvin_rchigh and 0.1 mA it failed with the gate guessed low and the sense diode guessed low together, and converged with the sense diode guessed high. The pass gate (and cz beside it) is therefore lowered by the most its fit lies above a point, and the sense diode raised by the most its fit lies below one, and the file says by how much.
+The terms are fitted over the locked corners, one at each supply and temperature. Each crossing of the signoff configuration names itself with `params = {guess_corner = N}` and takes its own offset, the mean of its points' errors against the terms, which the guess file selects by `guess_corner` (0 for the locked corners). Without the offsets the SKY130 pass gate was 137 mV off at the worst point, because sf_cold_highvin_rchigh lies 155 mV below ff_cold at the same supply and temperature, and with the gate guess lowered by that much Newton failed at ff_cold and ss_cold_rchigh at 0.1 mA. With them the largest error of any node is 54 mV on SG13G2 and 61 mV on SKY130, and the file gives each node's own.
+
+Newton's reach is lopsided, so two guesses are moved off the fit. At ss_cold_rchigh and 0.1 mA on the extracted SG13G2 layout, Newton converged in 6 to 8 iterations from the predicted nodes with the gate guessed up to 100 mV low, and failed with it 70 mV or more high, which leaves the pass device nearly off with the output held at 2 V. At sf_cold_highvin_rchigh and 0.1 mA it failed with the gate guessed low and the sense diode guessed low together, and converged with the sense diode guessed high. The pass gate (and cz beside it) is therefore lowered by the most its fit lies above a point, and the sense diode raised by the most its fit lies below one, and the file says by how much.
 
 The signoff configurations include the file for every run, and each bench sets `guess_scale` (1 where it starts at the supply, 0 where the input starts at 0 V) and `guess_load`, and moves `guess_temp` to the run's temperature by `alterparam` and `reset`, because a `.param` cannot read `.temp`. Every guessed net is labelled in the top cell of the layout, so a layout fault cannot take the guesses away.
 
-The start-up branch is predicted from the tables. Its pull-up is a chain of long PMOS units with their gates at VSS and their bodies at VIN, each stood in for by the table's longest device at equal W/L. The current is found where the chain and the pull-down, driven from NB, agree on the start-up node. Below the tables' least VDS of 50 mV a device's current is taken as linear in VDS, because the start-up node and the top of the chain sit there in deep triode. tests/guess.test holds the prediction at tt and 1 mA to the schematic on both kits: every chain node within 50 mV, and NB, the gate and the sense diode within 60 mV. At 3.6 V and -40 C with wcs passives the earlier six-unit SG13G2 chain left the start-up node at 0.60 V to 0.70 V, predicted and simulated alike (0.68 V predicted 0.70 V at sf_cold_highvin_rchigh), with the kick device partly on. The sizing step now lengthens the chain until the node stands at 0.1 V or less at every corner: 8 units on SG13G2 (0.048 V at most) and 3 on SKY130 (0.013 V).
+The start-up branch is predicted from the tables. Its pull-up is a chain of long PMOS units with their gates at VSS and their bodies at VIN, each stood in for by the table's longest device at equal W/L. The current is found where the chain and the pull-down, driven from NB, agree on the start-up node. Below the tables' least VDS of 50 mV a device's current is taken as linear in VDS, because the start-up node and the top of the chain sit there in deep triode. tests/guess.test holds the prediction at tt and 1 mA to the schematic on both kits: every chain node within 50 mV, and NB, the gate and the sense diode within 60 mV. At 3.6 V and -40 C with wcs passives the earlier six-unit SG13G2 chain left the start-up node at 0.60 V to 0.70 V, predicted and simulated alike (0.70 V predicted against 0.68 V simulated at sf_cold_highvin_rchigh), with the kick device partly on. The sizing step now lengthens the chain until the node stands at 0.1 V or less at every corner: 8 units on SG13G2 (0.048 V at most) and 3 on SKY130 (0.016 V).
 
 ### Why the SG13G2 runs stepped
 
@@ -157,8 +155,11 @@ At main 4ff72b6 the benches typed fixed guesses (pass gate and mirror at vdd - 1
 
 ## Known limits
 
+- The load steps are slower than with the earlier fixed tail. The stretch rows of undershoot (0.1 mA to 10 mA in 1 us) and of overshoot on the release miss their 10% on both kits after extraction (doc/crossings.md), at ss_hot and the other slow corners. The gate must move about 0.6 V within the edge, and the fixed tail, which the light-load margin at fs_hot_rclow holds down, is about three times smaller at ss_hot, where the reference runs slowest. The adaptive part grows only once the gate has moved. Giving the sense path more of the tail (attempt 4) did not help. A boost of the tail on fast output changes would be the next design.
+- The supply-to-output gain peaks above 0 dB between about 10 MHz and 30 MHz (stretch row supply_gain), up to 5.3 dB on SG13G2 and 2.7 dB on SKY130 after extraction.
 - The SKY130 NMOS table at ss_cold_rchigh holds a gm of exactly 0 at 0.5 um, VGS up to 0.05 V and 1.7 V or 2.0 V of VSB, because ngspice's figure underflows at -40 C. The table reader takes a zero gm or gds as 1e-30 where the device is off (id under 1e-18 A) and refuses it anywhere else.
-- The quiescent current model leaves out the start-up branch, so the prediction runs 3% to 9% low on SG13G2 (25.6 uA predicted against 26.8 uA simulated at fs_hot_rclow) and 5% to 10% low on SKY130.
-- The headroom is predicted for each branch on its own: the NMOS diode with the PMOS source above it, the PMOS diode with the 8-unit NMOS and the resistor below it, and the mirror side of the amplifier. The SKY130 LDO needs 1.44 V to 1.69 V and the SG13G2 LDO 1.33 V to 1.61 V, against the 1.9 V target. This figure is compared with the tables by hand in tests/ldo.test but not yet with a ramp bench in ngspice.
-- The predictions run pessimistic in UGF (2% to 14% low) and dropout (11% to 22% high) and optimistic in margin (1 to 5 degrees high), all well inside the check's tolerances.
-- Sizing SG13G2 takes about 90 s, because every zero resistor length is given its own tail.
+- The quiescent current model leaves out the start-up branch, and it runs 2% to 8% low at 10 mA in the prediction check.
+- The headroom is predicted for each branch on its own: the NMOS diode with the PMOS source above it, the PMOS diode with the 8-unit NMOS and the resistor below it, and the mirror side of the amplifier. This figure is compared with the tables by hand in tests/ldo.test but not yet with a ramp bench in ngspice.
+- The predictions run pessimistic in UGF (2% to 10% low) and dropout (13% to 27% high) and optimistic in margin (2 to 4 degrees high), inside the check's tolerances.
+- In dropout the pass device leaves saturation while the sense device does not, so the sense current and the adaptive tail rise well above their share of the load. The quiescent current is not specified there and is not measured.
+- Sizing SG13G2 takes about a minute and SKY130 about 20 s, because every count of adaptive units and every zero resistor length is judged over frequency.
