@@ -413,7 +413,7 @@ test crossings-8.5 {a command named in the caller's namespace is found there, ev
     }
 } -body {
     namespace eval ::crossings_probe {
-        set judged [pamsize::crossings::judge_command Gain 10 1e8 40]
+        set judged [pamsize::crossings::judge [pamsize::crossings::sweep Gain 10 1e8 40]]
         list [dict get $judged crossings] [format %.1f [dict get $judged pm]] \
             [llength [pamsize::crossings::sweep Gain 10 1e8 40]]
     }
@@ -424,29 +424,5 @@ test crossings-8.5 {a command named in the caller's namespace is found there, ev
 test crossings-8.6 {a command that does not exist fails} -body {
     refusal {pamsize::crossings::sweep {no_such_loop 1 2} 10 1e8 40}
 } -result {{PAMSIZE CROSSING} {the loop gain command "no_such_loop" does not exist}}
-
-# Crossings bisected on the command
-
-test crossings-9.1 {bisecting the two-pole loop at 5 points a decade meets the hand values closely} -body {
-    set judged [pamsize::crossings::judge_command [list loop_gain {*}$two_pole] 10 1e8 5]
-    set f [expr {2 * $hand_ugf}]
-    set hand_octave [expr {20 * log10(1000 / sqrt((1 + ($f / 1e3) ** 2) * (1 + ($f / 1e6) ** 2)))}]
-    puts [format "  crossings-9.1: %.3f kHz with %.4f deg and %.4f dB" [expr {[dict get $judged ugf] / 1e3}] \
-        [dict get $judged pm] [dict get $judged octave_db]]
-    list [dict get $judged crossings] [expr {abs([dict get $judged ugf] / $hand_ugf - 1) <= 1e-4}] \
-        [expr {abs([dict get $judged pm] - $hand_pm) <= 0.01}] \
-        [expr {abs([dict get $judged octave_db] - $hand_octave) <= 0.001}]
-} -result {1 1 1 1}
-
-test crossings-9.2 {bisecting the three-crossing loop at 10 points a decade keeps every crossing} -body {
-    set loop {100 {1e3 1e4 1e6 3e6} {6e4 8e4 1e5}}
-    set judged [pamsize::crossings::judge_command [list loop_gain {*}$loop] 10 1e8 10]
-    show crossings-9.2 $judged
-    set dense [brute {*}$loop 10 1e8]
-    set found [lsort -real -index 0 [concat [dict get $judged falling] [dict get $judged rising]]]
-    list [dict get $judged crossings] [lmap got $found wanted $dense {
-        expr {abs([lindex $got 0] / [lindex $wanted 1] - 1) <= 1e-4 && abs([lindex $got 1] - [lindex $wanted 2]) <= 0.01}
-    }]
-} -result {3 {1 1 1}}
 
 cleanupTests

@@ -153,7 +153,7 @@ test predict-2.3 {check-predict refuses nokit and a corner the kit does not have
     list [pamsize $folder check-predict ldo nokit] [pamsize $folder check-predict ldo sky130 --corners tt,hot]
 } -cleanup {
     file delete -force $folder
-} -result {{1 {pamsize: no kit "nokit": there is no kits/nokit.tcl, the kits are: ihp-sg13g2, sky130}} {1 {pamsize: no corner "hot", the corners are: tt, ss_hot, ff_cold, sf_cold, fs_hot, fs_hot_rclow, sf_cold_rchigh, ss_cold_rchigh}}}
+} -result {{1 {pamsize: no kit "nokit": there is no kits/nokit.tcl, the kits are: ihp-sg13g2, sky130}} {1 {pamsize: no corner "hot", the corners are: tt, ss_hot, ff_cold, sf_cold, fs_hot, fs_hot_rclow, sf_cold_rchigh, ss_cold_rchigh, ff_cold_rchigh, sf_cold_highvin_rchigh}}}
 
 test predict-2.4 {check-predict fails without the signoff configuration, whose crossings it must run} -setup {
     set folder [scratch]

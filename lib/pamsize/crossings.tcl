@@ -2,7 +2,6 @@
 
 namespace eval ::pamsize::crossings {
     variable degrees [expr {180.0 / acos(-1.0)}]
-    variable tolerance 1e-4
 }
 
 proc ::pamsize::crossings::Fail {message} {
@@ -78,8 +77,8 @@ proc ::pamsize::crossings::sweep {command from to per_decade} {
     return $result
 }
 
-# Find the crossings and their brackets
-proc ::pamsize::crossings::Judge {sweep} {
+# Judge the unity crossings of a sweep
+proc ::pamsize::crossings::judge {sweep} {
     variable degrees
     if {[catch {llength $sweep} count]} {
         Fail "the sweep is not a list: $count"
@@ -140,7 +139,6 @@ proc ::pamsize::crossings::Judge {sweep} {
     # Interpolate each crossing in log frequency
     set falling {}
     set rising {}
-    set brackets {}
     set first ""
     for {set i 1} {$i < $count} {incr i} {
         set low [lindex $decibels [expr {$i - 1}]]
@@ -162,7 +160,6 @@ proc ::pamsize::crossings::Judge {sweep} {
         } else {
             lappend rising [list $frequency $margin]
         }
-        lappend brackets [list [lindex $sweep [expr {$i - 1}] 0] [lindex $sweep $i 0] $falls $margin]
     }
     if {$first eq ""} {
         set peak [tcl::mathfunc::max {*}$decibels]
@@ -189,60 +186,5 @@ proc ::pamsize::crossings::Judge {sweep} {
         * ([lindex $decibels $i] - $db_low)}]
 
     return [dict create crossings [expr {[llength $falling] + [llength $rising]}] \
-        falling $falling rising $rising ugf $ugf pm $pm octave_db $octave_db brackets $brackets]
-}
-
-# Judge the unity crossings of a sweep
-proc ::pamsize::crossings::judge {sweep} {
-    return [dict remove [Judge $sweep] brackets]
-}
-
-# Evaluate magnitude and phase in degrees
-proc ::pamsize::crossings::Gain {command frequency} {
-    variable degrees
-    set gain [{*}$command $frequency]
-    if {[llength $gain] != 2 || ![Finite [lindex $gain 0]] || ![Finite [lindex $gain 1]]} {
-        Fail "the loop gain at $frequency Hz is \"$gain\", not a real and an imaginary part"
-    }
-    lassign $gain re im
-    return [list [expr {hypot($re, $im)}] [expr {atan2($im, $re) * $degrees}]]
-}
-
-# Judge a command, bisecting each crossing on it
-proc ::pamsize::crossings::judge_command {command from to per_decade} {
-    variable tolerance
-    set command [Resolve $command]
-    set result [Judge [sweep $command $from $to $per_decade]]
-
-    # Bisect each crossing in log frequency
-    set falling {}
-    set rising {}
-    foreach bracket [dict get $result brackets] {
-        lassign $bracket low high falls margin
-        while {$high > $low * (1.0 + $tolerance)} {
-            set middle [expr {sqrt($low * $high)}]
-            if {([lindex [Gain $command $middle] 0] >= 1.0) == $falls} {
-                set low $middle
-            } else {
-                set high $middle
-            }
-        }
-        set frequency [expr {sqrt($low * $high)}]
-
-        # Unwrap near the swept phase
-        set swept [expr {$margin - 180.0}]
-        set angle [lindex [Gain $command $frequency] 1]
-        set phase [expr {$angle + 360.0 * round(($swept - $angle) / 360.0)}]
-        lappend [expr {$falls ? "falling" : "rising"}] [list $frequency [expr {180.0 + $phase}]]
-    }
-
-    # Take the octave gain from the command
-    set ugf [lindex $falling 0 0]
-    set octave [lindex [Gain $command [expr {2.0 * $ugf}]] 0]
-    if {$octave == 0} {
-        Fail [format "the loop gain at %.6g Hz, twice the first crossing, is zero" [expr {2.0 * $ugf}]]
-    }
-    return [dict replace [dict remove $result brackets] falling $falling rising $rising ugf $ugf \
-        pm [tcl::mathfunc::min {*}[lmap crossing $falling {lindex $crossing 1}]] \
-        octave_db [expr {20.0 * log10($octave)}]]
+        falling $falling rising $rising ugf $ugf pm $pm octave_db $octave_db]
 }
