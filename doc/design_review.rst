@@ -391,10 +391,11 @@ supplies, three passive corners) and single devices at chosen bias points.
    * - 22
      - The SG13G2 crossing study (doc/crossings.md) runs cold with wcs
        passives at 3.6 V. There the 7 um zero resistor stands at 1.45 times
-       nominal and the loop gain crosses unity a second time near 7 MHz. The
-       margin at 1 mA is 34.9 deg at ff_cold_rchigh and 39.1 deg at
-       sf_cold_highvin_rchigh after extraction, where the sizing model
-       predicts 128 deg, because it finds one crossing only.
+       nominal, and the loop gain stays within a few dB of unity above its
+       zero, so the one crossing slides out to about 7 MHz (first read as a
+       second crossing). The margin at 1 mA is 34.9 deg at ff_cold_rchigh and
+       39.1 deg at sf_cold_highvin_rchigh after extraction, where the sizing
+       model predicts 128 deg at a crossing near 1.7 MHz.
      - high
      - Find every unity crossing in the model, and choose a zero that
        tracks the pass device over temperature and passives.
@@ -544,4 +545,5 @@ A second review of the plan raised two cases.
        The sizing step now evaluates the configuration's crossings on both
        kits (finding 17). SG13G2 holds every row at five crossings in CI,
        and both kits meet every row at all fifteen corners of the crossing
-       study (doc/crossings.md, commit 0af4c8c).
+       study (doc/crossings.md). SKY130 runs the same two cold 3.6 V
+       crossings in CI.

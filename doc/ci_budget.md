@@ -11,17 +11,37 @@ CI must end within 60 minutes on a machine with only two cores, and within 45 mi
 | Sizing, both kits and the pump | 1 min | 1.5 min |
 | Unit tests, with the netlists | 1.5 min | 2 min |
 | Layouts | 0.5 min | 0.5 min |
-| Prediction check, LDO on both kits and the pump | 1.5 min | 3 min |
+| Prediction check, LDO on both kits and the pump | 1.5 min | 3.5 min |
 | signoff, SKY130 LDO with three faults | 8 min | 16 min |
-| signoff, SG13G2 LDO | beside the SKY130 sign-off | 5 min |
+| signoff, SG13G2 LDO | beside the SKY130 sign-off | 6 min |
 | signoff, pump on the schematic | 1 min | 1.5 min |
 | Newton check | 0.5 min | 0.5 min |
-| Reserve | | 13.5 min |
+| Reserve | | 12 min |
 | Total | under 15 min | under 45 min |
 
 ## Measured runs
 
-Both runs are of commit dab0259 on a clean clone, with `bash .ci/run` and CI=true. The two-core run was pinned with `taskset -c 0,1`, so `nproc` gave 2, make ran two jobs and the sign-off configurations ran one after the other. The CPU time is that of `/usr/bin/time -v` around `.ci/run` (user and system).
+The latest run is of commit 8540e55, on a clean clone with shared/ beside it read-only and an empty HOME, with `taskset -c 0,1` and CI=true, so that `nproc` gave 2, make ran two jobs and the sign-off configurations ran one after the other. It ended in 1789 s (29 min 49 s), green.
+
+| Stage | 2 cores, 8540e55 | 2 cores, dab0259 |
+|---|---|---|
+| Install | 3 s | 2 s |
+| Tables | 42 s | 39 s |
+| Sizing | 56 s | 51 s |
+| Unit tests (343 passed, 4 listed misses) | 110 s | 69 s |
+| Layouts | 1 s | 1 s |
+| Prediction check (232, 221 and 12 comparisons) | 196 s | 130 s |
+| signoff, SKY130 LDO (spec / faults) | 947 s (649 s / 297 s) | 855 s (572 s / 281 s) |
+| signoff, SG13G2 LDO (spec) | 350 s (349 s) | 222 s (221 s) |
+| signoff, pump | 63 s | 59 s |
+| signoff stage | 1360 s | 1136 s |
+| Newton check | 20 s | 15 s |
+| Whole `.ci/run` | 1789 s (29 min 49 s) | 1444 s (24 min 4 s) |
+| Verdicts | SIGNOFF PASS for both LDOs (faults 3 of 3), SIGNOFF OPEN for the pump | the same |
+
+Against dab0259 this landing adds two corners to each LDO configuration (ten each), the margin at 0.3 and 3 mA, the release in the step deck (22 us instead of 12 us), the supply sweep to 100 MHz and the prediction check at five loads. Every operating point of both LDO sign-offs (190 runs each) was reached by Newton's method in at most 12 iterations, and every other run in the check in at most 20. No log shows gmin stepping, source stepping or a transient operating point.
+
+The runs of commit dab0259 below were the first measured stage by stage, on eight and on two cores. The CPU time is that of `/usr/bin/time -v` around `.ci/run` (user and system).
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|

@@ -13,11 +13,11 @@ The locked corners pair each process with one temperature, one supply and one pa
 | ff_hot_lowvin_rclow | ff | 3.0 | 125 | low | crossing study |
 | ff_hot_lowvin_rchigh | ff | 3.0 | 125 | high | crossing study |
 | ss_hot_rclow | ss | 3.0 | 125 | low | crossing study |
-| ff_cold_rchigh | ff | 3.6 | -40 | high | CI on SG13G2, crossing study on SKY130 |
+| ff_cold_rchigh | ff | 3.6 | -40 | high | CI |
 | fs_hot_lowvin_rclow | fs | 3.0 | 125 | low | crossing study |
-| sf_cold_highvin_rchigh | sf | 3.6 | -40 | high | CI on SG13G2, crossing study on SKY130 |
+| sf_cold_highvin_rchigh | sf | 3.6 | -40 | high | CI |
 
-The bias current of the constant-gm reference follows the thermal voltage over the resistor (the SKY130 resistor has almost no temperature coefficient in the kit's models), so hot with low passives gives the most current and the least light-load margin, and cold with high passives gives the lowest unity-gain frequency.
+The bias current of the constant-gm reference follows the thermal voltage over the resistor (the SKY130 resistor has almost no temperature coefficient in the kit's models), so hot with low passives gives the most current and the least light-load margin, and cold with high passives gives the lowest unity-gain frequency. Cold at 3.6 V with high passives, the pass device is strongest while the zero resistor is largest, which is where the earlier SG13G2 loop lost its margin.
 
 ## What was found
 
@@ -25,9 +25,9 @@ The hand sizes were first run on the schematic at the locked corners and at fs_h
 
 ## LDO results after extraction
 
-You rerun the study with `signoff run signoff/crossings/ldo_KIT.toml --only drc,lvs,pex,spec`. Each configuration adds the study corners to those of `signoff/ldo_KIT.toml`, fifteen in all, and every row runs at each of them on the netlist extracted with wire resistance. The phase margin rows cover 0.1, 0.3, 1, 3 and 10 mA. The tables were taken from those runs at commit 0af4c8c, on the sizes given in doc/sizing.md, with the loop-gain bench's count of unity crossings and its gain an octave above the first crossing read from each run's log.
+You rerun the study with `signoff run signoff/crossings/ldo_KIT.toml --only drc,lvs,pex,spec`. Each configuration adds the study corners to those of `signoff/ldo_KIT.toml`, fifteen in all, and every row runs at each of them on the netlist extracted with wire resistance. The phase margin rows cover 0.1, 0.3, 1, 3 and 10 mA. The tables were taken from those runs, on the sizes given in doc/sizing.md, with the loop-gain bench's count of unity crossings and its gain an octave above the first crossing read from each run's log.
 
-SG13G2 (129 pass fingers, two capacitor units, 6 fixed and 1 adaptive tail units, a 3 um zero resistor). Every row is met at all fifteen corners and five loads, and every one of the 75 loop runs crosses unity exactly once.
+SG13G2 (129 pass fingers, two capacitor units, 6 fixed and 1 adaptive tail units, a 3 um zero resistor), taken at commit 0af4c8c. Every row is met at all fifteen corners and five loads, and every one of the 75 loop runs crosses unity exactly once.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -49,7 +49,29 @@ SG13G2 (129 pass fingers, two capacitor units, 6 fixed and 1 adaptive tail units
 
 Over 30 mismatch samples at fs_hot_rclow (`signoff sim signoff/ldo_ihp.toml op --corner fs_hot_rclow --samples 30`, extracted), the quiescent current spans 15.03 uA to 16.10 uA at 0.1 mA, 15.52 uA to 16.57 uA at 1 mA and 21.06 uA to 22.06 uA at 10 mA (sigma 0.24 uA to 0.25 uA).
 
-SKY130_RESULTS
+SKY130 (162 pass fingers, one capacitor unit, 2 fixed and 1 adaptive tail units, a 2 um zero resistor), taken at commit a3de687, where ff_cold_rchigh and sf_cold_highvin_rchigh became CI corners of SKY130 as well. Every row is met at all fifteen corners and five loads, and every one of the 75 loop runs crosses unity exactly once.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Output voltage at 1 mA | 1.94 V to 2.06 V | 2.0009 V | fs_hot_rclow |
+| Output voltage, 30 mismatch samples | 1.94 V to 2.06 V | 1.9705 V to 2.0267 V | tt |
+| Phase margin at 0.1, 1 and 10 mA | at least 45 deg | 52.4 deg | fs_hot_rclow, 0.1 mA |
+| Phase margin at 0.3 and 3 mA | at least 45 deg | 71.9 deg | fs_hot_rclow, 0.3 mA |
+| Unity crossings | one | one at every corner and load | |
+| Loop gain an octave above the crossing | at most -4 dB (design target) | -4.55 dB | sf_cold_rchigh, 10 mA |
+| Unity-gain frequency at 10 mA | at least 1 MHz | 1.39 MHz | ff_hot_lowvin_rchigh |
+| Dropout at 10 mA | at most 200 mV | 136.8 mV | ss_hot |
+| Quiescent current | at most 30 uA | 21.4 uA | ss_hot_rclow, 10 mA |
+| Line regulation | at most 1 % | 0.011 % | ss_hot_rclow, 10 mA |
+| Start-up | 1.94 V to 2.06 V | 1.9981 V to 2.0025 V | fs_hot_rclow |
+| Undershoot (stretch) | at most 10 % | 12.8 %, missed | ss_hot |
+| Overshoot on release (stretch) | at most 10 % | 14.5 %, missed | ss_hot |
+| Supply-to-output gain, 10 Hz to 100 MHz (stretch) | at most 0 dB | +2.7 dB, missed | ss_cold_rchigh, 10 mA |
+| Supply rejection at 1 MHz (stretch) | none | 0.17 dB to 9.3 dB | |
+
+Over 30 mismatch samples at fs_hot_rclow (extracted), the SKY130 quiescent current spans 13.58 uA to 15.57 uA at 0.1 mA, 13.74 uA to 15.74 uA at 1 mA and 18.46 uA to 20.48 uA at 10 mA (sigma 0.42 uA to 0.43 uA).
+
+The earlier SKY130 design (156 pass fingers, two capacitor units, 8 tail units, commit a3196e3) kept 55.5 deg at every corner and load of the study. The redesign keeps 52.4 deg, 3 deg less, at the same corner and load: fs_hot_rclow at 0.1 mA, where the reference runs fastest and the light-load crossing is closest to the output pole. The load steps are slower than before (doc/sizing.md, Known limits).
 
 ### The earlier SG13G2 design
 

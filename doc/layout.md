@@ -56,6 +56,6 @@ tests/layout.test draws a 1 um box through the conversion helper inside Magic on
 
 ## Sign-off figures
 
-Both layouts pass the kit's DRC deck (and on SKY130 Magic's full rules), LVS and extraction in `signoff run`, and every row of the specification at the ten corners of their configurations, on the netlist extracted with wire resistance. doc/crossings.md gives the worst of every row at those ten corners and the five corners of the crossing study, taken at commit 0af4c8c. The areas are 16,453 um2 on SKY130 and 26,050 um2 on SG13G2.
+Both layouts pass the kit's DRC deck (and on SKY130 Magic's full rules), LVS and extraction in `signoff run`, and every row of the specification at the ten corners of their configurations, on the netlist extracted with wire resistance. doc/crossings.md gives the worst of every row at those ten corners and the five corners of the crossing study, taken at commits 0af4c8c (SG13G2) and a3de687 (SKY130). The areas are 16,453 um2 on SKY130 and 26,050 um2 on SG13G2.
 
 The load sense adds one PMOS unit to the mirror group, inside its VIN ring, and the sense diode and the adaptive tail units to the amplifier group, where they are spread among the tail units either side of the pair. The SN net is labelled in the top cell with the other guessed nets. tests/layout.test draws the LDO on both kits with two sense units, three diodes and five adaptive units and finds each device in its group cell and one SN label in the GDS.

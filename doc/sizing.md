@@ -31,7 +31,7 @@ The resistor and capacitor figures in kits/KIT.tcl were measured with ngspice on
 
 The regulator is a PMOS pass device driven by a two-stage loop: an NMOS pair with a PMOS mirror load and an NMOS tail, whose output is the pass gate, with a Miller capacitor Cc in series with a zero resistor Rz from the gate to the output. A constant-gm reference with a start-up branch biases the tail. The divider feeds the pair's inverting input.
 
-The tail has two parts. The fixed part is mirrored from the reference (tail_units). The adaptive part follows the load: a sense PMOS shares the pass device's gate and source, its drain current flows into an NMOS diode (SN), and adapt_units devices mirror that diode into the tail. The sense device is 5 um (SG13G2) or 10 um (SKY130) wide and 4 um long, so one unit carries about 1/1,500 to 1/4,400 of the load at 10 mA and much less at light load, where its long channel leaves it in weak inversion while the pass device is not. The unity-gain frequency therefore rises with the load, where the output pole rises too, and the light-load crossing stays well below the output pole at 0.1 mA.
+The tail has two parts. The fixed part is mirrored from the reference (tail_units). The adaptive part follows the load: a sense PMOS shares the pass device's gate and source, its drain current flows into an NMOS diode (SN), and adapt_units devices mirror that diode into the tail. The sense device is 5 um (SG13G2) or 10 um (SKY130) wide and 4 um long, so one unit carries about 1/2,700 to 1/4,400 of the load at 10 mA over the corners and much less at light load, where its long channel leaves it in weak inversion while the pass device is not. The unity-gain frequency therefore rises with the load, where the output pole rises too, and the light-load crossing stays well below the output pole at 0.1 mA.
 
 The sense current, its diode and the adaptive tail count in the quiescent current at every load. Because the mirror node moves with the tail and the gate follows the mirror node through the amplifier's output conductance, the sense path returns part of that conductance: the loop model takes the amplifier's output conductance times (1 - G), with G = gm_sense (gm_adapt / gm_diode) / (2 gm_mirror). The sizing keeps G at 0.5 or less at every corner and load, well away from 1, where the amplifier would latch.
 
@@ -91,7 +91,7 @@ The load-following tail was first simulated by hand on the SG13G2 schematic at a
 1. Six fixed tail units, a sense device of 0.5 um at the pass device's length, a 1:2 sense mirror and a 0.5 um zero resistor gave one crossing everywhere and at least 60.4 degrees, but 29.95 uA at fs_hot_rclow and 10 mA, over the 27 uA stop. The sizing step then took the sense ratio and the fixed tail together.
 2. Scored by its slowest crossing alone, the step chose 2 fixed and 3 adaptive tail units with a 2 um zero resistor (least predicted margin 69.7 degrees). The light-load crossing fell to 0.27 MHz at the cold wcs corners, which slows the load step, so the score became the geometric mean over the loads of the slowest crossing at each load.
 3. With the narrow sense device the prediction of its current was low by up to 3.3 times (see Circuit), and the sense diode was predicted 67 mV below the schematic. The 4 um long sense device from the tables replaced it.
-4. With a sense return of up to 0.7 instead of 0.5, SG13G2 took 5 fixed and 3 adaptive units. Its undershoot and release overshoot at ss_hot were 13.8% and 14.9% against 13.1% and 15.7% for the chosen design, so the 0.5 limit was kept.
+4. With a sense return of up to 0.7 instead of 0.5, SG13G2 took 5 fixed and 3 adaptive units. On the schematic its undershoot and release overshoot at ss_hot were 13.8% and 14.9%, against 13.1% and 15.7% for the chosen design, so the 0.5 limit was kept.
 
 A MOS nulling resistor, the second design of the plan, was not needed, because the sizing step meets every target on both kits with the adaptive tail.
 
@@ -103,19 +103,19 @@ For each corner and for 0.1, 0.3, 1, 3 and 10 mA the tool predicts the DC loop g
 
 `make check-predict` (or `bin/pamsize check-predict ldo KIT`) predicts again from build/KIT/ldo.sizes, runs the operating-point, loop and dropout benches on the schematic netlist through `signoff sim` at every corner of the configuration, without mismatch samples and with one thread for each run, and prints one line for each comparison. The decks benches/predict_op.sp and benches/predict_loop.sp solve the five loads of a corner in one ngspice run, stepping the load by `alterparam` and `reset`, so the models load once a corner. They run at the loads that were predicted, with the load capacitance of the specification, and each figure carries the number of its load (`pm_3`). Only the lightest load's Newton count is printed, because the Newton check takes one count a log. The other loads are held to the same 100 iterations and fail the run if Newton stops. The unity-gain frequency, the dropout and the quiescent current must lie within 30% of ngspice, the least margin within 10 degrees and the loop gain an octave above the crossing within 3 dB. The sense of the margin against load is compared between two loads only where their predicted margins differ by more than 20 degrees. A corner that cannot be predicted fails every comparison. `KIT=sky130 CORNERS=tt` narrows the check.
 
-The tables below give predicted over simulated figures from `make check-predict BLOCKS=ldo` at commit 0af4c8c. Every comparison passed: 188 on SKY130 and 221 on SG13G2. The least margin is the lowest over the five loads, and the margin difference the largest over them.
+The tables below give predicted over simulated figures from the prediction check in the two-core CI run of commit 8540e55 (doc/ci_budget.md). Every comparison passed: 232 on SKY130 and 221 on SG13G2. The least margin is the lowest over the five loads, and the margin difference the largest over them.
 
 SG13G2, 129 pass fingers, two capacitor units, 6 fixed and 1 adaptive tail units, Rz of 3 um:
 
 | Corner | UGF at 10 mA (MHz) | Least margin (deg) | Largest margin difference (deg) | Octave gain, worst (dB) | Dropout (mV) | Iq at 10 mA (uA) |
 |---|---|---|---|---|---|---|
-| tt | 1.61 / 1.67 | 73.1 / 70.8 (0.1 mA) | 2.8 | -5.2 / -5.2 | 106 / 87 | 13.5 / 14.0 |
-| ss_hot | 1.34 / 1.37 | 71.1 / 69.1 (0.1 mA) | 2.5 | -5.3 / -5.3 | 146 / 119 | 15.3 / 15.5 |
-| ff_cold | 1.93 / 2.03 | 71.5 / 68.4 (0.1 mA) | 3.0 | -5.3 / -5.3 | 84 / 66 | 13.2 / 14.0 |
-| sf_cold | 1.61 / 1.65 | 78.7 / 76.4 (0.1 mA) | 3.2 | -5.0 / -5.0 | 84 / 67 | 11.6 / 12.0 |
+| tt | 1.61 / 1.67 | 73.1 / 70.7 (0.1 mA) | 2.8 | -5.2 / -5.2 | 106 / 87 | 13.5 / 14.0 |
+| ss_hot | 1.34 / 1.37 | 71.1 / 69.2 (0.1 mA) | 2.5 | -5.3 / -5.3 | 146 / 119 | 15.3 / 15.5 |
+| ff_cold | 1.93 / 2.03 | 71.5 / 68.6 (0.1 mA) | 3.0 | -5.3 / -5.3 | 84 / 66 | 13.2 / 14.0 |
+| sf_cold | 1.61 / 1.65 | 78.7 / 76.6 (0.1 mA) | 3.2 | -5.0 / -5.0 | 84 / 67 | 11.6 / 12.0 |
 | fs_hot | 1.66 / 1.71 | 64.0 / 61.7 (0.1 mA) | 2.5 | -5.4 / -5.5 | 146 / 116 | 17.3 / 17.8 |
 | fs_hot_rclow | 2.08 / 2.15 | 55.9 / 53.6 (0.1 mA) | 2.5 | -5.6 / -5.6 | 145 / 116 | 21.2 / 21.8 |
-| sf_cold_rchigh | 1.43 / 1.45 | 83.4 / 81.3 (0.1 mA) | 3.5 | -4.6 / -4.7 | 85 / 67 | 10.4 / 10.8 |
+| sf_cold_rchigh | 1.43 / 1.45 | 83.4 / 81.4 (0.1 mA) | 3.5 | -4.6 / -4.7 | 85 / 67 | 10.4 / 10.8 |
 | ss_cold_rchigh | 1.50 / 1.53 | 83.2 / 81.3 (0.1 mA) | 3.7 | -4.5 / -4.6 | 100 / 83 | 11.1 / 11.5 |
 | ff_cold_rchigh | 1.43 / 1.51 | 83.2 / 80.7 (0.1 mA) | 3.3 | -4.6 / -4.6 | 84 / 66 | 10.1 / 10.7 |
 | sf_cold_highvin_rchigh | 1.43 / 1.48 | 83.3 / 81.0 (0.1 mA) | 3.3 | -4.6 / -4.7 | 85 / 67 | 10.3 / 10.9 |
@@ -126,12 +126,14 @@ SKY130, 162 pass fingers, one capacitor unit, 2 fixed and 1 adaptive tail units,
 |---|---|---|---|---|---|---|
 | tt | 1.93 / 2.08 | 69.0 / 66.4 (0.1 mA) | 2.6 | -5.0 / -4.9 | 114 / 98 | 14.9 / 15.7 |
 | ss_hot | 1.57 / 1.66 | 69.3 / 67.4 (0.1 mA) | 2.0 | -4.9 / -4.9 | 147 / 129 | 16.5 / 17.1 |
-| ff_cold | 2.28 / 2.50 | 66.8 / 63.5 (0.1 mA) | 3.3 | -5.2 / -5.1 | 89 / 75 | 13.7 / 14.9 |
-| sf_cold | 2.49 / 2.71 | 73.3 / 70.8 (0.1 mA) | 2.8 | -4.5 / -4.5 | 121 / 100 | 15.0 / 15.7 |
+| ff_cold | 2.28 / 2.50 | 66.8 / 63.6 (0.1 mA) | 3.2 | -5.2 / -5.1 | 89 / 75 | 13.7 / 14.9 |
+| sf_cold | 2.49 / 2.71 | 73.3 / 71.0 (0.1 mA) | 2.8 | -4.5 / -4.5 | 121 / 100 | 15.0 / 15.7 |
 | fs_hot | 1.60 / 1.72 | 63.1 / 60.4 (0.1 mA) | 2.6 | -5.3 / -5.2 | 118 / 104 | 15.8 / 16.8 |
 | fs_hot_rclow | 1.96 / 2.10 | 55.6 / 52.8 (0.1 mA) | 2.8 | -5.4 / -5.3 | 117 / 103 | 18.2 / 19.3 |
-| sf_cold_rchigh | 2.22 / 2.42 | 78.3 / 76.3 (0.1 mA) | 2.6 | -4.2 / -4.1 | 121 / 100 | 13.9 / 14.6 |
-| ss_cold_rchigh | 2.24 / 2.35 | 78.4 / 76.5 (0.1 mA) | 3.0 | -4.2 / -4.2 | 102 / 88 | 13.8 / 14.4 |
+| sf_cold_rchigh | 2.22 / 2.42 | 78.3 / 76.5 (0.1 mA) | 2.6 | -4.2 / -4.1 | 121 / 100 | 13.9 / 14.6 |
+| ss_cold_rchigh | 2.24 / 2.35 | 78.4 / 76.7 (0.1 mA) | 3.0 | -4.2 / -4.2 | 102 / 88 | 13.8 / 14.4 |
+| ff_cold_rchigh | 1.67 / 1.82 | 78.3 / 76.2 (0.1 mA) | 2.2 | -4.8 / -4.7 | 89 / 75 | 11.1 / 12.2 |
+| sf_cold_highvin_rchigh | 2.05 / 2.25 | 78.2 / 76.1 (0.1 mA) | 2.3 | -4.4 / -4.3 | 122 / 100 | 12.9 / 13.8 |
 
 ## Operating points and node guesses
 
