@@ -517,4 +517,11 @@ test ldo-4.7 {a corner's guess number is read from its params, and a garbled or 
         [catch {pamsize::ldo::guess_text $ihp $spec $repeated $ihp_sizes test} message] $message
 } -result {3 0 0 1 {corner ss_cold_rchigh: guess_corner "x" is not a whole number of 1 or more} 1 {corner tt: guess_corner 3 is taken by another corner}}
 
+test ldo-4.8 {a corner's params entry is read by name, and a missing entry or table gives nothing} -body {
+    set corner [dict create name c params {{vddio = 3.0, guess_corner = 4, mode = "fast"}}]
+    list [pamsize::limits::param $corner guess_corner] [pamsize::limits::param $corner vddio] \
+        [pamsize::limits::param $corner mode] [pamsize::limits::param $corner guess] \
+        [pamsize::limits::param [dict create name c] guess_corner]
+} -result {4 3.0 fast {} {}}
+
 cleanupTests

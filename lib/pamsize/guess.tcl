@@ -110,19 +110,28 @@ proc ::pamsize::guess::fit {points} {
         }
     }
     set coefficients [Solve $matrix $vector]
+    return [dict merge [dict create coefficients $coefficients] [Spread $coefficients {} $points]]
+}
 
-    # Find the worst point of the fit, and the most it lies above a point
+# Find the worst error of a fit over its points, and the most it lies above and below one
+#
+# A point may carry a corner number after its voltage, whose offset is added.
+proc ::pamsize::guess::Spread {coefficients offsets points} {
     set worst 0.0
     set above 0.0
     set below 0.0
     foreach point $points {
-        lassign $point supply celsius load voltage
-        set error [expr {[evaluate $coefficients $supply $celsius $load] - $voltage}]
+        lassign $point supply celsius load voltage mark
+        set guess [evaluate $coefficients $supply $celsius $load]
+        if {$mark ne "" && $mark != 0} {
+            set guess [expr {$guess + [dict get $offsets $mark]}]
+        }
+        set error [expr {$guess - $voltage}]
         set worst [expr {max($worst, abs($error))}]
         set above [expr {max($above, $error)}]
         set below [expr {max($below, -$error)}]
     }
-    return [dict create coefficients $coefficients error $worst above $above below $below]
+    return [dict create error $worst above $above below $below]
 }
 
 # Evaluate a fitted guess
@@ -177,23 +186,8 @@ proc ::pamsize::guess::Fit_marked {data} {
         }
         dict set offsets $mark [expr {$sum / [llength $points]}]
     }
-
-    # Measure the fit over every point, marked or not
-    set worst 0.0
-    set above 0.0
-    set below 0.0
-    foreach point $data {
-        lassign $point supply celsius load voltage mark
-        set guess [evaluate $coefficients $supply $celsius $load]
-        if {$mark != 0} {
-            set guess [expr {$guess + [dict get $offsets $mark]}]
-        }
-        set error [expr {$guess - $voltage}]
-        set worst [expr {max($worst, abs($error))}]
-        set above [expr {max($above, $error)}]
-        set below [expr {max($below, -$error)}]
-    }
-    return [dict create coefficients $coefficients offsets $offsets error $worst above $above below $below]
+    return [dict merge [dict create coefficients $coefficients offsets $offsets] \
+        [Spread $coefficients $offsets $data]]
 }
 
 # Build the guess include of a block from its predicted nodes

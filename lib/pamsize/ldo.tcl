@@ -312,9 +312,9 @@ proc ::pamsize::ldo::loop {kit spec sizes factors point {margin 1}} {
 
     # Judge the loop over frequency, then with its gain scaled up and down
     variable loop_cache
-    set key [list $network $result]
-    if {[info exists loop_cache] && [dict exists $loop_cache $key]} {
-        return [dict get $loop_cache $key]
+    set cache_key [list $network $result]
+    if {[info exists loop_cache] && [dict exists $loop_cache $cache_key]} {
+        return [dict get $loop_cache $cache_key]
     }
     variable sweep_from
     variable sweep_to
@@ -332,7 +332,7 @@ proc ::pamsize::ldo::loop {kit spec sizes factors point {margin 1}} {
         }]
         dict set result $key [dict get [Judge $scaled] pm]
     }
-    dict set loop_cache $key $result
+    dict set loop_cache $cache_key $result
     return $result
 }
 
@@ -425,7 +425,11 @@ proc ::pamsize::ldo::Fast_gain {network polynomials frequency} {
     variable pi
     set w [expr {2 * $pi * $frequency}]
     lassign $polynomials numerator denominator
-    set gain [Multiply {-1.0 0.0} [Divide [At $numerator $w] [At $denominator $w]]]
+    return [Outer $network $frequency [Multiply {-1.0 0.0} [Divide [At $numerator $w] [At $denominator $w]]]]
+}
+
+# Apply the mirror and feedback poles and the mirror's zero, which lie outside the network
+proc ::pamsize::ldo::Outer {network frequency gain} {
     foreach pole [dict get $network outer_poles] {
         set gain [Divide $gain [list 1.0 [expr {$frequency / $pole}]]]
     }
@@ -471,14 +475,7 @@ proc ::pamsize::ldo::Gain {network frequency} {
         }
         lset solution $i [Divide $sum [lindex $matrix $i $i]]
     }
-    set gain [Multiply {-1.0 0.0} [lindex $solution 2]]
-    foreach pole $outer_poles {
-        set gain [Divide $gain [list 1.0 [expr {$frequency / $pole}]]]
-    }
-    foreach zero $outer_zeros {
-        set gain [Multiply $gain [list 1.0 [expr {$frequency / $zero}]]]
-    }
-    return $gain
+    return [Outer $network $frequency [Multiply {-1.0 0.0} [lindex $solution 2]]]
 }
 
 # Frequency where the loop gain magnitude falls to one
@@ -858,18 +855,16 @@ proc ::pamsize::ldo::Conflicts {kit spec corners sizes {first 0}} {
 # Order the corners so that the one that last missed a target comes first
 proc ::pamsize::ldo::Hardest_first {corners} {
     variable hardest
-    if {![info exists hardest]} {
-        return $corners
+    set front {}
+    set rest {}
+    foreach corner $corners {
+        if {[info exists hardest] && [dict get $corner name] eq $hardest} {
+            lappend front $corner
+        } else {
+            lappend rest $corner
+        }
     }
-    set front [lsearch -all -inline -index 1 -exact [lmap corner $corners {list $corner [dict get $corner name]}] $hardest]
-    if {[llength $front] == 0} {
-        return $corners
-    }
-    set rest [lmap corner $corners {
-        if {[dict get $corner name] eq $hardest} continue
-        set corner
-    }]
-    return [concat [list [lindex $front 0 0]] $rest]
+    return [concat $front $rest]
 }
 
 proc ::pamsize::ldo::Hardest {name} {
@@ -1165,11 +1160,8 @@ proc ::pamsize::ldo::nodes {kit spec corner sizes load} {
 
 # Give the number by which a corner names itself to the node guesses, 0 where it does not
 proc ::pamsize::ldo::Guess_mark {corner} {
-    if {![dict exists $corner params]} {
-        return 0
-    }
-    set params [dict get $corner params]
-    if {![regexp {\mguess_corner\s*=\s*([^,\s\}]+)} $params -> mark]} {
+    set mark [::pamsize::limits::param $corner guess_corner]
+    if {$mark eq ""} {
         return 0
     }
     if {![string is integer -strict $mark] || $mark < 1} {

@@ -24,6 +24,19 @@ proc ::pamsize::limits::Value {file number key text} {
     Fail "$file line $number: $key: expected a number, a quoted word or an inline table, got \"$text\""
 }
 
+# Give one entry of a corner's params inline table, or nothing where it has none
+proc ::pamsize::limits::param {corner key} {
+    if {![dict exists $corner params]} {
+        return ""
+    }
+    foreach entry [split [string trim [dict get $corner params] "{} "] ,] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $entry -> name value] && $name eq $key} {
+            return [string trim $value \"]
+        }
+    }
+    return ""
+}
+
 # Read every [[corner]] table of a limits or configuration file
 #
 # Only the corner tables are read. Every other line is passed over, so the
