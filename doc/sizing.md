@@ -164,4 +164,4 @@ At main 4ff72b6 the benches typed fixed guesses (pass gate and mirror at vdd - 1
 - The headroom is predicted for each branch on its own: the NMOS diode with the PMOS source above it, the PMOS diode with the 8-unit NMOS and the resistor below it, and the mirror side of the amplifier. This figure is compared with the tables by hand in tests/ldo.test but not yet with a ramp bench in ngspice.
 - The predictions run pessimistic in UGF (2% to 10% low) and dropout (13% to 27% high) and optimistic in margin (2 to 4 degrees high), inside the check's tolerances.
 - In dropout the pass device leaves saturation while the sense device does not, so the sense current and the adaptive tail rise well above their share of the load. The quiescent current is not specified there and is not measured.
-- Sizing SG13G2 takes about a minute and SKY130 about 20 s, because every count of adaptive units and every zero resistor length is judged over frequency.
+- Sizing SG13G2 takes about 50 s and SKY130 about 12 s on one core, because every count of adaptive units and every zero resistor length is judged over frequency.
