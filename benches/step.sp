@@ -30,5 +30,18 @@ meas tran vout_loaded find v(vout) at = 11.9u
 meas tran vout_max max v(vout) from = 12u to = 22u
 let overshoot = (vout_max - vout_loaded) / vout_loaded * 100
 print overshoot
+
+* the same steps with 100 ns edges, in this run so that the models load once
+alterparam tedge = 100n
+reset
+op
+tran 0.01u 22u 0 0.01u
+meas tran vout_before_fast find v(vout) at = 1.9u
+meas tran vout_min_fast min v(vout) from = 2u to = 12u
+let undershoot_fast = (vout_before_fast - vout_min_fast) / vout_before_fast * 100
+meas tran vout_loaded_fast find v(vout) at = 11.9u
+meas tran vout_max_fast max v(vout) from = 12u to = 22u
+let overshoot_fast = (vout_max_fast - vout_loaded_fast) / vout_loaded_fast * 100
+print undershoot_fast overshoot_fast
 .endc
 .end

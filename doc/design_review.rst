@@ -409,8 +409,9 @@ Review of the operating-point, loop and power-up change
 
 The plan was changed after the SG13G2 LDO and the pump were run at cases
 outside their sign-off. The findings below are those of the design review of
-that change, under its numbers (17 to 25). This release builds 17, 18, 22, 23
-and 24. The others stay open in signoff/pending or in the issues that follow.
+that change, under its numbers (17 to 25). This release builds 17, 18, 19,
+22, 23, 24 and 25. The others stay open in signoff/pending or in the issues
+that follow.
 
 .. list-table::
    :header-rows: 1
@@ -462,6 +463,26 @@ and 24. The others stay open in signoff/pending or in the issues that follow.
        Predicted and simulated least margins agree within 3.7 deg on the
        schematic at every CI corner and load. The supply-to-output gain
        still peaks at +5.3 dB (stretch row).
+   * - 19
+     - A 0.1 us input ramp took the SG13G2 output to 3.08 V at fs_hot_rclow
+       and 0.1 mA, because the pass gate lags the input while the bias is
+       dead. No bench ramped faster than 10 us.
+     - high
+     - A start-up clamp on the pass gate, sized by the sizing step, and a
+       binding row of the project's own: startup_peak at most 2.2 V at every
+       corner and both loads.
+     - The rows startup_peak and startup_fast (the start-up deck's second
+       transient, 0.1 us ramp) at every CI corner of both kits,
+       tests/benches.test 7.1 to 7.7 (a peak just under and just over
+       2.2 V, an early and a late peak in both orders, a run that cannot
+       make the figure), tests/ldo.test 5.1 to 5.11 (the clamp sizing at and
+       just past each of its limits, against hand calculations), and the
+       fifteen-corner fast-ramp table (doc/crossings.md).
+     - Built on both kits. Without the clamp the schematic reached 2.89 V
+       (SG13G2) at fs_hot_rclow. With it, the highest fast-ramp peak after
+       extraction at all fifteen corners is 2.023 V on SG13G2 and is given
+       for SKY130 in doc/crossings.md. With the start-up branch taken out
+       of the netlist, the start-up rows still fail (doc/sizing.md).
    * - 22
      - The SG13G2 unity-gain frequency at ss_cold_rchigh came from the zero
        of its 7 um Rz. Without that lift, a fixed tail that restores 1.2 MHz
@@ -499,8 +520,9 @@ and 24. The others stay open in signoff/pending or in the issues that follow.
        gate is guessed low and the sense diode high, where Newton was seen
        to fail from the other side. The sizing step lengthens the start-up
        chain until the start-up node stands at 0.1 V or less at every
-       corner (0.048 V at most on SG13G2 with 8 units). The start-up clamp
-       of finding 19 does not exist yet, so its control node is not guessed.
+       corner (0.048 V at most on SG13G2 with 8 units). The clamp's control
+       node CK is predicted at VIN less its drop, guessed and labelled in the
+       top cell.
    * - 24
      - The repairs add about 100 runs, and CI on two cores would come to
        about 69 min.
@@ -516,7 +538,27 @@ and 24. The others stay open in signoff/pending or in the issues that follow.
        run. Each bench change was compared at one corner before and after
        (doc/ci_budget.md). The line and start-up benches keep their
        transients, because the faster forms tried failed
-       (doc/ci_budget.md).
+       (doc/ci_budget.md). The fast ramp is the start-up deck's second
+       transient and the 100 ns step the step deck's, so the models load
+       once for each pair.
+   * - 25
+     - The clamp had no place in the quiescent budget or the headroom check.
+       A sensing leg of one bias branch would add 1.5 uA to 2 uA at
+       fs_hot_rclow, and a detector needing more headroom than the bias would
+       re-engage in the dropout sweep.
+     - medium
+     - A clamp controlled from a node near a rail, drawing no static current
+       once released or counted in the stop, and in the 1.9 V headroom check.
+     - spec:iq at three loads, spec:dropout, tests/ldo.test 1.15 (the
+       quiescent sum with the start-up branch and the clamp's pull-down) and
+       5.6 and 5.7 (the clamp and the start-up node at 1.9 V).
+     - Built. The clamp's control node CK sits at VIN once the bias runs,
+       charged by a copy of the bias current with its pull-down off, so the
+       clamp draws only leakage (pA). The start-up branch, 0.13 uA to
+       0.78 uA, is now counted in the predicted quiescent current. The
+       sizing step holds the start-up node under 0.1 V and CK within 50 mV
+       of VIN at 1.9 V at every corner. The quiescent current after
+       extraction is 21.8 uA at most on SG13G2.
 
 Second review
 -------------

@@ -48,6 +48,7 @@ namespace eval ::pamsize::kits {
             start_pu_w 0.42 start_pu_l 20 start_pu_units 3
             start_pd_w 5 start_pd_l 1
             start_kick_w 0.42 start_kick_l 2
+            clamp_w 10 clamp_l 0.5 clamp_pd_w 0.42 clamp_pd_l 2 clamp_cap_w 10 clamp_cap_l 4
             sense_w 10 sense_l 4 sense_units 1 sense_diode_units 1
             cc_w 30 cc_l 30
             div_unit 25e3 div_dummies 2

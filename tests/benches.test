@@ -48,6 +48,20 @@ proc within {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Run the start-up deck at the heavier sign-off load
+proc run_startup {cell} {
+    run_bench startup.sp $cell {vdd 3.3 iload 10m cload 100p}
+}
+
+# Hold a start-up peak to its sign-off row, at most 2.2 V
+proc startup_passes {peak} {
+    expr {$peak <= 2.2}
+}
+
 # Find the unity-gain frequency and margin of 1000 / ((1 + s/p1)(1 + s/p2))
 proc two_pole_margin {gain pole1 pole2} {
     set low $pole1
@@ -263,5 +277,70 @@ test bench-6.1 {the release overshoot of 2.0 V behind 10 ohms is the drop that 9
         [figure $result overshoot] $overshoot [figure $result undershoot] $undershoot]
     list [within [figure $result overshoot] $overshoot 0.05] [within [figure $result undershoot] $undershoot 0.05]
 } -result {1 1}
+
+test bench-6.2 {the 100 ns step of 2.0 V behind 10 ohms gives 4.952% undershoot and 5.211% overshoot, as its 1 us step does} -body {
+    # 9.9 mA through 10 ohms moves VOUT 99 mV, from 1.999 V on the step and from 1.9 V on the release.
+    # The figures may differ by 0.05 points, which is 1 mV on VOUT.
+    set result [run_bench step.sp bench_output_resistance_ldo.spice {vdd 3.3 tedge 1u cload 100p}]
+    set undershoot [expr {9.9e-3 * 10 / 1.999 * 100}]
+    set overshoot [expr {9.9e-3 * 10 / 1.9 * 100}]
+    puts [format "  bench-6.2: 100 ns undershoot %.4f%%, overshoot %.4f%%; 1 us undershoot %.4f%%, overshoot %.4f%%; by hand %.4f%% and %.4f%%" \
+        [figure $result undershoot_fast] [figure $result overshoot_fast] [figure $result undershoot] \
+        [figure $result overshoot] $undershoot $overshoot]
+    list [near [figure $result undershoot_fast] $undershoot 0.05] [near [figure $result overshoot_fast] $overshoot 0.05] \
+        [near [figure $result undershoot_fast] [figure $result undershoot] 0.05] \
+        [near [figure $result overshoot_fast] [figure $result overshoot] 0.05]
+} -result {1 1 1 1}
+
+test bench-6.3 {a stand-in with no operating point at 100 ns edges prints no undershoot_fast} -body {
+    set result [run_bench step.sp bench_no_fast_step_ldo.spice {vdd 3.3 tedge 1u cload 100p}]
+    lassign $result figures
+    puts "  bench-6.3: printed [join [dict keys $figures] {, }]"
+    list [dict exists $figures undershoot_fast] [catch {figure $result undershoot_fast}] [format %g [figure $result undershoot]]
+} -result {0 1 0}
+
+test bench-7.1 {a stand-in that reaches 2.19 V in the 0.1 us ramp gives startup_peak 2.19 V, which passes} -body {
+    set result [run_startup bench_startup_2v19_ldo.spice]
+    puts [format "  bench-7.1: startup_peak %.4f V" [figure $result startup_peak]]
+    list [near [figure $result startup_peak] 2.19 1e-3] [startup_passes [figure $result startup_peak]]
+} -result {1 1}
+
+test bench-7.2 {a stand-in that reaches 2.21 V in the 0.1 us ramp gives startup_peak 2.21 V, which fails} -body {
+    set result [run_startup bench_startup_2v21_ldo.spice]
+    puts [format "  bench-7.2: startup_peak %.4f V" [figure $result startup_peak]]
+    list [near [figure $result startup_peak] 2.21 1e-3] [startup_passes [figure $result startup_peak]]
+} -result {1 0}
+
+test bench-7.3 {startup_peak is the later and higher peak, 2.15 V at 15 us after 2.10 V at 1 us} -body {
+    set result [run_startup bench_late_peak_ldo.spice]
+    puts [format "  bench-7.3: startup_peak %.4f V" [figure $result startup_peak]]
+    near [figure $result startup_peak] 2.15 1e-3
+} -result 1
+
+test bench-7.4 {startup_peak is the earlier and higher peak, 2.15 V at 1 us before 2.10 V at 15 us} -body {
+    set result [run_startup bench_early_peak_ldo.spice]
+    puts [format "  bench-7.4: startup_peak %.4f V" [figure $result startup_peak]]
+    near [figure $result startup_peak] 2.15 1e-3
+} -result 1
+
+test bench-7.5 {ramp_peak of the 10 us ramp is also the later and higher peak, 2.15 V at 15 us} -body {
+    # The stand-in follows time alone, so the 50 us run sees both peaks and ends at 2.0 V
+    set result [run_startup bench_late_peak_ldo.spice]
+    puts [format "  bench-7.5: ramp_peak %.4f V, vout %.4f V" [figure $result ramp_peak] [figure $result vout]]
+    near [figure $result ramp_peak] 2.15 1e-3
+} -result 1
+
+test bench-7.6 {vout_fast is the 1.97 V that VOUT holds at 20 us, and vout the 2.03 V at 50 us} -body {
+    set result [run_startup bench_settled_ldo.spice]
+    puts [format "  bench-7.6: vout_fast %.4f V, vout %.4f V" [figure $result vout_fast] [figure $result vout]]
+    list [near [figure $result vout_fast] 1.97 1e-3] [near [figure $result vout] 2.03 1e-3]
+} -result {1 1}
+
+test bench-7.7 {a stand-in with no operating point in the 0.1 us ramp prints no startup_peak} -body {
+    set result [run_startup bench_no_fast_start_ldo.spice]
+    lassign $result figures
+    puts "  bench-7.7: printed [join [dict keys $figures] {, }]"
+    list [dict exists $figures startup_peak] [catch {figure $result startup_peak}] [format %g [figure $result vout]]
+} -result {0 1 2}
 
 cleanupTests

@@ -119,6 +119,25 @@ foreach {kit number} {sky130 1 ihp-sg13g2 2} {
     } -result {{XMSN_1 XMSN_2} {XMSD_1 XMSD_2 XMSD_3 XMT_1 XMT_2 XMT_3 XMT_4 XMTA_1 XMTA_2 XMTA_3 XMTA_4 XMTA_5} metal3 1}
 }
 
+set clamp_keys {clamp_units 3 clamp_cap_units 6}
+foreach {kit number} {sky130 1 ihp-sg13g2 2} {
+    test layout-$number.4 "the start-up clamp and the CK label are in the $kit layout" -setup {
+        unset -nocomplain folder
+        puts "drawing the LDO on $kit with $clamp_keys"
+        set folder [draw_ldo $kit $clamp_keys]
+        set drawn [file join $folder build $kit]
+    } -body {
+        list [instances $drawn pamsize_ldo_bias_n {XMS2 XMS3 XMCD XMCC}] \
+            [instances $drawn pamsize_ldo_bias_p {XMB3 XMB4 XMCU}] \
+            [instances $drawn pamsize_ldo_mirror {XMC}] \
+            [label_layers $drawn pamsize_ldo CK] [gds_texts [file join $drawn pamsize_ldo.gds] CK]
+    } -cleanup {
+        if {[info exists folder]} {
+            file delete -force $folder
+        }
+    } -result {{XMCC_1 XMCC_2 XMCC_3 XMCC_4 XMCC_5 XMCC_6 XMCD_1 XMS2_1 XMS3_1} {XMB3_1 XMB4_1 XMCU_1} {XMC_1 XMC_2 XMC_3} metal3 1}
+}
+
 # Strap width from the kit's current figures, computed outside Magic at 200 internal units per um
 foreach part {draw pass} {
     source [file join $root lib pamsize layout $part.tcl]

@@ -84,7 +84,7 @@ test ldo-1.14 {the load sense lowers the amplifier's output conductance by M gm_
         [expr {abs($rise + 20 * log10(1 - $hand)) < 0.01}]
 } -result {1 1 1}
 
-test ldo-1.15 {the quiescent current adds the divider, the bias, the tail and the load sense} -body {
+test ldo-1.15 {the quiescent current adds the divider, the bias, the tail, the load sense, the start-up branch and the clamp pull-down} -body {
     set kit [kit sky130]
     set corner [corner sky130 tt]
     set sizes [built_sizes sky130]
@@ -92,7 +92,7 @@ test ldo-1.15 {the quiescent current adds the divider, the bias, the tail and th
     set one [pamsize::ldo::operating_point $kit $spec $corner $sizes $factors 10e-3]
     set two [pamsize::ldo::operating_point $kit $spec $corner [dict replace $sizes sense_units 2] $factors 10e-3]
     dict with one {}
-    list [near $iq [expr {$divider + 2 * $ibias + $ifixed + $iadapt + $isense}] 1e-9] \
+    list [near $iq [expr {$divider + 2 * $ibias + $ifixed + $iadapt + $isense + $istart + $iclamp}] 1e-9] \
         [near $itail [expr {$ifixed + $iadapt}] 1e-9] \
         [near [dict get $two isense] [expr {2 * $isense}] 0.05] [expr {[dict get $two iadapt] > 1.5 * $iadapt}]
 } -result {1 1 1 1}
@@ -523,5 +523,260 @@ test ldo-4.8 {a corner's params entry is read by name, and a missing entry or ta
         [pamsize::limits::param $corner mode] [pamsize::limits::param $corner guess] \
         [pamsize::limits::param [dict create name c] guess_corner]
 } -result {4 3.0 fast {} {}}
+
+
+# The start-up clamp of the built SG13G2 LDO, at the light load that sizes it
+proc clamp_point {kit corner sizes} {
+    set factors [pamsize::ldo::passives $kit $corner]
+    return [pamsize::ldo::operating_point $kit $::spec $corner $sizes $factors [lindex [dict get $::spec iload] 0]]
+}
+
+# Find the least ratio of clamp current to need over the corners, with its corner
+proc weakest_clamp {sizes} {
+    global ihp spec ihp_corners
+    set weakest ""
+    foreach corner $ihp_corners {
+        set need [pamsize::ldo::Clamp_need $ihp $spec $corner $sizes [clamp_point $ihp $corner $sizes]]
+        set strength [pamsize::ldo::Clamp_strength $ihp $corner $sizes [dict get $need lag]]
+        set ratio [expr {$strength / [dict get $need current]}]
+        if {$weakest eq "" || $ratio < [lindex $weakest 0]} {
+            set weakest [list $ratio [dict get $corner name]]
+        }
+    }
+    return $weakest
+}
+
+# List each corner's release, capacitor ratio, ST and CK drop at the headroom input
+proc clamp_corners {sizes} {
+    global ihp spec ihp_corners
+    set size [dict remove $sizes kit cell]
+    dict with size {}
+    set least [lindex $::pamsize::table::vds_values 0]
+    set vin [dict get $spec vin_headroom]
+    set result {}
+    foreach corner $ihp_corners {
+        set point [clamp_point $ihp $corner $sizes]
+        set table [pamsize::ldo::Tables $corner]
+        set vdd [dict get $corner vdd]
+        set capacitor [expr {[dict get [pamsize::table::lookup ihp-sg13g2 nmos $table $clamp_cap_l \
+            [expr {$vdd / 2.0}] $least 0] cgg] * $clamp_cap_w * $clamp_cap_units}]
+        set gate [expr {[dict get [pamsize::table::lookup ihp-sg13g2 pmos $table $clamp_l $vdd $least 0] cgg] \
+            * $clamp_w * $clamp_units}]
+
+        # Move the point to the headroom input, as the clamp check does
+        set headroom [dict replace $point vin $vin]
+        set st [dict get [pamsize::ldo::startup $ihp $corner $sizes $headroom] st]
+        set ck [pamsize::ldo::Clamp_control $ihp $table $sizes $vin $st [dict get $point vsg_bias_p]]
+        lappend result [dict create name [dict get $corner name] \
+            release [pamsize::ldo::Release_time $ihp $corner $sizes $point] \
+            cap_ratio [expr {$capacitor / $gate}] st $st drop [dict get $ck drop]]
+    }
+    return $result
+}
+
+# Find the largest or least of one clamp figure, with its corner
+proc clamp_extreme {sizes key sense} {
+    set best ""
+    foreach entry [clamp_corners $sizes] {
+        set value [dict get $entry $key]
+        if {$best eq "" || ($sense eq "max" ? $value > [lindex $best 0] : $value < [lindex $best 0])} {
+            set best [list $value [dict get $entry name]]
+        }
+    }
+    return $best
+}
+
+# Size the clamp of the built design, giving the error code and message where it stops
+proc clamp_run {{corners ""}} {
+    if {$corners eq ""} {
+        set corners $::ihp_corners
+    }
+    if {[catch {pamsize::ldo::Clamp $::ihp $::spec $corners $::ihp_sizes} result options]} {
+        return [list [dict get $options -errorcode] $result]
+    }
+    return [list ok $result]
+}
+
+test ldo-5.1 {the fewest clamp units hold the gate at every corner and one fewer does not, in either corner order} -body {
+    lassign [clamp_run] code forward
+    lassign [clamp_run [lreverse $ihp_corners]] code backward
+    set units [dict get $forward clamp_units]
+    lassign [weakest_clamp [dict replace $ihp_sizes clamp_units $units]] at name
+    lassign [weakest_clamp [dict replace $ihp_sizes clamp_units [expr {$units - 1}]]] below
+    puts "  fewest clamp units $units: [format %.3f $at] times the need at $name,\
+        one fewer [format %.3f $below] times"
+    list [expr {$units == [dict get $backward clamp_units]}] \
+        [expr {[dict get $forward clamp_cap_units] == [dict get $backward clamp_cap_units]}] \
+        [expr {$at >= 2.0}] [expr {$below < 2.0}] [expr {$units == [dict get $ihp_sizes clamp_units]}]
+} -result {1 1 1 1 1}
+
+test ldo-5.2 {a clamp margin just over the ratio of the chosen count at its binding corner adds one unit, just under it keeps the count} -body {
+    set units [dict get [lindex [clamp_run] 1] clamp_units]
+    lassign [weakest_clamp [dict replace $ihp_sizes clamp_units $units]] ratio name
+    set counts {}
+    foreach margin [list [expr {$ratio * 1.001}] [expr {$ratio * 0.999}]] {
+        set pamsize::ldo::clamp_margin $margin
+        lappend counts [expr {[dict get [lindex [clamp_run] 1] clamp_units] - $units}]
+    }
+
+    # Cap the count at the chosen one so that the margin just over must name the binding corner
+    set pamsize::ldo::clamp_margin [expr {$ratio * 1.001}]
+    set pamsize::ldo::max_clamp_units $units
+    lassign [clamp_run] code message
+    list {*}$counts $code \
+        [string match "with $units clamp units the gate is not held through the ramp at $name: * uA needed" $message]
+} -cleanup {
+    set pamsize::ldo::clamp_margin 2.0
+    set pamsize::ldo::max_clamp_units 16
+} -result {1 0 {PAMSIZE SIZING} 1}
+
+test ldo-5.3 {the fewest capacitor units on CK outweigh the clamp gates four times and hold the release minimum, and one fewer does not} -body {
+    set chosen [lindex [clamp_run] 1]
+    set units [dict get $chosen clamp_cap_units]
+    set short 0
+    foreach entry [clamp_corners [dict replace $chosen clamp_cap_units [expr {$units - 1}]]] {
+        if {[dict get $entry cap_ratio] < 4 || [dict get $entry release] < 1e-6} {
+            set short 1
+        }
+    }
+    lassign [clamp_extreme $chosen cap_ratio min] least_ratio
+    lassign [clamp_extreme $chosen release min] shortest name
+    puts "  $units capacitor units: least capacitor ratio [format %.2f $least_ratio],\
+        shortest release [format %.3f [expr {$shortest * 1e6}]] us at $name"
+    list [expr {$least_ratio >= 4}] [expr {$shortest >= 1e-6}] $short
+} -result {1 1 1}
+
+test ldo-5.4 {a release minimum just past the shortest release of the chosen capacitor count adds one unit, just under it keeps the count} -body {
+    set chosen [lindex [clamp_run] 1]
+    set units [dict get $chosen clamp_cap_units]
+    lassign [clamp_extreme $chosen release min] shortest name
+    set counts {}
+    foreach limit [list [expr {$shortest * 1.001}] [expr {$shortest * 0.999}]] {
+        set pamsize::ldo::release_min $limit
+        lappend counts [expr {[dict get [lindex [clamp_run] 1] clamp_cap_units] - $units}]
+    }
+    set counts
+} -cleanup {
+    set pamsize::ldo::release_min 1e-6
+} -result {1 0}
+
+test ldo-5.5 {a release maximum just under the slowest release stops the clamp sizing at that corner, just over it passes} -body {
+    lassign [clamp_extreme [lindex [clamp_run] 1] release max] slowest name
+    set pamsize::ldo::release_max [expr {$slowest * 0.999}]
+    lassign [clamp_run] over message
+    set pamsize::ldo::release_max [expr {$slowest * 1.001}]
+    lassign [clamp_run] under
+    list $over [string match "the clamp takes * us to let go at $name, over * us" $message] $under
+} -cleanup {
+    set pamsize::ldo::release_max 1e-5
+} -result {{PAMSIZE SIZING} 1 ok}
+
+test ldo-5.6 {a CK drop limit just under the largest drop at a 1.9 V input is named at its corner, just over it passes (the drop is leakage alone, under 1 uV)} -body {
+    lassign [clamp_extreme [lindex [clamp_run] 1] drop max] drop name
+    set pamsize::ldo::clamp_off [expr {$drop * 0.99}]
+    lassign [clamp_run] over message
+    set pamsize::ldo::clamp_off [expr {$drop * 1.01}]
+    lassign [clamp_run] under
+    puts "  largest CK drop [format %.3g $drop] V at $name"
+    list [expr {$drop > 0 && $drop < 1e-6}] $over \
+        [string match "corner $name: CK stands * V under VIN at a 1.9 V input, so the clamp is not released" $message] \
+        $under
+} -cleanup {
+    set pamsize::ldo::clamp_off 0.05
+} -result {1 {PAMSIZE SIZING} 1 ok}
+
+test ldo-5.7 {a start-up limit just under the highest start-up node at a 1.9 V input is named at its corner, just over it passes} -body {
+    lassign [clamp_extreme [lindex [clamp_run] 1] st max] st name
+    set pamsize::ldo::startup_off [expr {$st * 0.999}]
+    lassign [clamp_run] over message
+    set pamsize::ldo::startup_off [expr {$st * 1.001}]
+    lassign [clamp_run] under
+    list $over [string match "corner $name: the start-up node stands at * V at a 1.9 V input, over *" $message] $under
+} -cleanup {
+    set pamsize::ldo::startup_off 0.1
+} -result {{PAMSIZE SIZING} 1 ok}
+
+test ldo-5.8 {the clamp need at ss_hot is the gate capacitance times VDD over 0.1 us plus the fixed tail, and its lag carries the hold current} -body {
+    set corner [corner ihp-sg13g2 ss_hot]
+    set table [pamsize::ldo::Tables $corner]
+    set factors [pamsize::ldo::passives $ihp $corner]
+    set point [clamp_point $ihp $corner $ihp_sizes]
+    set need [pamsize::ldo::Clamp_need $ihp $spec $corner $ihp_sizes $point]
+    set size [dict remove $ihp_sizes kit cell]
+    dict with size {}
+    set vdd [dict get $corner vdd]
+    set vds [expr {min($vdd, [lindex $::pamsize::table::vds_values end])}]
+    set width [expr {$pass_w * $pass_fingers}]
+
+    # Add Cc to the gate-drain capacitance of the pass array held off
+    set off [pamsize::table::lookup ihp-sg13g2 pmos $table $pass_l 0 $vds 0]
+    set cc [expr {$cc_units * $cc_w * $cc_l * [dict get $ihp capacitor per_um2] * [dict get $factors cap]}]
+    set hand [expr {($cc + [dict get $off cgd] * $width) * $vdd / 1e-7 + [dict get $point ifixed]}]
+    set carried [expr {[dict get [pamsize::table::lookup ihp-sg13g2 pmos $table $pass_l [dict get $need lag] \
+        $vds 0] id] * $width}]
+    puts "  need [format %.2f [expr {[dict get $need current] * 1e6}]] uA, by hand\
+        [format %.2f [expr {$hand * 1e6}]] uA, lag [format %.1f [expr {[dict get $need lag] * 1e3}]] mV\
+        carries [format %.3f [expr {$carried * 1e6}]] uA"
+    list [near [dict get $need current] $hand 0.01] [near $carried 1e-6 0.02]
+} -result {1 1}
+
+test ldo-5.9 {a hold current just over what the pass array carries at a 1.5 V lag stops the need at its corner, just under it gives a lag} -body {
+    set corner [corner ihp-sg13g2 tt]
+    set table [pamsize::ldo::Tables $corner]
+    set point [clamp_point $ihp $corner $ihp_sizes]
+    set vds [expr {min([dict get $corner vdd], [lindex $::pamsize::table::vds_values end])}]
+    set width [expr {[dict get $ihp_sizes pass_w] * [dict get $ihp_sizes pass_fingers]}]
+    set most [expr {[dict get [pamsize::table::lookup ihp-sg13g2 pmos $table [dict get $ihp_sizes pass_l] 1.5 \
+        $vds 0] id] * $width}]
+    set pamsize::ldo::hold_current [expr {$most * 1.01}]
+    set over [catch {pamsize::ldo::Clamp_need $ihp $spec $corner $ihp_sizes $point} message]
+    set message [string map [list [format %.2g $pamsize::ldo::hold_current] HOLD] $message]
+    set pamsize::ldo::hold_current [expr {$most * 0.99}]
+    set lag [dict get [pamsize::ldo::Clamp_need $ihp $spec $corner $ihp_sizes $point] lag]
+    list $over $message [expr {$lag > 1.4 && $lag < 1.5}]
+} -cleanup {
+    set pamsize::ldo::hold_current 1e-6
+} -result {1 {corner tt: the pass device carries no HOLD A for any gate lag up to 1.5 V} 1}
+
+test ldo-5.10 {the release at tt is C (VDD - |Vth|) / I, CK's capacitor and the clamp gates charged by one bias current} -body {
+    set corner [corner ihp-sg13g2 tt]
+    set table [pamsize::ldo::Tables $corner]
+    set point [clamp_point $ihp $corner $ihp_sizes]
+    set release [pamsize::ldo::Release_time $ihp $corner $ihp_sizes $point]
+    set size [dict remove $ihp_sizes kit cell]
+    dict with size {}
+    set vdd [dict get $corner vdd]
+    set least [lindex $::pamsize::table::vds_values 0]
+
+    # Take the capacitor at half the supply and the clamp gates at the whole supply
+    set capacitor [pamsize::table::lookup ihp-sg13g2 nmos $table $clamp_cap_l [expr {$vdd / 2.0}] $least 0]
+    set gate [pamsize::table::lookup ihp-sg13g2 pmos $table $clamp_l $vdd $least 0]
+    set c [expr {[dict get $capacitor cgg] * $clamp_cap_w * $clamp_cap_units + [dict get $gate cgg] * $clamp_w * $clamp_units}]
+    set i [expr {[dict get $point ibias] / $bias_p_units}]
+    set hand [expr {$c * ($vdd - abs([dict get $gate vth])) / $i}]
+    puts "  release [format %.3f [expr {$release * 1e6}]] us, by hand [format %.3f [expr {$hand * 1e6}]] us,\
+        C [format %.3f [expr {$c * 1e12}]] pF, I [format %.3f [expr {$i * 1e6}]] uA"
+    list [near $release $hand 1e-6] [expr {$c > 0 && $i > 0}]
+} -result {1 1}
+
+test ldo-5.11 {the loop's gate capacitance grows by the added clamp gate-drain capacitance times 1 + extraction} -body {
+    set kit [kit sky130]
+    set corner [corner sky130 tt]
+    set sizes [built_sizes sky130]
+    set factors [pamsize::ldo::passives $kit $corner]
+    set units [dict get $sizes clamp_units]
+    set loops {}
+    set cgds {}
+    foreach count [list $units [expr {$units + 3}]] {
+        set trial [dict replace $sizes clamp_units $count]
+        set point [pamsize::ldo::operating_point $kit $spec $corner $trial $factors 1e-4]
+        lappend cgds [dict get $point clamp_cgd]
+        lappend loops [dict get [pamsize::ldo::loop $kit $spec $trial $factors $point 0] cg]
+    }
+    set growth [expr {[lindex $loops 1] - [lindex $loops 0]}]
+    set hand [expr {([lindex $cgds 1] - [lindex $cgds 0]) * (1 + [dict get $spec extraction])}]
+    list [near $growth $hand 1e-6] [expr {$growth > 0}] \
+        [near [lindex $cgds 1] [expr {[lindex $cgds 0] * ($units + 3) / double($units)}] 1e-9]
+} -result {1 1 1}
 
 cleanupTests

@@ -47,7 +47,7 @@ test netlist-1.1 {the small case matches its expected netlist} -setup {
         [read_file [file join $cases ldo_small.spice]]]
 } -cleanup {
     file delete -force $folder
-} -result {0 {pamsize: wrote build/sky130/pamsize_ldo.spice, 60 instances, from ldo_small.sizes} same}
+} -result {0 {pamsize: wrote build/sky130/pamsize_ldo.spice, 69 instances, from ldo_small.sizes} same}
 
 test netlist-1.2 {the default paths are used and the title names the sizes file} -setup {
     set folder [scratch]
@@ -123,6 +123,19 @@ test netlist-2.6 {a chain of four units runs through numbered nodes} -body {
         [lmap line [lines_of $text XR1] {lrange $line 1 3}]
 } -result {{{ST1 VSS VIN} {ST2 VSS ST1} {ST3 VSS ST2} {ST VSS ST3}} {{SENSE DA1 VSS} {DA1 DA2 VSS} {DA2 DA3 VSS} {DA3 FB VSS}}}
 
+test netlist-2.8 {the clamp and its capacitor follow their counts, beside one pull-up and one pull-down on CK} -body {
+    set one [netlist_of [set_key [set_key [small_sizes] clamp_units 1] clamp_cap_units 1]]
+    set more [netlist_of [set_key [set_key [small_sizes] clamp_units 4] clamp_cap_units 7]]
+    list [lmap prefix {XMC XMCC XMCU XMCD} {llength [instances $one $prefix]}] \
+        [lmap prefix {XMC XMCC XMCU XMCD} {llength [instances $more $prefix]}]
+} -result {{1 1 1 1} {4 7 1 1}}
+
+test netlist-2.9 {every clamp unit drains at GATE with its gate on CK} -body {
+    set text [netlist_of [set_key [small_sizes] clamp_units 3]]
+    list [lsort -unique [lmap line [lines_of $text XMC] {lrange $line 1 4}]] \
+        [lmap prefix {XMCU XMCD XMCC} {lrange [lindex [lines_of $text $prefix] 0] 1 4}]
+} -result {{{GATE CK VIN VIN}} {{CK PB VIN VIN} {CK ST VSS VSS} {VSS CK VSS VSS}}}
+
 # Kit data
 test netlist-3.1 {device names come from the kit file} -setup {
     set folder [scratch]
@@ -135,7 +148,7 @@ test netlist-3.1 {device names come from the kit file} -setup {
     list $code [llength [regexp -all -inline {nfet_01v8} $text]] [string first g5v0d10v5 [join [lines_of $text XMT]]]
 } -cleanup {
     file delete -force $folder
-} -result {0 23 -1}
+} -result {0 29 -1}
 
 test netlist-3.2 {a length under the kit minimum is refused} -body {
     refused [set_key [small_sizes] pass_l 0.3]
@@ -152,6 +165,22 @@ test netlist-3.5 {a resistor length just under the kit minimum is refused} -body
 test netlist-3.4 {values at the kit minimums are accepted} -body {
     llength [instances [netlist_of [set_key [set_key [small_sizes] pass_w 0.42] div_l 0.51]] XMP]
 } -result 6
+
+test netlist-3.6 {each clamp width and length just under the kit minimum is refused} -body {
+    lmap {key value} {clamp_w 0.41 clamp_l 0.49 clamp_pd_w 0.41 clamp_pd_l 0.49 clamp_cap_w 0.41 clamp_cap_l 0.49} {
+        string map {"exit 1, build unchanged, exit 1, no build: pamsize: build/sky130/ldo.sizes: " ""} \
+            [refused [set_key [small_sizes] $key $value]]
+    }
+} -result {{clamp_w: expected at least the SKY130 minimum width 0.42 um of sky130_fd_pr__pfet_g5v0d10v5, got 0.41} {clamp_l: expected at least the SKY130 minimum length 0.5 um of sky130_fd_pr__pfet_g5v0d10v5, got 0.49} {clamp_pd_w: expected at least the SKY130 minimum width 0.42 um of sky130_fd_pr__nfet_g5v0d10v5, got 0.41} {clamp_pd_l: expected at least the SKY130 minimum length 0.5 um of sky130_fd_pr__nfet_g5v0d10v5, got 0.49} {clamp_cap_w: expected at least the SKY130 minimum width 0.42 um of sky130_fd_pr__nfet_g5v0d10v5, got 0.41} {clamp_cap_l: expected at least the SKY130 minimum length 0.5 um of sky130_fd_pr__nfet_g5v0d10v5, got 0.49}}
+
+test netlist-3.7 {clamp sizes at the kit minimums are accepted} -body {
+    set text [small_sizes]
+    foreach {key value} {clamp_w 0.42 clamp_l 0.5 clamp_pd_w 0.42 clamp_pd_l 0.5 clamp_cap_w 0.42 clamp_cap_l 0.5} {
+        set text [set_key $text $key $value]
+    }
+    set text [netlist_of $text]
+    lmap prefix {XMC XMCD XMCC} {lrange [lindex [lines_of $text $prefix] 0] 6 7}
+} -result {{W=0.42 L=0.5} {W=0.42 L=0.5} {W=0.42 L=0.5}}
 
 # Writing
 test netlist-4.1 {a new output folder holds only the netlist} -setup {

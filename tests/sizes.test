@@ -19,8 +19,8 @@ proc read_alone {text {kit sky130}} {
 test sizes-1.1 {sizes.tcl sources on its own and reads every key} -body {
     set sizes [read_alone [small_sizes]]
     list [dict size $sizes] [dict get $sizes kit] [dict get $sizes cell] \
-        [dict get $sizes pass_fingers] [dict get $sizes start_kick_l]
-} -result {41 sky130 pamsize_ldo 6 1}
+        [dict get $sizes pass_fingers] [dict get $sizes start_kick_l] [dict get $sizes clamp_cap_units]
+} -result {49 sky130 pamsize_ldo 6 1 5}
 
 test sizes-1.2 {values come back as written} -body {
     set sizes [read_alone [set_key [set_key [small_sizes] pass_w 12.0] start_pu_w 4.2e-1]]
@@ -48,7 +48,7 @@ test sizes-2.1 {a missing key is refused} -body {
 
 test sizes-2.2 {an unknown key is refused} -body {
     refused "[small_sizes]pass_width 10\n"
-} -match glob -result {exit 1, build unchanged, exit 1, no build: pamsize: build/sky130/ldo.sizes line 55: unknown key "pass_width", expected one of: kit, cell, pass_w, *}
+} -match glob -result {exit 1, build unchanged, exit 1, no build: pamsize: build/sky130/ldo.sizes line 65: unknown key "pass_width", expected one of: kit, cell, pass_w, *}
 
 test sizes-2.3 {a non-numeric value is refused} -body {
     refused [set_key [small_sizes] pair_w ten]
@@ -64,7 +64,7 @@ test sizes-2.5 {the kit nokit is refused} -body {
 
 test sizes-2.6 {a repeated key is refused} -body {
     refused "[small_sizes]tail_units 3\n"
-} -result {exit 1, build unchanged, exit 1, no build: pamsize: build/sky130/ldo.sizes line 55: tail_units: repeated key, first given on line 17}
+} -result {exit 1, build unchanged, exit 1, no build: pamsize: build/sky130/ldo.sizes line 65: tail_units: repeated key, first given on line 17}
 
 test sizes-2.7 {a zero length is refused} -body {
     refused [set_key [small_sizes] pass_l 0]
@@ -72,7 +72,7 @@ test sizes-2.7 {a zero length is refused} -body {
 
 test sizes-2.8 {a negative length is refused} -body {
     refused [set_key [small_sizes] cc_w -30]
-} -result {exit 1, build unchanged, exit 1, no build: pamsize: build/sky130/ldo.sizes line 44: cc_w: expected a positive length in um, got -30}
+} -result {exit 1, build unchanged, exit 1, no build: pamsize: build/sky130/ldo.sizes line 54: cc_w: expected a positive length in um, got -30}
 
 test sizes-2.9 {a non-integer count is refused} -body {
     refused [set_key [small_sizes] pass_fingers 6.5]
@@ -94,6 +94,14 @@ test sizes-2.13 {a bad cell name is refused} -body {
     refused [set_key [small_sizes] cell {"pamsize ldo"}]
 } -match glob -result {exit 1, build unchanged, exit 1, no build: *cell: expected a cell name, got "pamsize ldo"}
 
+test sizes-2.14 {a clamp count that is not a whole number is refused with its key} -body {
+    list [refused [set_key [small_sizes] clamp_units 2.5]] [refused [set_key [small_sizes] clamp_units x]]
+} -result {{exit 1, build unchanged, exit 1, no build: pamsize: build/sky130/ldo.sizes line 46: clamp_units: expected a positive integer, got "2.5"} {exit 1, build unchanged, exit 1, no build: pamsize: build/sky130/ldo.sizes line 46: clamp_units: expected a positive integer, got "x"}}
+
+test sizes-2.15 {a file without clamp_cap_l is refused with its key} -body {
+    refused [drop_key [small_sizes] clamp_cap_l]
+} -result {exit 1, build unchanged, exit 1, no build: pamsize: build/sky130/ldo.sizes: missing key clamp_cap_l (a positive length in um)}
+
 # Files that try to run something
 test sizes-3.1 {a command in a value runs nothing} -body {
     set marker [file join /tmp pamsize-marker-[pid]]
@@ -105,7 +113,7 @@ test sizes-3.2 {a command on its own line runs nothing} -body {
     set marker [file join /tmp pamsize-marker-[pid]]
     set result [refused "[small_sizes]file mkdir $marker\n"]
     list [file exists $marker] $result
-} -match glob -result {0 {exit 1, build unchanged, exit 1, no build: *line 55: unknown key "file", *}}
+} -match glob -result {0 {exit 1, build unchanged, exit 1, no build: *line 65: unknown key "file", *}}
 
 test sizes-3.3 {a variable reference is refused} -body {
     catch {read_alone [set_key [small_sizes] pass_w {$env(HOME)}]} message

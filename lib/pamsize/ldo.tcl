@@ -11,6 +11,18 @@ namespace eval ::pamsize::ldo {
     variable startup_off 0.1
     variable max_startup_units 16
 
+    # Start-up clamp: the input ramp that it must hold the gate through, the pass
+    # current allowed meanwhile, its margin, the release delay once the bias runs,
+    # and the largest clamp VSG once released
+    variable ramp_time 1e-7
+    variable hold_current 1e-6
+    variable clamp_margin 2.0
+    variable release_min 1e-6
+    variable release_max 1e-5
+    variable clamp_off 0.05
+    variable max_clamp_units 16
+    variable max_clamp_cap_units 32
+
     # Largest loop gain an octave above the first crossing, in dB
     variable octave_target -4.0
 
@@ -243,13 +255,21 @@ proc ::pamsize::ldo::Operating_point {kit spec corner sizes factors load vin} {
     set load_side [Device $kit pmos $table $mirror_l [expr {$mirror_w * $mirror_units}] $half \
         [expr {max($vin - $vgate, 0.05)}] 0]
 
+    # Released clamp, its gate at VIN, and what the start-up branch and the clamp draw
+    set clamp [Clamp_released $kit $table $sizes $vin $vgate]
+    set start [startup $kit $corner $sizes [dict create vin $vin vgs_bias $vgs_bias]]
+    set ck [Clamp_control $kit $table $sizes $vin [dict get $start st] [dict get $bias_p vgs]]
+
     return [dict create vin $vin ibias $ibias itail $itail divider $divider rdiv $rdiv \
         vtail $vtail vmir $vmir vgate $vgate vgs_bias $vgs_bias vsg_bias_p [dict get $bias_p vgs] \
         vdsat_bias_p [dict get $bias_p vdsat] vdsat_bias_n [dict get $bias_n vdsat] drop_bias $drop \
         pass $pass pair $output mirror $mirror load_side $load_side tail $tail \
         vsense $vsense isense $isense sense $sense diode $diode ifixed $ifixed iadapt $iadapt \
         adapt_gm [expr {[dict get $adapt gm] * $bias_n_w * $adapt_units}] \
-        iq [expr {$divider + 2 * $ibias + $itail + $isense}]]
+        clamp_cgd [dict get $clamp cgd] clamp_leak [dict get $clamp id] \
+        st [dict get $start st] istart [dict get $start current] ck_drop [dict get $ck drop] \
+        iclamp [dict get $ck current] \
+        iq [expr {$divider + 2 * $ibias + $itail + $isense + [dict get $start current] + [dict get $ck current]}]]
 }
 
 # Small-signal loop at one corner and load, with its margin unless told to leave it out
@@ -280,7 +300,7 @@ proc ::pamsize::ldo::loop {kit spec sizes factors point {margin 1}} {
     set rout1 [expr {1.0 / (([dict get $pair gds] + [dict get $load_side gds]) * (1 - $sense_gain))}]
     set a2 [expr {$gm_pass / ([dict get $pass gds] + 1.0 / [dict get $point rdiv])}]
     set cgd [expr {[dict get $pass cgd] * $extraction}]
-    set cg [expr {([dict get $pass cgg] - [dict get $pass cgd]) * $extraction}]
+    set cg [expr {([dict get $pass cgg] - [dict get $pass cgd] + [dict get $point clamp_cgd]) * $extraction}]
     set cc [expr {$cc_units * $cc_w * $cc_l * [dict get $kit capacitor per_um2] * [dict get $factors cap]}]
     set cc_total [expr {$cc + $cgd}]
     set cl [dict get $spec cload]
@@ -566,6 +586,7 @@ proc ::pamsize::ldo::size {kit spec corners} {
     foreach key {pass_w pass_l pair_w pair_l pair_units mirror_w mirror_l mirror_units
             bias_n_w bias_n_l bias_ratio bias_p_w bias_p_l bias_p_units rbias_l rbias_units
             start_pu_w start_pu_l start_pu_units start_pd_w start_pd_l start_kick_w start_kick_l
+            clamp_w clamp_l clamp_pd_w clamp_pd_l clamp_cap_w clamp_cap_l
             sense_w sense_l sense_units sense_diode_units cc_w cc_l} {
         dict set sizes $key [dict get $template $key]
     }
@@ -589,12 +610,25 @@ proc ::pamsize::ldo::size {kit spec corners} {
     dict set sizes cc_units 1
     dict set sizes rz_l [dict get $kit resistor min_l]
     dict set sizes rz_units 1
+    dict set sizes clamp_units 1
+    dict set sizes clamp_cap_units 1
 
     # The gate floor moves with the tail, so the pass width and the amplifier are solved in turn
     for {set round 1} {$round <= 4} {incr round} {
         set fingers [widest $kit $spec $corners $sizes]
         if {$round > 1 && $fingers == [dict get $sizes pass_fingers]} {
-            return [Startup_chain $kit $spec $corners $sizes]
+            set sizes [Startup_chain $kit $spec $corners $sizes]
+            set clamped [Clamp $kit $spec $corners $sizes]
+
+            # Compensate again with a wider clamp, which loads the gate
+            if {[dict get $clamped clamp_units] != [dict get $sizes clamp_units]} {
+                set sizes [compensate $kit $spec $corners $clamped]
+                set clamped [Clamp $kit $spec $corners $sizes]
+                if {[dict get $clamped clamp_units] != [dict get $sizes clamp_units]} {
+                    Fail "the clamp and the compensation do not settle"
+                }
+            }
+            return $clamped
         }
         puts "pamsize: $fingers pass fingers for the dropout target"
         dict set sizes pass_fingers $fingers
@@ -604,7 +638,8 @@ proc ::pamsize::ldo::size {kit spec corners} {
 }
 
 # Fewest pull-up units, from the template's count, that let the pull-down hold
-# the start-up node low once the bias runs, so that the kick device stays off
+# the start-up node low once the bias runs, at the corner's input and at the
+# headroom input, so that the kick device and the clamp's pull-down stay off
 proc ::pamsize::ldo::Startup_chain {kit spec corners sizes} {
     variable startup_off
     variable max_startup_units
@@ -615,9 +650,12 @@ proc ::pamsize::ldo::Startup_chain {kit spec corners sizes} {
         foreach corner $corners {
             set factors [passives $kit $corner]
             set point [operating_point $kit $spec $corner $sizes $factors $light]
-            set st [dict get [startup $kit $corner $sizes $point] st]
-            if {$highest eq "" || $st > [lindex $highest 0]} {
-                set highest [list $st [dict get $corner name]]
+            foreach vin [list [dict get $point vin] [dict get $spec vin_headroom]] {
+                dict set point vin $vin
+                set st [dict get [startup $kit $corner $sizes $point] st]
+                if {$highest eq "" || $st > [lindex $highest 0]} {
+                    set highest [list $st "[dict get $corner name], $vin V"]
+                }
             }
         }
         if {[lindex $highest 0] <= $startup_off} {
@@ -978,6 +1016,8 @@ proc ::pamsize::ldo::predict {kit spec corners sizes} {
                     dict set row $key [dict get $small $key]
                 }
                 dict set row iq [dict get $point iq]
+                dict set row istart [expr {[dict get $point istart] + [dict get $point iclamp]}]
+                dict set row release [Release_time $kit $corner $sizes $point]
                 dict set row vin_min [headroom $kit $spec $corner $sizes $factors]
                 if {$load == [lindex [dict get $spec iload] 1]} {
                     dict set row dropout [dropout $kit $spec $corner $sizes $factors $point]
@@ -1011,7 +1051,7 @@ proc ::pamsize::ldo::sizes_text {sizes source} {
 # Write the prediction file text
 proc ::pamsize::ldo::predict_text {rows source} {
     set columns {corner iload_ma dc_gain_db p1_hz p2_hz p3_hz mirror_hz feedback_hz zero_hz
-        ugf_mhz pm_deg crossings octave_db iq_ua dropout_mv vin_min_v}
+        ugf_mhz pm_deg crossings octave_db iq_ua startup_ua release_us dropout_mv vin_min_v}
     set lines [list "# LDO predictions, generated by pamsize from $source" [join $columns \t]]
     foreach row $rows {
         set load [format %g [expr {[dict get $row iload] * 1e3}]]
@@ -1025,6 +1065,7 @@ proc ::pamsize::ldo::predict_text {rows source} {
             [format %.4g $p1] [format %.4g $p2] [format %.4g $p3] [format %.4g $mirror] \
             [format %.4g $feedback] [format %.4g $zero] [format %.4f [expr {$ugf / 1e6}]] \
             [format %.2f $pm] $crossings [format %.2f $octave_db] [format %.3f [expr {$iq * 1e6}]] \
+            [format %.3f [expr {$istart * 1e6}]] [format %.2f [expr {$release * 1e6}]] \
             [expr {$dropout eq "" ? "-" : [format %.2f [expr {$dropout * 1e3}]]}] \
             [format %.3f $vin_min]] \t]
     }
@@ -1133,6 +1174,194 @@ proc ::pamsize::ldo::startup {kit corner sizes point} {
     return $start
 }
 
+# Clamp device with its gate at VIN, as it stands once released
+#
+# Its drain sits at the pass gate, so its gate-drain capacitance loads the
+# gate, and what it leaks flows into the amplifier's output.
+proc ::pamsize::ldo::Clamp_released {kit table sizes vin vgate} {
+    set size [dict remove $sizes kit cell]
+    dict with size {}
+    set least [lindex $::pamsize::table::vds_values 0]
+    set point [::pamsize::table::lookup [dict get $kit name] pmos $table $clamp_l 0 \
+        [expr {max($vin - $vgate, $least)}] 0]
+    set width [expr {$clamp_w * $clamp_units}]
+    return [dict create cgd [expr {[dict get $point cgd] * $width}] id [expr {[dict get $point id] * $width}]]
+}
+
+# CK once the bias runs: the pull-down's leakage, and the drop it leaves across the pull-up
+#
+# The pull-up copies the bias PMOS diode, so it sits in deep triode with the
+# diode's VSG, and the drop is linear in the current there.
+proc ::pamsize::ldo::Clamp_control {kit table sizes vin st vsg} {
+    set size [dict remove $sizes kit cell]
+    dict with size {}
+    set highest [lindex $::pamsize::table::vds_values end]
+    set least [lindex $::pamsize::table::vds_values 0]
+    set leak [Current $kit nmos $table $clamp_pd_l $clamp_pd_w $st [expr {min($vin, $highest)}] 0]
+    set pull_up [Current $kit pmos $table $bias_p_l $bias_p_w $vsg $least 0]
+    return [dict create current $leak drop [expr {$least * $leak / $pull_up}]]
+}
+
+# What the clamp must carry through a fast ramp at one corner
+#
+# The pass device may lag its gate by no more than the VSG at which it carries
+# hold_current with the whole input across it. Meanwhile the clamp feeds the
+# gate's capacitance to the output as the input ramps, and the tail.
+proc ::pamsize::ldo::Clamp_need {kit spec corner sizes point} {
+    variable ramp_time
+    variable hold_current
+    set size [dict remove $sizes kit cell]
+    dict with size {}
+    set table [Tables $corner]
+    set vdd [dict get $corner vdd]
+    set vds [expr {min($vdd, [lindex $::pamsize::table::vds_values end])}]
+    set width [expr {$pass_w * $pass_fingers}]
+    set error [list apply {{kit table l width vds current vgs} {
+        expr {[::pamsize::ldo::Current $kit pmos $table $l $width $vgs $vds 0] - $current}
+    }} $kit $table $pass_l $width $vds $hold_current]
+    set lag [Bisect $error 1e-3 1.5 40]
+    if {$lag eq ""} {
+        Fail "corner [dict get $corner name]: the pass device carries no [format %.2g $hold_current] A\
+            for any gate lag up to 1.5 V"
+    }
+    set off [::pamsize::table::lookup [dict get $kit name] pmos $table $pass_l 0 $vds 0]
+    set factors [passives $kit $corner]
+    set cc [expr {$cc_units * $cc_w * $cc_l * [dict get $kit capacitor per_um2] * [dict get $factors cap]}]
+    set capacitance [expr {$cc + [dict get $off cgd] * $width}]
+    set current [expr {$capacitance * $vdd / $ramp_time + [dict get $point ifixed]}]
+    return [dict create lag $lag current $current capacitance $capacitance]
+}
+
+# Current the clamp gives with half the supply on its gate and the pass lag across it
+proc ::pamsize::ldo::Clamp_strength {kit corner sizes lag} {
+    set size [dict remove $sizes kit cell]
+    dict with size {}
+    return [Current $kit pmos [Tables $corner] $clamp_l [expr {$clamp_w * $clamp_units}] \
+        [expr {[dict get $corner vdd] / 2.0}] $lag 0]
+}
+
+# Time from the bias running to the clamp letting go, with CK charged by a copy of the bias current
+proc ::pamsize::ldo::Release_time {kit corner sizes point} {
+    set size [dict remove $sizes kit cell]
+    dict with size {}
+    set table [Tables $corner]
+    set vdd [dict get $corner vdd]
+    set least [lindex $::pamsize::table::vds_values 0]
+    set name [dict get $kit name]
+    set capacitor [::pamsize::table::lookup $name nmos $table $clamp_cap_l [expr {$vdd / 2.0}] $least 0]
+    set gate [::pamsize::table::lookup $name pmos $table $clamp_l $vdd $least 0]
+    set capacitance [expr {[dict get $capacitor cgg] * $clamp_cap_w * $clamp_cap_units
+        + [dict get $gate cgg] * $clamp_w * $clamp_units}]
+    set current [expr {[dict get $point ibias] / $bias_p_units}]
+    return [expr {$capacitance * ($vdd - abs([dict get $gate vth])) / $current}]
+}
+
+# Fewest clamp units that hold the gate through the fast ramp, then the fewest
+# capacitor units on CK that keep the clamp on until the bias has settled
+#
+# The capacitor must also outweigh the clamp's own gate, which the ramp drags
+# up with VIN.
+proc ::pamsize::ldo::Clamp {kit spec corners sizes} {
+    variable clamp_margin
+    variable release_min
+    variable release_max
+    variable max_clamp_units
+    variable max_clamp_cap_units
+    set light [lindex [dict get $spec iload] 0]
+    set points {}
+    set needs {}
+    foreach corner $corners {
+        set point [operating_point $kit $spec $corner $sizes [passives $kit $corner] $light]
+        lappend points $point
+        lappend needs [Clamp_need $kit $spec $corner $sizes $point]
+    }
+
+    # Clamp units
+    for {set units 1} {$units <= $max_clamp_units} {incr units} {
+        dict set sizes clamp_units $units
+        set short ""
+        foreach corner $corners need $needs {
+            set strength [Clamp_strength $kit $corner $sizes [dict get $need lag]]
+            if {$strength < $clamp_margin * [dict get $need current]} {
+                set short "[dict get $corner name]: [format %.0f [expr {$strength * 1e6}]] uA at\
+                    [format %.0f [expr {[dict get $need lag] * 1e3}]] mV, against\
+                    [format %.0f [expr {[dict get $need current] * 1e6}]] uA needed"
+                break
+            }
+        }
+        if {$short eq ""} {
+            break
+        }
+    }
+    if {$short ne ""} {
+        Fail "with $max_clamp_units clamp units the gate is not held through the ramp at $short"
+    }
+
+    # Capacitor units
+    set least [lindex $::pamsize::table::vds_values 0]
+    for {set units 1} {$units <= $max_clamp_cap_units} {incr units} {
+        dict set sizes clamp_cap_units $units
+        set short ""
+        foreach corner $corners point $points {
+            set table [Tables $corner]
+            set vdd [dict get $corner vdd]
+            set capacitor [expr {[dict get [::pamsize::table::lookup [dict get $kit name] nmos $table \
+                [dict get $sizes clamp_cap_l] [expr {$vdd / 2.0}] $least 0] cgg] * [dict get $sizes clamp_cap_w] * $units}]
+            set gate [expr {[dict get [::pamsize::table::lookup [dict get $kit name] pmos $table \
+                [dict get $sizes clamp_l] $vdd $least 0] cgg] * [dict get $sizes clamp_w] * [dict get $sizes clamp_units]}]
+            set release [Release_time $kit $corner $sizes $point]
+            if {$capacitor < 4 * $gate || $release < $release_min} {
+                set short [dict get $corner name]
+                break
+            }
+        }
+        if {$short eq ""} {
+            break
+        }
+    }
+    if {$short ne ""} {
+        Fail "with $max_clamp_cap_units capacitor units on CK the clamp lets go too early at $short"
+    }
+
+    # The slowest release and the release down to the headroom input
+    set slowest ""
+    foreach corner $corners point $points {
+        set release [Release_time $kit $corner $sizes $point]
+        if {$slowest eq "" || $release > [lindex $slowest 0]} {
+            set slowest [list $release [dict get $corner name]]
+        }
+        Clamp_headroom $kit $spec $corner $sizes $point
+    }
+    if {[lindex $slowest 0] > $release_max} {
+        Fail "the clamp takes [format %.2f [expr {[lindex $slowest 0] * 1e6}]] us to let go at\
+            [lindex $slowest 1], over [format %.2f [expr {$release_max * 1e6}]] us"
+    }
+    puts "pamsize: [dict get $sizes clamp_units] clamp units, [dict get $sizes clamp_cap_units] capacitor\
+        units on CK, release within [format %.2f [expr {[lindex $slowest 0] * 1e6}]] us\
+        ([lindex $slowest 1])"
+    return $sizes
+}
+
+# Refuse a clamp that does not stay released at the headroom input
+#
+# The start-up node must stay low there, so that its pull-down on CK stays off.
+proc ::pamsize::ldo::Clamp_headroom {kit spec corner sizes point} {
+    variable clamp_off
+    variable startup_off
+    set vin [dict get $spec vin_headroom]
+    dict set point vin $vin
+    set st [dict get [startup $kit $corner $sizes $point] st]
+    set name [dict get $corner name]
+    if {$st > $startup_off} {
+        Fail "corner $name: the start-up node stands at [format %.3f $st] V at a $vin V input, over $startup_off V"
+    }
+    set ck [Clamp_control $kit [Tables $corner] $sizes $vin $st [dict get $point vsg_bias_p]]
+    if {[dict get $ck drop] > $clamp_off} {
+        Fail "corner $name: CK stands [format %.3f [dict get $ck drop]] V under VIN at a $vin V input,\
+            so the clamp is not released"
+    }
+}
+
 # Predicted voltage of every node that the benches guess, at one corner and load
 proc ::pamsize::ldo::nodes {kit spec corner sizes load} {
     set factors [passives $kit $corner]
@@ -1150,6 +1379,7 @@ proc ::pamsize::ldo::nodes {kit spec corner sizes load} {
         pb [expr {$vin - [dict get $point vsg_bias_p]}] \
         rs [dict get $point drop_bias] \
         sn [dict get $point vsense] \
+        ck [expr {$vin - [dict get $point ck_drop]}] \
         st [dict get $start st]]
     set i 0
     foreach voltage [dict get $start chain] {

@@ -21,6 +21,9 @@ namespace eval ::pamsize::netlist {
         start_pu    pmos
         start_pd    nmos
         start_kick  nmos
+        clamp       pmos
+        clamp_pd    nmos
+        clamp_cap   nmos
         rbias       resistor
         rz          resistor
         div         resistor
@@ -124,6 +127,13 @@ proc ::pamsize::netlist::ldo {sizes kit_data source} {
     }
     lappend lines {*}[units XMS2 1 {ST NB VSS VSS} $nmos [dimensions $kit_data $start_pd_w $start_pd_l]]
     lappend lines {*}[units XMS3 1 {PB ST VSS VSS} $nmos [dimensions $kit_data $start_kick_w $start_kick_l]]
+
+    # Hold the pass gate at VIN until a copy of the bias current has charged CK
+    lappend lines "* start-up clamp"
+    lappend lines {*}[units XMCU 1 {CK PB VIN VIN} $pmos [dimensions $kit_data $bias_p_w $bias_p_l]]
+    lappend lines {*}[units XMCD 1 {CK ST VSS VSS} $nmos [dimensions $kit_data $clamp_pd_w $clamp_pd_l]]
+    lappend lines {*}[units XMCC $clamp_cap_units {VSS CK VSS VSS} $nmos [dimensions $kit_data $clamp_cap_w $clamp_cap_l]]
+    lappend lines {*}[units XMC $clamp_units {GATE CK VIN VIN} $pmos [dimensions $kit_data $clamp_w $clamp_l]]
 
     lappend lines "* error amplifier"
     lappend lines {*}[units XMT $tail_units {TAIL NB VSS VSS} $nmos [dimensions $kit_data $bias_n_w $bias_n_l]]

@@ -18,6 +18,9 @@ namespace eval ::pamsize::sizes {
         start_pu_w start_pu_l start_pu_units
         start_pd_w start_pd_l
         start_kick_w start_kick_l
+        clamp_w clamp_l clamp_units
+        clamp_pd_w clamp_pd_l
+        clamp_cap_w clamp_cap_l clamp_cap_units
         cc_w cc_l cc_units
         rz_l rz_units
         div_l div_r1_units div_r2_units div_dummies

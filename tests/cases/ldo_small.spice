@@ -19,6 +19,16 @@ XMS1_2 ST2 VSS ST1 VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
 XMS1_3 ST VSS ST2 VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
 XMS2_1 ST NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1.5
 XMS3_1 PB ST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1
+* start-up clamp
+XMCU_1 CK PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=6 L=5
+XMCD_1 CK ST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.7 L=2.5
+XMCC_1 VSS CK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=9 L=3.5
+XMCC_2 VSS CK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=9 L=3.5
+XMCC_3 VSS CK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=9 L=3.5
+XMCC_4 VSS CK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=9 L=3.5
+XMCC_5 VSS CK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=9 L=3.5
+XMC_1 GATE CK VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.6
+XMC_2 GATE CK VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.6
 * error amplifier
 XMT_1 TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4.5
 XMT_2 TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4.5

@@ -7,7 +7,7 @@ namespace eval ::pamsize::layout {
 
     # Internal nets labelled in the top cell, so that the benches' node guesses still reach
     # them by name when a layout fault keeps LVS from naming the extracted nets
-    variable named_nets {FB GATE CZ MIR TAIL NB PB RS ST SN}
+    variable named_nets {FB GATE CZ MIR TAIL NB PB RS ST SN CK}
 }
 
 # Plan every device group from the sizes
@@ -54,6 +54,12 @@ proc ::pamsize::layout::ldo_groups {sizes} {
     }
     set load [mos pmos [dict get $s mirror_w] [dict get $s mirror_l]]
     lappend row {*}[centroid_row $load [dict get $s mirror_units] XMDP {VIN VIN VIN} XM3 {MIR MIR VIN} XM4 {GATE MIR VIN}]
+
+    # Add the clamp units past the mirror's dummy
+    set clamp [mos pmos [dict get $s clamp_w] [dict get $s clamp_l]]
+    for {set k 1} {$k <= [dict get $s clamp_units]} {incr k} {
+        lappend row [unit XMC_$k $clamp {GATE CK VIN}]
+    }
     set mirror [group_plan pamsize_ldo_mirror pmos VIN [list $row] $unit_gap]
 
     # Lay the bias NMOS, the diode in the middle, then the start-up pull-down and kick devices
@@ -73,9 +79,19 @@ proc ::pamsize::layout::ldo_groups {sizes} {
     lappend row [unit XMS2_1 [mos nmos [dict get $s start_pd_w] [dict get $s start_pd_l]] {ST NB VSS}]
     lappend row [unit XMS3_1 [mos nmos [dict get $s start_kick_w] [dict get $s start_kick_l]] {PB ST VSS}]
     set limit [expr {max($row_limit, [dict get [row_plan [lrange $row 0 end-2] $unit_gap] width])}]
-    set bias [group_plan pamsize_ldo_bias_n nmos VSS [wrap $row $unit_gap $limit] $unit_gap]
 
-    # Lay the bias PMOS pair, then the start-up pull-up chain
+    # Give the clamp pull-down and capacitor units rows of their own. On SG13G2 the first row is
+    # as tall as XMS2, and a narrow device in it that is not beside the ring lies more than 20 um
+    # from a tap (LU.b).
+    set clamp [list [unit XMCD_1 [mos nmos [dict get $s clamp_pd_w] [dict get $s clamp_pd_l]] {CK ST VSS}]]
+    set clamp_cap [mos nmos [dict get $s clamp_cap_w] [dict get $s clamp_cap_l]]
+    for {set k 1} {$k <= [dict get $s clamp_cap_units]} {incr k} {
+        lappend clamp [unit XMCC_$k $clamp_cap {VSS CK VSS}]
+    }
+    set rows [concat [wrap $row $unit_gap $limit] [wrap $clamp $unit_gap $limit]]
+    set bias [group_plan pamsize_ldo_bias_n nmos VSS $rows $unit_gap]
+
+    # Lay the bias PMOS pair, then the start-up pull-up chain and the clamp's copy of the diode
     set bias_p_unit [mos pmos [dict get $s bias_p_w] [dict get $s bias_p_l]]
     set count {A 0 B 0}
     set row {}
@@ -95,8 +111,9 @@ proc ::pamsize::layout::ldo_groups {sizes} {
         lassign $ends from to
         lappend chain [unit XMS1_$index $pull_up [list $to VSS $from]]
     }
+    set copy [unit XMCU_1 $bias_p_unit {CK PB VIN}]
     set limit [expr {max($row_limit, [dict get [row_plan $row $unit_gap] width])}]
-    set bias_p [group_plan pamsize_ldo_bias_p pmos VIN [wrap [concat $row $chain] $unit_gap $limit] $unit_gap]
+    set bias_p [group_plan pamsize_ldo_bias_p pmos VIN [wrap [concat $row $chain [list $copy]] $unit_gap $limit] $unit_gap]
 
     # Interleave the divider between its dummies, the bias resistor below
     set divider [resistor [dict get $s div_l]]
@@ -389,6 +406,7 @@ proc ::pamsize::layout::place_tiers {plan} {
     set drawn [dict get $plan drawn]
     set reach {}
     set raised {}
+    set joined {}
     set tracks {}
     set y [dict get $plan footer_y1]
     foreach tier [dict get $plan tiers] {
@@ -413,6 +431,7 @@ proc ::pamsize::layout::place_tiers {plan} {
                 if {$first} {
                     rect $track [expr {$tx - $half_trunk}] [expr {$ey - $half_track}] $x [expr {$ey + $half_track}]
                     vias $track $trunk [via_spot $track $trunk $tx $ey]
+                    dict lappend joined $net $ey
                 } else {
                     raise_exit [expr {$x - $half_length}] $ey
                     lappend raised [list [lsearch $trunks $net] [expr {$ey - $half_height}] [expr {$ey + $half_height}]]
@@ -428,6 +447,7 @@ proc ::pamsize::layout::place_tiers {plan} {
     }
     dict set plan reach $reach
     dict set plan raised $raised
+    dict set plan joined $joined
     dict set plan tracks $tracks
     dict set plan groups_top [expr {$y - $group_gap}]
     return $plan
@@ -444,18 +464,37 @@ proc ::pamsize::layout::tie_vss {plan} {
     set tx [dict get $plan trunk_x VSS]
     rect $track [expr {$vss_x - [dim floorplan bus_overlap]}] [expr {$vss_y - $half_bus}] \
         [expr {$tx + $half_trunk}] [expr {$vss_y + $half_bus}]
-    vias $track $trunk [via_spot $track $trunk $tx $vss_y]
-    bridge $plan VSS $vss_y
-    set plan [add_reach $plan VSS $vss_y]
+    set plan [join_trunk $plan VSS $vss_y]
 
     lassign [dict get $plan rz vss] rz_vss_x rz_vss_y
     set rz_vss_y [expr {$rz_vss_y + [dict get $plan rz_y]}]
     rect $track [expr {$rz_vss_x + [dict get $plan rz_x] - [dim floorplan tie_overlap]}] [expr {$rz_vss_y - $half_track}] \
         [expr {$tx + $half_trunk}] [expr {$rz_vss_y + $half_track}]
-    vias $track $trunk [via_spot $track $trunk $tx $rz_vss_y]
-    bridge $plan VSS $rz_vss_y
-    set plan [add_reach $plan VSS $rz_vss_y]
+    set plan [join_trunk $plan VSS $rz_vss_y]
     return $plan
+}
+
+# Join a track wire to its trunk and bridge it to the levels nearby. Where a level joined on
+# the track metal lies within the bridge's reach, the cut is left out and the bridge carries
+# the wire, because two cuts that close break the cut spacing rule.
+proc ::pamsize::layout::join_trunk {plan net y} {
+    set near [expr {2 * [dim tracks pitch]}]
+    set levels {}
+    if {[dict exists $plan joined $net]} {
+        set levels [dict get $plan joined $net]
+    }
+    set close 0
+    foreach level $levels {
+        if {abs($level - $y) < $near} {
+            set close 1
+        }
+    }
+    if {!$close} {
+        vias [layer track] [layer trunk] [via_spot [layer track] [layer trunk] [dict get $plan trunk_x $net] $y]
+        dict set plan joined $net [concat $levels [list $y]]
+    }
+    bridge $plan $net $y
+    return [add_reach $plan $net $y]
 }
 
 # Bridge a new level on a trunk to the earlier levels of the same net that lie too close to

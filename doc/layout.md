@@ -56,6 +56,8 @@ tests/layout.test draws a 1 um box through the conversion helper inside Magic on
 
 ## Sign-off figures
 
-Both layouts pass the kit's DRC deck (and on SKY130 Magic's full rules), LVS and extraction in `signoff run`, and every row of the specification at the ten corners of their configurations, on the netlist extracted with wire resistance. doc/crossings.md gives the worst of every row at those ten corners and the five corners of the crossing study, taken at commits 0af4c8c (SG13G2) and a3de687 (SKY130). The areas are 16,453 um2 on SKY130 and 26,050 um2 on SG13G2.
+Both layouts pass the kit's DRC deck (and on SKY130 Magic's full rules), LVS and extraction in `signoff run`, and every row of the specification at the ten corners of their configurations, on the netlist extracted with wire resistance. doc/crossings.md gives the worst of every row at those ten corners and the five corners of the crossing study, taken at commits 0af4c8c (SG13G2) and a3de687 (SKY130). Those runs came before the start-up clamp, and doc/crossings.md gives the clamp's fast-ramp rows at all fifteen corners separately. With the clamp the areas are 17,018 um2 on SKY130 and 29,278 um2 on SG13G2 (16,453 um2 and 26,050 um2 before). On SG13G2 the clamp's rows make the bias NMOS group taller, and the groups then stack differently.
 
 The load sense adds one PMOS unit to the mirror group, inside its VIN ring, and the sense diode and the adaptive tail units to the amplifier group, where they are spread among the tail units either side of the pair. The SN net is labelled in the top cell with the other guessed nets. tests/layout.test draws the LDO on both kits with two sense units, three diodes and five adaptive units and finds each device in its group cell and one SN label in the GDS.
+
+The start-up clamp is split among the groups whose nets it shares. Its pull-down (XMCD) and MOS capacitor units (XMCC) take rows of their own in the bias NMOS group, above the row of the bias mirror and start-up devices. On SG13G2 that row is as tall as XMS2, and a narrow device placed in its middle would lie more than 20 um from a tap (LU.b). The copy of the bias diode (XMCU) follows the start-up pull-up chain in the bias PMOS group, and the clamp units (XMC) follow the right dummy of the mirror group. CK runs on a trunk of its own and is labelled in the top cell. tests/layout.test draws the LDO on both kits with three clamp units and six capacitor units and finds each device in its group cell and one CK label in the GDS.

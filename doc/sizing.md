@@ -35,6 +35,8 @@ The tail has two parts. The fixed part is mirrored from the reference (tail_unit
 
 The sense current, its diode and the adaptive tail count in the quiescent current at every load. Because the mirror node moves with the tail and the gate follows the mirror node through the amplifier's output conductance, the sense path returns part of that conductance: the loop model takes the amplifier's output conductance times (1 - G), with G = gm_sense (gm_adapt / gm_diode) / (2 gm_mirror). The sizing keeps G at 0.5 or less at every corner and load, well away from 1, where the amplifier would latch.
 
+A start-up clamp holds the pass gate at VIN until the reference runs. Without it, a 0.1 us input ramp took the SG13G2 output to 2.89 V at fs_hot_rclow and 0.1 mA on the schematic (3.08 V after extraction at main 4ff72b6): the gate lagged VIN by 0.5 V to 0.85 V while the bias was dead, and the 100 pF load followed the input through the fully-on pass device. The clamp PMOS (XMC, clamp_units units of the pass finger's size) connects VIN to the gate, with its own gate at CK. CK has an NMOS capacitor to VSS (XMCC, clamp_cap_units units of 10 um by 4 um), so it stays low while VIN ramps and the clamp turns on with the input. A copy of the reference's PMOS diode (XMCU) charges CK with the bias current, so the clamp lets go only once the reference carries its current, and then within a few microseconds. A small NMOS on the start-up node (XMCD) discharges CK while the reference is dead, so the clamp also stays on through a slow ramp that has not started the bias. Once released, CK sits at VIN with XMCU in deep triode and XMCD off, so the clamp draws only leakage, and the amplifier starts the output through the Miller capacitor at about I_tail / Cc (2.4 V/us on SG13G2 and 2.2 V/us on SKY130 at fs_hot_rclow, on the schematic).
+
 A sense device of the smallest width at the pass device's length was tried first, and dropped. The kits' models give a narrow device far more current per micron than the 10 um device of the tables (3.3 times at 0.42 um on SKY130 near its threshold), so the predicted sense current was low by that much, and the SN node was predicted 67 mV below the schematic at tt. The 4 um long sense device is read from the tables directly.
 
 ## Procedure
@@ -47,7 +49,8 @@ A sense device of the smallest width at the pass device's length was tried first
 6. More fixed tail units raise the light-load crossing towards the output pole. Between the fewest and the most that the current stop allows, the most that still meet every target are found by halving.
 7. Of the designs that meet every target at the fewest capacitor units, the one whose slowest crossings are fastest is kept: the score is the geometric mean, over the five loads, of the lowest unity-gain frequency over the corners at that load. Where no count up to 16 meets the targets together, the tool stops and names every conflict of the design that came closest.
 8. Because the gate floor moves with the tail, steps 3 to 7 are repeated until the pass width no longer changes.
-9. The start-up pull-up chain gets the fewest units, from the template's count, with which the start-up node stands at 0.1 V or less at every corner once the bias runs, so that the kick device is off.
+9. The start-up pull-up chain gets the fewest units, from the template's count, with which the start-up node stands at 0.1 V or less at every corner once the bias runs, at the corner's supply and at 1.9 V, so that the kick device and the clamp's pull-down are off.
+10. The clamp gets the fewest units that hold the gate through a 0.1 us ramp, and CK the fewest capacitor units that keep the clamp on until the bias has settled (see Start-up clamp). Where the clamp grew past one unit, steps 4 to 7 are run again with its capacitance on the gate.
 
 Rz is not chosen at one corner. Each length is judged at every corner, and so at the cold wcs crossings, where rhigh stands at 1.45 times its nominal value and the zero is lowest.
 
@@ -62,6 +65,42 @@ The kit's `sizing` entry holds the template of fixed sizes and two entries of th
 With `rule` the frequency is the Miller rule beta gm1 A2 / (2 pi (Cc (1 + A2) + Cg)), where Cc includes the pass device's gate-drain capacitance and A2 = gm_pass / (gds_pass + 1/(R1 + R2)), because the benches load the output with a current. With `loop` it is a crossover of the whole predicted loop. The targets of step 5 are always judged on the whole loop.
 
 Longer zero resistors than the template lists are not tried, because the loop model has been held to ngspice only up to them.
+
+## Start-up clamp
+
+The clamp is sized on the tables at every sizing corner, with the input ramping from 0 V to the corner's supply in t_ramp = 0.1 us.
+
+The pass device may lag its gate by at most V_lag, the VSG at which the whole array carries I_hold = 1 uA with the supply across it (the table's VDS stops at 3.0 V). Over a 10 us release this moves the 100 pF output by at most 0.1 V, and at 0.1 mA the 20 k load holds it near 20 mV. V_lag is 0.21 V (fs_hot) to 0.56 V (ss_cold_rchigh) on SG13G2 and 0.24 V to 0.88 V on SKY130.
+
+While the input ramps, the clamp feeds the gate's capacitance to the output, Cc plus the off pass device's gate-drain capacitance, and once the bias runs it must also outpull the fixed tail, which the amplifier sinks from the gate while the output is low:
+
+    I_need = (Cc + Cgd_pass) VDD / t_ramp + I_tail,fixed
+
+This is 90 uA to 117 uA on SG13G2 and 67 uA to 88 uA on SKY130. The clamp must give twice this with half the supply on its gate and V_lag across it, I_clamp(VSG = VDD/2, VSD = V_lag) >= 2 I_need. Half the supply stands for CK, which the reference's PMOS diode drags up while PB lags the ramp (on the schematic at fs_hot_rclow, CK stood at 0.95 V of 3.6 V at the end of the ramp on SG13G2 and at 0.22 V on SKY130). Two units are needed on both kits, bound at ss_hot on SG13G2 (246 uA against 198 uA) and at sf_cold_rchigh on SKY130 (154 uA against 146 uA).
+
+CK is charged by the bias current I_bias, so the clamp lets go after
+
+    t_release = (N C_unit + C_clamp) (VDD - |Vth|) / I_bias
+
+where C_unit is one capacitor unit's gate capacitance at VDD/2 and C_clamp is the clamp's own gate capacitance. The capacitor gets the fewest units with which t_release is at least 1 us at every corner, so that the bias and the amplifier have settled first (after a 0.1 us ramp at fs_hot_rclow, the reference's NMOS gate was within 10 mV of its final value at 0.6 us on SG13G2 and at 0.4 us on SKY130), and with which N C_unit is at least four times C_clamp, so that the ramp cannot couple CK up through the clamp's own gate. The sizing stops if t_release passes 10 us anywhere. SG13G2 takes 2 units (1.14 us at fs_hot_rclow to 5.09 us at ff_cold_rchigh) and SKY130 7 units (1.12 us to 2.68 us), because the SKY130 reference runs 2.1 to 3.4 times the SG13G2 current. On the schematic at fs_hot_rclow, CK rose at 2.58 V/us on SG13G2 and 2.74 V/us on SKY130 once the reference ran, against 2.62 V/us and 2.63 V/us from the release rule, and the clamp let go about 1 us after the ramp on both kits.
+
+Once released, the clamp must stay off down to the 1.9 V input of the headroom check, so that the dropout sweep measures the pass device. The start-up node must stand at 0.1 V or less there (step 9), and CK may sit at most 50 mV under VIN, where XMCU in deep triode carries XMCD's leakage at VGS = ST. The largest drop is 0.6 uV (SG13G2, fs_hot).
+
+What the clamp costs:
+
+| Cost | SG13G2 | SKY130 |
+|---|---|---|
+| Start-up branch current, now counted in the quiescent current | 0.13 uA to 0.32 uA | 0.30 uA to 0.78 uA |
+| XMCD leakage, counted in the quiescent current | 4.4 pA at fs_hot | 2.4 pA at ss_hot |
+| Clamp leakage into the gate, taken by the amplifier | 0.3 nA at fs_hot | 0.1 nA at fs_hot |
+| Gate-drain capacitance on the pass gate, in the loop model | 3.2 fF to 3.5 fF | 4.0 fF to 4.4 fF |
+| Least predicted margin, before and after | 55.9 deg, 55.8 deg | 55.6 deg, 55.6 deg |
+
+The clamp is off in the dropout sweep, so it leaves the dropout to the pass device.
+
+The start-up deck ramps the input twice in one ngspice run: in 10 us for the locked start-up row, then in 0.1 us for startup_peak, the highest output over 20 us (at most 2.2 V), and startup_fast, the output at 20 us. After extraction the highest fast-ramp peak over the ten CI corners and both loads is 2.023 V on SG13G2 and 2.022 V on SKY130, both at fs_hot_rclow and 0.1 mA, where the amplifier's soft start overshoots by 20 mV. doc/crossings.md gives all fifteen corners. At that corner on the extracted SG13G2 LDO, the bench's 10 ns maximum step gives 2.0229 V and a step ten times finer gives 2.0226 V.
+
+The clamp does not hide a dead reference. With the start-up branch taken out of a copy of the schematic netlist (the pull-up chain, the pull-down and the kick device, with XMCD's gate tied to VSS and the start-up guesses dropped), the SKY130 LDO stayed off on both ramps at tt (VOUT 10 uV at 50 us) and at every CI corner at 0.1 mA, so its start-up rows failed. The SG13G2 LDO started at tt all the same, because its reference left the zero-current state on leakage and coupling during the ramp. It stayed off, and failed the start-up rows, at sf_cold, sf_cold_rchigh and ss_cold_rchigh, the three cold corners at 3.0 V. In every run in which the reference stayed off, the clamp held the gate at VIN and the output under 0.1 V.
 
 ## Judging the loop
 
@@ -82,7 +121,7 @@ The start-up pull-down is driven from the reference's NMOS gate, which falls to 
 | start_pu_units | 3 | 6 |
 | start_pd_w, start_pd_l | 5 um, 1 um | 40 um, 1 um |
 
-The tool sizes SG13G2 to 129 pass fingers, two 30 by 30 um capacitor units, 6 fixed and 1 adaptive tail units, a 3 um zero resistor and 8 start-up pull-up units. SKY130 takes 162 pass fingers, one capacitor unit, 2 fixed and 1 adaptive tail units, a 2 um zero resistor and a divider length of 3.42 um. Each kit has one sense unit and one sense diode.
+The tool sizes SG13G2 to 129 pass fingers, two 30 by 30 um capacitor units, 6 fixed and 1 adaptive tail units, a 3 um zero resistor and 8 start-up pull-up units. SKY130 takes 162 pass fingers, one capacitor unit, 2 fixed and 1 adaptive tail units, a 2 um zero resistor and a divider length of 3.42 um. Each kit has one sense unit and one sense diode. Both kits take two clamp units, with 2 (SG13G2) and 7 (SKY130) capacitor units on CK.
 
 ## Designs tried
 
@@ -160,7 +199,7 @@ At main 4ff72b6 the benches typed fixed guesses (pass gate and mirror at vdd - 1
 - The load steps are slower than with the earlier fixed tail. The stretch rows of undershoot (0.1 mA to 10 mA in 1 us) and of overshoot on the release miss their 10% on both kits after extraction (doc/crossings.md), at ss_hot and the other slow corners. The gate must move about 0.6 V within the edge, and the fixed tail, which the light-load margin at fs_hot_rclow holds down, is about three times smaller at ss_hot, where the reference runs slowest. The adaptive part grows only once the gate has moved. Giving the sense path more of the tail (attempt 4) did not help. A boost of the tail on fast output changes would be the next design.
 - The supply-to-output gain peaks above 0 dB between about 10 MHz and 30 MHz (stretch row supply_gain), up to 5.3 dB on SG13G2 and 2.7 dB on SKY130 after extraction.
 - The SKY130 NMOS table at ss_cold_rchigh holds a gm of exactly 0 at 0.5 um, VGS up to 0.05 V and 1.7 V or 2.0 V of VSB, because ngspice's figure underflows at -40 C. The table reader takes a zero gm or gds as 1e-30 where the device is off (id under 1e-18 A) and refuses it anywhere else.
-- The quiescent current model leaves out the start-up branch, and it runs 2% to 8% low at 10 mA in the prediction check.
+- The quiescent current model runs 2% to 8% low at 10 mA in the prediction check.
 - The headroom is predicted for each branch on its own: the NMOS diode with the PMOS source above it, the PMOS diode with the 8-unit NMOS and the resistor below it, and the mirror side of the amplifier. This figure is compared with the tables by hand in tests/ldo.test but not yet with a ramp bench in ngspice.
 - The predictions run pessimistic in UGF (2% to 10% low) and dropout (13% to 27% high) and optimistic in margin (2 to 4 degrees high), inside the check's tolerances.
 - In dropout the pass device leaves saturation while the sense device does not, so the sense current and the adaptive tail rise well above their share of the load. The quiescent current is not specified there and is not measured.
