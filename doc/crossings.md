@@ -73,6 +73,30 @@ Over 30 mismatch samples at fs_hot_rclow (extracted), the SKY130 quiescent curre
 
 The earlier SKY130 design (156 pass fingers, two capacitor units, 8 tail units, commit a3196e3) kept 55.5 deg at every corner and load of the study. The redesign keeps 52.4 deg, 3 deg less, at the same corner and load: fs_hot_rclow at 0.1 mA, where the reference runs fastest and the light-load crossing is closest to the output pole. The load steps are slower than before (doc/sizing.md, Known limits).
 
+### Fast input ramp
+
+The start-up deck ramps the input from 0 V to the corner's supply twice, in 10 us and then in 0.1 us, into the 2.0 V resistor load for 0.1 mA or 10 mA and 100 pF. Each cell gives the highest output on the 0.1 us ramp (startup_peak, at most 2.2 V, a binding row), then the highest on the 10 us ramp (ramp_peak, under 2.1 V, a stretch row), in volts. They were run with `signoff sim signoff/crossings/ldo_KIT.toml startup --at iload=0.1m,10m` on the extracted netlists of commit 07dd6de, which added the start-up clamp.
+
+| Corner | SG13G2 0.1 mA | SG13G2 10 mA | SKY130 0.1 mA | SKY130 10 mA |
+|---|---|---|---|---|
+| tt | 2.002 / 2.054 | 1.999 / 2.029 | 2.003 / 2.062 | 1.999 / 2.027 |
+| ss_hot | 2.002 / 2.006 | 1.998 / 1.998 | 2.004 / 2.067 | 1.998 / 2.030 |
+| ff_cold | 2.002 / 2.051 | 1.999 / 2.026 | 2.006 / 2.060 | 1.999 / 2.024 |
+| sf_cold | 2.001 / 2.001 | 1.999 / 1.999 | 2.003 / 2.040 | 1.999 / 2.016 |
+| fs_hot | 2.009 / 2.066 | 1.998 / 2.032 | 2.010 / 2.074 | 1.999 / 2.035 |
+| fs_hot_rclow | 2.023 / 2.065 | 1.999 / 2.029 | 2.022 / 2.075 | 1.999 / 2.032 |
+| sf_cold_rchigh | 2.001 / 2.001 | 1.999 / 1.999 | 2.001 / 2.001 | 1.999 / 2.000 |
+| ss_cold_rchigh | 2.001 / 2.001 | 1.998 / 1.998 | 2.001 / 2.001 | 1.999 / 1.999 |
+| ff_cold_rchigh | 2.001 / 2.001 | 1.999 / 1.999 | 2.001 / 2.082 | 1.999 / 2.033 |
+| sf_cold_highvin_rchigh | 2.001 / 2.001 | 1.999 / 1.999 | 2.001 / 2.075 | 1.999 / 2.027 |
+| ss_cold_rclow | 2.002 / 2.040 | 1.999 / 2.005 | 2.009 / 2.053 | 1.999 / 2.017 |
+| ff_hot_lowvin_rclow | 2.022 / 2.062 | 1.999 / 2.035 | 2.020 / 2.066 | 1.999 / 2.037 |
+| ff_hot_lowvin_rchigh | 2.003 / 2.055 | 1.998 / 2.033 | 2.004 / 2.068 | 1.999 / 2.033 |
+| ss_hot_rclow | 2.021 / 2.064 | 1.998 / 2.023 | 2.021 / 2.068 | 1.998 / 2.026 |
+| fs_hot_lowvin_rclow | 2.022 / 2.058 | 1.999 / 2.025 | 2.020 / 2.065 | 1.999 / 2.037 |
+
+Every corner meets both rows on both kits, and the output 20 us after the fast ramp lies within 1.9981 V to 2.0025 V everywhere. The fast-ramp peak is highest where the reference runs fastest (hot with low passives, 0.1 mA): the clamp lets go about 1 us after the ramp, and the amplifier's soft start then overshoots by about 20 mV. Before the clamp, the SG13G2 schematic reached 2.89 V at fs_hot_rclow and 2.92 V at ff_cold_rchigh at 0.1 mA. The 10 us ramp peaks higher at most corners, up to 2.082 V on SKY130 at ff_cold_rchigh and 0.1 mA. Those peaks meet their stretch row, and their cause was not traced.
+
 ### The earlier SG13G2 design
 
 The design of commit d8882d1 (124 pass fingers, three capacitor units, 16 fixed tail units, a 7 um zero resistor) missed the margin at 1 mA after extraction: 34.9 deg at ff_cold_rchigh and 39.1 deg at sf_cold_highvin_rchigh. Its loop gain lay within a few dB of unity from about 1 MHz to 10 MHz at 1 mA and 3 mA, above the zero of its 7 um resistor, which stands at 1.45 times nominal at the cold wcs corners. The crossing slid along that shelf with corner and load. On the schematic at ff_cold_rchigh and 1 mA the loop crossed unity once, at 7.3 MHz, with 29.5 deg, just ahead of a poorly damped pair of poles near 8 MHz. An earlier reading of these runs as a second crossing near 7 MHz was wrong: the runs show one crossing that wanders along the shelf. The sizing model of that release judged the loop at one crossing that it found by bisection, at 1.7 MHz with 128 deg.

@@ -35,7 +35,7 @@ The tail has two parts. The fixed part is mirrored from the reference (tail_unit
 
 The sense current, its diode and the adaptive tail count in the quiescent current at every load. Because the mirror node moves with the tail and the gate follows the mirror node through the amplifier's output conductance, the sense path returns part of that conductance: the loop model takes the amplifier's output conductance times (1 - G), with G = gm_sense (gm_adapt / gm_diode) / (2 gm_mirror). The sizing keeps G at 0.5 or less at every corner and load, well away from 1, where the amplifier would latch.
 
-A start-up clamp holds the pass gate at VIN until the reference runs. Without it, a 0.1 us input ramp took the SG13G2 output to 2.89 V at fs_hot_rclow and 0.1 mA on the schematic (3.08 V after extraction at main 4ff72b6): the gate lagged VIN by 0.5 V to 0.85 V while the bias was dead, and the 100 pF load followed the input through the fully-on pass device. The clamp PMOS (XMC, clamp_units units of the pass finger's size) connects VIN to the gate, with its own gate at CK. CK has an NMOS capacitor to VSS (XMCC, clamp_cap_units units of 10 um by 4 um), so it stays low while VIN ramps and the clamp turns on with the input. A copy of the reference's PMOS diode (XMCU) charges CK with the bias current, so the clamp lets go only once the reference carries its current, and then within a few microseconds. A small NMOS on the start-up node (XMCD) discharges CK while the reference is dead, so the clamp also stays on through a slow ramp that has not started the bias. Once released, CK sits at VIN with XMCU in deep triode and XMCD off, so the clamp draws only leakage, and the amplifier starts the output through the Miller capacitor at about I_tail / Cc (2.4 V/us on SG13G2 and 2.2 V/us on SKY130 at fs_hot_rclow, on the schematic).
+A start-up clamp holds the pass gate at VIN until the reference runs. Without it, a 0.1 us input ramp took the SG13G2 output to 2.89 V at fs_hot_rclow and 0.1 mA on the schematic of commit 745dee8 (3.08 V after extraction at main 4ff72b6): the gate lagged VIN by 0.5 V to 0.85 V while the bias was dead, and the 100 pF load followed the input through the fully-on pass device. The clamp PMOS (XMC, clamp_units units of the pass finger's size) connects VIN to the gate, with its own gate at CK. CK has an NMOS capacitor to VSS (XMCC, clamp_cap_units units of 10 um by 4 um), so it stays low while VIN ramps and the clamp turns on with the input. A copy of the reference's PMOS diode (XMCU) charges CK with the bias current, so the clamp lets go only once the reference carries its current, and then within a few microseconds. A small NMOS on the start-up node (XMCD) discharges CK while the reference is dead, so the clamp also stays on through a slow ramp that has not started the bias. Once released, CK sits at VIN with XMCU in deep triode and XMCD off, so the clamp draws only leakage, and the amplifier starts the output through the Miller capacitor at about I_tail / Cc (2.4 V/us on SG13G2 and 2.2 V/us on SKY130 at fs_hot_rclow, on the schematic).
 
 A sense device of the smallest width at the pass device's length was tried first, and dropped. The kits' models give a narrow device far more current per micron than the 10 um device of the tables (3.3 times at 0.42 um on SKY130 near its threshold), so the predicted sense current was low by that much, and the SN node was predicted 67 mV below the schematic at tt. The 4 um long sense device is read from the tables directly.
 
@@ -76,7 +76,7 @@ While the input ramps, the clamp feeds the gate's capacitance to the output, Cc 
 
     I_need = (Cc + Cgd_pass) VDD / t_ramp + I_tail,fixed
 
-This is 90 uA to 117 uA on SG13G2 and 67 uA to 88 uA on SKY130. The clamp must give twice this with half the supply on its gate and V_lag across it, I_clamp(VSG = VDD/2, VSD = V_lag) >= 2 I_need. Half the supply stands for CK, which the reference's PMOS diode drags up while PB lags the ramp (on the schematic at fs_hot_rclow, CK stood at 0.95 V of 3.6 V at the end of the ramp on SG13G2 and at 0.22 V on SKY130). Two units are needed on both kits, bound at ss_hot on SG13G2 (246 uA against 198 uA) and at sf_cold_rchigh on SKY130 (154 uA against 146 uA).
+This is 90 uA to 117 uA on SG13G2 and 67 uA to 88 uA on SKY130. The clamp must give twice this with half the supply on its gate and V_lag across it, I_clamp(VSG = VDD/2, VSD = V_lag) >= 2 I_need. Half the supply stands for CK, which the reference's PMOS diode drags up while PB lags the ramp (on the schematic of commit 07dd6de at fs_hot_rclow, CK stood at 0.95 V of 3.6 V at the end of the ramp on SG13G2 and at 0.22 V on SKY130). Two units are needed on both kits, bound at ss_hot on SG13G2 (246 uA against 198 uA) and at sf_cold_rchigh on SKY130 (154 uA against 146 uA).
 
 CK is charged by the bias current I_bias, so the clamp lets go after
 
@@ -98,7 +98,7 @@ What the clamp costs:
 
 The clamp is off in the dropout sweep, so it leaves the dropout to the pass device.
 
-The start-up deck ramps the input twice in one ngspice run: in 10 us for the locked start-up row, then in 0.1 us for startup_peak, the highest output over 20 us (at most 2.2 V), and startup_fast, the output at 20 us. After extraction the highest fast-ramp peak over the ten CI corners and both loads is 2.023 V on SG13G2 and 2.022 V on SKY130, both at fs_hot_rclow and 0.1 mA, where the amplifier's soft start overshoots by 20 mV. doc/crossings.md gives all fifteen corners. At that corner on the extracted SG13G2 LDO, the bench's 10 ns maximum step gives 2.0229 V and a step ten times finer gives 2.0226 V.
+The start-up deck ramps the input twice in one ngspice run: in 10 us for the locked start-up row, then in 0.1 us for startup_peak, the highest output over 20 us (at most 2.2 V), and startup_fast, the output at 20 us. In the sign-off runs of commit 07dd6de, after extraction, the highest fast-ramp peak over the ten CI corners and both loads is 2.023 V on SG13G2 and 2.022 V on SKY130, both at fs_hot_rclow and 0.1 mA, where the amplifier's soft start overshoots by 20 mV. doc/crossings.md gives all fifteen corners. At that corner on the extracted SG13G2 LDO, the bench's 10 ns maximum step gives 2.0229 V and a step ten times finer gives 2.0226 V.
 
 The clamp does not hide a dead reference. With the start-up branch taken out of a copy of the schematic netlist (the pull-up chain, the pull-down and the kick device, with XMCD's gate tied to VSS and the start-up guesses dropped), the SKY130 LDO stayed off on both ramps at tt (VOUT 10 uV at 50 us) and at every CI corner at 0.1 mA, so its start-up rows failed. The SG13G2 LDO started at tt all the same, because its reference left the zero-current state on leakage and coupling during the ramp. It stayed off, and failed the start-up rows, at sf_cold, sf_cold_rchigh and ss_cold_rchigh, the three cold corners at 3.0 V. In every run in which the reference stayed off, the clamp held the gate at VIN and the output under 0.1 V.
 
