@@ -32,9 +32,9 @@ print vout ramp_peak
 alterparam tramp = 0.1u
 reset
 op
-tran 0.005u 20u 0 0.01u
+tran 0.005u 15u 0 0.02u
 meas tran startup_peak max v(vout)
-meas tran vout_fast find v(vout) at = 20u
+meas tran vout_fast find v(vout) at = 15u
 print startup_peak vout_fast
 .endc
 .end

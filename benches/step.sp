@@ -2,8 +2,9 @@
 VIN vin 0 {vdd}
 VREF vref 0 1.2
 XDUT vin vout vout vref 0 pamsize_ldo
-* the load steps up at 2 us and back down at 12 us, once the output has recovered
-BL vout 0 i = (0.1m + 9.9m * (min(max((time - 2u) / {tedge}, 0), 1) - min(max((time - 12u) / {tedge}, 0), 1))) * min(1, max(v(vout), 0) / 1.5)
+* the load steps up at tup and back down at tdown, once the output has recovered
+.param tup = 2u tdown = 12u
+BL vout 0 i = (0.1m + 9.9m * (min(max((time - {tup}) / {tedge}, 0), 1) - min(max((time - {tdown}) / {tedge}, 0), 1))) * min(1, max(v(vout), 0) / 1.5)
 CL vout 0 {cload}
 * Newton's method alone, from guesses taken from the predicted operating point
 .param guess_scale = 1
@@ -31,16 +32,19 @@ meas tran vout_max max v(vout) from = 12u to = 22u
 let overshoot = (vout_max - vout_loaded) / vout_loaded * 100
 print overshoot
 
-* the same steps with 100 ns edges, in this run so that the models load once
+* the same steps with 100 ns edges, in this run so that the models load once,
+* each 5 us apart and with a 20 ns step, to keep the run short
 alterparam tedge = 100n
+alterparam tup = 1u
+alterparam tdown = 6u
 reset
 op
-tran 0.01u 22u 0 0.01u
-meas tran vout_before_fast find v(vout) at = 1.9u
-meas tran vout_min_fast min v(vout) from = 2u to = 12u
+tran 0.02u 11u 0 0.02u
+meas tran vout_before_fast find v(vout) at = 0.9u
+meas tran vout_min_fast min v(vout) from = 1u to = 6u
 let undershoot_fast = (vout_before_fast - vout_min_fast) / vout_before_fast * 100
-meas tran vout_loaded_fast find v(vout) at = 11.9u
-meas tran vout_max_fast max v(vout) from = 12u to = 22u
+meas tran vout_loaded_fast find v(vout) at = 5.9u
+meas tran vout_max_fast max v(vout) from = 6u to = 11u
 let overshoot_fast = (vout_max_fast - vout_loaded_fast) / vout_loaded_fast * 100
 print undershoot_fast overshoot_fast
 .endc

@@ -330,7 +330,7 @@ test bench-7.5 {ramp_peak of the 10 us ramp is also the later and higher peak, 2
     near [figure $result ramp_peak] 2.15 1e-3
 } -result 1
 
-test bench-7.6 {vout_fast is the 1.97 V that VOUT holds at 20 us, and vout the 2.03 V at 50 us} -body {
+test bench-7.6 {vout_fast is the 1.97 V that VOUT holds at 15 us, the end of the fast ramp run, and vout the 2.03 V at 50 us} -body {
     set result [run_startup bench_settled_ldo.spice]
     puts [format "  bench-7.6: vout_fast %.4f V, vout %.4f V" [figure $result vout_fast] [figure $result vout]]
     list [near [figure $result vout_fast] 1.97 1e-3] [near [figure $result vout] 2.03 1e-3]
