@@ -16,6 +16,13 @@ namespace eval ::pamsize::kits {
     # section 2.15 (Maximum Current Densities), which hold at 105 C. Metal2 pads
     # are left off the device cells (viasrc 0, vias 0) so that they carry only
     # Metal1, and TopMetal1 covers the whole MIM (rule MIM.e).
+    #
+    # The outer source and drain strips of a generated MOS reach end_diffusion
+    # past the gate (the contact's distance from the gate, half its width and
+    # the diffusion around it, 0.19 + 0.08 + 0.07 um), and the strips between
+    # fingers are finger_space long. These are the z1 and z2 of the kit's
+    # thick-oxide MOS models. The netlist writer takes the junctions of each
+    # unit from them.
     variable ihp-sg13g2 {
         title       {IHP SG13G2}
         pdk         ihp-sg13g2
@@ -75,6 +82,7 @@ namespace eval ::pamsize::kits {
             stripe_grow {x 0.05 y 0}
             gate_grow   {x 0.09 y 0}
             finger_space 0.38
+            end_diffusion 0.34
             resistor_contact polycont
             resistor_cut polycont
             resistor_grow 0.05

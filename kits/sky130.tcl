@@ -14,6 +14,11 @@ namespace eval ::pamsize::kits {
     #
     # The strap current figures are the average current densities of the
     # kit's technology LEF, which hold at 90 C.
+    #
+    # The outer source and drain strips of a generated MOS reach end_diffusion
+    # past the gate (the generator's diff_extension), and the strips between
+    # fingers are finger_space long. The netlist writer takes the junctions of
+    # each unit from them.
     variable sky130 {
         title       SKY130
         pdk         sky130A
@@ -77,6 +82,7 @@ namespace eval ::pamsize::kits {
             stripe_grow {x 0.03 y 0.06}
             gate_grow   {x 0.06 y 0.03}
             finger_space 0.29
+            end_diffusion 0.29
             resistor_contact xpolycontact
             resistor_cut viali
             resistor_grow 0.03

@@ -64,11 +64,14 @@ proc ::pamsize::netlist::chain {count first last inner} {
     return $pairs
 }
 
-# List repeated units on the same nodes
-proc ::pamsize::netlist::units {name count nodes device parameters} {
+# List repeated units on the same nodes, each followed by its continuation line where there is one
+proc ::pamsize::netlist::units {name count nodes device parameters {continuation {}}} {
     set lines {}
     for {set i 1} {$i <= $count} {incr i} {
         lappend lines "${name}_$i $nodes $device $parameters"
+        if {$continuation ne ""} {
+            lappend lines "+ $continuation"
+        }
     }
     return $lines
 }
@@ -87,6 +90,72 @@ proc ::pamsize::netlist::resistors {name count first last inner device size} {
 proc ::pamsize::netlist::dimensions {kit_data w l} {
     set unit [dict get $kit_data length_unit]
     return "W=$w$unit L=$l$unit"
+}
+
+# Give the two strip lengths of a MOS, outer and inner, from the kit's layout entry
+proc ::pamsize::netlist::strips {kit_data} {
+    set layout [dict get $kit_data layout]
+    set file [file join $::pamsize::kit::folder [dict get $kit_data name].tcl]
+
+    # Refuse a kit without a usable outer strip
+    if {![dict exists $layout end_diffusion]} {
+        return -code error -errorcode {PAMSIZE NETLIST} \
+            "kit [dict get $kit_data name]: $file: layout has no end_diffusion,\
+            the length of the outer source and drain strips of a MOS"
+    }
+    set outer [dict get $layout end_diffusion]
+    if {![string is double -strict $outer] || $outer <= 0} {
+        return -code error -errorcode {PAMSIZE NETLIST} \
+            "kit [dict get $kit_data name]: $file: layout end_diffusion is \"$outer\", not a length in um"
+    }
+    return [list $outer [dict get $layout finger_space]]
+}
+
+# Give the drain and source junctions of a MOS of several fingers, areas in um2 and perimeters in um
+#
+# The fingers share their inner strips, so each strip is counted once. The
+# strips take turns from a source at the left, so that an even count has
+# sources at both ends and drains inside, as BSIM4 does by default and the
+# SG13G2 models count. Each perimeter runs round the whole strip, gate edges
+# included, which is what BSIM4 perMod 1 expects.
+proc ::pamsize::netlist::junctions {kit_data w fingers} {
+    lassign [strips $kit_data] outer inner
+    array set area {source 0.0 drain 0.0}
+    array set perimeter {source 0.0 drain 0.0}
+
+    # Add each strip to its side
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set length [expr {$strip == 0 || $strip == $fingers ? $outer : $inner}]
+        set side [expr {$strip % 2 == 0 ? "source" : "drain"}]
+        set area($side) [expr {$area($side) + $w * $length}]
+        set perimeter($side) [expr {$perimeter($side) + 2 * ($w + $length)}]
+    }
+    return [dict create AD $area(drain) AS $area(source) PD $perimeter(drain) PS $perimeter(source)]
+}
+
+# Print a figure without float noise or trailing zeros
+proc ::pamsize::netlist::figure {value} {
+    return [string trimright [string trimright [format %.6f $value] 0] .]
+}
+
+# Give the junction parameters of a MOS in the kit's units, areas in the square of its length unit
+proc ::pamsize::netlist::junction_parameters {kit_data w {fingers 1}} {
+    set unit [dict get $kit_data length_unit]
+    set area_unit [dict get {{} {} u p} $unit]
+    set words {}
+    dict for {name value} [junctions $kit_data $w $fingers] {
+        set suffix [expr {[string index $name 0] eq "A" ? $area_unit : $unit}]
+        lappend words $name=[figure $value]$suffix
+    }
+    return [join $words]
+}
+
+# Give the size and the junction parameters of one MOS unit
+#
+# The junctions go on a continuation line, so that the instance line still
+# ends with W and L where scripts read them.
+proc ::pamsize::netlist::transistor {kit_data w l} {
+    return [list [dimensions $kit_data $w $l] [junction_parameters $kit_data $w]]
 }
 
 # Give the parameters of a resistor unit, with its width where the kit's device takes one
@@ -112,46 +181,47 @@ proc ::pamsize::netlist::ldo {sizes kit_data source} {
     lappend lines ".subckt $cell VIN VOUT SENSE VREF VSS"
 
     lappend lines "* bias reference"
-    lappend lines {*}[units XMB1 1 {NB NB VSS VSS} $nmos [dimensions $kit_data $bias_n_w $bias_n_l]]
-    lappend lines {*}[units XMB2 $bias_ratio {PB NB RS VSS} $nmos [dimensions $kit_data $bias_n_w $bias_n_l]]
+    lappend lines {*}[units XMB1 1 {NB NB VSS VSS} $nmos {*}[transistor $kit_data $bias_n_w $bias_n_l]]
+    lappend lines {*}[units XMB2 $bias_ratio {PB NB RS VSS} $nmos {*}[transistor $kit_data $bias_n_w $bias_n_l]]
     lappend lines {*}[resistors XRB $rbias_units RS VSS RB $resistor [resistor_size $kit_data $rbias_l]]
-    lappend lines {*}[units XMB3 $bias_p_units {PB PB VIN VIN} $pmos [dimensions $kit_data $bias_p_w $bias_p_l]]
-    lappend lines {*}[units XMB4 $bias_p_units {NB PB VIN VIN} $pmos [dimensions $kit_data $bias_p_w $bias_p_l]]
+    lappend lines {*}[units XMB3 $bias_p_units {PB PB VIN VIN} $pmos {*}[transistor $kit_data $bias_p_w $bias_p_l]]
+    lappend lines {*}[units XMB4 $bias_p_units {NB PB VIN VIN} $pmos {*}[transistor $kit_data $bias_p_w $bias_p_l]]
 
     # Stack the start-up pull-up from VIN down to ST, drain first
     lappend lines "* start-up"
+    lassign [transistor $kit_data $start_pu_w $start_pu_l] size junction
     set i 0
     foreach pair [chain $start_pu_units VIN ST ST] {
         lassign $pair from to
-        lappend lines "XMS1_[incr i] $to VSS $from VIN $pmos [dimensions $kit_data $start_pu_w $start_pu_l]"
+        lappend lines "XMS1_[incr i] $to VSS $from VIN $pmos $size" "+ $junction"
     }
-    lappend lines {*}[units XMS2 1 {ST NB VSS VSS} $nmos [dimensions $kit_data $start_pd_w $start_pd_l]]
-    lappend lines {*}[units XMS3 1 {PB ST VSS VSS} $nmos [dimensions $kit_data $start_kick_w $start_kick_l]]
+    lappend lines {*}[units XMS2 1 {ST NB VSS VSS} $nmos {*}[transistor $kit_data $start_pd_w $start_pd_l]]
+    lappend lines {*}[units XMS3 1 {PB ST VSS VSS} $nmos {*}[transistor $kit_data $start_kick_w $start_kick_l]]
 
     # Hold the pass gate at VIN until a copy of the bias current has charged CK
     lappend lines "* start-up clamp"
-    lappend lines {*}[units XMCU 1 {CK PB VIN VIN} $pmos [dimensions $kit_data $bias_p_w $bias_p_l]]
-    lappend lines {*}[units XMCD 1 {CK ST VSS VSS} $nmos [dimensions $kit_data $clamp_pd_w $clamp_pd_l]]
-    lappend lines {*}[units XMCC $clamp_cap_units {VSS CK VSS VSS} $nmos [dimensions $kit_data $clamp_cap_w $clamp_cap_l]]
-    lappend lines {*}[units XMC $clamp_units {GATE CK VIN VIN} $pmos [dimensions $kit_data $clamp_w $clamp_l]]
+    lappend lines {*}[units XMCU 1 {CK PB VIN VIN} $pmos {*}[transistor $kit_data $bias_p_w $bias_p_l]]
+    lappend lines {*}[units XMCD 1 {CK ST VSS VSS} $nmos {*}[transistor $kit_data $clamp_pd_w $clamp_pd_l]]
+    lappend lines {*}[units XMCC $clamp_cap_units {VSS CK VSS VSS} $nmos {*}[transistor $kit_data $clamp_cap_w $clamp_cap_l]]
+    lappend lines {*}[units XMC $clamp_units {GATE CK VIN VIN} $pmos {*}[transistor $kit_data $clamp_w $clamp_l]]
 
     lappend lines "* error amplifier"
-    lappend lines {*}[units XMT $tail_units {TAIL NB VSS VSS} $nmos [dimensions $kit_data $bias_n_w $bias_n_l]]
-    lappend lines {*}[units XMTA $adapt_units {TAIL SN VSS VSS} $nmos [dimensions $kit_data $bias_n_w $bias_n_l]]
-    lappend lines {*}[units XM1 $pair_units {MIR FB TAIL VSS} $nmos [dimensions $kit_data $pair_w $pair_l]]
-    lappend lines {*}[units XM2 $pair_units {GATE VREF TAIL VSS} $nmos [dimensions $kit_data $pair_w $pair_l]]
-    lappend lines {*}[units XMDN 2 {VSS VSS VSS VSS} $nmos [dimensions $kit_data $pair_w $pair_l]]
-    lappend lines {*}[units XM3 $mirror_units {MIR MIR VIN VIN} $pmos [dimensions $kit_data $mirror_w $mirror_l]]
-    lappend lines {*}[units XM4 $mirror_units {GATE MIR VIN VIN} $pmos [dimensions $kit_data $mirror_w $mirror_l]]
-    lappend lines {*}[units XMDP 2 {VIN VIN VIN VIN} $pmos [dimensions $kit_data $mirror_w $mirror_l]]
+    lappend lines {*}[units XMT $tail_units {TAIL NB VSS VSS} $nmos {*}[transistor $kit_data $bias_n_w $bias_n_l]]
+    lappend lines {*}[units XMTA $adapt_units {TAIL SN VSS VSS} $nmos {*}[transistor $kit_data $bias_n_w $bias_n_l]]
+    lappend lines {*}[units XM1 $pair_units {MIR FB TAIL VSS} $nmos {*}[transistor $kit_data $pair_w $pair_l]]
+    lappend lines {*}[units XM2 $pair_units {GATE VREF TAIL VSS} $nmos {*}[transistor $kit_data $pair_w $pair_l]]
+    lappend lines {*}[units XMDN 2 {VSS VSS VSS VSS} $nmos {*}[transistor $kit_data $pair_w $pair_l]]
+    lappend lines {*}[units XM3 $mirror_units {MIR MIR VIN VIN} $pmos {*}[transistor $kit_data $mirror_w $mirror_l]]
+    lappend lines {*}[units XM4 $mirror_units {GATE MIR VIN VIN} $pmos {*}[transistor $kit_data $mirror_w $mirror_l]]
+    lappend lines {*}[units XMDP 2 {VIN VIN VIN VIN} $pmos {*}[transistor $kit_data $mirror_w $mirror_l]]
 
     lappend lines "* pass device"
-    lappend lines {*}[units XMP $pass_fingers {VOUT GATE VIN VIN} $pmos [dimensions $kit_data $pass_w $pass_l]]
+    lappend lines {*}[units XMP $pass_fingers {VOUT GATE VIN VIN} $pmos {*}[transistor $kit_data $pass_w $pass_l]]
 
     # Sense a small copy of the load current and mirror it into the tail
     lappend lines "* load sense"
-    lappend lines {*}[units XMSN $sense_units {SN GATE VIN VIN} $pmos [dimensions $kit_data $sense_w $sense_l]]
-    lappend lines {*}[units XMSD $sense_diode_units {SN SN VSS VSS} $nmos [dimensions $kit_data $bias_n_w $bias_n_l]]
+    lappend lines {*}[units XMSN $sense_units {SN GATE VIN VIN} $pmos {*}[transistor $kit_data $sense_w $sense_l]]
+    lappend lines {*}[units XMSD $sense_diode_units {SN SN VSS VSS} $nmos {*}[transistor $kit_data $bias_n_w $bias_n_l]]
 
     lappend lines "* compensation"
     lappend lines {*}[resistors XRZ $rz_units GATE CZ RZ $resistor [resistor_size $kit_data $rz_l]]
@@ -169,8 +239,8 @@ proc ::pamsize::netlist::ldo {sizes kit_data source} {
 # List one inverter as repeated NMOS and PMOS units
 proc ::pamsize::netlist::inverter {name in out n_count n_size p_count p_size kit_data} {
     set lines {}
-    lappend lines {*}[units ${name}N $n_count "$out $in VSS VSS" [dict get $kit_data nmos device] $n_size]
-    lappend lines {*}[units ${name}P $p_count "$out $in VDD VDD" [dict get $kit_data pmos device] $p_size]
+    lappend lines {*}[units ${name}N $n_count "$out $in VSS VSS" [dict get $kit_data nmos device] {*}$n_size]
+    lappend lines {*}[units ${name}P $p_count "$out $in VDD VDD" [dict get $kit_data pmos device] {*}$p_size]
     return $lines
 }
 
@@ -185,12 +255,12 @@ proc ::pamsize::netlist::pump {sizes kit_data source} {
     set pmos [dict get $kit_data pmos device]
     set capacitor [dict get $kit_data capacitor device]
     dict with sizes {}
-    set in_n [dimensions $kit_data $in_n_w $in_n_l]
-    set in_p [dimensions $kit_data $in_p_w $in_p_l]
-    set pre_n [dimensions $kit_data $pre_n_w $pre_n_l]
-    set pre_p [dimensions $kit_data $pre_p_w $pre_p_l]
-    set drive_n [dimensions $kit_data $drive_n_w $drive_n_l]
-    set drive_p [dimensions $kit_data $drive_p_w $drive_p_l]
+    set in_n [transistor $kit_data $in_n_w $in_n_l]
+    set in_p [transistor $kit_data $in_p_w $in_p_l]
+    set pre_n [transistor $kit_data $pre_n_w $pre_n_l]
+    set pre_p [transistor $kit_data $pre_p_w $pre_p_l]
+    set drive_n [transistor $kit_data $drive_n_w $drive_n_l]
+    set drive_p [transistor $kit_data $drive_p_w $drive_p_l]
 
     set lines {}
     lappend lines "* $cell on $title, written by pamsize netlist from $source"
@@ -213,12 +283,12 @@ proc ::pamsize::netlist::pump {sizes kit_data source} {
     lappend lines {*}[units XCB $fly_units {TB BB} $capacitor [dimensions $kit_data $fly_w $fly_l]]
 
     lappend lines "* cross-coupled charge switches, body at VSS"
-    lappend lines {*}[units XMNA $charge_units {VDD TB TA VSS} $nmos [dimensions $kit_data $charge_w $charge_l]]
-    lappend lines {*}[units XMNB $charge_units {VDD TA TB VSS} $nmos [dimensions $kit_data $charge_w $charge_l]]
+    lappend lines {*}[units XMNA $charge_units {VDD TB TA VSS} $nmos {*}[transistor $kit_data $charge_w $charge_l]]
+    lappend lines {*}[units XMNB $charge_units {VDD TA TB VSS} $nmos {*}[transistor $kit_data $charge_w $charge_l]]
 
     lappend lines "* cross-coupled transfer switches, n-well at VOUT"
-    lappend lines {*}[units XMPA $transfer_units {VOUT TB TA VOUT} $pmos [dimensions $kit_data $transfer_w $transfer_l]]
-    lappend lines {*}[units XMPB $transfer_units {VOUT TA TB VOUT} $pmos [dimensions $kit_data $transfer_w $transfer_l]]
+    lappend lines {*}[units XMPA $transfer_units {VOUT TB TA VOUT} $pmos {*}[transistor $kit_data $transfer_w $transfer_l]]
+    lappend lines {*}[units XMPB $transfer_units {VOUT TA TB VOUT} $pmos {*}[transistor $kit_data $transfer_w $transfer_l]]
 
     lappend lines ".ends $cell"
     return [join $lines \n]\n

@@ -29,6 +29,8 @@ The kits' Magic start-up files set different input units (a bare 1 is 0.01 um un
 
 On SG13G2 the MOS and resistor generators are told to draw no via to Metal2 (`viasrc 0`, `vias 0`), so that device cells carry only Metal1, and TopMetal1 covers the whole MIM of each capacitor unit, because the kit's rule MIM.e keeps TopMetal1 that is not over the MIM 0.6 um from it. The resistor units stand 0.8 um apart on SG13G2, since the EXTBlock added around each rhigh must keep 0.31 um from the next (EXTB.b).
 
+The netlist writer gives every MOS unit its junctions (AD, AS, PD, PS) on a continuation line, so that the instance line still ends with W and L. A unit is one finger with both strips unshared, so AD = AS = W x `end_diffusion` and PD = PS = 2 (W + `end_diffusion`), the perimeter including the gate edge as BSIM4 perMod 1 expects. `end_diffusion` is the outer strip that the kit's generator draws, 0.29 um on SKY130 and 0.34 um on SG13G2 (the z1 of the SG13G2 models, which give the same figures when AD is left out). SKY130 figures are plain um and um2, which the models' scale of 1e-6 reads as intended, and SG13G2 figures carry u and p. A device drawn alone extracts to these figures exactly (ad=2.9 pd=20.58 at w=10 on SKY130, ad=3.4p pd=20.68u on SG13G2). The pass fingers share their inner strips, which are `finger_space` long, and Magic gives each finger half of each shared strip (ad=1.45 pd=10.29, ad=1.9p pd=10.38u) and the row ends their whole outer strip. The schematic therefore counts more pass junction than the layout has, 940 um2 against 487 um2 on SKY130 and 877 um2 against 508 um2 on SG13G2. tests/netlist.test runs one unit of each kit in ngspice to check that the figures are read at the intended scale.
+
 ## Strap currents
 
 The VIN and VOUT straps of the pass array, the header and the footer are each wide enough for the largest load of the specification (10 mA) with a margin of 1.5 at 125 C. The kit's current figures hold at a lower temperature, so they are scaled to 125 C by Black's law with an activation energy of 0.9 eV.
