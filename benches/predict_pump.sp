@@ -10,28 +10,29 @@ CL vout 0 {cload}
 * start near the doubled supply, so that 15 us settles it
 .ic v(vout)={2 * vdd - 0.2}
 
-* Loads of the two slots, light to heavy, and the slot in use. The load
+* Loads of the four slots, light to heavy, and the slot in use. The load
 * expression has no spaces, because signoff finds each parameter of a run in it.
-.param load_1 = 0 load_2 = 50u
+.param load_1 = 0 load_2 = 10u load_3 = 25u load_4 = 50u
 .param fclk = 10meg
 .param cload = 100p
 .param slot = 1
-.param iload = {slot==1?load_1:load_2}
+.param iload = {slot==1?load_1:(slot==2?load_2:(slot==3?load_3:load_4))}
 .csparam load_in_use = {iload}
+.csparam supply = {vdd}
 
 * Newton's method alone, with no stepping, for the operating point
 .option itl1=100 gminsteps=0 srcsteps=0
 
 .control
 set num_threads=1
-foreach index 1 2
+foreach index 1 2 3 4
   alterparam slot = $index
   reset
   optran 1 0 0 0 1u 0
   op
 
   * Count the first slot's Newton steps alone, because the Newton check takes one
-  * count a log. Newton at the other slot stops at itl1 and then fails the run.
+  * count a log. Newton at the other slots stops at itl1 and then fails the run.
   if $index = 1
     rusage totiter
   end
@@ -42,15 +43,15 @@ foreach index 1 2
   * a fixed maximum step of 0.2 ns, a fifth of a clock edge, over 20 us; the figures from the last 5 us
   tran 0.2n 20u 0 0.2n
   meas tran vout_mean_$index avg v(vout) from = 15u to = 20u
-  meas tran vdd_mean_$index avg v(vdd) from = 15u to = 20u
   meas tran vout_pp_$index pp v(vout) from = 15u to = 20u
-  let pout = v(vout) * i(vload)
   let pin = -(v(vdd) * i(vdd) + v(clk) * i(vclk))
-  meas tran pout_mean_$index avg pout from = 15u to = 20u
   meas tran pin_mean_$index avg pin from = 15u to = 20u
-  let droop_$index = 2 * vdd_mean_$index - vout_mean_$index
+
+  * Take the supply and the output power from the ideal VDD and load sources,
+  * because signoff shows no more than 30 printed figures of a run
+  let droop_$index = 2 * supply - vout_mean_$index
   let ripple_$index = vout_pp_$index * 1000
-  let efficiency_$index = pout_mean_$index / pin_mean_$index * 100
+  let efficiency_$index = vout_mean_$index * load_in_use / pin_mean_$index * 100
   print droop_$index ripple_$index efficiency_$index
 end
 .endc

@@ -291,7 +291,7 @@ test predict-3.2 {the loop deck gives the two-pole margin and octave gain at eac
         [lmap slot $slots {format %g [dict get $figures crossings_$slot]}]
 } -result {1 {0.0001 0.0003 0.0005 0.0008 0.001} {1 1 1 1 1} {1 1 1 1 1} {1 1 1 1 1} {1 1 1 1 1}}
 
-test predict-3.3 {the pump deck gives the droop of an ideal doubler at both loads} -setup {
+test predict-3.3 {the pump deck gives the droop and efficiency of an ideal doubler at its four loads} -setup {
     set cell [file join /tmp pamsize-predict-pump-[pid].spice]
     write_file $cell [join {
         {* Ideal doubler stand-in for pamsize_pump, 1 k of output resistance and 100 k of quiescent load}
@@ -304,14 +304,22 @@ test predict-3.3 {the pump deck gives the droop of an ideal doubler at both load
         {.ends pamsize_pump}
     } \n]\n
 } -body {
-    # 50 uA through 1 k droops 50 mV, and no load droops nothing
-    set lines [run_deck predict_pump.sp $cell {vdd 1.8 cload 100p fclk 10meg load_1 0 load_2 50u}]
+    # Each load droops 1 k times itself, and at 50 uA the output gives 3.55 V times 50 uA
+    # for 1.8 V times 100 uA and 18 uA, 83.57%
+    set lines [run_deck predict_pump.sp $cell {vdd 1.8 cload 100p fclk 10meg load_1 0 load_2 10u load_3 25u load_4 50u}]
     set figures [printed $lines]
+    set slots {1 2 3 4}
     list [llength [lsearch -all -glob $lines "Total iterations = *"]] \
-        [lmap slot {1 2} {format %.4g [dict get $figures iload_$slot]}] \
-        [expr {abs([dict get $figures droop_1]) < 1e-6}] [format %.4f [dict get $figures droop_2]]
+        [lmap slot $slots {format %.4g [dict get $figures iload_$slot]}] \
+        [lmap slot $slots {format %.4f [expr {abs([dict get $figures droop_$slot])}]}] \
+        [format %.2f [dict get $figures efficiency_4]]
 } -cleanup {
     file delete $cell
-} -result {1 {0 5e-05} 1 0.0500}
+} -result {1 {0 1e-05 2.5e-05 5e-05} {0.0000 0.0100 0.0250 0.0500} 83.57}
+
+test predict-3.4 {the droop sense and the stretch efficiency read in words} -body {
+    list [pamsize::predict::describe {tt 25-50 droop_sense 94.84 93.2 pass} uA] \
+        [pamsize::predict::describe {ss_hot 50 efficiency 82.1 80.413 {stretch met}} uA]
+} -result {{PASS    tt            25-50 uA  droop_sense    predicted    94.840, simulated    93.200 mV of change, same sign, rising} {STRETCH MET ss_hot        50 uA     efficiency     predicted    82.100, simulated    80.413 %, within 5 percentage points}}
 
 cleanupTests

@@ -58,19 +58,27 @@ test pump-1.3 {the ripple at tt and 50 uA lies within 0.4 to 1.0 of I/(2 f (Cfly
 
 # Prediction check against the ngspice figures of the built sizes
 set simulated [pamsize::predict::parse pump [read_file [file join $cases pump_simulated.txt]] 1e6]
+set measured [pamsize::predict::parse_loads predict_pump [read_file [file join $cases pump_four_loads.txt]] \
+    {0 1e-5 2.5e-5 5e-5} 1e6]
 
 # Predict, write and read back as check-predict does
-proc predicted {sizes} {
+proc predicted {sizes {spec ""}} {
+    if {$spec eq ""} {
+        set spec $::spec
+    }
     set file [file join $::work pump.predict]
-    set rows [pamsize::pump::predict $::sky $::spec $::corners $sizes]
+    set rows [pamsize::pump::predict $::sky $spec $::corners $sizes]
     write_file $file [pamsize::pump::predict_text $rows pump.test]
     return [pamsize::predict::read $file pump]
 }
 
 # Give the comparisons of one status, as figure, corner and load
-proc failures {predicted {wanted fail}} {
+proc failures {predicted {wanted fail} {measured ""}} {
+    if {$measured eq ""} {
+        set measured $::measured
+    }
     set result {}
-    foreach row [pamsize::predict::compare_pump $predicted $::simulated $::names] {
+    foreach row [pamsize::predict::compare_pump $predicted $measured $::names 1] {
         lassign $row corner load figure guess value status
         if {$status eq $wanted} {
             lappend result "$figure $corner $load"
@@ -79,41 +87,53 @@ proc failures {predicted {wanted fail}} {
     return $result
 }
 
-test pump-2.1 {the ngspice figures read by corner and load, droop in V and ripple in mV} -body {
+test pump-2.1 {the sign-off bench's figures read by corner and load, droop in V and ripple in mV} -body {
     list [dict keys $simulated] [dict keys [dict get $simulated ss_cold_rclow]] [dict get $simulated tt 50]
 } -result {{tt ss_hot ff_cold ss_cold_rclow} {0 50} {droop 0.21077 ripple 14.413}}
 
-test pump-2.2 {the built sizes pass droop and ripple at 50 uA at every corner} -body {
-    lsearch -all -inline -glob [failures [predicted $sizes]] "* 50"
-} -result {}
+test pump-2.2 {the four loads of one run read by corner and load in uA} -body {
+    list [dict keys $measured] [dict keys [dict get $measured tt]] [dict get $measured ss_cold_rclow 50]
+} -result {{tt ss_hot ff_cold ss_cold_rclow} {0 10 25 50} {droop 0.24282 ripple 14.007 efficiency 80.182}}
 
-test pump-2.3 {a prediction from half the flying capacitance fails} -body {
+test pump-2.3 {a prediction from half the flying capacitance fails, the droop at 50 uA at every corner} -body {
     set half [failures [predicted [dict replace $sizes fly_w 15]]]
     list [expr {[llength $half] > 0}] [lsearch -all -inline -glob $half "droop * 50"]
 } -result {1 {{droop tt 50} {droop ss_hot 50} {droop ff_cold 50} {droop ss_cold_rclow 50}}}
 
-test pump-2.4 {a ripple doubled or halved at 50 uA fails at every corner} -body {
+test pump-2.4 {a ripple doubled or halved fails at every corner and load} -body {
     set built [predicted $sizes]
+    set loads {0 10 25 50}
     lmap factor {2.0 0.5} {
         set edited $built
         foreach name $names {
-            dict set edited $name 50 ripple_mv [expr {[dict get $built $name 50 ripple_mv] * $factor}]
+            foreach load $loads {
+                dict set edited $name $load ripple_mv [expr {[dict get $built $name $load ripple_mv] * $factor}]
+            }
         }
-        lsearch -all -inline -glob [failures $edited] "* 50"
+        llength [lsearch -all -inline -glob [failures $edited] "ripple *"]
     }
-} -result [lrepeat 2 {{ripple tt 50} {ripple ss_hot 50} {ripple ff_cold 50} {ripple ss_cold_rclow 50}}]
+} -result {16 16}
 
-test pump-2.5 {the built sizes pass every comparison that check-predict makes, and only the ripple at no load is left open} -body {
+test pump-2.5 {the built sizes pass every comparison that check-predict makes, the ripple at no load among them} -body {
     set built [predicted $sizes]
-    list [failures $built] [failures $built open]
-} -result {{} {{ripple tt 0} {ripple ss_hot 0} {ripple ff_cold 0} {ripple ss_cold_rclow 0}}}
+    set rows [pamsize::predict::compare_pump $built $measured $names 1]
+    foreach row $rows {
+        lassign $row corner load figure guess value
+        if {$figure eq "ripple"} {
+            puts [format "  pump-2.5: %-13s %2s uA ripple predicted %6.3f mV, ngspice %6.3f mV (%+.0f%%)" \
+                $corner $load $guess $value [expr {100 * ($guess - $value) / $value}]]
+        }
+    }
+    list [llength $rows] [failures $built] [lsort -unique [lmap row $rows {lindex $row 2}]]
+} -result {36 {} {droop droop_sense ripple}}
 
-test pump-2.6 {a droop not predicted fails, and so does a ripple not predicted under load} -body {
+test pump-2.6 {a droop not predicted fails, and so does a ripple not predicted, with or without load} -body {
     set edited [predicted $sizes]
     dict set edited tt 0 droop_mv -
-    dict set edited ss_hot 50 ripple_mv -
+    dict set edited ss_hot 0 ripple_mv -
+    dict set edited ff_cold 50 ripple_mv -
     failures $edited
-} -result {{droop tt 0} {ripple ss_hot 50}}
+} -result {{droop tt 0} {ripple ss_hot 0} {ripple ff_cold 50}}
 
 # Fewest flying capacitor units that meet the charge-switch rule at all the corners
 proc fewest {corners vsb} {
@@ -299,12 +319,154 @@ proc read_prediction {text} {
 
 set prediction [pamsize::pump::predict_text [pamsize::pump::predict $sky $spec $corners $sizes] pump.test]
 
+# Change the fields of every line of a prediction text, or of one line only
+proc change_lines {text script {only ""}} {
+    set lines [split [string trimright $text \n] \n]
+    set result {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string index $line 0] ne "#" && ($only eq "" || $only == $number)} {
+            set fields [split $line \t]
+            set line [join [apply [list fields $script] $fields] \t]
+        }
+        lappend result $line
+    }
+    return [join $result \n]\n
+}
+
 test pump-7.1 {the prediction reads, and a missing column, a garbled number and an empty file fail} -body {
-    set lines [split $prediction \n]
-    lset lines 3 [regsub {[^\t]*$} [lindex $lines 3] 1O.5]
-    list [read_prediction $prediction] [read_prediction [regsub -all -line {\t[^\t]*$} $prediction ""]] \
-        [read_prediction [join $lines \n]] [read_prediction ""]
+    set at [lsearch -exact [split [lindex [split $prediction \n] 1] \t] ripple_mv]
+    list [read_prediction $prediction] \
+        [read_prediction [change_lines $prediction "lreplace \$fields $at $at"]] \
+        [read_prediction [change_lines $prediction "lreplace \$fields $at $at 1O.5" 4]] \
+        [read_prediction ""]
 } -result {ok {error {predictions: the column line has no ripple_mv}} {error {predictions line 4: ripple_mv "1O.5" is not a number}} {error {predictions: no prediction}}}
+
+# Load at which a' reaches VDD - Vth(VSB = VDD) at a corner, in A
+proc edge_load {corner} {
+    set rule [pamsize::pump::rule $::sky $::spec $corner $::sizes]
+    set room [expr {[dict get $corner vdd] - [dict get $rule vth]}]
+    return [expr {2 * [dict get $::spec fclk] * [pamsize::pump::flying $::sky $corner $::sizes] * $room}]
+}
+
+test pump-8.1 {a load just inside the charge switch's edge at ss_cold_rclow is predicted, and one just past is refused by corner, load and clock} -body {
+    set corner [corner ss_cold_rclow]
+    set edge [edge_load $corner]
+    set inside [pamsize::pump::point $sky $spec $corner $sizes [expr {0.999 * $edge}]]
+    puts "  pump-8.1: the edge is [format %.2f [expr {$edge * 1e6}]] uA, and just inside it the droop is\
+        [format %.3f [dict get $inside droop]] V"
+    list [format %.1f [expr {$edge * 1e6}]] [string is double -strict [dict get $inside droop]] \
+        [catch {pamsize::pump::point $sky $spec $corner $sizes [expr {1.001 * $edge}]} message] $message
+} -match glob -result {79.7 1 1 {corner ss_cold_rclow, 79.7* uA, clock 10 MHz: a' = I/(2 f Cfly) = 0.354 V reaches VDD - Vth(VSB = VDD) = 0.354 V, where the charge switch no longer turns on and the model does not hold}}
+
+test pump-8.2 {100 uA is refused at ss_cold_rclow and predicted at tt} -body {
+    set refused [catch {pamsize::pump::point $sky $spec [corner ss_cold_rclow] $sizes 100e-6} message]
+    set droop [dict get [pamsize::pump::point $sky $spec [corner tt] $sizes 100e-6] droop]
+    list $refused $message [format %.3f $droop]
+} -result {1 {corner ss_cold_rclow, 100 uA, clock 10 MHz: a' = I/(2 f Cfly) = 0.444 V reaches VDD - Vth(VSB = VDD) = 0.354 V, where the charge switch no longer turns on and the model does not hold} 0.413}
+
+test pump-8.3 {a refused load is written as not solved and reads back as not predicted} -body {
+    set heavy [dict replace $spec iload {0.0 100e-6}]
+    set rows [pamsize::pump::predict $sky $heavy $corners $sizes]
+    set text [pamsize::pump::predict_text $rows pump.test]
+    write_file [file join $work heavy.predict] $text
+    set read [pamsize::predict::read [file join $work heavy.predict] pump]
+    list [lsearch -all -inline -glob [split $text \n] "# *not solved*"] [pamsize::pump::unsolved $rows] \
+        [dict get $read ss_cold_rclow 100 droop_mv] [dict get $read ss_cold_rclow 50 droop_mv] [dict get $read tt 100 droop_mv]
+} -result {{{# ss_cold_rclow 100 uA not solved: corner ss_cold_rclow, 100 uA, clock 10 MHz: a' = I/(2 f Cfly) = 0.444 V reaches VDD - Vth(VSB = VDD) = 0.354 V, where the charge switch no longer turns on and the model does not hold}} {{ss_cold_rclow 100 uA: corner ss_cold_rclow, 100 uA, clock 10 MHz: a' = I/(2 f Cfly) = 0.444 V reaches VDD - Vth(VSB = VDD) = 0.354 V, where the charge switch no longer turns on and the model does not hold}} - 251.68 412.80}
+
+test pump-8.4 {a clock of 5 MHz is refused at ss_cold_rclow and 50 uA by name, and the check then fails there} -body {
+    set slow [dict replace $spec fclk 5e6]
+    set rows [pamsize::pump::predict $sky $slow [list [corner ss_cold_rclow]] $sizes]
+    list [pamsize::pump::unsolved $rows] \
+        [lsearch -all -inline -glob [failures [predicted $sizes $slow]] "* ss_cold_rclow *50"]
+} -result {{{ss_cold_rclow 50 uA: corner ss_cold_rclow, 50 uA, clock 5 MHz: a' = I/(2 f Cfly) = 0.444 V reaches VDD - Vth(VSB = VDD) = 0.354 V, where the charge switch no longer turns on and the model does not hold}} {{droop ss_cold_rclow 50} {ripple ss_cold_rclow 50} {droop_sense ss_cold_rclow 25-50}}}
+
+test pump-9.1 {a droop that falls from 25 to 50 uA fails the sense, in the prediction or in the simulation} -body {
+    # 154 and 150 mV lie within 30% of the 118.9 and 212.1 mV that ngspice gives at tt
+    set built [predicted $sizes]
+    set falling [dict replace $built tt [dict replace [dict get $built tt] \
+        25 [dict replace [dict get $built tt 25] droop_mv 154.0] 50 [dict replace [dict get $built tt 50] droop_mv 150.0]]]
+    set swapped $measured
+    dict set swapped ss_hot 25 droop [dict get $measured ss_hot 50 droop]
+    dict set swapped ss_hot 50 droop [dict get $measured ss_hot 25 droop]
+    list [failures $falling] [lsearch -all -inline -glob [failures $built fail $swapped] "droop_sense *"]
+} -result {{{droop_sense tt 25-50}} {{droop_sense ss_hot 25-50}}}
+
+test pump-9.2 {a prediction made with the switch resistance halved fails the droop comparison} -setup {
+    rename ::pamsize::pump::Resistances ::pamsize::pump::Built_resistances
+    proc ::pamsize::pump::Resistances {args} {
+        set result [::pamsize::pump::Built_resistances {*}$args]
+        foreach part {charge transfer} {
+            dict set result $part [expr {[dict get $result $part] / 2}]
+        }
+        return $result
+    }
+} -body {
+    set halved [predicted $sizes]
+    rename ::pamsize::pump::Resistances {}
+    rename ::pamsize::pump::Built_resistances ::pamsize::pump::Resistances
+    set built [predicted $sizes]
+    set most 0.0
+    foreach name $names {
+        set line "  pump-9.2: $name droop with the switch resistance halved, against the built prediction:"
+        foreach load {0 10 25 50} {
+            set before [dict get $built $name $load droop_mv]
+            set shift [expr {100 * ([dict get $halved $name $load droop_mv] - $before) / $before}]
+            set most [expr {max($most, abs($shift))}]
+            append line [format " %s uA %+.1f%%" $load $shift]
+        }
+        puts $line
+    }
+    puts "  pump-9.2: the droop moves by [format %.1f $most]% at most"
+    expr {[llength [lsearch -all -inline -glob [failures $halved] "droop*"]] > 0}
+} -cleanup {
+    if {[info commands ::pamsize::pump::Built_resistances] ne ""} {
+        rename ::pamsize::pump::Resistances {}
+        rename ::pamsize::pump::Built_resistances ::pamsize::pump::Resistances
+    }
+} -result 1
+
+test pump-10.1 {the efficiency at 50 uA meets its stretch at every corner, and one 6 points off is missed without failing the check} -body {
+    set built [predicted $sizes]
+    set met [lmap row [pamsize::predict::stretch_pump $built $measured $names] {lindex $row end}]
+    set edited $built
+    dict set edited tt 50 efficiency_pct [expr {[dict get $measured tt 50 efficiency] + 6}]
+    list $met [lindex [pamsize::predict::stretch_pump $edited $measured tt] 0 end] [failures $edited]
+} -result {{{stretch met} {stretch met} {stretch met} {stretch met}} {stretch missed} {}}
+
+test pump-10.2 {the predicted losses add up to VOUT/(2 VDD) less the efficiency, and the bottom plates take none} -body {
+    lmap corner $corners {
+        set point [pamsize::pump::point $sky $spec $corner $sizes 50e-6]
+        set ideal [expr {100 * (1 - [dict get $point droop] / (2 * [dict get $corner vdd]))}]
+        set sum 0.0
+        foreach part {top bottom crossover gates chain} {
+            set sum [expr {$sum + [dict get $point loss_$part]}]
+        }
+        list [expr {abs($ideal - [dict get $point efficiency] - $sum) < 1e-9}] [dict get $point loss_bottom]
+    }
+} -result [lrepeat 4 {1 0.0}]
+
+test pump-11.1 {without load the ripple is the larger crossover charge over the load capacitance} -body {
+    lmap corner $corners {
+        set point [pamsize::pump::point $sky $spec $corner $sizes 0.0]
+        set dip [expr {max([dict get $point crossover_rise], [dict get $point crossover_fall]) / [dict get $spec cload]}]
+        expr {abs([dict get $point ripple] - $dip) < 1e-12}
+    }
+} -result {1 1 1 1}
+
+test pump-11.2 {a falling plate that leads gives back more charge than an aligned edge, and one that lags gives back less} -body {
+    set corner [corner tt]
+    set vdd [dict get $corner vdd]
+    set edge [pamsize::pump::edge $sky $corner $sizes]
+    set charges [lmap lead {100e-12 0.0 -100e-12} {
+        pamsize::pump::crossover $sky $corner $sizes [expr {2 * $vdd}] $vdd $edge $lead
+    }]
+    puts "  pump-11.2: [join [lmap charge $charges {format %.1f [expr {$charge * 1e15}]}] {, }] fC with the falling plate 100 ps ahead, aligned and 100 ps behind"
+    list [expr {[lindex $charges 0] > [lindex $charges 1]}] [expr {[lindex $charges 1] > [lindex $charges 2]}] \
+        [expr {[lindex $charges 2] > 0}]
+} -result {1 1 1}
 
 file delete -force $work
 cleanupTests

@@ -11,6 +11,7 @@ namespace eval ::pamsize::predict {
         dropout        {column dropout_mv unit mV relative 0.3}
         droop          {column droop_mv unit mV relative 0.3}
         ripple         {column ripple_mv unit mV relative 0.3}
+        efficiency     {column efficiency_pct unit % absolute 5.0}
     }
 
     # Each block's benches, the columns its predictions must hold, the unit
@@ -23,7 +24,7 @@ namespace eval ::pamsize::predict {
               columns {corner iload_ma ugf_mhz pm_deg octave_db dropout_mv}
               load iload_ma scale 1e3 unit mA compare compare}
         pump {benches {pump} together {pump predict_pump} conditions {cload fclk}
-              columns {corner iload_ua droop_mv ripple_mv}
+              columns {corner iload_ua droop_mv ripple_mv efficiency_pct}
               load iload_ua scale 1e6 unit uA compare compare_pump}
     }
     variable prefixes {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
@@ -267,16 +268,25 @@ proc ::pamsize::predict::compare {predicted simulated corners} {
 proc ::pamsize::predict::describe {row {load_unit mA}} {
     variable figures
     lassign $row corner load figure guess value status
-    if {$figure eq "pm_sense"} {
-        set rule "same sign"
-        set unit "deg of change"
-    } else {
-        set tolerance [dict get $figures $figure]
-        set unit [dict get $tolerance unit]
-        if {[dict exists $tolerance absolute]} {
-            set rule "within [format %g [dict get $tolerance absolute]] $unit"
-        } else {
-            set rule "within [expr {round([dict get $tolerance relative] * 100)}]%"
+    switch -- $figure {
+        pm_sense {
+            set rule "same sign"
+            set unit "deg of change"
+        }
+        droop_sense {
+            set rule "same sign, rising"
+            set unit "mV of change"
+        }
+        default {
+            set tolerance [dict get $figures $figure]
+            set unit [dict get $tolerance unit]
+            if {[dict exists $tolerance absolute] && $unit eq "%"} {
+                set rule "within [format %g [dict get $tolerance absolute]] percentage points"
+            } elseif {[dict exists $tolerance absolute]} {
+                set rule "within [format %g [dict get $tolerance absolute]] $unit"
+            } else {
+                set rule "within [expr {round([dict get $tolerance relative] * 100)}]%"
+            }
         }
     }
     if {$guess eq "-"} {
@@ -361,16 +371,20 @@ proc ::pamsize::predict::simulate {config corners folder block loads values} {
 
 # Compare the pump's predictions with simulated figures, one row a comparison
 #
-# The bench prints the droop in V and the ripple in mV. Each row is
-# {corner load figure predicted simulated status}, the load in uA, and the
-# status pass, fail, or open for a ripple at no load that was not predicted.
-proc ::pamsize::predict::compare_pump {predicted simulated corners} {
+# The bench prints the droop in V, the ripple in mV and the efficiency in %.
+# Each row is {corner load figure predicted simulated status}, the load in
+# uA, and the status pass or fail. The droop must rise from the second
+# heaviest load to the heaviest in both the prediction and the simulation.
+# The efficiency at the heaviest load is a stretch comparison, printed here
+# unless quiet and never counted against the check.
+proc ::pamsize::predict::compare_pump {predicted simulated corners {quiet 0}} {
     set rows {}
     foreach corner $corners {
         if {![dict exists $predicted $corner]} {
             Fail "no prediction for corner $corner"
         }
-        foreach load [lsort -real [dict keys [dict get $predicted $corner]]] {
+        set loads [lsort -real [dict keys [dict get $predicted $corner]]]
+        foreach load $loads {
             set row [dict get $predicted $corner $load]
             foreach {figure scale} {droop 1e3 ripple 1} {
                 if {![dict exists $simulated $corner $load $figure]} {
@@ -378,17 +392,60 @@ proc ::pamsize::predict::compare_pump {predicted simulated corners} {
                 }
                 set guess [dict get $row ${figure}_mv]
                 set value [expr {[dict get $simulated $corner $load $figure] * $scale}]
-
-                # The model moves no charge at no load, so it leaves that ripple open
                 if {$guess eq "-"} {
-                    set status [expr {$figure eq "ripple" && $load == 0 ? "open" : "fail"}]
-                    lappend rows [list $corner $load $figure - $value $status]
+                    lappend rows [list $corner $load $figure - $value fail]
                     continue
                 }
                 set good [Within $figure $guess $value]
                 lappend rows [list $corner $load $figure $guess $value [expr {$good ? "pass" : "fail"}]]
             }
         }
+
+        # Check that the droop rises between the two heaviest loads
+        if {[llength $loads] >= 2} {
+            lassign [lrange $loads end-1 end] first second
+            set high [dict get $predicted $corner $second droop_mv]
+            set low [dict get $predicted $corner $first droop_mv]
+            set rise [expr {[dict get $simulated $corner $second droop] - [dict get $simulated $corner $first droop]}]
+            set value [expr {1e3 * $rise}]
+            if {$high eq "-" || $low eq "-"} {
+                lappend rows [list $corner "$first-$second" droop_sense - $value fail]
+            } else {
+                set guess [expr {$high - $low}]
+                set good [expr {$guess > 0 && $value > 0}]
+                lappend rows [list $corner "$first-$second" droop_sense $guess $value [expr {$good ? "pass" : "fail"}]]
+            }
+        }
+    }
+    # Print the stretch comparisons
+    if {!$quiet} {
+        foreach row [stretch_pump $predicted $simulated $corners] {
+            puts "pamsize: [describe $row uA]"
+        }
+        flush stdout
+    }
+    return $rows
+}
+
+# Compare the predicted efficiency at each corner's heaviest load with the
+# bench's, within 5 percentage points, as a stretch comparison
+#
+# Each row is {corner load efficiency predicted simulated status}, the status
+# "stretch met" or "stretch missed".
+proc ::pamsize::predict::stretch_pump {predicted simulated corners} {
+    set rows {}
+    foreach corner $corners {
+        if {![dict exists $predicted $corner]} {
+            Fail "no prediction for corner $corner"
+        }
+        set load [lindex [lsort -real [dict keys [dict get $predicted $corner]]] end]
+        if {![dict exists $simulated $corner $load efficiency]} {
+            Fail "$corner [format %g $load] uA: ngspice gave no efficiency"
+        }
+        set guess [dict get $predicted $corner $load efficiency_pct]
+        set value [dict get $simulated $corner $load efficiency]
+        set met [expr {$guess ne "-" && [Within efficiency $guess $value]}]
+        lappend rows [list $corner $load efficiency $guess $value [expr {$met ? "stretch met" : "stretch missed"}]]
     }
     return $rows
 }
