@@ -410,8 +410,8 @@ Review of the operating-point, loop and power-up change
 The plan was changed after the SG13G2 LDO and the pump were run at cases
 outside their sign-off. The findings below are those of the design review of
 that change, under its numbers (17 to 25). This release builds 17, 18, 19,
-22, 23, 24 and 25. The others stay open in signoff/pending or in the issues
-that follow.
+21, 22, 23, 24 and 25, and the junction geometry of 20. The rest stays open in
+signoff/pending or in the issues that follow.
 
 .. list-table::
    :header-rows: 1
@@ -483,6 +483,40 @@ that follow.
        extraction at all fifteen corners is 2.023 V on SG13G2 and is given
        for SKY130 in doc/crossings.md. With the start-up branch taken out
        of the netlist, the start-up rows still fail (doc/sizing.md).
+   * - 20
+     - The netlist gave no drain or source areas, so no schematic run carried
+       a junction. With the smallest legal diffusions, the source-to-well
+       junctions of the pump's transfer PMOS devices were forward biased by up
+       to 1.12 V for 25 ns to 40 ns at start-up (ff_cold).
+     - high
+     - AD, AS, PD and PS for every MOS, a well switch for each transfer
+       device, and a row holding every pump junction under 0.3 V of forward
+       bias during start-up.
+     - tests/netlist.test 5.1 to 5.8 (one unit of each kit and a
+       multi-finger device against hand calculations, every MOS line of both
+       blocks, a kit without the diffusion length refused), LVS of both LDOs.
+     - Junction geometry built: every MOS of both blocks on both kits carries
+       its areas and perimeters from the kit's diffusion lengths
+       (doc/layout.md), and both LDO sign-offs pass with it. The well switch
+       is not in this release. Trial netlists with two cross-connected PMOS
+       per well brought the largest forward bias during a 1 us supply ramp
+       from 0.89 V to 1.15 V down to 0.40 V to 0.46 V, still over 0.3 V,
+       and raised the ripple without load that the prediction check holds,
+       which the crossover model did not follow (1.63 mV predicted against
+       2.42 mV at ss_hot, 33% under). It is kept on the local branch
+       pump-well-switch with those attempts.
+   * - 21
+     - Past its range (ss_cold_rclow at 75 uA or 100 uA) the pump's droop
+       model predicted 9 V, and nothing refused it.
+     - medium
+     - The prediction refuses a load, clock or corner where a' reaches
+       VDD - Vth(VSB = VDD).
+     - tests/pump.test 8.1 to 8.4 (a load just inside and just past the
+       edge, 100 uA at ss_cold_rclow, the row written as not solved, a 5 MHz
+       clock refused by name).
+     - Built. The refusal names the corner, the load and the clock. Just
+       inside the edge the model still over-predicts the droop (0.635 V
+       against 0.384 V in ngspice at 75 uA at ss_cold_rclow, doc/pump.md).
    * - 22
      - The SG13G2 unity-gain frequency at ss_cold_rchigh came from the zero
        of its 7 um Rz. Without that lift, a fixed tail that restores 1.2 MHz
