@@ -40,6 +40,23 @@ Commit 07dd6de added the start-up clamp, the fast input ramp as the start-up dec
 
 The two new transients cost more than the rest of their decks. One extracted SKY130 run at tt on one core took 73 s for the start-up deck, of which the 10 us ramp alone took 17 s, and 61 s for the step deck at ss_hot, of which the 1 us steps alone took 14 s. Both second transients ran with a 10 ns maximum step, over 20 us and 22 us. They now run with a 20 ns step, the fast ramp over 15 us and the 100 ns steps 5 us apart over 11 us, which brings the two runs to 31 s and 44 s. On the extracted SG13G2 LDO at every CI corner the fast-ramp peaks moved by at most 1.1 mV (2.0238 V against 2.0229 V at fs_hot_rclow and 0.1 mA), the output at the end of the shorter run equals the 10 us ramp's output at 50 us in every digit printed, and the 100 ns undershoot and overshoot moved by at most 0.5 points (34.2 % and 33.8 % against 34.7 % and 33.5 % at ss_hot). A run with a step ten times finer (2 ns) gave 2.0226 V at fs_hot_rclow. The run of the commit that makes this change is recorded below.
 
+The latest run is of commit d6bac8a, which holds the shortened transients, the junction geometry of every MOS in the netlists and the pump's prediction at four loads, on a clean clone in the same way. It ended green in 2589 s (43 min 9 s), with 4710 s of CPU, SIGNOFF PASS for both LDOs (faults 3 of 3) and SIGNOFF OPEN for the pump.
+
+| Stage | 2 cores, d6bac8a | 2 cores, 07dd6de |
+|---|---|---|
+| Install | 3 s | 4 s |
+| Tables | 43 s | 42 s |
+| Sizing | 113 s | 92 s |
+| Unit tests (391 passed, 5 listed misses) | 137 s | 126 s |
+| Layouts | 2 s | 1 s |
+| Prediction check (232, 222 and 36 comparisons) | 260 s | 233 s |
+| signoff, SKY130 LDO (spec / faults) | 1477 s (1104 s / 372 s) | 2041 s (1658 s / 382 s) |
+| signoff, SG13G2 LDO (spec) | 464 s (463 s) | 690 s (690 s) |
+| signoff, pump | 65 s | 66 s |
+| signoff stage | 2006 s | 2797 s |
+| Newton check | 25 s | 39 s |
+| Whole `.ci/run` | 2589 s (43 min 9 s) | 3334 s (55 min 34 s) |
+
 The run of commit 8540e55 was on a clean clone with shared/ beside it read-only and an empty HOME, with `taskset -c 0,1` and CI=true, so that `nproc` gave 2, make ran two jobs and the sign-off configurations ran one after the other. It ended in 1789 s (29 min 49 s), green.
 
 | Stage | 2 cores, 8540e55 | 2 cores, dab0259 |
