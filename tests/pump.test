@@ -78,7 +78,7 @@ proc failures {predicted {wanted fail} {measured ""}} {
         set measured $::measured
     }
     set result {}
-    foreach row [pamsize::predict::compare_pump $predicted $measured $::names 1] {
+    foreach row [pamsize::predict::compare_pump $predicted $measured $::names] {
         lassign $row corner load figure guess value status
         if {$status eq $wanted} {
             lappend result "$figure $corner $load"
@@ -116,7 +116,7 @@ test pump-2.4 {a ripple doubled or halved fails at every corner and load} -body 
 
 test pump-2.5 {the built sizes pass every comparison that check-predict makes, the ripple at no load among them} -body {
     set built [predicted $sizes]
-    set rows [pamsize::predict::compare_pump $built $measured $names 1]
+    set rows [pamsize::predict::compare_pump $built $measured $names]
     foreach row $rows {
         lassign $row corner load figure guess value
         if {$figure eq "ripple"} {

@@ -309,6 +309,14 @@ proc ::pamsize::cli::check_predict {args} {
     set compare [::pamsize::predict::Block $block compare]
     set rows [::pamsize::predict::$compare $predicted $simulated $corners]
     set unit [::pamsize::predict::Block $block unit]
+
+    # Print the stretch comparisons, which never fail the check
+    if {[dict exists $::pamsize::predict::blocks $block stretch]} {
+        set stretch [::pamsize::predict::Block $block stretch]
+        foreach row [::pamsize::predict::$stretch $predicted $simulated $corners] {
+            puts "pamsize: [::pamsize::predict::describe $row $unit]"
+        }
+    }
     set open 0
     foreach row $rows {
         puts "pamsize: [::pamsize::predict::describe $row $unit]"

@@ -25,7 +25,7 @@ namespace eval ::pamsize::predict {
               load iload_ma scale 1e3 unit mA compare compare}
         pump {benches {pump} together {pump predict_pump} conditions {cload fclk}
               columns {corner iload_ua droop_mv ripple_mv efficiency_pct}
-              load iload_ua scale 1e6 unit uA compare compare_pump}
+              load iload_ua scale 1e6 unit uA compare compare_pump stretch stretch_pump}
     }
     variable prefixes {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
 }
@@ -375,9 +375,8 @@ proc ::pamsize::predict::simulate {config corners folder block loads values} {
 # Each row is {corner load figure predicted simulated status}, the load in
 # uA, and the status pass or fail. The droop must rise from the second
 # heaviest load to the heaviest in both the prediction and the simulation.
-# The efficiency at the heaviest load is a stretch comparison, printed here
-# unless quiet and never counted against the check.
-proc ::pamsize::predict::compare_pump {predicted simulated corners {quiet 0}} {
+# The efficiency is compared apart, by stretch_pump.
+proc ::pamsize::predict::compare_pump {predicted simulated corners} {
     set rows {}
     foreach corner $corners {
         if {![dict exists $predicted $corner]} {
@@ -416,13 +415,6 @@ proc ::pamsize::predict::compare_pump {predicted simulated corners {quiet 0}} {
                 lappend rows [list $corner "$first-$second" droop_sense $guess $value [expr {$good ? "pass" : "fail"}]]
             }
         }
-    }
-    # Print the stretch comparisons
-    if {!$quiet} {
-        foreach row [stretch_pump $predicted $simulated $corners] {
-            puts "pamsize: [describe $row uA]"
-        }
-        flush stdout
     }
     return $rows
 }
