@@ -30,7 +30,8 @@ namespace eval ::pamsize::kits {
             ldo  {limits signoff/ldo_sky130.limits.toml config signoff/ldo_sky130.toml}
             pump {limits signoff/pump_sky130.limits.toml config signoff/pump_sky130.toml
                   sizing {unit_w 10 switch_l 0.5 fly_w 30 fly_l 30 in_n_w 1 in_p_w 2.5
-                          driver_share 0.25 fanout 4}}
+                          driver_share 0.25 fanout 4 well_w 2 well_settling 0.33
+                          junction_area 0.78e-15 junction_perimeter 0.03e-15}}
         }
         length_unit {}
         sections    {tt tt ss ss ff ff sf sf fs fs}

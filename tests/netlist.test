@@ -292,7 +292,7 @@ test netlist-5.4 {every MOS unit of both blocks on both kits, and nothing else, 
     list [junction_lines [pamsize::netlist::ldo [sizes_of $small sky130 ldo] $sky test] 0.29 {} {}] \
         [junction_lines [pamsize::netlist::ldo [sizes_of [set_key $small kit ihp-sg13g2] ihp-sg13g2 ldo] $ihp test] 0.34 u p] \
         [junction_lines [pamsize::netlist::pump [sizes_of $pump sky130 pump] $sky test] 0.29 {} {}]
-} -result {{55 55 {}} {55 55 {}} {38 38 {}}}
+} -result {{55 55 {}} {55 55 {}} {42 42 {}}}
 
 foreach {number kit_name} {1 sky130 2 ihp-sg13g2} {
     test netlist-5.5.$number "a copy of the $kit_name kit file without end_diffusion is refused, naming the key" -setup {

@@ -179,7 +179,7 @@ test pump-3.4 {the sizing keeps the corner that needs the most flying units, in 
     set forward [pamsize::pump::size $sky $spec $pair]
     set backward [pamsize::pump::size $sky $spec [lreverse $pair]]
     list $each [dict get $forward fly_units] [expr {$forward eq $backward}]
-} -result {{5 7} 7 1}
+} -result {{6 7} 7 1}
 
 # Size the pump in a scratch folder from a specification, leaving build/ as it was
 proc size_with {text {kit sky130}} {
@@ -242,7 +242,7 @@ proc read_sizes {text {kit sky130}} {
 test pump-5.1 {the sizes read every key, and a missing key, a unit count that is not an integer and the wrong kit fail} -body {
     list [dict size [read_sizes $small]] [read_sizes [drop_key $small transfer_units]] \
         [read_sizes [set_key $small fly_units 2.5]] [read_sizes $small ihp-sg13g2]
-} -result {27 {error {sizes: missing key transfer_units (a positive integer)}} {error {sizes line 7: fly_units: expected a positive integer, got "2.5"}} {error {sizes line 3: kit: the file is for kit sky130 but kit ihp-sg13g2 was asked for}}}
+} -result {30 {error {sizes: missing key transfer_units (a positive integer)}} {error {sizes line 7: fly_units: expected a positive integer, got "2.5"}} {error {sizes line 3: kit: the file is for kit sky130 but kit ihp-sg13g2 was asked for}}}
 
 test pump-5.2 {the netlist is one subckt on VDD CLK VOUT VSS without a multiplier} -body {
     set text [pamsize::netlist::pump [read_sizes $small] $sky pump_small.sizes]
@@ -264,6 +264,7 @@ set groups {
     XDAN drive_n XDAP drive_p XDBN drive_n XDBP drive_p
     XLAN in_n XLAP in_p XLBN in_n XLBP in_p
     XCA fly XCB fly XMNA charge XMNB charge XMPA transfer XMPB transfer
+    XMWA well XMWB well
 }
 
 test pump-5.4 {every instance takes its device, W, L and unit count from the sizes} -body {
@@ -364,7 +365,7 @@ test pump-8.2 {100 uA is refused at ss_cold_rclow and predicted at tt} -body {
     set refused [catch {pamsize::pump::point $sky $spec [corner ss_cold_rclow] $sizes 100e-6} message]
     set droop [dict get [pamsize::pump::point $sky $spec [corner tt] $sizes 100e-6] droop]
     list $refused $message [format %.3f $droop]
-} -result {1 {corner ss_cold_rclow, 100 uA, clock 10 MHz: a' = I/(2 f Cfly) = 0.444 V reaches VDD - Vth(VSB = VDD) = 0.354 V, where the charge switch no longer turns on and the model does not hold} 0.413}
+} -result {1 {corner ss_cold_rclow, 100 uA, clock 10 MHz: a' = I/(2 f Cfly) = 0.444 V reaches VDD - Vth(VSB = VDD) = 0.354 V, where the charge switch no longer turns on and the model does not hold} 0.415}
 
 test pump-8.3 {a refused load is written as not solved and reads back as not predicted} -body {
     set heavy [dict replace $spec iload {0.0 100e-6}]
@@ -374,7 +375,7 @@ test pump-8.3 {a refused load is written as not solved and reads back as not pre
     set read [pamsize::predict::read [file join $work heavy.predict] pump]
     list [lsearch -all -inline -glob [split $text \n] "# *not solved*"] [pamsize::pump::unsolved $rows] \
         [dict get $read ss_cold_rclow 100 droop_mv] [dict get $read ss_cold_rclow 50 droop_mv] [dict get $read tt 100 droop_mv]
-} -result {{{# ss_cold_rclow 100 uA not solved: corner ss_cold_rclow, 100 uA, clock 10 MHz: a' = I/(2 f Cfly) = 0.444 V reaches VDD - Vth(VSB = VDD) = 0.354 V, where the charge switch no longer turns on and the model does not hold}} {{ss_cold_rclow 100 uA: corner ss_cold_rclow, 100 uA, clock 10 MHz: a' = I/(2 f Cfly) = 0.444 V reaches VDD - Vth(VSB = VDD) = 0.354 V, where the charge switch no longer turns on and the model does not hold}} - 251.68 412.80}
+} -result {{{# ss_cold_rclow 100 uA not solved: corner ss_cold_rclow, 100 uA, clock 10 MHz: a' = I/(2 f Cfly) = 0.444 V reaches VDD - Vth(VSB = VDD) = 0.354 V, where the charge switch no longer turns on and the model does not hold}} {{ss_cold_rclow 100 uA: corner ss_cold_rclow, 100 uA, clock 10 MHz: a' = I/(2 f Cfly) = 0.444 V reaches VDD - Vth(VSB = VDD) = 0.354 V, where the charge switch no longer turns on and the model does not hold}} - 254.19 415.36}
 
 test pump-8.4 {a clock of 5 MHz is refused at ss_cold_rclow and 50 uA by name, and the check then fails there} -body {
     set slow [dict replace $spec fclk 5e6]
@@ -467,6 +468,65 @@ test pump-11.2 {a falling plate that leads gives back more charge than an aligne
     list [expr {[lindex $charges 0] > [lindex $charges 1]}] [expr {[lindex $charges 1] > [lindex $charges 2]}] \
         [expr {[lindex $charges 2] > 0}]
 } -result {1 1 1}
+
+# The well's time constant at each corner, over the edge, for a count of well switch units
+proc well_ratios {kit sizes units} {
+    dict set sizes well_units $units
+    set load [pamsize::pump::well_load $kit $sizes]
+    lmap corner $::corners {
+        set ohm [expr {[pamsize::pump::Resistance $kit pmos $corner [dict get $sizes well_l] [dict get $corner vdd] 0] \
+            / ([dict get $sizes well_w] * $units)}]
+        expr {$ohm * $load / [pamsize::pump::edge $kit $corner $sizes]}
+    }
+}
+
+proc with_template {kit key value} {
+    dict set kit blocks pump sizing $key $value
+    return $kit
+}
+
+test pump-12.1 {the well's junctions are those of 8 transfer and 6 well switch drains and sources, against a hand figure} -body {
+    # 10 um units: 2.9 um2 and 20.58 um a side; 2 um units: 0.58 um2 and 4.58 um a side
+    set transfer [expr {2 * 4 * (2 * 2.9 * 0.78e-15 + 2 * 20.58 * 0.03e-15)}]
+    set well [expr {2 * 3 * (2 * 0.58 * 0.78e-15 + 2 * 4.58 * 0.03e-15)}]
+    set hand [expr {$transfer + $well}]
+    list [dict get $sizes well_units] [format %.2f [expr {$hand * 1e15}]] \
+        [near [pamsize::pump::well_load $sky $sizes] $hand 0.001]
+} -result {3 53.15 1}
+
+test pump-12.2 {the well switch count is the least that holds the rule at every corner, in either corner order} -body {
+    set fraction [dict get [pamsize::kit::block $sky pump] sizing well_settling]
+    set fewer [well_ratios $sky $sizes 2]
+    set chosen [well_ratios $sky $sizes 3]
+    puts "  pump-12.2: well time constant over the edge with 3 units: [join [lmap ratio $chosen {format %.3f $ratio}] {, }]"
+    set reversed [pamsize::pump::Wells $sky $spec [lreverse $corners] [dict remove $sizes well_units]]
+    list [expr {[tcl::mathfunc::max {*}$fewer] > $fraction}] [expr {[tcl::mathfunc::max {*}$chosen] <= $fraction}] \
+        [dict get [pamsize::pump::Wells $sky $spec $corners $sizes] well_units] [dict get $reversed well_units]
+} -result {1 1 3 3}
+
+test pump-12.3 {a settling fraction just above the binding ratio keeps the count, just below it takes one unit more} -body {
+    set worst [tcl::mathfunc::max {*}[well_ratios $sky $sizes 3]]
+    lmap fraction [list [expr {$worst * 1.001}] [expr {$worst * 0.999}]] {
+        dict get [pamsize::pump::Wells [with_template $sky well_settling $fraction] $spec $corners $sizes] well_units
+    }
+} -result {3 4}
+
+test pump-12.4 {a kit entry without well_settling or junction_area is refused by name} -body {
+    lmap key {well_settling junction_area} {
+        set kit $sky
+        dict unset kit blocks pump sizing $key
+        catch {pamsize::pump::Wells $kit $spec $corners $sizes} message
+        set message
+    }
+} -result {{kit sky130: the pump sizing entry has no well_settling} {kit sky130: the pump sizing entry has no junction_area}}
+
+test pump-12.5 {both transfer switches have their body in the well, which two well switches tie to the higher top plate} -body {
+    set text [pamsize::netlist::pump $sizes $sky test]
+    lmap group {XMPA XMPB XMWA XMWB} {
+        regexp -line "^${group}_1 (\\S+ \\S+ \\S+ \\S+) " $text -> nodes
+        set nodes
+    }
+} -result {{VOUT TB TA WELL} {VOUT TA TB WELL} {WELL TB TA WELL} {WELL TA TB WELL}}
 
 file delete -force $work
 cleanupTests

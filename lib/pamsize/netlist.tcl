@@ -286,9 +286,13 @@ proc ::pamsize::netlist::pump {sizes kit_data source} {
     lappend lines {*}[units XMNA $charge_units {VDD TB TA VSS} $nmos {*}[transistor $kit_data $charge_w $charge_l]]
     lappend lines {*}[units XMNB $charge_units {VDD TA TB VSS} $nmos {*}[transistor $kit_data $charge_w $charge_l]]
 
-    lappend lines "* cross-coupled transfer switches, n-well at VOUT"
-    lappend lines {*}[units XMPA $transfer_units {VOUT TB TA VOUT} $pmos {*}[transistor $kit_data $transfer_w $transfer_l]]
-    lappend lines {*}[units XMPB $transfer_units {VOUT TA TB VOUT} $pmos {*}[transistor $kit_data $transfer_w $transfer_l]]
+    lappend lines "* cross-coupled transfer switches in the shared well"
+    lappend lines {*}[units XMPA $transfer_units {VOUT TB TA WELL} $pmos {*}[transistor $kit_data $transfer_w $transfer_l]]
+    lappend lines {*}[units XMPB $transfer_units {VOUT TA TB WELL} $pmos {*}[transistor $kit_data $transfer_w $transfer_l]]
+
+    lappend lines "* well switches, holding the well at the higher top plate"
+    lappend lines {*}[units XMWA $well_units {WELL TB TA WELL} $pmos {*}[transistor $kit_data $well_w $well_l]]
+    lappend lines {*}[units XMWB $well_units {WELL TA TB WELL} $pmos {*}[transistor $kit_data $well_w $well_l]]
 
     lappend lines ".ends $cell"
     return [join $lines \n]\n

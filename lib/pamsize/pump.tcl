@@ -102,7 +102,11 @@ proc ::pamsize::pump::parasitic {kit spec corner sizes} {
     set name [dict get $kit name]
     set n [::pamsize::table::lookup $name nmos $tables [dict get $sizes charge_l] $vdd $probe_vds $vdd]
     set p [::pamsize::table::lookup $name pmos $tables [dict get $sizes transfer_l] $vdd $probe_vds 0]
-    return [expr {2 * ([dict get $n cgg] * [Width $sizes charge] + [dict get $p cgg] * [Width $sizes transfer])}]
+    set well 0.0
+    if {[dict exists $sizes well_units]} {
+        set well [Width $sizes well]
+    }
+    return [expr {2 * ([dict get $n cgg] * [Width $sizes charge] + [dict get $p cgg] * ([Width $sizes transfer] + $well))}]
 }
 
 # Gate capacitance of a part in F, at VGS = VDD
@@ -352,6 +356,52 @@ proc ::pamsize::pump::efficiency {kit spec corner sizes load point} {
     return $result
 }
 
+# Junction capacitance in F of the p+ regions in the shared well
+#
+# The transfer switches and the well switches sit in one n-well, and each of
+# their drains and sources adds a p+ junction that the well switches charge.
+proc ::pamsize::pump::well_load {kit sizes} {
+    set area [Template $kit junction_area]
+    set perimeter [Template $kit junction_perimeter]
+    set total 0.0
+    foreach part {transfer well} {
+        set unit [::pamsize::netlist::junctions $kit [dict get $sizes ${part}_w] 1]
+        set each [expr {([dict get $unit AD] + [dict get $unit AS]) * $area \
+            + ([dict get $unit PD] + [dict get $unit PS]) * $perimeter}]
+        set total [expr {$total + 2 * [dict get $sizes ${part}_units] * $each}]
+    }
+    return $total
+}
+
+# Size the well switches
+#
+# The well must follow the rising top plate within its edge, so the well
+# switch, driven by the full swing between the plates, must charge the
+# well's junctions with a time constant under well_settling of the edge.
+# The unit count and the well's own junctions grow together, so the count is
+# raised until the rule holds at every corner.
+proc ::pamsize::pump::Wells {kit spec corners sizes} {
+    variable max_units
+    set fraction [Template $kit well_settling]
+    for {set units 1} {$units <= $max_units} {incr units} {
+        dict set sizes well_units $units
+        set load [well_load $kit $sizes]
+        set held 1
+        foreach corner $corners {
+            set vdd [dict get $corner vdd]
+            set ohm [expr {[Resistance $kit pmos $corner [dict get $sizes well_l] $vdd 0] / [Width $sizes well]}]
+            if {$ohm * $load > $fraction * [edge $kit $corner $sizes]} {
+                set held 0
+                break
+            }
+        }
+        if {$held} {
+            return $sizes
+        }
+    }
+    Fail "the well switch needs more than $max_units units of [dict get $sizes well_w] um"
+}
+
 # Size the switches and drivers for a flying capacitance
 #
 # Each half period has a series resistance of at most R = 1/(2 f C ln(1/settling)),
@@ -430,6 +480,9 @@ proc ::pamsize::pump::size {kit spec corners} {
         dict set sizes ${part}_l $l
         dict set sizes ${part}_units 1
     }
+    dict set sizes well_w [Template $kit well_w]
+    dict set sizes well_l $l
+    dict set sizes well_units 1
     dict set sizes in_n_w [Template $kit in_n_w]
     dict set sizes in_n_l $l
     dict set sizes in_p_w [Template $kit in_p_w]
@@ -449,6 +502,7 @@ proc ::pamsize::pump::size {kit spec corners} {
             continue
         }
         set sizes [Switches $kit $spec $corners $sizes]
+        set sizes [Wells $kit $spec $corners $sizes]
         set misses [Misses $kit $spec $corners $sizes]
         if {[llength $misses] == 0} {
             return [Ordered $sizes]

@@ -30,6 +30,7 @@ namespace eval ::pamsize::sizes {
         fly_w fly_l fly_units
         charge_w charge_l charge_units
         transfer_w transfer_l transfer_units
+        well_w well_l well_units
         drive_n_w drive_n_l drive_n_units
         drive_p_w drive_p_l drive_p_units
         pre_n_w pre_n_l pre_n_units
