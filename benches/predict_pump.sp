@@ -20,7 +20,9 @@ CL vout 0 {cload}
 .csparam load_in_use = {iload}
 .csparam supply = {vdd}
 
-* Newton's method alone, with no stepping, for the operating point
+* Newton's method alone, with no stepping, for the operating point.
+* The trapezoidal rule is kept, because its figures at both loads moved less
+* than Gear's when the step was halved (doc/pump.md).
 .option itl1=100 gminsteps=0 srcsteps=0
 
 .control
@@ -43,16 +45,24 @@ foreach index 1 2 3 4
   * a fixed maximum step of 0.2 ns, a fifth of a clock edge, over 20 us; the figures from the last 5 us
   tran 0.2n 20u 0 0.2n
   meas tran vout_mean_$index avg v(vout) from = 15u to = 20u
-  meas tran vout_pp_$index pp v(vout) from = 15u to = 20u
+  let vout_mv = v(vout) * 1000
+  meas tran ripple_$index pp vout_mv from = 15u to = 20u
   let pin = -(v(vdd) * i(vdd) + v(clk) * i(vclk))
   meas tran pin_mean_$index avg pin from = 15u to = 20u
 
   * Take the supply and the output power from the ideal VDD and load sources,
-  * because signoff shows no more than 30 printed figures of a run
+  * and the ripple in mV straight from its measure, because signoff shows no
+  * more than 30 printed figures of a run
   let droop_$index = 2 * supply - vout_mean_$index
-  let ripple_$index = vout_pp_$index * 1000
   let efficiency_$index = vout_mean_$index * load_in_use / pin_mean_$index * 100
   print droop_$index ripple_$index efficiency_$index
+
+  * Drift of the mean over the last 4 us, against the ripple, as in pump.sp.
+  * The one integral also keeps two more measures a slot out of the figures.
+  let swing = (v(vout) - vout_mean_$index) * ((time ge 18u) - (time ge 16u) * (time lt 18u))
+  let drift = integ(swing)
+  let settling_$index = abs(drift[length(drift) - 1]) / 2u / ripple_$index * 1000
+  print settling_$index
 end
 .endc
 .end

@@ -10,7 +10,9 @@ CL vout 0 {cload}
 * start near the doubled supply, so that 15 us settles it
 .ic v(vout)={2 * vdd - 0.2}
 
-* Newton's method alone, with no stepping, for the operating point
+* Newton's method alone, with no stepping, for the operating point.
+* The trapezoidal rule is kept, because its figures at both loads moved less
+* than Gear's when the step was halved (doc/pump.md).
 .option itl1=100 gminsteps=0 srcsteps=0
 
 .control
@@ -32,5 +34,13 @@ let droop = 2 * vdd_mean - vout_mean
 let ripple = vout_pp * 1000
 let efficiency = pout_mean / pin_mean * 100
 print droop ripple efficiency
+
+* Drift of the mean over the last 4 us, against the ripple. The means of
+* 16-18 us and 18-20 us are taken as one integral about the mean, because a
+* measure rounds each mean to 7 digits, 1 uV at VOUT.
+let swing = (v(vout) - vout_mean) * ((time ge 18u) - (time ge 16u) * (time lt 18u))
+let drift = integ(swing)
+let settling = abs(drift[length(drift) - 1]) / 2u / vout_pp
+print settling
 .endc
 .end

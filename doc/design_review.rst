@@ -498,13 +498,18 @@ signoff/pending or in the issues that follow.
      - Junction geometry built: every MOS of both blocks on both kits carries
        its areas and perimeters from the kit's diffusion lengths
        (doc/layout.md), and both LDO sign-offs pass with it. The well switch
-       is not in this release. Trial netlists with two cross-connected PMOS
-       per well brought the largest forward bias during a 1 us supply ramp
-       from 0.89 V to 1.15 V down to 0.40 V to 0.46 V, still over 0.3 V,
-       and raised the ripple without load that the prediction check holds,
-       which the crossover model did not follow (1.63 mV predicted against
-       2.42 mV at ss_hot, 33% under). It is kept on the local branch
-       pump-well-switch with those attempts.
+       is built in a different form from the fix: both transfer switches
+       share one well, which two cross-connected PMOS hold at the higher top
+       plate, because a well for each device switched to the higher of its
+       plate and VOUT gave 0.69 V to 0.80 V. The row forward_bias is missed:
+       0.390 V to 0.493 V on the start-up bench at the four pump corners,
+       from 1.13 V with the wells at VOUT. The three attempts, the cause (the
+       clock chains resolve at about 1.1 V of supply, when no well switch has
+       the gate drive to follow the top plate) and the next design are in
+       doc/pump.md (Start-up), and the row stands in signoff/pending. The
+       prediction check holds every pump figure with the well switches
+       (tests/pump.test 12.1 to 12.5 for their sizing, tests/benches.test
+       8.1 to 8.7 for the bench's measure).
    * - 21
      - Past its range (ss_cold_rclow at 75 uA or 100 uA) the pump's droop
        model predicted 9 V, and nothing refused it.

@@ -181,6 +181,48 @@ proc crossing_measures {bench} {
     return [lrange $lines $first $last]
 }
 
+# Run the pump's start-up deck at the heavier sign-off load
+proc run_pump_startup {cell} {
+    run_bench pump_startup.sp $cell {vdd 1.8 iload 50u fclk 10meg cload 100p}
+}
+
+# Read the limit of a row of the pump's sign-off configuration
+proc pump_row_max {row} {
+    set text [read_file [file join $::root signoff pump_sky130.toml]]
+    foreach block [lrange [split [string map {{[[spec]]} \x01} $text] \x01] 1 end] {
+        if {[regexp -line "^name = \"$row\"\$" $block] && [regexp -line {^max = ([-+0-9.eE]+)$} $block -> limit]} {
+            return $limit
+        }
+    }
+    error "signoff/pump_sky130.toml has no row $row with a max"
+}
+
+# Print the start-up figures of a stand-in
+proc say_forward {test result} {
+    puts [format "  %s: forward_bias %.4f V at %.4f us, well %.4f V, substrate %.4f V, VDD well %.4f V" $test \
+        [figure $result forward_bias] [expr {[figure $result forward_time] * 1e6}] [figure $result forward_well] \
+        [figure $result forward_substrate] [figure $result forward_vdd_well]]
+}
+
+# Give the settling of a square wave of pp volts rising by slope V/s,
+# read from 16 us to 20 us against its peak to peak from 15 us to 20 us
+#
+# Both windows hold whole periods, so the square adds nothing to the means. The
+# highest point is the end of the last high level, 50 ns before 20 us, and the
+# lowest the low level at 15 us.
+proc square_settling {pp slope} {
+    set drift [expr {$slope * 2e-6}]
+    set ripple [expr {$pp + $slope * (19.95e-6 - 15e-6)}]
+    return [expr {$drift / $ripple}]
+}
+
+# Run both pump decks on a stand-in and give settling and settling_1 to settling_4
+proc pump_settling {cell} {
+    set single [run_bench pump.sp $cell {vdd 1.8 iload 50u fclk 10meg cload 100p}]
+    set slotted [run_bench predict_pump.sp $cell {vdd 1.8}]
+    return [list [figure $single settling] {*}[lmap slot {1 2 3 4} {figure $slotted settling_$slot}]]
+}
+
 test bench-1.1 {op gives the quiescent current of a known resistor in uA} -body {
     # 3.3 V over 330 k is 10 uA, and 1.3 k drops 1.3 V at 1 mA so VOUT sits at 2.0 V
     set result [run_bench op.sp bench_resistor_ldo.spice {vdd 3.3 iload 1m cload 100p}]
@@ -342,5 +384,68 @@ test bench-7.7 {a stand-in with no operating point in the 0.1 us ramp prints no 
     puts "  bench-7.7: printed [join [dict keys $figures] {, }]"
     list [dict exists $figures startup_peak] [catch {figure $result startup_peak}] [format %g [figure $result vout]]
 } -result {0 1 2}
+
+test bench-8.1 {a stand-in whose top plate stands 0.31 V above the well gives forward_bias 0.31 V, which fails} -body {
+    set result [run_pump_startup bench_well_0v31_pump.spice]
+    say_forward bench-8.1 $result
+    list [near [figure $result forward_bias] 0.31 1e-4] [near [figure $result forward_time] 1.51e-6 1e-9] \
+        [expr {[figure $result forward_bias] <= [pump_row_max forward_bias]}]
+} -result {1 1 0}
+
+test bench-8.2 {a stand-in whose top plate stands 0.29 V above the well gives forward_bias 0.29 V, which passes} -body {
+    set result [run_pump_startup bench_well_0v29_pump.spice]
+    say_forward bench-8.2 $result
+    list [near [figure $result forward_bias] 0.29 1e-4] [expr {[figure $result forward_bias] <= [pump_row_max forward_bias]}]
+} -result {1 1}
+
+test bench-8.3 {forward_bias is the larger bias, 0.25 V in the well before 0.15 V over the substrate} -body {
+    set result [run_pump_startup bench_well_larger_pump.spice]
+    say_forward bench-8.3 $result
+    list [near [figure $result forward_bias] 0.25 1e-4] [near [figure $result forward_well] 0.25 1e-4] \
+        [near [figure $result forward_substrate] 0.15 1e-4] [near [figure $result forward_time] 1.51e-6 1e-9]
+} -result {1 1 1 1}
+
+test bench-8.4 {forward_bias is the larger bias, 0.25 V over the substrate after 0.15 V in the well} -body {
+    set result [run_pump_startup bench_substrate_larger_pump.spice]
+    say_forward bench-8.4 $result
+    list [near [figure $result forward_bias] 0.25 1e-4] [near [figure $result forward_well] 0.15 1e-4] \
+        [near [figure $result forward_substrate] 0.25 1e-4] [near [figure $result forward_time] 2.51e-6 1e-9]
+} -result {1 1 1 1}
+
+test bench-8.5 {a clock complement 0.2 V below ground gives forward_substrate and forward_bias 0.2 V} -body {
+    set result [run_pump_startup bench_below_ground_pump.spice]
+    say_forward bench-8.5 $result
+    list [near [figure $result forward_substrate] 0.2 1e-4] [near [figure $result forward_bias] 0.2 1e-4] \
+        [near [figure $result forward_time] 2.01e-6 1e-9]
+} -result {1 1 1}
+
+test bench-8.6 {a chain node 0.2 V above VDD gives forward_vdd_well and forward_bias 0.2 V} -body {
+    set result [run_pump_startup bench_above_supply_pump.spice]
+    say_forward bench-8.6 $result
+    list [near [figure $result forward_vdd_well] 0.2 1e-4] [near [figure $result forward_bias] 0.2 1e-4] \
+        [near [figure $result forward_time] 2.01e-6 1e-9]
+} -result {1 1 1}
+
+test bench-8.7 {a stand-in with no net WELL prints no forward_bias and no part of it} -body {
+    set result [run_pump_startup bench_no_well_pump.spice]
+    lassign $result figures output
+    puts "  bench-8.7: printed [join [dict keys $figures] {, }]"
+    list [catch {figure $result forward_bias}] [dict exists $figures forward_well] [dict exists $figures forward_substrate] \
+        [dict exists $figures forward_vdd_well] [regexp -line {^Error: .*well} $output]
+} -result {1 0 0 0 1}
+
+test bench-9.1 {a settled square ripple gives a settling near 0 in both pump decks} -body {
+    set hand [square_settling 0.01 0]
+    set values [pump_settling bench_settled_pump.spice]
+    puts "  bench-9.1: settling [join [lmap value $values {format %.5f $value}] {, }], by hand [format %.5f $hand]"
+    lmap value $values {expr {[near $value $hand 1e-3] && $value <= [pump_row_max settling]}}
+} -result {1 1 1 1 1}
+
+test bench-9.2 {a ripple that still rises 1 mV a microsecond gives a settling of 2/14.95, which fails, in both pump decks} -body {
+    set hand [square_settling 0.01 1e3]
+    set values [pump_settling bench_drifting_pump.spice]
+    puts "  bench-9.2: settling [join [lmap value $values {format %.5f $value}] {, }], by hand [format %.5f $hand]"
+    lmap value $values {expr {[within $value $hand 0.002] && $value > [pump_row_max settling]}}
+} -result {1 1 1 1 1}
 
 cleanupTests

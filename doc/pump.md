@@ -11,7 +11,9 @@ The doubler `pamsize_pump` is sized on SKY130 at netlist level. `make` writes it
 | VOUT | output | About twice VDD, 0 to 50 uA into 100 pF |
 | VSS | ground | Ground and substrate |
 
-Two flying MIM capacitors (top plates TA and TB) are driven at their bottom plates (BA and BB) in antiphase. A cross-coupled NMOS pair charges each top plate from VDD while its bottom plate is low, and a cross-coupled PMOS pair with its n-well at VOUT passes the high top plate to VOUT. Every device is thick-oxide, because a gate sees up to twice VDD.
+Two flying MIM capacitors (top plates TA and TB) are driven at their bottom plates (BA and BB) in antiphase. A cross-coupled NMOS pair charges each top plate from VDD while its bottom plate is low, and a cross-coupled PMOS pair passes the high top plate to VOUT. Every device is thick-oxide, because a gate sees up to twice VDD.
+
+Both transfer PMOS devices sit in one n-well (net WELL), which two small cross-connected PMOS well switches hold at the higher top plate: XMWA connects TA to the well while TB is low, and XMWB connects TB while TA is low. In steady operation the high plate is never far above VOUT, so the well stays within the ripple of VOUT, and every p+ region in it is reverse biased. The well is not tied to VOUT because VOUT lags the plates by far more than a diode drop while its 100 pF charges at start-up.
 
 CLK and its complement CKB, made by one small inverter, feed two matched chains of a small inverter, a second inverter and the bottom-plate driver. A weak latch of two small inverters joins the middle nodes of the two chains, so that one top plate rises while the other falls. This matters more than any other choice in the pump. In trial runs of a hand-written netlist at tt, made with ngspice while the circuit was chosen and not kept in the project, the complement taken from one chain put the bottom plates 1.5 ns apart. The NMOS switch of the rising plate was then still on and returned charge to VDD, and the droop was 0.38 V.
 
@@ -36,7 +38,34 @@ The switches and drivers are then sized for the settling of each half period. Th
 | Transfer switches | 4 units of 10/0.5 um a side |
 | Bottom drivers | 3 NMOS and 8 PMOS units of 10/0.5 um a side |
 | Second inverters | 1 NMOS and 2 PMOS units of 10/0.5 um |
+| Well switches | 3 units of 2/0.5 um a side |
 | Small inverters and latch | 1/0.5 um NMOS, 2.5/0.5 um PMOS |
+
+The well switches carry only the charge of the well. The well must follow a rising top plate within its edge, so the sizing step adds 2 um units until the on-resistance of the switch (at VSG = VDD and 50 mV, from the tables) times the well's junction capacitance is at most a third of the edge time at every corner. The junction capacitance counts the drains and sources of every transfer and well switch unit at 0.78 fF/um2 and 0.03 fF/um of perimeter (`junction_area` and `junction_perimeter` in the pump's entry of `kits/sky130.tcl`, the bottom and sidewall capacitances of the kit's pfet_g5v0d10v5 model card at tt). Three units give 53.1 fF and ratios of 0.19 (ss_cold_rclow) to 0.28 (ss_hot), where two units give 0.34 to 0.40 at tt, ss_hot and ff_cold. The gates of the well switches add to the top plates' Cp.
+
+## Start-up
+
+While VDD ramps from 0 V and VOUT still holds its 100 pF near ground, a top plate can rise faster than the well that holds its p+ regions. A forward-biased p+ to n-well junction is the emitter of a vertical PNP whose collector is the substrate, so it injects holes beside whatever sits next to the pump. The same ramp can take a plate node below ground, which forward biases an n+ region to the substrate. The project's own row `forward_bias` holds the largest forward bias of any junction of the pump at most 0.3 V while VDD ramps from 0 V in 1 us with the clock running, at every pump corner, at 0 A and at 50 uA (the start-up bench is described under Testbench). The row is missed at every corner, with 0.39 V to 0.49 V.
+
+### Where the forward bias comes from
+
+At first every inverter of the two clock chains works in weak inversion, and the latch holds both chains near the middle, so both bottom plates sit at about 0.4 V and the uncharged flying capacitors carry the top plates with them. At about 1.1 V of supply (0.7 us into the ramp at ss_cold_rclow) the chains resolve: one bottom plate rises by about 0.6 V in 12 ns, and its top plate follows. The well switch that should carry the well along has only the difference between the two plates on its gate, about 0.9 V, which is under its threshold at -40 C, so the p+ source of the transfer switch charges the well as a diode, and does so at 0.4 V to 0.5 V. Shortly after, while the flying capacitors are still far from their working charge, the bottom plate BB is pulled below ground through its capacitor, by 0.33 V at tt and up to 0.44 V at ss_cold_rclow, which forward biases the drains of its driver's NMOS to the substrate.
+
+### Attempts
+
+Each attempt was run in a scratch copy of the start-up deck (the same ramp, clock and load, 0.1 ns maximum step, VOUT at 0 A) on a netlist edited from that of commit ea12a13, at tt, ff_cold and ss_cold_rclow, with ss_hot added for attempts 2 and 3 and the clock hold, and the first row at tt and ff_cold only. The figures are the largest forward bias in the well and over the substrate.
+
+| Netlist | Well (V) | Substrate (V) |
+|---|---|---|
+| Transfer wells at VOUT (706b903) | 1.05 to 1.13 | 0.28 to 0.34 |
+| Attempt 1: each transfer switch in its own well, switched to the higher of its top plate and VOUT by two cross-connected 2/0.5 um PMOS (with a 5 um or 8 um square MIM from each well to its bottom plate: 0.49 to 0.73) | 0.69 to 0.80 | 0.32 to 0.43 |
+| Attempt 2: one well for both transfer switches, held at the higher top plate by well switches of 0.42, 2, 10 and 4 x 10 um (this release, 3 x 2 um) | 0.41 to 0.50, at every width | 0.10 to 0.50 |
+| Attempt 3: the shared well with a 1 Mohm resistor to VDD that keeps it near VDD before the chains resolve (200 kohm gave 0.40 to 0.60 V) | 0.22 to 0.43 (ss_hot to ss_cold_rclow) | 0.11 to 0.44 |
+| The shared well with an ideal hold of the clock until VDD reaches 1.45 V (a test of the cause, not a circuit) | 0.39 to 0.49 | 0.11 to 0.46 |
+
+The width of the well switch does not matter, because its gate drive and not its size is short at the moment the chains resolve. The resistor precharges the well before that moment, but between plate peaks it drains the well towards VDD, by about 1.5 V in a half period at 1 Mohm, and a resistor large enough to avoid that (16 Mohm or more) lags the supply ramp by more than a volt. Holding the clock did not help, because the chains resolve from the supply ramp alone. A 10 us ramp instead of 1 us gave 0.33 V to 0.44 V in the well on attempt 2, so the ramp rate is not the cause either.
+
+The row is therefore missed and stands in `signoff/pending` with these attempts. The next design must give the clock chains a defined state from the first few hundred millivolts of supply, so that no bottom plate steps while the switches lack gate drive, and must keep the bottom plates above ground while the flying capacitors charge. It is a change of the pump's circuit and gets its own review first.
 
 ## Prediction
 
@@ -88,7 +117,7 @@ Attempt 1 under-predicted most where the supply is lowest and the PMOS threshold
 
 The efficiency is the output power over the power of VDD and CLK. Each cycle VDD gives the load's charge twice, once through the charge switches and once through the drivers. The drivers also swing the top plates' Cp, the bottom plates' parasitic and Qx of both edges, the second inverters charge the drivers' gates and the latch, and the first inverters and the complement inverter charge the gates of the next stage. The MIM model of SKY130 has no bottom-plate capacitance and `kits/sky130.tcl` gives none, so that part is zero on the schematic. CLK drives gates straight from its source, which takes back on the falling edge what it gave on the rising one, and is left out.
 
-The gap between VOUT/(2 VDD) and the efficiency at 50 uA is split below into its parts, in percentage points. The ngspice parts come from the supply current of each group of devices, measured in a scratch copy of the prediction deck whose netlist gives each group its own 0 V source and which saves those currents (netlist with junction geometry, 15 us to 20 us of the run). The charge switches carry the load current and no more, and CLK takes under 0.1 uW, so neither appears. The predicted parts and efficiency come from the check-predict run named under Comparison.
+The gap between VOUT/(2 VDD) and the efficiency at 50 uA is split below into its parts, in percentage points. The split was made at 706b903, before the well switches, which add their gates to the drivers' load and took the simulated efficiency at 50 uA down by 0.5 to 0.9 points. The ngspice parts come from the supply current of each group of devices, measured in a scratch copy of the prediction deck whose netlist gives each group its own 0 V source and which saves those currents (netlist with junction geometry, 15 us to 20 us of the run). The charge switches carry the load current and no more, and CLK takes under 0.1 uW, so neither appears. The predicted parts and efficiency in this table come from the check-predict run of 706b903.
 
 | Corner | VOUT/(2 VDD), ngspice / predicted | Drivers beyond the load, ngspice / predicted (Cp, Qx) | Second inverters, ngspice / predicted | First inverters and latch, ngspice / predicted | Efficiency, ngspice / predicted |
 |---|---|---|---|---|---|
@@ -103,26 +132,26 @@ The drivers' part also holds the current that flows straight through each driver
 
 `make check-predict` runs `benches/predict_pump.sp`, which holds the same circuit and measures as `benches/pump.sp` and runs the four loads in turn in one ngspice process. It compares the droop and the ripple at every load within 30%, and requires the droop to rise from 25 uA to 50 uA in both the prediction and the simulation. The efficiency at 50 uA is a stretch comparison within 5 percentage points, printed but never failing the check. A refused row fails its comparisons.
 
-These figures come from the check-predict run of this release's sizes on the netlist that gives every MOS its junction geometry. Every comparison passed, and every efficiency met its stretch.
+These figures come from a `make check-predict KIT=sky130 BLOCKS=pump` run of the sizes and netlist of commit ea12a13, with the well switches and every MOS's junction geometry. Every comparison passed, and every efficiency met its stretch (78.1% to 79.9% simulated, 78.4% to 81.6% predicted). With the transfer wells at VOUT, at 706b903, the no-load ripple at ss_hot was 2.03 mV and the droop at 50 uA 198.8 mV there.
 
 | Corner | Load (uA) | Droop, predicted / ngspice (mV) | Ripple, predicted / ngspice (mV) |
 |---|---|---|---|
-| tt | 0 | 26.7 / 27.2 | 2.33 / 2.13 |
-| tt | 10 | 64.4 / 63.7 | 4.75 / 4.05 |
-| tt | 25 | 121.0 / 118.9 | 8.40 / 7.80 |
-| tt | 50 | 215.8 / 212.1 | 14.08 / 14.15 |
-| ss_hot | 0 | 20.8 / 23.2 | 1.63 / 2.03 |
-| ss_hot | 10 | 55.5 / 57.5 | 3.46 / 3.17 |
-| ss_hot | 25 | 108.3 / 109.6 | 6.19 / 6.13 |
-| ss_hot | 50 | 200.1 / 198.8 | 10.31 / 11.01 |
-| ff_cold | 0 | 33.9 / 35.5 | 2.43 / 2.07 |
-| ff_cold | 10 | 76.5 / 76.3 | 5.43 / 4.82 |
-| ff_cold | 25 | 140.3 / 136.8 | 9.93 / 9.35 |
-| ff_cold | 50 | 246.8 / 238.0 | 17.17 / 16.72 |
-| ss_cold_rclow | 0 | 26.4 / 25.5 | 2.93 / 2.74 |
-| ss_cold_rclow | 10 | 69.4 / 67.8 | 4.93 / 4.89 |
-| ss_cold_rclow | 25 | 134.5 / 132.2 | 7.85 / 8.46 |
-| ss_cold_rclow | 50 | 251.7 / 242.8 | 11.23 / 14.01 |
+| tt | 0 | 29.2 / 31.0 | 2.34 / 2.39 |
+| tt | 10 | 66.9 / 67.3 | 4.76 / 4.31 |
+| tt | 25 | 123.6 / 122.2 | 8.40 / 8.08 |
+| tt | 50 | 218.4 / 215.0 | 14.08 / 14.22 |
+| ss_hot | 0 | 22.8 / 25.7 | 1.63 / 2.12 |
+| ss_hot | 10 | 57.5 / 60.0 | 3.46 / 3.30 |
+| ss_hot | 25 | 110.3 / 112.0 | 6.19 / 6.19 |
+| ss_hot | 50 | 202.1 / 201.4 | 10.31 / 10.97 |
+| ff_cold | 0 | 37.2 / 40.0 | 2.43 / 2.34 |
+| ff_cold | 10 | 79.7 / 80.8 | 5.43 / 5.08 |
+| ff_cold | 25 | 143.5 / 141.6 | 9.94 / 9.56 |
+| ff_cold | 50 | 250.0 / 242.0 | 17.17 / 16.87 |
+| ss_cold_rclow | 0 | 28.9 / 30.0 | 2.95 / 3.38 |
+| ss_cold_rclow | 10 | 71.9 / 72.2 | 4.95 / 5.46 |
+| ss_cold_rclow | 25 | 137.0 / 136.6 | 7.87 / 8.98 |
+| ss_cold_rclow | 50 | 254.2 / 248.1 | 11.24 / 14.28 |
 
 The no-load ripple depends on the netlist and on the solver more than the other figures. Before the junction geometry was added, ngspice gave 1.76 mV at tt, 1.71 mV at ss_hot, 1.62 mV at ff_cold and 2.72 mV at ss_cold_rclow, and the model, which does not see the junctions, would have been 32% high at tt and 50% high at ff_cold. In a scratch copy of the prediction deck at tt on the netlist with junctions, a maximum step of 0.05 ns and a reltol of 1e-5 gave 2.25 mV, against 2.13 mV with the deck's own settings.
 
@@ -130,17 +159,55 @@ Halving the resistance of both switches moves the predicted droop by at most 5.3
 
 ## Testbench
 
-`benches/pump.sp` clocks the pump at 10 MHz with 1 ns edges, loads VOUT with the load current and 100 pF, and starts VOUT 0.2 V under twice VDD. It solves its operating point by Newton's method alone (doc/sizing.md), runs a 20 us transient with a fixed maximum step of 0.2 ns and reads the last 5 us. It prints the droop (twice the mean VDD less the mean VOUT, in V), the ripple (VOUT peak to peak, in mV) and the efficiency (output power over the power of VDD and CLK, in %). At tt a 0.1 ns step moved the droop by 0.5% and the ripple by 1.6%, and took twice as long.
+`benches/pump.sp` clocks the pump at 10 MHz with 1 ns edges, loads VOUT with the load current and 100 pF, and starts VOUT 0.2 V under twice VDD. It solves its operating point by Newton's method alone (doc/sizing.md), runs a 20 us transient with the trapezoidal rule and a fixed maximum step of 0.2 ns, and reads the last 5 us. It prints the droop (twice the mean VDD less the mean VOUT, in V), the ripple (VOUT peak to peak, in mV), the efficiency (output power over the power of VDD and CLK, in %) and the settling. The settling is the change of the mean VOUT from the window of 16 us to 18 us to that of 18 us to 20 us, over the ripple. The `settling` row holds it to at most 0.1 at 0 and 50 uA, so that the other figures are read from a settled output. `benches/predict_pump.sp` prints the same figures for each of its loads (`settling_1` to `settling_4`).
+
+Note that an ngspice measure rounds its result to 7 digits, which is 1 uV at VOUT and would leave the difference of two window means at 0 for a settled pump. Both decks therefore take the two means as one integral of VOUT less its mean, with the sign of each window.
+
+### Start-up
+
+`benches/pump_startup.sp` ramps VDD from 0 V to its corner value in 1 us and clocks the pump from 0.25 us, with CLK scaled by VDD so that it stays at VDD levels during the ramp. VOUT starts at 0 V. The load is a resistor that draws the load current at twice VDD, because a current sink would pull VOUT below ground while VDD is 0 V. The bench runs 4 us with a fixed maximum step of 0.1 ns and prints the largest forward bias of any junction of the pump (`forward_bias`), the largest of each group below, the time of the peak (`forward_time`) and VOUT at 4 us (`vout_end`).
+
+| Figure | Junctions |
+|---|---|
+| `forward_well` | TA, TB and VOUT (p+) over WELL |
+| `forward_substrate` | TA, TB, BA, BB, A1, A2, B1, B2, CKB (n+) and WELL over the substrate at VSS |
+| `forward_vdd_well` | BA, BB, A1, A2, B1, B2 and CKB (p+ of the inverters' PMOS) over VDD |
+
+The `forward_bias` row allows at most 0.3 V. On the netlist of ea12a13 it is missed at every corner, from 0.390 V at ss_hot to 0.493 V at ss_cold_rclow, with the same figure at 0 and 50 uA. The peak is always in the shared well, with a top plate above WELL (TA at tt, TB at the other corners) between 0.51 us and 0.70 us, while VDD is still ramping. Scratch copies of these runs that print the extreme of each node show that the substrate group alone would also miss the row, because the bottom plate BB falls 0.33 V (tt), 0.42 V (ff_cold) and 0.44 V (ss_cold_rclow) below ground. At ss_hot it falls 0.10 V, and CKB at 0.14 V is the largest substrate bias there.
+
+### Integration method
+
+The pump decks were run at tt and 50 uA with the trapezoidal rule and with Gear, each at the deck's 0.2 ns step and at 0.1 ns. The runs were made with `signoff sim signoff/pump_sky130.toml pump --schematic --corner tt --samples 0 --at iload=50u` on copies of `benches/pump.sp` that differ only in the method and the step, on the netlist of commit ea12a13. Run times are those of one ngspice process with one thread, with up to four runs at once on an eight-core machine.
+
+| Method | Step | Droop (mV) | Ripple (mV) | Efficiency (%) | Settling | Run time (s) |
+|---|---|---|---|---|---|---|
+| Trapezoidal | 0.2 ns | 214.99 | 14.225 | 79.267 | 6.8e-6 | 22.3 |
+| Trapezoidal | 0.1 ns | 216.63 | 14.499 | 78.962 | 9.4e-7 | 42.7 |
+| Gear | 0.2 ns | 217.14 | 14.578 | 79.069 | 1.1e-5 | 24.5 |
+| Gear | 0.1 ns | 215.97 | 14.498 | 79.104 | 1.2e-5 | 41.4 |
+
+At 50 uA, halving the step moved the trapezoidal figures by +0.76% (droop), +1.93% (ripple) and -0.31 points (efficiency), and the Gear figures by -0.54%, -0.55% and +0.04 points. With a 0.05 ns step both methods agree (droop 216.55 mV and 216.56 mV, ripple 14.539 mV and 14.538 mV, efficiency 78.98% and 78.97%), and Gear at 0.2 ns is within 0.3% of them where the trapezoidal rule is 2.2% low in ripple.
+
+Without load the order is reversed. The same runs at 0 A gave the following.
+
+| Method | Droop at 0.2 / 0.1 / 0.05 ns (mV) | Ripple at 0.2 / 0.1 / 0.05 ns (mV) |
+|---|---|---|
+| Trapezoidal | 30.99 / 30.41 / 30.60 | 2.390 / 2.377 / 2.423 |
+| Gear | 31.98 / 29.70 / 30.67 | 2.511 / 2.319 / 2.432 |
+
+Here halving the step moved Gear's droop by 7.1% and its ripple by 7.6%, and the trapezoidal rule's by 1.9% and 0.5%. Gear at 0.2 ns is 4.3% high in no-load droop and 3.3% high in no-load ripple against the 0.05 ns runs, where the trapezoidal rule is within 1.4%. Over both loads the trapezoidal figures move by at most 1.9% when the step is halved, against 7.6% for Gear, so both pump decks keep the trapezoidal rule at 0.2 ns. Every difference is far inside the rows and the 30% of the prediction check.
 
 ## Sign-off figures
 
-`signoff run signoff/pump_sky130.toml` on the schematic, four corners. Each row is met on the schematic, and the droop and ripple rows stay open in `signoff/pending` until the pump has a layout.
+`signoff run signoff/pump_sky130.toml` on the schematic of commit ea12a13 with the benches of this release, four corners. The droop, ripple and settling rows are met on the schematic and stay open in `signoff/pending` until the pump has a layout. The forward-bias row is missed and stands there with its attempts (Start-up above).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| droop | at most 0.4 V | 0.240 V | ss_cold_rclow, 50 uA |
-| ripple | at most 40 mV | 16.8 mV | ff_cold, 50 uA |
-| efficiency (stretch) | none | 80.5% to 82.1% | |
+| droop | at most 0.4 V | 0.248 V | ss_cold_rclow, 50 uA |
+| ripple | at most 40 mV | 16.9 mV | ff_cold, 50 uA |
+| settling (own row) | at most 0.1 | 2.0e-5 | ss_hot, 50 uA |
+| forward_bias (own row) | at most 0.3 V | 0.493 V, missed | ss_cold_rclow |
+| efficiency (stretch) | none | 78.1% to 79.9% | |
 | area (stretch) | none | not measured, no layout | |
 
 The crossing study of the pump is in doc/crossings.md.
