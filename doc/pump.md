@@ -61,9 +61,11 @@ Each attempt was run in a scratch copy of the start-up deck (the same ramp, cloc
 | Attempt 1: each transfer switch in its own well, switched to the higher of its top plate and VOUT by two cross-connected 2/0.5 um PMOS (with a 5 um or 8 um square MIM from each well to its bottom plate: 0.49 to 0.73) | 0.69 to 0.80 | 0.32 to 0.43 |
 | Attempt 2: one well for both transfer switches, held at the higher top plate by well switches of 0.42, 2, 10 and 4 x 10 um (this release, 3 x 2 um) | 0.41 to 0.50, at every width | 0.10 to 0.50 |
 | Attempt 3: the shared well with a 1 Mohm resistor to VDD that keeps it near VDD before the chains resolve (200 kohm gave 0.40 to 0.60 V) | 0.22 to 0.43 (ss_hot to ss_cold_rclow) | 0.11 to 0.44 |
+| Attempt 4: the shared well with a PMOS capacitor from each top plate to it (gate on the plate, 10/5, 10/10 and 20/10 um), to carry the well up with the rising plate | 0.33 to 0.50 | 0.12 to 0.61 |
+| The shared well with a diode-connected 2/0.5 or 10/0.5 um PMOS from VDD to keep it near VDD | 0.26 to 0.46 | 0.11 to 0.44 |
 | The shared well with an ideal hold of the clock until VDD reaches 1.45 V (a test of the cause, not a circuit) | 0.39 to 0.49 | 0.11 to 0.46 |
 
-The width of the well switch does not matter, because its gate drive and not its size is short at the moment the chains resolve. The resistor precharges the well before that moment, but between plate peaks it drains the well towards VDD, by about 1.5 V in a half period at 1 Mohm, and a resistor large enough to avoid that (16 Mohm or more) lags the supply ramp by more than a volt. Holding the clock did not help, because the chains resolve from the supply ramp alone. A 10 us ramp instead of 1 us gave 0.33 V to 0.44 V in the well on attempt 2, so the ramp rate is not the cause either.
+The width of the well switch does not matter, because its gate drive and not its size is short at the moment the chains resolve. The resistor precharges the well before that moment, but between plate peaks it drains the well towards VDD, by about 1.5 V in a half period at 1 Mohm, and a resistor large enough to avoid that (16 Mohm or more) lags the supply ramp by more than a volt. Holding the clock did not help, because the chains resolve from the supply ramp alone. The plate capacitors couple the well to both plates, which move in antiphase, so the well still stays behind the rising plate, and the added load moved the largest well bias into steady pumping (2 us to 3.4 us) and took a bottom plate further below ground. The diode from VDD does not hold the well up either: in a DC sweep of one 10/0.5 um device at ss and -40 C, its 2.9 um2 p+ source carried 5 nA into the well at 0.6 V of forward bias, so the well lags the supply by about 0.6 V, and that junction is then forward biased itself. A 10 us ramp instead of 1 us gave 0.33 V to 0.44 V in the well on attempt 2, so the ramp rate is not the cause either.
 
 The row is therefore missed and stands in `signoff/pending` with these attempts. The next design must give the clock chains a defined state from the first few hundred millivolts of supply, so that no bottom plate steps while the switches lack gate drive, and must keep the bottom plates above ground while the flying capacitors charge. It is a change of the pump's circuit and gets its own review first.
 
