@@ -63,11 +63,14 @@ Each attempt was run in a scratch copy of the start-up deck (the same ramp, cloc
 | Attempt 3: the shared well with a 1 Mohm resistor to VDD that keeps it near VDD before the chains resolve (200 kohm gave 0.40 to 0.60 V) | 0.22 to 0.43 (ss_hot to ss_cold_rclow) | 0.11 to 0.44 |
 | Attempt 4: the shared well with a PMOS capacitor from each top plate to it (gate on the plate, 10/5, 10/10 and 20/10 um), to carry the well up with the rising plate | 0.33 to 0.50 | 0.12 to 0.61 |
 | The shared well with a diode-connected 2/0.5 or 10/0.5 um PMOS from VDD to keep it near VDD | 0.26 to 0.46 | 0.11 to 0.44 |
+| Attempt 5: the shared well with an ideal 0.5 pF or 2 pF capacitor from VDD, which carries the well up with the supply before the chains resolve | 0.19 to 0.45 | 0.08 to 0.35 |
 | The shared well with an ideal hold of the clock until VDD reaches 1.45 V (a test of the cause, not a circuit) | 0.39 to 0.49 | 0.11 to 0.46 |
 
 The width of the well switch does not matter, because its gate drive and not its size is short at the moment the chains resolve. The resistor precharges the well before that moment, but between plate peaks it drains the well towards VDD, by about 1.5 V in a half period at 1 Mohm, and a resistor large enough to avoid that (16 Mohm or more) lags the supply ramp by more than a volt. Holding the clock did not help, because the chains resolve from the supply ramp alone. The plate capacitors couple the well to both plates, which move in antiphase, so the well still stays behind the rising plate, and the added load moved the largest well bias into steady pumping (2 us to 3.4 us) and took a bottom plate further below ground. The diode from VDD does not hold the well up either: in a DC sweep of one 10/0.5 um device at ss and -40 C, its 2.9 um2 p+ source carried 5 nA into the well at 0.6 V of forward bias, so the well lags the supply by about 0.6 V, and that junction is then forward biased itself. A 10 us ramp instead of 1 us gave 0.33 V to 0.44 V in the well on attempt 2, so the ramp rate is not the cause either.
 
-The row is therefore missed and stands in `signoff/pending` with these attempts. The next design must give the clock chains a defined state from the first few hundred millivolts of supply, so that no bottom plate steps while the switches lack gate drive, and must keep the bottom plates above ground while the flying capacitors charge. It is a change of the pump's circuit and gets its own review first.
+Attempt 5 removes the event at the resolve (0.49 V to 0.20 V at ss_cold_rclow) and shows the second one. While VOUT is still low, each clock edge raises the peak of the top plates by a few hundred millivolts, and at the edge where the rising bottom plate leads the falling one (by about 0.3 ns at tt), the rising plate stands 0.29 V to 0.45 V above the well for a fraction of a nanosecond before the falling plate gives the well switch its gate drive. That event sets 0.43 V at tt and 0.45 V at ss_hot, 1.1 us into the run, and 0.43 V at ff_cold at 2.0 us.
+
+The row is therefore missed and stands in `signoff/pending` with these attempts. The next design must carry the well up with the supply before the chains resolve (as attempt 5 does), must not let the rising plate lead the falling one while VOUT builds up, and must keep the bottom plates above ground while the flying capacitors charge. It is a change of the pump's circuit and gets its own review first.
 
 ## Prediction
 
