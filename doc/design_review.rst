@@ -505,7 +505,9 @@ signoff/pending or in the issues that follow.
        0.390 V to 0.493 V on the start-up bench at the four pump corners,
        from 1.13 V with the wells at VOUT. The three attempts, the cause (the
        clock chains resolve at about 1.1 V of supply, when no well switch has
-       the gate drive to follow the top plate) and the next design are in
+       the gate drive to follow the top plate, and while VOUT builds up the
+       rising plate leads the falling one at one clock edge) and the next
+       design are in
        doc/pump.md (Start-up), and the row stands in signoff/pending. The
        prediction check holds every pump figure with the well switches
        (tests/pump.test 12.1 to 12.5 for their sizing, tests/benches.test
