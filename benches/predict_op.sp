@@ -17,7 +17,7 @@ VCL cl 0 0
 * Newton's method alone, from guesses taken from the predicted operating point
 .param guess_scale = 1
 .param guess_load = {iload}
-.option itl1=100 gminsteps=0 srcsteps=0
+.option klu itl1=100 gminsteps=0 srcsteps=0
 
 .control
 set num_threads=1

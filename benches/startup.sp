@@ -13,7 +13,7 @@ CL vout 0 {cload}
 * at ff_cold_rchigh and 10 mA when the bias reference of the SG13G2 LDO snapped on.
 .param guess_scale = 0
 .param guess_load = {iload}
-.option method=gear itl1=100 gminsteps=0 srcsteps=0
+.option klu method=gear itl1=100 gminsteps=0 srcsteps=0
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ CL vout 0 {cload}
 * Newton's method alone, from guesses taken from the predicted operating point
 .param guess_scale = 1
 .param guess_load = 0.1m
-.option itl1=100 gminsteps=0 srcsteps=0
+.option klu itl1=100 gminsteps=0 srcsteps=0
 
 .control
 set num_threads=1
