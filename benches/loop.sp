@@ -30,10 +30,10 @@ let icl = abs(i(vcl))
 if icl < 1e-9
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0
-  ac dec 40 10 1g
+  ac dec 20 10 100meg
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
-  ac dec 40 10 1g
+  ac dec 20 10 100meg
 
   * combine both injections into the loop gain
   let volt_ratio = -ac1.v(vout) / ac1.v(sense)

@@ -48,14 +48,14 @@ foreach index 1 2 3 4 5
   if icl < 1e-9
     alter @vprobe[acmag] = 1
     alter @iprobe[acmag] = 0
-    ac dec 40 10 1g
+    ac dec 20 10 100meg
 
     * Keep the name of this sweep's plot, because each load adds two plots
     * and a fixed name such as ac1 would read the first load's sweep.
     set voltage_plot = $curplot
     alter @vprobe[acmag] = 0
     alter @iprobe[acmag] = 1
-    ac dec 40 10 1g
+    ac dec 20 10 100meg
 
     * combine both injections into the loop gain
     let volt_ratio = -{$voltage_plot}.v(vout) / {$voltage_plot}.v(sense)
