@@ -7,7 +7,7 @@ XDUT vdd clk vout 0 pamsize_pump
 VLOAD vout load 0
 ILOAD load 0 {iload}
 CL vout 0 {cload}
-* start near the doubled supply, so that 15 us settles it
+* start near the doubled supply, so that 6 us settles it
 .ic v(vout)={2 * vdd - 0.2}
 
 * Loads of the four slots, light to heavy, and the slot in use. The load
@@ -40,12 +40,12 @@ foreach index 1 2 3 4
   print iload_$index
 
   save v(vout) v(vdd) v(clk) i(vdd) i(vclk) i(vload)
-  * a fixed maximum step of 0.2 ns, a fifth of a clock edge, over 20 us; the figures from the last 5 us
-  tran 0.2n 20u 0 0.2n
-  meas tran vout_mean_$index avg v(vout) from = 15u to = 20u
-  meas tran vout_pp_$index pp v(vout) from = 15u to = 20u
+  * a fixed maximum step of 0.2 ns, a fifth of a clock edge, over 8 us; the figures from the last 2 us, 20 clock periods
+  tran 0.2n 8u 0 0.2n
+  meas tran vout_mean_$index avg v(vout) from = 6u to = 8u
+  meas tran vout_pp_$index pp v(vout) from = 6u to = 8u
   let pin = -(v(vdd) * i(vdd) + v(clk) * i(vclk))
-  meas tran pin_mean_$index avg pin from = 15u to = 20u
+  meas tran pin_mean_$index avg pin from = 6u to = 8u
 
   * Take the supply and the output power from the ideal VDD and load sources,
   * because signoff shows no more than 30 printed figures of a run

@@ -7,7 +7,7 @@ XDUT vdd clk vout 0 pamsize_pump
 VLOAD vout load 0
 ILOAD load 0 {iload}
 CL vout 0 {cload}
-* start near the doubled supply, so that 15 us settles it
+* start near the doubled supply, so that 6 us settles it
 .ic v(vout)={2 * vdd - 0.2}
 
 * Newton's method alone, with no stepping, for the operating point
@@ -19,15 +19,15 @@ optran 1 0 0 0 1u 0
 op
 rusage totiter
 save v(vout) v(vdd) v(clk) i(vdd) i(vclk) i(vload)
-* a fixed maximum step of 0.2 ns, a fifth of a clock edge, over 20 us; the figures from the last 5 us
-tran 0.2n 20u 0 0.2n
-meas tran vout_mean avg v(vout) from = 15u to = 20u
-meas tran vdd_mean avg v(vdd) from = 15u to = 20u
-meas tran vout_pp pp v(vout) from = 15u to = 20u
+* a fixed maximum step of 0.2 ns, a fifth of a clock edge, over 8 us; the figures from the last 2 us, 20 clock periods
+tran 0.2n 8u 0 0.2n
+meas tran vout_mean avg v(vout) from = 6u to = 8u
+meas tran vdd_mean avg v(vdd) from = 6u to = 8u
+meas tran vout_pp pp v(vout) from = 6u to = 8u
 let pout = v(vout) * i(vload)
 let pin = -(v(vdd) * i(vdd) + v(clk) * i(vclk))
-meas tran pout_mean avg pout from = 15u to = 20u
-meas tran pin_mean avg pin from = 15u to = 20u
+meas tran pout_mean avg pout from = 6u to = 8u
+meas tran pin_mean avg pin from = 6u to = 8u
 let droop = 2 * vdd_mean - vout_mean
 let ripple = vout_pp * 1000
 let efficiency = pout_mean / pin_mean * 100
