@@ -26,7 +26,8 @@ $(foreach kit,$(KITS),$(eval $(call kit_tables,$(kit))))
 PACKAGE := bin/pamsize $(wildcard lib/pamsize/*.tcl)
 LAYOUT_SOURCES := $(wildcard lib/pamsize/layout/*.tcl) $(PACKAGE) specs/ldo.tcl
 
-.PHONY: all tables sizes netlist layout test check-predict check-newton signoff check pending clean
+.PHONY: all tables sizes netlist layout test check-predict check-newton signoff check pending clean speed \
+	$(foreach kit,$(KITS),ldo-$(kit))
 
 all: tables sizes netlist layout
 
@@ -59,6 +60,9 @@ build/$(1)/pamsize_ldo.gds: build/$(1)/ldo.sizes kits/$(1).tcl $$(wildcard kits/
 	bin/pamsize layout ldo $(1)
 endef
 $(foreach kit,$(KITS),$(eval $(call kit_layout,$(kit))))
+
+# the netlist and layout of one kit's LDO, which is all that a fault planted in that kit rebuilds
+$(foreach kit,$(KITS),$(eval ldo-$(kit): build/$(kit)/pamsize_ldo.spice build/$(kit)/pamsize_ldo.gds))
 
 # the tests read the tables, sizes, predictions and netlists under build/
 test: tables sizes netlist
