@@ -85,15 +85,19 @@ check-predict:
 	done
 
 # Only a last line of SIGNOFF PASS is a sign-off, OPEN means every failure is listed in
-# signoff/pending. The configurations run side by side when the machine has four cores or more.
-SIGNOFF_JOBS ?= $(if $(filter 1 2 3,$(JOBS)),1,2)
+# signoff/pending. The three configurations start together, the SKY130 LDO first and at
+# normal priority, the others at nice 10. They take the cores that the SKY130 faults leave
+# idle (each fault runs on one core, and the longest runs alone) and then the rest, so no
+# core waits while a configuration is queued.
+SIGNOFF_JOBS ?= 3
+SIGNOFF_FIRST := ldo_sky130
+SIGNOFF_CONFIGS := $(SIGNOFF_FIRST) ldo_ihp pump_sky130
 signoff: all
-	$(MAKE) --no-print-directory -j$(SIGNOFF_JOBS) --output-sync=target signoff-ldo_sky130 signoff-ldo_ihp \
-		signoff-pump_sky130
+	$(MAKE) --no-print-directory -j$(SIGNOFF_JOBS) --output-sync=target $(addprefix signoff-,$(SIGNOFF_CONFIGS))
 
 signoff-%:
-	@start=$$(date +%s); signoff run signoff/$*.toml; \
-		echo "signoff/$*.toml took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(if $(filter $*,$(SIGNOFF_FIRST)),,nice -n 10) signoff run signoff/$*.toml; \
+		status=$$?; echo "signoff/$*.toml took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Every operating point that the sign-off and the prediction check solved must have
 # been reached by Newton's method alone within ngspice's standard 100 steps. The
