@@ -99,6 +99,22 @@ signoff-%:
 	@start=$$(date +%s); $(if $(filter $*,$(SIGNOFF_FIRST)),,nice -n 10) signoff run signoff/$*.toml; \
 		status=$$?; echo "signoff/$*.toml took $$(( $$(date +%s) - start )) s"; exit $$status
 
+# One short run rates the machine: the SKY130 start-up deck at tt and 0.1 mA on the
+# schematic, on one core. The stage times are also given in units of this run, so that
+# CI runs on different machines can be compared.
+SPEED := build/speed
+speed: build/sky130/pamsize_ldo.spice build/sky130/ldo_guess.spice
+	@rm -rf $(SPEED) $(SPEED).log $(SPEED).seconds; mkdir -p build; \
+	start=$$(date +%s.%N); \
+	signoff sim signoff/ldo_sky130.toml startup --schematic --corner tt --at iload=0.1m --samples 0 -j 1 \
+		--out $(SPEED) > $(SPEED).log 2>&1; status=$$?; \
+	end=$$(date +%s.%N); \
+	if [ $$status -ne 0 ] || ! grep -Eq '^startup tt cload=100p iload=0.1m: ramp_peak=[-+0-9.e]+, vout=[-+0-9.e]+, startup_peak=[-+0-9.e]+, vout_fast=[-+0-9.e]+$$' $(SPEED).log; then \
+		cat $(SPEED).log; echo "speed: the start-up run failed or printed no figures (exit status $$status)"; exit 1; \
+	fi; \
+	awk -v start=$$start -v end=$$end 'BEGIN {printf "%.1f\n", end - start}' > $(SPEED).seconds; \
+	echo "speed: the SKY130 start-up deck at tt and 0.1 mA on the schematic took $$(cat $(SPEED).seconds) s"
+
 # Every operating point that the sign-off and the prediction check solved must have
 # been reached by Newton's method alone within ngspice's standard 100 steps. The
 # benches that the prediction check leaves out are run on the schematic at tt first.
@@ -121,18 +137,28 @@ pending:
 	@echo "==== signoff/pending"
 	@cat signoff/pending
 
-# The stages run in turn, each with every core, and each says how long it took.
-# The open items are printed whether or not a stage failed.
-STAGES := tables sizes test all check-predict signoff check-newton
+# The stages run in turn, each with every core, and each says how long it took. The
+# speed run comes once the sizes exist, because its deck needs the sized netlist, and
+# the table at the end gives every stage in units of it. The open items are printed
+# whether or not a stage failed.
+STAGES := tables sizes speed test all check-predict signoff check-newton
 check:
-	@for stage in $(STAGES); do \
+	@times=""; for stage in $(STAGES); do \
 		start=$$(date +%s); \
 		if ! $(MAKE) --no-print-directory $$stage; then \
 			echo "==== stage $$stage failed after $$(( $$(date +%s) - start )) s"; \
 			$(MAKE) --no-print-directory pending; \
 			exit 1; \
 		fi; \
-		echo "==== stage $$stage took $$(( $$(date +%s) - start )) s"; \
+		seconds=$$(( $$(date +%s) - start )); \
+		times="$$times $$stage:$$seconds"; \
+		echo "==== stage $$stage took $$seconds s"; \
+	done; \
+	unit=$$(cat $(SPEED).seconds); \
+	echo "==== stage times, in seconds and in speed runs of $$unit s"; \
+	for pair in $$times; do \
+		awk -v stage=$${pair%%:*} -v seconds=$${pair#*:} -v unit=$$unit \
+			'BEGIN {printf "%-14s %6d s %8.1f\n", stage, seconds, unit > 0 ? seconds / unit : 0}'; \
 	done; \
 	$(MAKE) --no-print-directory pending
 
