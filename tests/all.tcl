@@ -19,19 +19,13 @@ foreach row [split [read $channel] \n] {
 close $channel
 set missed {}
 
-foreach file [lsort [glob -directory $folder *.test]] {
-    set name [file tail $file]
-    puts "==== $name"
-    flush stdout
-
-    # Run each file in its own tclsh and keep its summary line
-    set channel [open |[list [info nameofexecutable] $file {*}$argv 2>@1] r]
+# Judge one test file from its output and exit status
+proc judge {name output status} {
+    global passed failed misses missed
     set summary ""
     set failures {}
     set passes {}
-    while {[gets $channel row] >= 0} {
-        puts $row
-        flush stdout
+    foreach row [split $output \n] {
         if {[regexp "^$name:\\s+Total\\s+(\\d+)\\s+Passed\\s+(\\d+)\\s+Skipped\\s+(\\d+)\\s+Failed\\s+(\\d+)" \
                 $row -> total file_passed skipped file_failed]} {
             set summary [list $total $file_passed $skipped $file_failed]
@@ -43,17 +37,12 @@ foreach file [lsort [glob -directory $folder *.test]] {
             lappend passes $test
         }
     }
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set status 1
-        puts "$name: $message"
-    }
 
     # Count a crash, a missing summary or a skip as a failure
     if {$summary eq ""} {
         puts "$name: no summary line, counted as one failure"
         incr failed
-        continue
+        return
     }
     lassign $summary total file_passed skipped file_failed
     if {$status != 0 && $file_failed == 0} {
@@ -85,6 +74,55 @@ foreach file [lsort [glob -directory $folder *.test]] {
         puts "$name: $skipped skipped, counted as failures"
         incr failed $skipped
     }
+}
+
+# Take a finished file's output and print it whole
+proc collect {name channel} {
+    global output running
+    append output($name) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    set status 0
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        set status 1
+        append output($name) "$name: $message\n"
+    }
+    puts "==== $name"
+    puts -nonewline $output($name)
+    judge $name $output($name) $status
+    flush stdout
+    unset output($name)
+    incr running -1
+}
+
+# Run the files side by side, each in its own tclsh, one for each core unless
+# TEST_JOBS says otherwise. The largest start first, because they run longest,
+# and each file's output is printed once it has ended.
+set jobs [expr {[info exists ::env(TEST_JOBS)] ? $::env(TEST_JOBS) : [exec nproc]}]
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    puts "TEST_JOBS must be a whole number of 1 or more, not \"$jobs\""
+    exit 1
+}
+set running 0
+set files [lsort [glob -directory $folder *.test]]
+set files [lsort -command {apply {{a b} {expr {[file size $b] - [file size $a]}}}} $files]
+foreach file $files {
+    while {$running >= $jobs} {
+        vwait running
+    }
+    set name [file tail $file]
+    puts "==== $name started"
+    flush stdout
+    set output($name) ""
+    set channel [open |[list [info nameofexecutable] $file {*}$argv 2>@1] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list collect $name $channel]
+    incr running
+}
+while {$running > 0} {
+    vwait running
 }
 
 if {[llength $missed] > 0} {
