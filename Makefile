@@ -158,7 +158,7 @@ check:
 	echo "==== stage times, in seconds and in speed runs of $$unit s"; \
 	for pair in $$times; do \
 		awk -v stage=$${pair%%:*} -v seconds=$${pair#*:} -v unit=$$unit \
-			'BEGIN {printf "%-14s %6d s %8.1f\n", stage, seconds, unit > 0 ? seconds / unit : 0}'; \
+			'BEGIN {printf "%-14s %6d s %8.1f\n", stage, seconds, (unit > 0 ? seconds / unit : 0)}'; \
 	done; \
 	$(MAKE) --no-print-directory pending
 
