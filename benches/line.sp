@@ -22,7 +22,7 @@ rusage totiter
 * Ramp the input rather than solve each end as an operating point or a DC
 * sweep. Newton from the fitted guesses failed at 3.6 V at ss_cold_rchigh, and
 * a DC sweep of the SKY130 schematic stopped converging near 3.03 V at tt.
-tran 0.05u 65u 0 0.25u
+tran 0.05u 65u 0 0.2u
 meas tran vout_nominal find v(vout) at = 4u
 meas tran vout_low find v(vout) at = 34u
 meas tran vout_high find v(vout) at = 64u
