@@ -12,8 +12,9 @@ You need two commands.
 | `make layout` | Draws the LDO of each kit in Magic from its sizes (`bin/pamsize layout ldo KIT`, see doc/layout.md) |
 | `make tables` | Builds only the device tables, one ngspice sweep for each kit and corner, side by side (see doc/tables.md) |
 | `make check-predict` | Compares the predictions with ngspice on the schematic netlists (see doc/sizing.md and doc/pump.md); `KIT=sky130 BLOCKS=pump CORNERS=tt` narrows it |
+| `make speed` | Times one start-up run at tt and 0.1 mA on the SKY130 schematic through `signoff sim`, the unit in which doc/ci_budget.md gives the CI budget |
 | `make check-newton` | Checks that every operating point of the last sign-off runs and prediction checks was reached by Newton's method alone within 100 iterations (see doc/sizing.md) |
-| `make check` | Builds the tables and sizes, runs the unit tests (`tclsh tests/all.tcl`), builds everything, runs the prediction check of the LDO on both kits and of the pump, then `signoff run signoff/ldo_sky130.toml` with its planted faults, `signoff run signoff/ldo_ihp.toml` and `signoff run signoff/pump_sky130.toml` (two at a time on four cores or more), then the Newton check, and prints `signoff/pending`. Each stage prints the seconds it took |
+| `make check` | Builds the tables and sizes, runs the unit tests (`tclsh tests/all.tcl`), builds everything, runs the prediction check of the LDO on both kits and of the pump, then `signoff run signoff/ldo_sky130.toml` with its planted faults, `signoff run signoff/ldo_ihp.toml` and `signoff run signoff/pump_sky130.toml` (all three started together, the last two at lower priority), then the Newton check, and prints `signoff/pending`. Each stage prints the seconds it took, and the end gives each stage in units of one short start-up run (`make speed`, see doc/ci_budget.md) |
 
 A unit test that fails and is listed in `signoff/pending` as `pamsize:miss:TEST` is reported as a listed miss and does not fail the run. Such a test that passes fails the run until its row is removed.
 

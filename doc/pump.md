@@ -130,7 +130,7 @@ Halving the resistance of both switches moves the predicted droop by at most 5.3
 
 ## Testbench
 
-`benches/pump.sp` clocks the pump at 10 MHz with 1 ns edges, loads VOUT with the load current and 100 pF, and starts VOUT 0.2 V under twice VDD. It solves its operating point by Newton's method alone (doc/sizing.md), runs a 20 us transient with a fixed maximum step of 0.2 ns and reads the last 5 us. It prints the droop (twice the mean VDD less the mean VOUT, in V), the ripple (VOUT peak to peak, in mV) and the efficiency (output power over the power of VDD and CLK, in %). At tt a 0.1 ns step moved the droop by 0.5% and the ripple by 1.6%, and took twice as long.
+`benches/pump.sp` clocks the pump at 10 MHz with 1 ns edges, loads VOUT with the load current and 100 pF, and starts VOUT 0.2 V under twice VDD. It solves its operating point by Newton's method alone (doc/sizing.md), runs an 8 us transient with a fixed maximum step of 0.2 ns and reads the last 2 us, 20 clock periods. The output settles within 5 us at every corner and load (at ss_cold_rclow and 50 uA the mean over 4 us to 5 us lies 16 uV from the settled one), and the 20 us run of commit 706b903 gave the same droop, ripple and efficiency to within 1 uV of ripple (doc/ci_budget.md). It prints the droop (twice the mean VDD less the mean VOUT, in V), the ripple (VOUT peak to peak, in mV) and the efficiency (output power over the power of VDD and CLK, in %). At tt a 0.1 ns step moved the droop by 0.5% and the ripple by 1.6%, and took twice as long.
 
 ## Sign-off figures
 
