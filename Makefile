@@ -26,7 +26,8 @@ $(foreach kit,$(KITS),$(eval $(call kit_tables,$(kit))))
 PACKAGE := bin/pamsize $(wildcard lib/pamsize/*.tcl)
 LAYOUT_SOURCES := $(wildcard lib/pamsize/layout/*.tcl) $(PACKAGE) specs/ldo.tcl
 
-.PHONY: all tables sizes netlist layout test check-predict check-newton signoff check pending clean
+.PHONY: all tables sizes netlist layout test check-predict check-newton signoff check pending clean speed \
+	$(foreach kit,$(KITS),ldo-$(kit))
 
 all: tables sizes netlist layout
 
@@ -60,6 +61,9 @@ build/$(1)/pamsize_ldo.gds: build/$(1)/ldo.sizes kits/$(1).tcl $$(wildcard kits/
 endef
 $(foreach kit,$(KITS),$(eval $(call kit_layout,$(kit))))
 
+# the netlist and layout of one kit's LDO, which is all that a fault planted in that kit rebuilds
+$(foreach kit,$(KITS),$(eval ldo-$(kit): build/$(kit)/pamsize_ldo.spice build/$(kit)/pamsize_ldo.gds))
+
 # the tests read the tables, sizes, predictions and netlists under build/
 test: tables sizes netlist
 	tclsh tests/all.tcl
@@ -81,15 +85,35 @@ check-predict:
 	done
 
 # Only a last line of SIGNOFF PASS is a sign-off, OPEN means every failure is listed in
-# signoff/pending. The configurations run side by side when the machine has four cores or more.
-SIGNOFF_JOBS ?= $(if $(filter 1 2 3,$(JOBS)),1,2)
+# signoff/pending. The three configurations start together, the SKY130 LDO first and at
+# normal priority, the others at nice 10. They take the cores that the SKY130 faults leave
+# idle (each fault runs on one core, and the longest runs alone) and then the rest, so no
+# core waits while a configuration is queued.
+SIGNOFF_JOBS ?= 3
+SIGNOFF_FIRST := ldo_sky130
+SIGNOFF_CONFIGS := $(SIGNOFF_FIRST) ldo_ihp pump_sky130
 signoff: all
-	$(MAKE) --no-print-directory -j$(SIGNOFF_JOBS) --output-sync=target signoff-ldo_sky130 signoff-ldo_ihp \
-		signoff-pump_sky130
+	$(MAKE) --no-print-directory -j$(SIGNOFF_JOBS) --output-sync=target $(addprefix signoff-,$(SIGNOFF_CONFIGS))
 
 signoff-%:
-	@start=$$(date +%s); signoff run signoff/$*.toml; \
-		echo "signoff/$*.toml took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(if $(filter $*,$(SIGNOFF_FIRST)),,nice -n 10) signoff run signoff/$*.toml; \
+		status=$$?; echo "signoff/$*.toml took $$(( $$(date +%s) - start )) s"; exit $$status
+
+# One short run rates the machine: the SKY130 start-up deck at tt and 0.1 mA on the
+# schematic, on one core. The stage times are also given in units of this run, so that
+# CI runs on different machines can be compared.
+SPEED := build/speed
+speed: build/sky130/pamsize_ldo.spice build/sky130/ldo_guess.spice
+	@rm -rf $(SPEED) $(SPEED).log $(SPEED).seconds; mkdir -p build; \
+	start=$$(date +%s.%N); \
+	signoff sim signoff/ldo_sky130.toml startup --schematic --corner tt --at iload=0.1m --samples 0 -j 1 \
+		--out $(SPEED) > $(SPEED).log 2>&1; status=$$?; \
+	end=$$(date +%s.%N); \
+	if [ $$status -ne 0 ] || ! grep -Eq '^startup tt cload=100p iload=0.1m: ramp_peak=[-+0-9.e]+, vout=[-+0-9.e]+, startup_peak=[-+0-9.e]+, vout_fast=[-+0-9.e]+$$' $(SPEED).log; then \
+		cat $(SPEED).log; echo "speed: the start-up run failed or printed no figures (exit status $$status)"; exit 1; \
+	fi; \
+	awk -v start=$$start -v end=$$end 'BEGIN {printf "%.1f\n", end - start}' > $(SPEED).seconds; \
+	echo "speed: the SKY130 start-up deck at tt and 0.1 mA on the schematic took $$(cat $(SPEED).seconds) s"
 
 # Every operating point that the sign-off and the prediction check solved must have
 # been reached by Newton's method alone within ngspice's standard 100 steps. The
@@ -113,18 +137,28 @@ pending:
 	@echo "==== signoff/pending"
 	@cat signoff/pending
 
-# The stages run in turn, each with every core, and each says how long it took.
-# The open items are printed whether or not a stage failed.
-STAGES := tables sizes test all check-predict signoff check-newton
+# The stages run in turn, each with every core, and each says how long it took. The
+# speed run comes once the sizes exist, because its deck needs the sized netlist, and
+# the table at the end gives every stage in units of it. The open items are printed
+# whether or not a stage failed.
+STAGES := tables sizes speed test all check-predict signoff check-newton
 check:
-	@for stage in $(STAGES); do \
+	@times=""; for stage in $(STAGES); do \
 		start=$$(date +%s); \
 		if ! $(MAKE) --no-print-directory $$stage; then \
 			echo "==== stage $$stage failed after $$(( $$(date +%s) - start )) s"; \
 			$(MAKE) --no-print-directory pending; \
 			exit 1; \
 		fi; \
-		echo "==== stage $$stage took $$(( $$(date +%s) - start )) s"; \
+		seconds=$$(( $$(date +%s) - start )); \
+		times="$$times $$stage:$$seconds"; \
+		echo "==== stage $$stage took $$seconds s"; \
+	done; \
+	unit=$$(cat $(SPEED).seconds); \
+	echo "==== stage times, in seconds and in speed runs of $$unit s"; \
+	for pair in $$times; do \
+		awk -v stage=$${pair%%:*} -v seconds=$${pair#*:} -v unit=$$unit \
+			'BEGIN {printf "%-14s %6d s %8.1f\n", stage, seconds, (unit > 0 ? seconds / unit : 0)}'; \
 	done; \
 	$(MAKE) --no-print-directory pending
 

@@ -8,7 +8,7 @@ VCL cl 0 0
 * Newton's method alone, from guesses taken from the predicted operating point
 .param guess_scale = 1
 .param guess_load = {iload}
-.option itl1=100 gminsteps=0 srcsteps=0
+.option klu itl1=100 gminsteps=0 srcsteps=0
 
 * probe in series from the load point to the sense line
 VPROBE vout sense dc 0 ac 0
@@ -30,10 +30,10 @@ let icl = abs(i(vcl))
 if icl < 1e-9
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0
-  ac dec 40 10 1g
+  ac dec 20 10 100meg
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
-  ac dec 40 10 1g
+  ac dec 20 10 100meg
 
   * combine both injections into the loop gain
   let volt_ratio = -ac1.v(vout) / ac1.v(sense)

@@ -7,7 +7,7 @@ XDUT vdd clk vout 0 pamsize_pump
 VLOAD vout load 0
 ILOAD load 0 {iload}
 CL vout 0 {cload}
-* start near the doubled supply, so that 15 us settles it
+* start near the doubled supply, so that 6 us settles it
 .ic v(vout)={2 * vdd - 0.2}
 
 * Loads of the four slots, light to heavy, and the slot in use. The load
@@ -42,13 +42,13 @@ foreach index 1 2 3 4
   print iload_$index
 
   save v(vout) v(vdd) v(clk) i(vdd) i(vclk) i(vload)
-  * a fixed maximum step of 0.2 ns, a fifth of a clock edge, over 20 us; the figures from the last 5 us
-  tran 0.2n 20u 0 0.2n
-  meas tran vout_mean_$index avg v(vout) from = 15u to = 20u
+  * a fixed maximum step of 0.2 ns, a fifth of a clock edge, over 8 us; the figures from the last 2 us, 20 clock periods
+  tran 0.2n 8u 0 0.2n
+  meas tran vout_mean_$index avg v(vout) from = 6u to = 8u
   let vout_mv = v(vout) * 1000
-  meas tran ripple_$index pp vout_mv from = 15u to = 20u
+  meas tran ripple_$index pp vout_mv from = 6u to = 8u
   let pin = -(v(vdd) * i(vdd) + v(clk) * i(vclk))
-  meas tran pin_mean_$index avg pin from = 15u to = 20u
+  meas tran pin_mean_$index avg pin from = 6u to = 8u
 
   * Take the supply and the output power from the ideal VDD and load sources,
   * and the ripple in mV straight from its measure, because signoff shows no
@@ -59,7 +59,7 @@ foreach index 1 2 3 4
 
   * Drift of the mean over the last 4 us, against the ripple, as in pump.sp.
   * The one integral also keeps two more measures a slot out of the figures.
-  let swing = (v(vout) - vout_mean_$index) * ((time ge 18u) - (time ge 16u) * (time lt 18u))
+  let swing = (v(vout) - vout_mean_$index) * ((time ge 6u) - (time ge 4u) * (time lt 6u))
   let drift = integ(swing)
   let settling_$index = abs(drift[length(drift) - 1]) / 2u / ripple_$index * 1000
   print settling_$index

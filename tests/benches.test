@@ -205,14 +205,14 @@ proc say_forward {test result} {
 }
 
 # Give the settling of a square wave of pp volts rising by slope V/s,
-# read from 16 us to 20 us against its peak to peak from 15 us to 20 us
+# read from 4 us to 8 us against its peak to peak from 6 us to 8 us
 #
 # Both windows hold whole periods, so the square adds nothing to the means. The
-# highest point is the end of the last high level, 50 ns before 20 us, and the
-# lowest the low level at 15 us.
+# highest point is the end of the last high level, 50 ns before 8 us, and the
+# lowest the low level at 6 us.
 proc square_settling {pp slope} {
     set drift [expr {$slope * 2e-6}]
-    set ripple [expr {$pp + $slope * (19.95e-6 - 15e-6)}]
+    set ripple [expr {$pp + $slope * (7.95e-6 - 6e-6)}]
     return [expr {$drift / $ripple}]
 }
 
@@ -441,7 +441,7 @@ test bench-9.1 {a settled square ripple gives a settling near 0 in both pump dec
     lmap value $values {expr {[near $value $hand 1e-3] && $value <= [pump_row_max settling]}}
 } -result {1 1 1 1 1}
 
-test bench-9.2 {a ripple that still rises 1 mV a microsecond gives a settling of 2/14.95, which fails, in both pump decks} -body {
+test bench-9.2 {a ripple that still rises 1 mV a microsecond gives a settling of 2/11.95, which fails, in both pump decks} -body {
     set hand [square_settling 0.01 1e3]
     set values [pump_settling bench_drifting_pump.spice]
     puts "  bench-9.2: settling [join [lmap value $values {format %.5f $value}] {, }], by hand [format %.5f $hand]"

@@ -164,7 +164,7 @@ Halving the resistance of both switches moves the predicted droop by at most 5.3
 
 ## Testbench
 
-`benches/pump.sp` clocks the pump at 10 MHz with 1 ns edges, loads VOUT with the load current and 100 pF, and starts VOUT 0.2 V under twice VDD. It solves its operating point by Newton's method alone (doc/sizing.md), runs a 20 us transient with the trapezoidal rule and a fixed maximum step of 0.2 ns, and reads the last 5 us. It prints the droop (twice the mean VDD less the mean VOUT, in V), the ripple (VOUT peak to peak, in mV), the efficiency (output power over the power of VDD and CLK, in %) and the settling. The settling is the change of the mean VOUT from the window of 16 us to 18 us to that of 18 us to 20 us, over the ripple. The `settling` row holds it to at most 0.1 at 0 and 50 uA, so that the other figures are read from a settled output. `benches/predict_pump.sp` prints the same figures for each of its loads (`settling_1` to `settling_4`).
+`benches/pump.sp` clocks the pump at 10 MHz with 1 ns edges, loads VOUT with the load current and 100 pF, and starts VOUT 0.2 V under twice VDD. It solves its operating point by Newton's method alone (doc/sizing.md), runs an 8 us transient with the trapezoidal rule and a fixed maximum step of 0.2 ns, and reads the last 2 us, 20 clock periods. The 20 us run of commit 706b903 gave the same droop, ripple and efficiency to within 1 uV of ripple (doc/ci_budget.md). It prints the droop (twice the mean VDD less the mean VOUT, in V), the ripple (VOUT peak to peak, in mV), the efficiency (output power over the power of VDD and CLK, in %) and the settling. The settling is the change of the mean VOUT from the window of 4 us to 6 us to that of 6 us to 8 us, over the ripple. The `settling` row holds it to at most 0.1 at 0 and 50 uA, so that the other figures are read from a settled output. `benches/predict_pump.sp` prints the same figures for each of its loads (`settling_1` to `settling_4`).
 
 Note that an ngspice measure rounds its result to 7 digits, which is 1 uV at VOUT and would leave the difference of two window means at 0 for a settled pump. Both decks therefore take the two means as one integral of VOUT less its mean, with the sign of each window.
 
@@ -182,7 +182,7 @@ The `forward_bias` row allows at most 0.3 V. On the netlist of ea12a13 it is mis
 
 ### Integration method
 
-The pump decks were run at tt and 50 uA with the trapezoidal rule and with Gear, each at the deck's 0.2 ns step and at 0.1 ns. The runs were made with `signoff sim signoff/pump_sky130.toml pump --schematic --corner tt --samples 0 --at iload=50u` on copies of `benches/pump.sp` that differ only in the method and the step, on the netlist of commit ea12a13. Run times are those of one ngspice process with one thread, with up to four runs at once on an eight-core machine.
+The pump decks were run at tt and 50 uA with the trapezoidal rule and with Gear, each at the deck's 0.2 ns step and at 0.1 ns, with the 20 us run and the 15 us to 20 us windows that the deck had before it was shortened. The runs were made with `signoff sim signoff/pump_sky130.toml pump --schematic --corner tt --samples 0 --at iload=50u` on copies of `benches/pump.sp` that differ only in the method and the step, on the netlist of commit ea12a13. Run times are those of one ngspice process with one thread, with up to four runs at once on an eight-core machine.
 
 | Method | Step | Droop (mV) | Ripple (mV) | Efficiency (%) | Settling | Run time (s) |
 |---|---|---|---|---|---|---|
