@@ -140,7 +140,7 @@ Most of the time was the matrix solver. The extracted netlists carry 9,069 resis
 | line, 0.1 mA and 10 mA | 25.7 s and 6.9 s, 19.6 s and 4.4 s | 7.9 s and 2.8 s, 7.5 s and 3.1 s | the same (SKY130 0.0040477 % and 0.0059033 %) |
 | loop, each of 5 loads | 12.1 s to 12.7 s and 4.9 s to 5.4 s | 5.6 s to 6.5 s and 3.3 s to 3.9 s | the same to 7 digits, DC gain within 0.00003 dB |
 | dropout | 10.2 s and 2.9 s | 3.8 s and 1.6 s | the same (105.823 mV and 91.973 mV) |
-| psrr, each of 2 loads | 3.8 s and 1.7 s | 1.9 s and 1.0 s | the same, but the SKY130 psrr at 0.1 mA 0.8316652 dB and 0.8316653 dB |
+| psrr, each of 2 loads | 3.6 s to 3.8 s and 1.7 s | 1.6 s to 1.9 s and 1.0 s to 1.1 s | the same, but the SKY130 psrr at 0.1 mA 0.8316652 dB and 0.8316653 dB |
 | op, each of 3 loads | 1.4 s to 1.5 s and 1.2 s to 1.7 s | 0.9 s to 1.1 s and 0.8 s to 1.0 s | the same to 7 digits |
 
 The pump's decks keep Sparse 1.3. The pump is simulated on its schematic, and at tt KLU gave the same figures in the same 76 s.
