@@ -204,13 +204,13 @@ Here halving the step moved Gear's droop by 7.1% and its ripple by 7.6%, and the
 
 ## Sign-off figures
 
-`signoff run signoff/pump_sky130.toml` on the schematic of commit ea12a13 with the benches of this release, four corners. The droop, ripple and settling rows are met on the schematic and stay open in `signoff/pending` until the pump has a layout. The forward-bias row is missed and stands there with its attempts (Start-up above).
+`signoff run signoff/pump_sky130.toml` on the schematic of commit ea12a13 with the benches of this release (the 8 us run), four corners. The droop, ripple and settling rows are met on the schematic and stay open in `signoff/pending` until the pump has a layout. The forward-bias row is missed and stands there with its attempts (Start-up above).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | droop | at most 0.4 V | 0.248 V | ss_cold_rclow, 50 uA |
 | ripple | at most 40 mV | 16.9 mV | ff_cold, 50 uA |
-| settling (own row) | at most 0.1 | 2.0e-5 | ss_hot, 50 uA |
+| settling (own row) | at most 0.1 | 7.3e-4 | ss_cold_rclow, 50 uA |
 | forward_bias (own row) | at most 0.3 V | 0.493 V, missed | ss_cold_rclow |
 | efficiency (stretch) | none | 78.1% to 79.9% | |
 | area (stretch) | none | not measured, no layout | |
