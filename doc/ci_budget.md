@@ -24,6 +24,20 @@ The budget is for two cores. A speed run of 3.4 s converts one to the other.
 | Reserve | 110 | 32 |
 | Total | 1800 (30 min) | 529 |
 
+## Room for the next issues
+
+The run of 6a5f29b left 550 s (162 speed runs) of the 1800 s. The next additions are given a share of it now, from estimates, so that each issue knows what it may spend. Each estimate is replaced by its measured two-core run when the issue lands.
+
+| Addition | Runs | Estimate on two cores | Share |
+|---|---|---|---|
+| The pump's start-up bench and settling (issue 19) | 8 schematic runs of about 10 s, beside the SKY130 LDO | 40 s | 40 s (12 speed runs) |
+| A second transient in the line deck, the 1 us input steps (issue 25) | none added, 20 extracted runs a kit each about 25 us longer, about 2 s more a run with KLU | 40 s | 60 s (18 speed runs) |
+| The transient boost (issue 25) | none added, its devices lengthen every LDO run by about a tenth, and the prediction check adds the step deck at tt and ss_hot on both kits | 90 s | 120 s (35 speed runs) |
+| The reference pair at netlist level (first step of the next release) | about 80 schematic runs a kit, one ngspice process for each corner and sample, and a BJT table sweep a kit and corner | 250 s | 300 s (88 speed runs) |
+| Left in reserve | | | 30 s (9 speed runs) |
+
+The line deck's steps and the boost's runs are shares of issue 25, which must land within them and within 35 minutes in all. The reference pair's layout and sign-off after extraction, the second step, will need a share of its own, which is why its first step must bring its savings with it (one process for each corner and sample, and the loop rows left with the LDO).
+
 ## Measured runs
 
 The latest run is of commit 6a5f29b, on a clean clone with shared/ beside it read-only and an empty HOME, under `taskset -c 0,1`, so that `nproc` gave 2. It ended green in 1250 s (20 min 50 s), with SIGNOFF PASS for both LDOs (faults 3 of 3) and SIGNOFF OPEN for the pump. The three sign-off configurations started together, so their own times overlap, and the stage ended with the SG13G2 run. The run of commit eb36e97 was made in the same way on the same machine, with the line deck's step at 0.25 us instead of 0.2 us. The 706b903 column is the run given in issue 24, made on a slower two-core machine and not repeated here. Its speed run was not measured, so it can be compared with the others only roughly. On the machine of the two new runs, the prediction check of 706b903 took 316 s on two cores, and its unit test files, one after the other, 145 s.
