@@ -298,6 +298,36 @@ test bench-4.1 {line regulation of the resistor stand-in is its supply ratio} -b
     within [figure $result line_reg] [expr {0.6 / 2.0 * 100}] 0.01
 } -result 1
 
+test bench-4.2 {the resistor stand-in follows the input down by 600 mV on the 1 us steps and comes back without a rise} -body {
+    # VOUT = VIN - 1.3 V at 1 mA, and CL on 1.3 k lags the 1 us ramps by 78 mV at most
+    set result [run_bench line.sp bench_resistor_ldo.spice {vdd 3.3 iload 1m cload 100p}]
+    puts [format "  bench-4.2: rise %.3f mV, fall %.3f mV, by hand 0 and 600" \
+        [figure $result line_step_rise] [figure $result line_step_fall]]
+    list [near [figure $result line_step_fall] 600 1.0] [near [figure $result line_step_rise] 0 1.0]
+} -result {1 1}
+
+# Say the line step figures of a stand-in against the 100 mV goal of their rows
+proc line_steps {cell} {
+    set result [run_bench line.sp $cell {vdd 3.3 iload 0.1m cload 100p}]
+    set rise [figure $result line_step_rise]
+    set fall [figure $result line_step_fall]
+    puts [format "  %s: rise %.3f mV, fall %.3f mV" $cell $rise $fall]
+    list [format %.0f $rise] [format %.0f $fall] [expr {$rise <= 100}] [expr {$fall <= 100}]
+}
+
+test bench-4.3 {a rise of 101 mV beside a fall of 99 mV is read as such, the rise past the goal} -body {
+    line_steps bench_line_step_rise_ldo.spice
+} -result {101 99 0 1}
+
+test bench-4.4 {a fall of 101 mV beside a rise of 99 mV is read as such, the fall past the goal} -body {
+    line_steps bench_line_step_fall_ldo.spice
+} -result {99 101 1 0}
+
+test bench-4.5 {a run that stops before the input steps back up prints no step figure} -body {
+    lassign [run_bench line.sp bench_line_step_broken_ldo.spice {vdd 3.3 iload 0.1m cload 100p}] figures output
+    list [dict exists $figures line_step_rise] [dict exists $figures line_step_fall]
+} -result {0 0}
+
 test bench-5.1 {the supply gain of a divider stand-in is its ratio, at the low end of the sweep} -body {
     # 1 k over 1 k holds 1.6 V at 0.1 mA, where the load is a fixed current,
     # so the supply reaches the output halved, and 100 pF on 500 ohms puts a pole at 3.18 MHz
