@@ -600,6 +600,29 @@ signoff/pending or in the issues that follow.
        sizing step holds the start-up node under 0.1 V and CK within 50 mV
        of VIN at 1.9 V at every corner. The quiescent current after
        extraction is 21.8 uA at most on SG13G2.
+   * - 28
+     - A boost device that must act within a 200 mV dip cannot be off at
+       rest: a 200/0.5 SKY130 NMOS still carries 1.25 uA at 125 C with its
+       gate 150 mV under its 10 uA point, so two such paths would add 2.5 uA
+       to 5 uA at fs_hot and pass the 27 uA stop. A path that senses VOUT
+       directly also lies outside the loop bench's break, which would then
+       not see what the path changes.
+     - high
+     - Bias each path from an existing bias branch, count its rest current
+       in the stop and its rest gm and capacitance in the loop model at
+       every corner, and sense SENSE or inject Cb dV/dt into a node that
+       already carries bias current.
+     - spec:iq at three loads, the loop rows at five loads and the crossing
+       study, once the boost is built.
+     - Not built. The boost waits for its own design. The line deck now
+       steps the input with 1 us edges (stretch rows line_step_rise and
+       line_step_fall), which shows the same slew limit as the load step:
+       at 0.1 mA the schematic output falls 178 mV at ss_cold_rchigh on
+       SKY130 and 245 mV at sf_cold_rchigh on SG13G2 (doc/sizing.md). A
+       coupling capacitor that injects current at a bias node carries only
+       Cb dV/dt, 0.4 uA for 2 pF and a 200 mV fall in 1 us, against a tail
+       of about 10 uA, so with 1 us edges a path must move a gate rather than
+       a current.
 
 Second review
 -------------
