@@ -36,11 +36,29 @@ The run of 6a5f29b left 550 s (162 speed runs) of the 1800 s. The next additions
 | The reference pair at netlist level (first step of the next release) | about 80 schematic runs a kit, one ngspice process for each corner and sample, and a BJT table sweep a kit and corner | 250 s | 300 s (88 speed runs) |
 | Left in reserve | | | 30 s (9 speed runs) |
 
-The line deck's steps and the boost's runs are shares of issue 25, which must land within them and within 35 minutes in all. The reference pair's layout and sign-off after extraction, the second step, will need a share of its own, which is why its first step must bring its savings with it (one process for each corner and sample, and the loop rows left with the LDO).
+In the run of 21e5bf3 below, which holds the pump's start-up bench and the line steps, the sign-off stage took 775 s against 736 s for 6a5f29b, on a machine busier by the speed run's measure (4.4 s against 3.2 s). The line deck's steps and the boost's runs are shares of issue 25, which must land within them and within 35 minutes in all. The reference pair's layout and sign-off after extraction, the second step, will need a share of its own, which is why its first step must bring its savings with it (one process for each corner and sample, and the loop rows left with the LDO).
 
 ## Measured runs
 
-The latest run is of commit 6a5f29b, on a clean clone with shared/ beside it read-only and an empty HOME, under `taskset -c 0,1`, so that `nproc` gave 2. It ended green in 1250 s (20 min 50 s), with SIGNOFF PASS for both LDOs (faults 3 of 3) and SIGNOFF OPEN for the pump. The three sign-off configurations started together, so their own times overlap, and the stage ended with the SG13G2 run. The run of commit eb36e97 was made in the same way on the same machine, with the line deck's step at 0.25 us instead of 0.2 us. The 706b903 column is the run given in issue 24, made on a slower two-core machine and not repeated here. Its speed run was not measured, so it can be compared with the others only roughly. On the machine of the two new runs, the prediction check of 706b903 took 316 s on two cores, and its unit test files, one after the other, 145 s.
+The run of commit 21e5bf3 adds the pump's well switches, its start-up bench and settling row (issue 19) and the line deck's input steps (issue 25) to 6a5f29b. It was made on a clean clone with shared/ beside it read-only, an empty HOME and CI=true, under `taskset -c 0,1`, while a sign-off run of an older commit used the machine's other six cores, which is why its speed run took 4.4 s against 3.2 s and 3.4 s before. It ended green in 1340 s (22 min 20 s), 305 speed runs against 391 for 6a5f29b, with SIGNOFF PASS for both LDOs (faults 3 of 3), SIGNOFF OPEN for the pump, 409 unit tests passed with the 5 listed misses, and 232, 222 and 36 prediction comparisons made, all within their tolerance.
+
+| Stage | Seconds | Speed runs of 4.4 s |
+|---|---|---|
+| Install | 2 | |
+| Tables | 53 | 12.0 |
+| Sizing | 121 | 27.5 |
+| Speed run | 5 | 1.1 |
+| Unit tests | 128 | 29.1 |
+| Layouts | 2 | 0.5 |
+| Prediction check | 219 | 49.8 |
+| signoff, SKY130 LDO (spec / faults) | 608 (437 / 172) | |
+| signoff, SG13G2 LDO (spec), beside it at nice 10 | 774 (772) | |
+| signoff, pump, beside both at nice 10 | 626 (622) | |
+| signoff stage | 775 | 176.1 |
+| Newton check | 34 | 7.7 |
+| Whole `.ci/run` | 1340 (22 min 20 s) | 305 |
+
+The run of commit 6a5f29b, the last of issue 24 alone, was on a clean clone with shared/ beside it read-only and an empty HOME, under `taskset -c 0,1`, so that `nproc` gave 2. It ended green in 1250 s (20 min 50 s), with SIGNOFF PASS for both LDOs (faults 3 of 3) and SIGNOFF OPEN for the pump. The three sign-off configurations started together, so their own times overlap, and the stage ended with the SG13G2 run. The run of commit eb36e97 was made in the same way on the same machine, with the line deck's step at 0.25 us instead of 0.2 us. The 706b903 column is the run given in issue 24, made on a slower two-core machine and not repeated here. Its speed run was not measured, so it can be compared with the others only roughly. On the machine of the two new runs, the prediction check of 706b903 took 316 s on two cores, and its unit test files, one after the other, 145 s.
 
 | Stage | 2 cores, 6a5f29b | 2 cores, eb36e97 | 2 cores, 706b903, slower machine |
 |---|---|---|---|
@@ -142,6 +160,25 @@ In both runs every operating point of both LDO sign-offs (142 runs each, on the 
 ## Where the time went in issue 24
 
 In a run of 706b903 the SKY130 spec check spent 1480 s in the start-up deck (20 runs of 74 s), 961 s in the loop deck (50 runs), 646 s in the line deck, 543 s in the step deck, 170 s in the dropout deck, 125 s in the operating points and 123 s in the supply rejection, summed over runs (issue 24). Each bench change below was compared at tt on the extracted netlists of both kits, as signoff runs them, by running copies of the decks that signoff wrote, each ngspice run on one core and at most four side by side on an eight-core machine, with the seconds that ngspice reports. The loop and line changes were then run at every CI corner and load of both kits.
+
+### Both spec tables before and after
+
+Both LDO configurations were run with `signoff run ... --only spec` on a clean clone of 706b903 (before KLU and the shorter sweeps), and their values.csv compared with those of the two-core CI run of 21e5bf3, which holds every change of issue 24, row by row at every corner, load and mismatch sample. The LDO netlists and layouts are the same in both. The table gives the largest change of each row over its runs, after minus before.
+
+| Row | Runs a kit | SKY130, largest change | SG13G2, largest change |
+|---|---|---|---|
+| vout, vout_mismatch | 10, 30 | +4.3 nV, +4 nV | +20.5 nV, +15.4 nV |
+| iq | 30 | -0.8 pA | -1.4 pA |
+| phase_margin, phase_margin_mid | 30, 20 | -0.018 deg (sf_cold_highvin_rchigh, 0.1 mA), -0.018 deg | -0.020 deg (ff_cold, 0.1 mA), -0.013 deg |
+| ugf | 10 | +0.65 kHz of 2.085 MHz (0.031 %) | +0.46 kHz of 1.490 MHz (0.031 %) |
+| dropout | 10 | none | none |
+| line_regulation | 20 | +2.3e-9 % | +3.1e-8 % |
+| startup, startup_fast, startup_peak, ramp_peak | 20 each | none, but ramp_peak +1 uV at tt | none, but startup_peak -1 uV and ramp_peak -3 uV |
+| undershoot, release_overshoot, undershoot_100ns, overshoot_100ns | 10 each | none | at most 0.0001 % |
+| psrr, supply_gain | 20 each | +1e-7 dB, +2e-6 dB | +2e-6 dB, -3.2e-5 dB |
+| area | 1 | none | none |
+
+Every change lies within the 5.9 % frequency step of the old loop sweep and the printed digits of the other benches. The only rows that 21e5bf3 adds are line_step_rise and line_step_fall.
 
 ### Solver
 

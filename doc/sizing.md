@@ -197,7 +197,7 @@ At main 4ff72b6 the benches typed fixed guesses (pass gate and mirror at vdd - 1
 ## Known limits
 
 - The load steps are slower than with the earlier fixed tail. The stretch rows of undershoot (0.1 mA to 10 mA in 1 us) and of overshoot on the release miss their 10% on both kits after extraction (doc/crossings.md), at ss_hot and the other slow corners. The gate must move about 0.6 V within the edge, and the fixed tail, which the light-load margin at fs_hot_rclow holds down, is about three times smaller at ss_hot, where the reference runs slowest. The adaptive part grows only once the gate has moved. Giving the sense path more of the tail (attempt 4) did not help. A boost of the tail on fast output changes would be the next design.
-- The same slew limit shows on the input. The line deck steps the input from 3.6 V to 3.0 V and back up with 1 us edges after its ramp, and prints the largest rise and fall of the output against its level before the steps (stretch rows line_step_rise and line_step_fall, goal 100 mV). On the schematics of this release at 0.1 mA the output rose 150 mV and fell 178 mV at ss_cold_rchigh on SKY130, and rose 138 mV and fell 245 mV at sf_cold_rchigh on SG13G2, and at 10 mA both stay under 75 mV. The deck's 0.2 us maximum step reads these within 6 mV of a 0.05 us step (SG13G2 fall 244.6 mV against 238.6 mV).
+- The same slew limit shows on the input. The line deck steps the input from 3.6 V to 3.0 V and back up with 1 us edges after its ramp, and prints the largest rise and fall of the output against its level before the steps (stretch rows line_step_rise and line_step_fall, goal 100 mV). In the two-core CI run of commit 21e5bf3, on the extracted layouts, the output rose by up to 161 mV (ff_cold_rchigh) and fell by up to 213 mV (ss_cold_rchigh) on SKY130, and rose by up to 131 mV and fell by up to 269 mV (both ss_cold_rchigh) on SG13G2, all at 0.1 mA. On the schematics at 10 mA, at tt, ss_cold_rchigh and sf_cold_rchigh on SKY130 and at sf_cold_rchigh on SG13G2, both stayed under 75 mV. The deck's 0.2 us maximum step reads these within 6 mV of a 0.05 us step (SG13G2 fall 244.6 mV against 238.6 mV).
 - The supply-to-output gain peaks above 0 dB between about 10 MHz and 30 MHz (stretch row supply_gain), up to 5.3 dB on SG13G2 and 2.7 dB on SKY130 after extraction.
 - The SKY130 NMOS table at ss_cold_rchigh holds a gm of exactly 0 at 0.5 um, VGS up to 0.05 V and 1.7 V or 2.0 V of VSB, because ngspice's figure underflows at -40 C. The table reader takes a zero gm or gds as 1e-30 where the device is off (id under 1e-18 A) and refuses it anywhere else.
 - The quiescent current model runs 2% to 8% low at 10 mA in the prediction check.
