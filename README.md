@@ -47,7 +47,7 @@ The regulator contains a constant-gm bias reference with a start-up branch, an N
 | VOUT | output | About twice VDD, 0 to 50 uA into 100 pF |
 | VSS | ground | Ground and substrate |
 
-The doubler contains two flying MIM capacitors driven in antiphase at their bottom plates, a cross-coupled NMOS pair that charges their top plates from VDD, and a cross-coupled PMOS pair that passes the high top plate to VOUT, in an n-well that two small well switches hold at the higher top plate. Every device is thick-oxide. Its sizing and predictions are described in doc/pump.md.
+The doubler contains two flying MIM capacitors driven in antiphase at their bottom plates, a cross-coupled NMOS pair that charges their top plates from VDD, and a cross-coupled PMOS pair that passes the high top plate to VOUT, in an n-well that two small well switches hold at the higher top plate. Every device is thick-oxide. Besides the locked rows, its configuration holds the settling of the output over the bench's window and the largest forward bias of any junction while the supply ramps from 0 V, which is missed (0.39 V to 0.49 V against 0.3 V) and stands in `signoff/pending` with its attempts. Its sizing, predictions and start-up are described in doc/pump.md.
 
 ## Files
 
