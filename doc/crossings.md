@@ -97,6 +97,52 @@ The start-up deck ramps the input from 0 V to the corner's supply twice, in 10 u
 
 Every corner meets both rows on both kits, and the output 20 us after the fast ramp lies within 1.9981 V to 2.0025 V everywhere. The fast-ramp peak is highest where the reference runs fastest (hot with low passives, 0.1 mA): the clamp lets go about 1 us after the ramp, and the amplifier's soft start then overshoots by about 20 mV. Before the clamp, the SG13G2 schematic reached 2.89 V at fs_hot_rclow and 2.92 V at ff_cold_rchigh at 0.1 mA. The 10 us ramp peaks higher at most corners, up to 2.082 V on SKY130 at ff_cold_rchigh and 0.1 mA. Those peaks meet their stretch row, and their cause was not traced.
 
+### Load and line steps
+
+Both studies were run again at commit ddfca27 with `signoff run signoff/crossings/ldo_KIT.toml --only drc,lvs,pex,spec`, on the layouts of this release, which are those of the studies above. Every binding row was met at all fifteen corners on both kits. The tables give the step rows, each the worst over the loads that its row runs: the load step from 0.1 mA to 10 mA and its release with 1 us and with 100 ns edges, and the largest rise and fall of the output while the input steps from 3.6 V to 3.0 V and back with 1 us edges, at 0.1 mA and 10 mA. All six are stretch rows, and the transient boost that must bring the 1 us steps under 10 % is not built yet (doc/sizing.md, Known limits).
+
+SKY130:
+
+| Corner | Undershoot, 1 us (%) | Release overshoot, 1 us (%) | Undershoot, 100 ns (%) | Overshoot, 100 ns (%) | Line step rise (mV) | Line step fall (mV) |
+|---|---|---|---|---|---|---|
+| tt | 9.9 | 11.4 | 26.5 | 25.2 | 105 | 124 |
+| ss_hot | 13.0 | 14.6 | 31.4 | 29.9 | 128 | 149 |
+| ff_cold | 8.1 | 8.9 | 23.3 | 21.5 | 82 | 102 |
+| sf_cold | 8.6 | 9.9 | 23.1 | 22.3 | 111 | 144 |
+| fs_hot | 12.2 | 13.1 | 30.4 | 28.3 | 106 | 117 |
+| fs_hot_rclow | 11.4 | 11.6 | 29.9 | 27.2 | 84 | 94 |
+| sf_cold_rchigh | 8.8 | 10.8 | 23.0 | 22.6 | 158 | 210 |
+| ss_cold_rchigh | 8.9 | 10.5 | 23.5 | 23.3 | 159 | 213 |
+| ff_cold_rchigh | 8.8 | 11.1 | 23.4 | 22.4 | 161 | 213 |
+| sf_cold_highvin_rchigh | 8.8 | 10.9 | 22.8 | 22.6 | 158 | 210 |
+| ss_cold_rclow | 8.3 | 8.4 | 23.8 | 22.5 | 84 | 102 |
+| ff_hot_lowvin_rclow | 11.3 | 11.7 | 29.7 | 27.5 | 84 | 94 |
+| ff_hot_lowvin_rchigh | 12.8 | 14.6 | 30.5 | 29.3 | 129 | 150 |
+| ss_hot_rclow | 11.4 | 11.8 | 30.1 | 28.1 | 83 | 93 |
+| fs_hot_lowvin_rclow | 11.4 | 11.8 | 30.1 | 27.7 | 84 | 94 |
+
+SG13G2:
+
+| Corner | Undershoot, 1 us (%) | Release overshoot, 1 us (%) | Undershoot, 100 ns (%) | Overshoot, 100 ns (%) | Line step rise (mV) | Line step fall (mV) |
+|---|---|---|---|---|---|---|
+| tt | 10.1 | 12.3 | 30.6 | 29.7 | 89 | 161 |
+| ss_hot | 12.4 | 14.8 | 34.2 | 33.8 | 103 | 149 |
+| ff_cold | 8.4 | 10.0 | 28.3 | 26.8 | 76 | 139 |
+| sf_cold | 10.1 | 12.6 | 28.8 | 28.4 | 97 | 259 |
+| fs_hot | 11.2 | 12.5 | 33.4 | 32.0 | 81 | 106 |
+| fs_hot_rclow | 9.9 | 10.4 | 31.9 | 29.9 | 66 | 75 |
+| sf_cold_rchigh | 11.3 | 14.4 | 28.4 | 29.2 | 130 | 257 |
+| ss_cold_rchigh | 11.3 | 14.4 | 28.8 | 29.6 | 131 | 269 |
+| ff_cold_rchigh | 10.9 | 13.9 | 28.2 | 28.7 | 126 | 254 |
+| sf_cold_highvin_rchigh | 11.0 | 14.1 | 28.3 | 28.9 | 130 | 257 |
+| ss_cold_rclow | 8.9 | 10.7 | 28.9 | 27.7 | 78 | 151 |
+| ff_hot_lowvin_rclow | 9.9 | 10.4 | 31.7 | 29.6 | 66 | 74 |
+| ff_hot_lowvin_rchigh | 12.0 | 14.3 | 33.7 | 33.1 | 100 | 141 |
+| ss_hot_rclow | 10.1 | 10.8 | 32.3 | 30.7 | 68 | 78 |
+| fs_hot_lowvin_rclow | 10.0 | 10.5 | 32.1 | 30.3 | 66 | 75 |
+
+The 1 us steps miss 10 % at the hot corners and at the cold corners with high passives, where the fixed tail current is lowest against the gate's swing. The line steps are worst cold with high passives at 0.1 mA, where the output falls by up to 213 mV on SKY130 and 269 mV on SG13G2.
+
 ### The earlier SG13G2 design
 
 The design of commit d8882d1 (124 pass fingers, three capacitor units, 16 fixed tail units, a 7 um zero resistor) missed the margin at 1 mA after extraction: 34.9 deg at ff_cold_rchigh and 39.1 deg at sf_cold_highvin_rchigh. Its loop gain lay within a few dB of unity from about 1 MHz to 10 MHz at 1 mA and 3 mA, above the zero of its 7 um resistor, which stands at 1.45 times nominal at the cold wcs corners. The crossing slid along that shelf with corner and load. On the schematic at ff_cold_rchigh and 1 mA the loop crossed unity once, at 7.3 MHz, with 29.5 deg, just ahead of a poorly damped pair of poles near 8 MHz. An earlier reading of these runs as a second crossing near 7 MHz was wrong: the runs show one crossing that wanders along the shelf. The sizing model of that release judged the loop at one crossing that it found by bisection, at 1.7 MHz with 128 deg.
