@@ -141,7 +141,7 @@ SG13G2:
 | ss_hot_rclow | 10.1 | 10.8 | 32.3 | 30.7 | 68 | 78 |
 | fs_hot_lowvin_rclow | 10.0 | 10.5 | 32.1 | 30.3 | 66 | 75 |
 
-The 1 us steps miss 10 % at the hot corners and at the cold corners with high passives, where the fixed tail current is lowest against the gate's swing. The line steps are worst cold with high passives at 0.1 mA, where the output falls by up to 213 mV on SKY130 and 269 mV on SG13G2.
+The 1 us steps miss 10 % at most corners, worst at ss_hot (undershoot 13.0 % and release overshoot 14.6 % on SKY130, 12.4 % and 14.8 % on SG13G2), where the reference runs slowest and the fixed tail is smallest against the gate's swing. The line steps are worst cold with high passives at 0.1 mA, where the output falls by up to 213 mV on SKY130 and 269 mV on SG13G2.
 
 ### The earlier SG13G2 design
 
