@@ -98,7 +98,7 @@ What the clamp costs:
 
 The clamp is off in the dropout sweep, so it leaves the dropout to the pass device.
 
-The start-up deck ramps the input twice in one ngspice run: in 10 us for the locked start-up row, then in 0.1 us for startup_peak, the highest output over 20 us (at most 2.2 V), and startup_fast, the output at 20 us. In the sign-off runs of commit 07dd6de, after extraction, the highest fast-ramp peak over the ten CI corners and both loads is 2.023 V on SG13G2 and 2.022 V on SKY130, both at fs_hot_rclow and 0.1 mA, where the amplifier's soft start overshoots by 20 mV. doc/crossings.md gives all fifteen corners. At that corner on the extracted SG13G2 LDO, the 10 ns maximum step of that commit gave 2.0229 V, the 20 ns step that the bench now takes (doc/ci_budget.md) gives 2.0238 V, and a step ten times finer than that, 2 ns, gives 2.0226 V.
+The start-up deck ramps the input twice in one ngspice run: in 10 us for the locked start-up row, then in 0.1 us for startup_peak, the highest output over 15 us (at most 2.2 V), and startup_fast, the output at 15 us. In the sign-off runs of commit 07dd6de, after extraction, the highest fast-ramp peak over the ten CI corners and both loads is 2.023 V on SG13G2 and 2.022 V on SKY130, both at fs_hot_rclow and 0.1 mA, where the amplifier's soft start overshoots by 20 mV. doc/crossings.md gives all fifteen corners. At that corner on the extracted SG13G2 LDO, the 10 ns maximum step of that commit gave 2.0229 V, the 20 ns step that the bench now takes (doc/ci_budget.md) gives 2.0238 V, and a step ten times finer than that, 2 ns, gives 2.0226 V.
 
 The clamp does not hide a dead reference. With the start-up branch taken out of a copy of the schematic netlist (the pull-up chain, the pull-down and the kick device, with XMCD's gate tied to VSS and the start-up guesses dropped), the SKY130 LDO stayed off on both ramps at tt (VOUT 10 uV at 50 us) and at every CI corner at 0.1 mA, so its start-up rows failed. The SG13G2 LDO started at tt all the same, because its reference left the zero-current state on leakage and coupling during the ramp. It stayed off, and failed the start-up rows, at sf_cold, sf_cold_rchigh and ss_cold_rchigh, the three cold corners at 3.0 V. In every run in which the reference stayed off, the clamp held the gate at VIN and the output under 0.1 V.
 
