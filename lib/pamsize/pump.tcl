@@ -102,11 +102,8 @@ proc ::pamsize::pump::parasitic {kit spec corner sizes} {
     set name [dict get $kit name]
     set n [::pamsize::table::lookup $name nmos $tables [dict get $sizes charge_l] $vdd $probe_vds $vdd]
     set p [::pamsize::table::lookup $name pmos $tables [dict get $sizes transfer_l] $vdd $probe_vds 0]
-    set well 0.0
-    if {[dict exists $sizes well_units]} {
-        set well [Width $sizes well]
-    }
-    return [expr {2 * ([dict get $n cgg] * [Width $sizes charge] + [dict get $p cgg] * ([Width $sizes transfer] + $well))}]
+    set pmos_width [expr {[Width $sizes transfer] + [Width $sizes well]}]
+    return [expr {2 * ([dict get $n cgg] * [Width $sizes charge] + [dict get $p cgg] * $pmos_width)}]
 }
 
 # Gate capacitance of a part in F, at VGS = VDD
