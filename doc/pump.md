@@ -106,7 +106,7 @@ A falling plate that leads keeps the other plate low, so both switches conduct b
 
 In ngspice the no-load ripple has the same source. The scratch runs described under Efficiency show the falling plate leading by 85 ps at tt and 223 ps at ss_cold_rclow when CLK rises, and a dip of 1.37 mV at tt and 2.51 mV at ss_cold_rclow at that edge. The other edge, where the rising plate leads, adds a smaller bump of channel charge, which the model leaves out.
 
-### Attempts
+### Attempts at the forward bias
 
 The ripple model was brought inside 30% in two attempts, each held against a check-predict run of the four loads on the netlist with junction geometry and this release's sizes. Both runs gave the same ngspice figures. The errors are (predicted - ngspice) / ngspice at the worst corner of each load.
 
