@@ -623,6 +623,13 @@ signoff/pending or in the issues that follow.
        Cb dV/dt, 0.4 uA for 2 pF and a 200 mV fall in 1 us, against a tail
        of about 10 uA, so with 1 us edges a path must move a gate rather than
        a current.
+   * - 29
+     - A 0.1 us return of the input from a dip below 3.0 V leaves the clamp
+       off while the reference runs.
+     - medium
+     - None: the dip lies outside the specification's input range.
+     - None.
+     - Not handled. The README says so.
 
 Second review
 -------------

@@ -36,7 +36,7 @@ No Debian package that the project asks for was missing, so no substitute is use
 | VREF | input | Reference, 1.2 V |
 | VSS | ground | Ground and substrate |
 
-The regulator contains a constant-gm bias reference with a start-up branch, an NMOS-input error amplifier with a PMOS mirror load, the thick-oxide PMOS pass device, Miller compensation (Cc in series with Rz from the pass gate to VOUT) and a 200 k over 300 k divider, so Vout = 1.2 V x (1 + 200/300) = 2.000 V. A start-up clamp holds the pass gate at VIN until the bias reference runs, so that a 0.1 us input ramp leaves the output under 2.2 V. Besides the locked rows, both LDO configurations hold the phase margin at 0.3 mA and 3 mA and the fast-ramp peak and settled output, and print as stretch rows the peak on the 10 us ramp, the supply-to-output gain to 100 MHz, the overshoot on release, the load steps with 100 ns edges and the largest rise and fall of the output while the input steps between 3.6 V and 3.0 V with 1 us edges. The sizing procedure and its predictions are described in doc/sizing.md.
+The regulator contains a constant-gm bias reference with a start-up branch, an NMOS-input error amplifier with a PMOS mirror load, the thick-oxide PMOS pass device, Miller compensation (Cc in series with Rz from the pass gate to VOUT) and a 200 k over 300 k divider, so Vout = 1.2 V x (1 + 200/300) = 2.000 V. A start-up clamp holds the pass gate at VIN until the bias reference runs, so that a 0.1 us input ramp from 0 V leaves the output under 2.2 V. The clamp does not act while the reference runs, so it does not limit the output when the input returns quickly from a dip below 3.0 V that left the reference running, and on SKY130 such a return takes the output well above 2.2 V. Besides the locked rows, both LDO configurations hold the phase margin at 0.3 mA and 3 mA and the fast-ramp peak and settled output, and print as stretch rows the peak on the 10 us ramp, the supply-to-output gain to 100 MHz, the overshoot on release, the load steps with 100 ns edges and the largest rise and fall of the output while the input steps between 3.6 V and 3.0 V with 1 us edges. The sizing procedure and its predictions are described in doc/sizing.md.
 
 ## The charge pump
 
