@@ -624,10 +624,10 @@ signoff/pending or in the issues that follow.
        of about 10 uA, so with 1 us edges a path must move a gate rather than
        a current.
    * - 29
-     - A 0.1 us return of the input from a dip below 3.0 V leaves the clamp
-       off while the reference runs.
+     - A 0.1 us return from a dip below 3.0 V, with the reference running,
+       leaves the clamp off: the output follows the input.
      - medium
-     - None: the dip lies outside the specification's input range.
+     - None: the dip is below the specified input.
      - None.
      - Not handled. The README says so.
 
